@@ -1,0 +1,237 @@
+Design review
+=============
+
+The architecture plan was checked for faults before any circuit was designed.
+The check covered ordinary operation, limits and mode changes, and the budgets,
+and it worked by reading and analysis only, with no circuit simulation. Findings
+1 to 6 come from the design review of the plan. Findings 7 and 8 come from a
+second reading of the plan, also without simulation. No requirement was eased to
+fix any of them.
+
+Only the crate foundation exists so far. It contains the layout primitives and
+the tgate and mimunit cells, with their DRC, LVS, extraction and LEF through
+``signoff run``. No capacitor-ratio code, OTA, CMFB, biquad, bench or Python
+model exists yet, so none of the tests and runs below has been built. Each
+finding stays open in signoff/pending, under the keys given in its section,
+until the part of the work that carries its test is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 24 30 20
+
+   * - no.
+     - finding
+     - severity
+     - covered by
+     - state
+   * - 1
+     - OA1 cannot swing to full scale at ss
+     - misses a binding row
+     - swing bench at ss, unit test of the swing check
+     - open, not built
+   * - 2
+     - removing one C3 unit cannot fail the Q row
+     - blocks CI as planned
+     - the two fault entries, layout-ratio check
+     - open, not built
+   * - 3
+     - the sense-capacitor fault is invisible to a mean common-mode figure
+     - blocks CI as planned
+     - fault entry, test of the swing post script
+     - open, not built
+   * - 4
+     - the noise bench overruns CI or reads kT/C too low
+     - breaks the CI time limit or gives a wrong figure
+     - noise bench against the kT/C estimate of the tool
+     - open, not built
+   * - 5
+     - one CI run does not fit in 60 minutes on 2 cores
+     - blocks landing
+     - wall time of each CI run
+     - open until the benches exist
+   * - 6
+     - the capacitor search ignores the centre gain
+     - the tool silently misses the specified gain
+     - z-domain tests over a set of specifications
+     - open, not built
+   * - 7
+     - OA1 clips for specifications other than the acceptance case
+     - the tool silently accepts a clipping design
+     - V1 swing check of the tool
+     - open, not built, not simulated
+   * - 8
+     - phase margin is measured in phase 2 only
+     - a binding row passes on the wrong phase
+     - loopgain bench in both phases
+     - open, not built, not simulated
+
+1. OA1 swing at ss
+------------------
+
+With C7 = C8 and 0 dB at f0, V1 is about √(1 + Q²)/H0 times the output, which
+is about 5.1 in the acceptance case (Q = 5). At the full-scale output of
+400 mVpp differential, each half of V1 swings about ±0.52 V and reaches 1.42 V.
+At ss (1.62 V, 85 C) this leaves 0.20 V for the two stacked PMOS devices of a
+folded-cascode output, which need at least 0.25 V in weak inversion and 0.30 V
+in moderate inversion. OA1 clips near 1.32 V and its common mode moves by 48 to
+96 mV, so the cm_error row (20 mV) and the THD stretch row fail at ss. The swing
+budget of the plan had been stated at 1.8 V only.
+
+:Severity: Misses a binding row.
+:Fix: The OTA has a common-source output stage, which leaves one device between
+   the output and each rail. The swing budget is ±0.55 V for each half at
+   1.62 V and 85 C, and the tool checks it at every corner.
+:Covered by: The swing bench at ss (cm_error and thd rows) belongs to the part
+   "swing, startup and noise benches". The unit test of the swing check in the tool
+   belongs to "OTA sizing and the ota bench".
+:State: Not built. biquad:spec:cm_error, sizer:swing-check and the stretch row
+   layout:biquad-thd stay open in signoff/pending until those parts are built.
+
+2. C3 fault and the Q row
+-------------------------
+
+Q is proportional to 1/C3, and C3 equals C4 for 0 dB. In the acceptance design
+(C3 = 35 units) one unit less gives Q = 5.15 and +0.26 dB, and in a 19-unit
+design it gives Q = 5.29 and +0.47 dB. Both stay inside the Q row (4.5 to 5.5)
+and the gain row. No whole-unit design within 1 % on f0 has fewer than 13 C3
+units, and none has a faulted Q above 5.4. A 9-unit design, which would expose
+the fault, misses f0 by 1.2 %.
+
+:Severity: Blocks CI as planned, because the fault entry expects a Q failure.
+:Fix: The design is not weakened to expose the fault. The fault keeps its two
+   entries. LVS catches the missing unit, and the Q part is listed in
+   signoff/pending as a known miss with the figures above. A layout-ratio check runs
+   the z-domain model on the capacitor values of the extracted netlist and
+   holds f0 and Q to the capacitor table within 0.5 %, which the 2.9 % shift of
+   C3 fails.
+:Covered by: The two fault entries and the layout-ratio check, in the part
+   "biquad layout, extraction and the planted faults".
+:State: Not built. layout:fault-c3-unit and layout:ratio-check stay open in
+   signoff/pending until that part is built. After that, the Q part of the
+   fault stays listed as a known miss.
+
+3. Sense-capacitor fault
+------------------------
+
+The refresh capacitors of the SC CMFB transfer no net charge in steady state,
+so an opened sense capacitor leaves the mean output common mode where it was.
+It only adds a common-mode tone at the signal frequency. In OA2 (±100 mV for
+each half) the tone is 3 to 19 mV, under the 20 mV row. The plan had taken
+cm_error from an FFT, which gives a DC figure.
+
+:Severity: Blocks CI as planned, because the fault entry cannot fail its row.
+:Fix: cm_error is the largest deviation of (outp + outn)/2 from VCM for either
+   OTA, taken at the end of each phase over whole signal periods. The fault is
+   planted in the CMFB of OA1, where the tone is 32 to 80 mV, and Cs is at
+   least 4 Cr.
+:Covered by: The fault entry belongs to the part "biquad layout, extraction and
+   the planted faults". The test of the swing post script on a synthetic
+   common-mode tone belongs to "swing, startup and noise benches".
+:State: Not built. layout:fault-sense-cap and biquad:spec:cm_error stay open in
+   signoff/pending until those parts are built.
+
+4. Noise bench
+--------------
+
+A trnoise source of 4kT·Ron leaves kT/C on a capacitor only if its time step
+is below Ron·Cs, which is 0.2 to 13 ns here. A record long enough for a 20 %
+rms estimate in the 314 Hz noise band is 20 to 80 ms. That is 10⁷ to 10⁸
+forced time points and hours of simulation. With a cheap step of 1 us the
+noise reads 16 to 50 times too low.
+
+:Severity: Breaks the CI time limit or gives a wrong figure.
+:Fix: One trnoise source is placed in series with the VCM switch of each
+   switched capacitor and steps once per phase. Its rms value is the integrated
+   .noise of the switch and the capacitor (kT/C). The record is 25 ms at tt.
+:Covered by: The noise bench, with its figure compared against the kT/C
+   estimate of the tool, in the part "swing, startup and noise benches".
+:State: Not built. The noise row is a stretch row, so it is kept open in
+   signoff/pending as layout:biquad-noise until that part is built.
+
+5. CI run time
+--------------
+
+With 5 ms response runs at 60 s each (43 runs), a 13 ms swing bench, about 360
+MIM units to extract, and fault copies that rerun extraction and the response
+bench, one CI run takes about 125 CPU minutes. On 2 cores that is 62 minutes or
+more before the build is counted, against a limit of 60 minutes.
+
+:Severity: Blocks landing.
+:Fix: The architecture plan carries a run-time table that totals about 35
+   minutes on 2 cores (section Budgets). Every transient bench except startup
+   begins from the settled state. The response bench fits the exact
+   second-order difference equation to about 150 held samples (2.5 ms), and the
+   swing bench starts from the steady state.
+:Covered by: The wall time of each CI run, which is recorded in its log, in the
+   part "CI run-time budget".
+:State: The first CI run of the foundation is far inside the budget, but the
+   budget only matters once the benches exist. sizer:ci-time stays open in
+   signoff/pending until then.
+
+6. Centre gain in the capacitor search
+--------------------------------------
+
+C2 was taken from the s-domain formula, and the search held only f0 and Q. The
+z-domain damping raises the centre gain, and the error grows with f0/fc and
+with 1/Q. It reached 0.36 dB for a 5 kHz, Q = 5 design and 0.93 dB for a
+10 kHz, Q = 5 design, with no error raised. The acceptance case passed only
+by cancellation.
+
+:Severity: The tool silently misses the specified gain.
+:Fix: C2 is solved from the centre gain on the exact transfer function. A
+   whole-unit rounding is accepted only within 0.05 dB, and the z-domain test
+   checks the gain as well as f0 and Q.
+:Covered by: The z-domain tests over a set of specifications in tests/cases/,
+   in the part "capacitor ratios and the z-domain model".
+:State: Not built. sizer:zdomain-model and sizer:zdomain-cases stay open in
+   signoff/pending until that part is built.
+
+7. OA1 swing for other specifications
+-------------------------------------
+
+The swing check of finding 1 uses the fixed ±0.55 V of the Q = 5 case. Take a
+band-pass with f0 = 1 kHz, Q = 10, 0 dB and fc = 100 kHz. With C7 = C8, V1 is
+about √(1 + Q²)/H0 = 10 times the output at f0, so at full scale (±100 mV for
+each half of the output) each half of V1 must swing about ±1.0 V. At 1.62 V
+only 0.72 V is available above VCM. The tool accepts the design all the same,
+and OA1 clips at about 55 % of full scale. Every signoff row runs on the Q = 5
+design and still passes. A check against the true swing would refuse every
+0 dB design above a Q of about 5.4, although C8 = 2·C7 halves V1 to about
+±0.50 V, which fits. These figures come from the analysis alone.
+
+:Severity: The tool silently accepts a design whose OA1 clips, for ordinary
+   specifications.
+:Rule: The tool computes the peak of V1 from each specification and checks it
+   against the swing of the OTA at every corner. The capacitor search may raise C8
+   above C7 so that V1 fits, and the design is refused only where no choice
+   fits. Note that a C8 above C7 departs from the equal-value choice of
+   "Time Multiplexed Switched Capacitor Filters", Section 4.2.1, on which the
+   shared Cw of the time-multiplexed variant relies.
+:Covered by: The swing check in the part "OTA sizing and the ota bench", fed by
+   the V1 peak from the capacitor search of "capacitor ratios and the z-domain
+   model".
+:State: Found by reading and not simulated. It will be checked by the shortest
+   simulation that shows it when its part is built. sizer:v1-swing stays open
+   in signoff/pending until then.
+
+8. Phase margin in phase 1
+--------------------------
+
+In phase 2, C6 has both plates at VCM, so OA2 drives C3 (35 units) and about
+6 units of CMFB and other load. In phase 1, C6 adds 11 units to the output, and
+C7 and C8 leave the virtual ground, so the feedback factor rises slightly. The
+load grows from about 41 to 52 units, which lowers the output pole of the
+two-stage OTA by about 1.27 times. A design with 60 degrees in phase 2 (unity
+gain at 0.58 of that pole) has about 54 degrees in phase 1. The loop_pm row
+asks for 60 degrees for the differential loop and names no phase, and the
+loopgain bench measures phase 2 only, so the row passes.
+
+:Severity: A binding row passes, although the margin is missed in phase 1.
+:Rule: The loopgain bench runs OA2 in both its phase 1 and its phase 2
+   configuration and reports the lower phase margin as pm_deg. dc_ratio and
+   ugf_ratio are still taken in phase 2.
+:Covered by: The loopgain bench in the part "CMFB and the loop-gain, CM-loop
+   and settling benches".
+:State: Found by reading and not simulated. It will be checked by the shortest
+   simulation that shows it when its part is built. biquad:spec:loop_pm and
+   sizer:pm-both-phases stay open in signoff/pending until then.

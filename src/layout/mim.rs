@@ -1,0 +1,76 @@
+//! cap_mim_m3_1 capacitors: capm over a met3 bottom plate, with a via3 array up to a met4 top plate.
+
+use super::{Cell, LayoutError, Rect};
+use crate::tech::{self, Layer};
+
+pub const MODEL: &str = "sky130_fd_pr__cap_mim_m3_1";
+
+/// Longest side of a single capm rectangle that the generator draws.
+pub const SIDE_MAX_NM: i64 = 30_000;
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub struct Mim {
+    /// capm width and length, in nm
+    pub width: i64,
+    pub length: i64,
+}
+
+impl Mim {
+    pub fn new(width: i64, length: i64) -> Result<Mim, LayoutError> {
+        let mim = Mim { width, length };
+        mim.check()?;
+        Ok(mim)
+    }
+
+    pub fn check(&self) -> Result<(), LayoutError> {
+        for side in [self.width, self.length] {
+            if side < tech::CAPM_WIDTH.value || side > SIDE_MAX_NM {
+                return Err(LayoutError::Parameter(format!(
+                    "cap_mim_m3_1: side {} um is outside {} um ({}) to {} um",
+                    side as f64 / 1000.0,
+                    tech::CAPM_WIDTH.value as f64 / 1000.0,
+                    tech::CAPM_WIDTH.name,
+                    SIDE_MAX_NM as f64 / 1000.0
+                )));
+            }
+            if side % tech::GRID_NM != 0 {
+                return Err(LayoutError::Parameter(format!("cap_mim_m3_1: side {side} nm is off the 5 nm grid")));
+            }
+        }
+        Ok(())
+    }
+}
+
+#[derive(Clone, Debug)]
+pub struct MimShapes {
+    pub capm: Rect,
+    pub top: Rect,
+    pub bottom: Rect,
+}
+
+/// Draws the capacitor with the capm's lower-left corner at (x, y).
+pub fn draw_mim(cell: &mut Cell, mim: &Mim, top_net: &str, bottom_net: &str, x: i64, y: i64) -> Result<MimShapes, LayoutError> {
+    mim.check()?;
+    let capm = Rect::new(x, y, x + mim.width, y + mim.length);
+    let bottom = capm.grow(tech::M3_ENCLOSE_CAPM.value);
+    cell.add(Layer::Met3, bottom, Some(bottom_net))?;
+    cell.add(Layer::Capm, capm, Some(top_net))?;
+    cell.add(Layer::Met4, capm, Some(top_net))?;
+
+    // via3 array, centred, as dense as via3.2 allows
+    let via = tech::VIA3_SIZE.value;
+    let pitch = via + tech::VIA3_SPACE.value;
+    let inner = capm.grow(-tech::CAPM_ENCLOSE_VIA3.value);
+    let columns = (inner.width() - via) / pitch + 1;
+    let rows = (inner.height() - via) / pitch + 1;
+    let x0 = inner.x0 + tech::snap((inner.width() - (columns - 1) * pitch - via) / 2);
+    let y0 = inner.y0 + tech::snap((inner.height() - (rows - 1) * pitch - via) / 2);
+    for column in 0..columns {
+        for row in 0..rows {
+            let vx = x0 + column * pitch;
+            let vy = y0 + row * pitch;
+            cell.add(Layer::Via3, Rect::new(vx, vy, vx + via, vy + via), Some(top_net))?;
+        }
+    }
+    Ok(MimShapes { capm, top: capm, bottom })
+}

@@ -1,0 +1,260 @@
+//! nfet_01v8 and pfet_01v8 devices, body taps and li-to-met1 contacts, drawn to the rules of `tech`.
+
+use std::fmt;
+use std::str::FromStr;
+
+use super::{Cell, LayoutError, Rect};
+use crate::tech::{self, Layer};
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum MosKind {
+    Nfet,
+    Pfet,
+}
+
+impl MosKind {
+    /// Model name in the kit, which Magic also extracts.
+    pub fn model(self) -> &'static str {
+        match self {
+            MosKind::Nfet => "sky130_fd_pr__nfet_01v8",
+            MosKind::Pfet => "sky130_fd_pr__pfet_01v8",
+        }
+    }
+
+    fn implant(self) -> Layer {
+        match self {
+            MosKind::Nfet => Layer::Nsdm,
+            MosKind::Pfet => Layer::Psdm,
+        }
+    }
+
+    fn poly_licon_space(self) -> i64 {
+        match self {
+            MosKind::Nfet => tech::POLY_LICON_SPACE_DIFF.value,
+            MosKind::Pfet => tech::POLY_LICON_SPACE_PDIFF.value,
+        }
+    }
+}
+
+impl fmt::Display for MosKind {
+    fn fmt(&self, f: &mut fmt::Formatter<'_>) -> fmt::Result {
+        f.write_str(self.model().trim_start_matches("sky130_fd_pr__"))
+    }
+}
+
+impl FromStr for MosKind {
+    type Err = LayoutError;
+
+    fn from_str(text: &str) -> Result<MosKind, LayoutError> {
+        match text.trim_start_matches("sky130_fd_pr__") {
+            "nfet_01v8" => Ok(MosKind::Nfet),
+            "pfet_01v8" => Ok(MosKind::Pfet),
+            other => Err(LayoutError::Parameter(format!(
+                "unknown device '{other}': the generator draws nfet_01v8 and pfet_01v8"
+            ))),
+        }
+    }
+}
+
+/// Where the poly gate contact sits, above or below the diffusion.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum GateSide {
+    Top,
+    Bottom,
+}
+
+/// One transistor: width of each finger, channel length, and finger count, in nm.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub struct Mos {
+    pub kind: MosKind,
+    pub width: i64,
+    pub length: i64,
+    pub fingers: usize,
+}
+
+impl Mos {
+    pub fn new(kind: MosKind, width: i64, length: i64, fingers: usize) -> Result<Mos, LayoutError> {
+        let mos = Mos { kind, width, length, fingers };
+        mos.check()?;
+        Ok(mos)
+    }
+
+    pub fn check(&self) -> Result<(), LayoutError> {
+        let bad = |text: String| Err(LayoutError::Parameter(format!("{}: {text}", self.kind)));
+        if self.width < tech::MOS_WIDTH.value {
+            return bad(format!(
+                "W = {} um is under the kit's minimum of {} um ({})",
+                um(self.width),
+                um(tech::MOS_WIDTH.value),
+                tech::MOS_WIDTH.name
+            ));
+        }
+        if self.length < tech::POLY_WIDTH.value || self.length > tech::MOS_LENGTH_MAX.value {
+            return bad(format!(
+                "L = {} um is outside {} um to {} um",
+                um(self.length),
+                um(tech::POLY_WIDTH.value),
+                um(tech::MOS_LENGTH_MAX.value)
+            ));
+        }
+        if self.width % tech::GRID_NM != 0 || self.length % tech::GRID_NM != 0 {
+            return bad(format!("W and L must be on the {} nm grid", tech::GRID_NM));
+        }
+        if self.fingers == 0 {
+            return bad("a transistor needs at least one finger".to_string());
+        }
+        Ok(())
+    }
+}
+
+/// Nets of the four terminals. Source and drain alternate along the fingers, source first.
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct MosNets {
+    pub drain: String,
+    pub gate: String,
+    pub source: String,
+    pub body: String,
+}
+
+/// What a drawn transistor offers to the cell's routing.
+#[derive(Clone, Debug)]
+pub struct MosShapes {
+    pub diff: Rect,
+    /// li strips over the source and drain contacts, left to right.
+    pub contacts: Vec<Rect>,
+    pub gate_li: Rect,
+    /// Region that an nwell must cover for a pfet.
+    pub well: Rect,
+}
+
+fn um(nm: i64) -> String {
+    let text = format!("{:.3}", nm as f64 / 1000.0);
+    text.trim_end_matches('0').trim_end_matches('.').to_string()
+}
+
+const LICON: i64 = tech::LICON_SIZE.value;
+
+/// Draws the transistor with its diffusion's lower-left corner at (x, y): vertical poly
+/// fingers, a contact column between and beside them, and the gate contact bar on `side`.
+pub fn draw_mos(cell: &mut Cell, mos: &Mos, nets: &MosNets, x: i64, y: i64, side: GateSide) -> Result<MosShapes, LayoutError> {
+    mos.check()?;
+    let end = tech::LICON_SPACE_GATE.value + LICON + tech::DIFF_ENCLOSE_LICON_ONE_WAY.value;
+    let inner = 2 * tech::LICON_SPACE_GATE.value + LICON;
+    let fingers = mos.fingers as i64;
+    let length = 2 * end + fingers * mos.length + (fingers - 1) * inner;
+    let diff = Rect::new(x, y, x + length, y + mos.width);
+    cell.add(Layer::Diff, diff, None)?;
+
+    let implant = diff.grow(tech::IMPLANT_ENCLOSE_DIFF.value);
+    cell.add(mos.kind.implant(), implant, None)?;
+
+    let gates: Vec<i64> = (0..fingers).map(|i| x + end + i * (mos.length + inner)).collect();
+
+    // source and drain contacts, kept far enough inside the diffusion that their li ends
+    // there and stays clear of the gate contact's li
+    let pitch = LICON + tech::LICON_SPACE.value;
+    let li_end = tech::LI_ENCLOSE_LICON_ONE_WAY.value + 5;
+    let rows = ((mos.width - 2 * li_end - LICON) / pitch + 1).max(1);
+    let span = rows * LICON + (rows - 1) * tech::LICON_SPACE.value;
+    let first = y + tech::snap((mos.width - span) / 2);
+    let mut columns = vec![x + tech::DIFF_ENCLOSE_LICON_ONE_WAY.value];
+    columns.extend(gates.iter().map(|g| g + mos.length + tech::LICON_SPACE_GATE.value));
+    let mut contacts = Vec::new();
+    for (index, column) in columns.iter().enumerate() {
+        let net = if index % 2 == 0 { &nets.source } else { &nets.drain };
+        for row in 0..rows {
+            let cy = first + row * pitch;
+            cell.add(Layer::Licon, Rect::new(*column, cy, column + LICON, cy + LICON), Some(net))?;
+        }
+        let strip = Rect::new(*column, first - li_end, column + LICON, first + span + li_end);
+        cell.add(Layer::Li, strip, Some(net))?;
+        contacts.push(strip);
+    }
+
+    // gate contact bar
+    let reach = mos.kind.poly_licon_space();
+    let (licon_y0, licon_y1) = match side {
+        GateSide::Top => (diff.y1 + reach, diff.y1 + reach + LICON),
+        GateSide::Bottom => (diff.y0 - reach - LICON, diff.y0 - reach),
+    };
+    let licons: Vec<Rect> = gates
+        .iter()
+        .map(|g| {
+            let cx = g + mos.length / 2;
+            Rect::new(cx - LICON / 2, licon_y0, cx - LICON / 2 + LICON, licon_y1)
+        })
+        .collect();
+    let span_x0 = licons[0].x0;
+    let span_x1 = licons[licons.len() - 1].x1;
+    let one_way = tech::POLY_ENCLOSE_LICON_ONE_WAY.value;
+    let bar = Rect::new(
+        gates[0].min(span_x0 - tech::POLY_ENCLOSE_LICON.value),
+        licon_y0 - one_way,
+        (gates[gates.len() - 1] + mos.length).max(span_x1 + tech::POLY_ENCLOSE_LICON.value),
+        licon_y1 + one_way,
+    );
+    cell.add(Layer::Poly, bar, Some(&nets.gate))?;
+    for gate in &gates {
+        let finger = match side {
+            GateSide::Top => Rect::new(*gate, diff.y0 - tech::POLY_EXTEND_GATE.value, gate + mos.length, bar.y0),
+            GateSide::Bottom => Rect::new(*gate, bar.y1, gate + mos.length, diff.y1 + tech::POLY_EXTEND_GATE.value),
+        };
+        cell.add(Layer::Poly, finger, Some(&nets.gate))?;
+    }
+    for licon in &licons {
+        cell.add(Layer::Licon, *licon, Some(&nets.gate))?;
+    }
+    let npc = Rect::new(span_x0, licon_y0, span_x1, licon_y1).grow(tech::NPC_ENCLOSE_POLY_LICON.value);
+    cell.add(Layer::Npc, npc, None)?;
+    let gate_li = Rect::new(span_x0, licon_y0, span_x1, licon_y1).grow_xy(tech::LI_ENCLOSE_LICON_ONE_WAY.value, 15);
+    cell.add(Layer::Li, gate_li, Some(&nets.gate))?;
+
+    let well = diff.grow(tech::NWELL_ENCLOSE_PDIFF.value);
+    Ok(MosShapes { diff, contacts, gate_li, well })
+}
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum TapKind {
+    /// p+ tap to the substrate
+    Ptap,
+    /// n+ tap to an nwell, which the cell draws
+    Ntap,
+}
+
+#[derive(Clone, Debug)]
+pub struct TapShapes {
+    pub tap: Rect,
+    pub li: Rect,
+    /// Region that an nwell must cover for an n+ tap.
+    pub well: Rect,
+}
+
+/// Half the height of a body tap, whose 10 nm over licon.7 keeps it above nsd.10b's area.
+pub const TAP_HALF_HEIGHT: i64 = (LICON + 2 * tech::TAP_ENCLOSE_LICON_ONE_WAY.value + 10) / 2;
+
+/// Draws a single-contact body tap centred on (cx, cy).
+pub fn draw_tap(cell: &mut Cell, kind: TapKind, cx: i64, cy: i64, net: &str) -> Result<TapShapes, LayoutError> {
+    let across = LICON + 2 * tech::DIFF_ENCLOSE_LICON_ONE_WAY.value;
+    let along = 2 * TAP_HALF_HEIGHT;
+    let tap = Rect::centred(cx, cy, across, along);
+    cell.add(Layer::Tap, tap, Some(net))?;
+    let implant = match kind {
+        TapKind::Ptap => Layer::Psdm,
+        TapKind::Ntap => Layer::Nsdm,
+    };
+    cell.add(implant, tap.grow(tech::IMPLANT_ENCLOSE_DIFF.value), None)?;
+    cell.add(Layer::Licon, Rect::centred(cx, cy, LICON, LICON), Some(net))?;
+    let li = Rect::centred(cx, cy, LICON, LICON + 2 * (tech::LI_ENCLOSE_LICON_ONE_WAY.value + 5));
+    cell.add(Layer::Li, li, Some(net))?;
+    Ok(TapShapes { tap, li, well: tap.grow(tech::NWELL_ENCLOSE_NTAP.value) })
+}
+
+/// Draws an mcon and a met1 pad centred on (cx, cy) over li that the caller has drawn.
+pub fn draw_mcon_pad(cell: &mut Cell, cx: i64, cy: i64, net: &str) -> Result<Rect, LayoutError> {
+    let mcon = tech::MCON_SIZE.value;
+    cell.add(Layer::Mcon, Rect::centred(cx, cy, mcon, mcon), Some(net))?;
+    let side = mcon + 2 * tech::M1_ENCLOSE_MCON_ONE_WAY.value;
+    let pad = Rect::centred(cx, cy, side, side);
+    cell.add(Layer::Met1, pad, Some(net))?;
+    Ok(pad)
+}

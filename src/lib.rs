@@ -1,0 +1,5 @@
+pub mod cells;
+pub mod circuit;
+pub mod layout;
+pub mod tech;
+pub mod views;

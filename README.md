@@ -1,0 +1,61 @@
+# kabquadsizer
+
+kabquadsizer sizes a fully differential, stray-insensitive switched-capacitor biquad on SKY130. It takes a biquad specification (f0, Q, centre gain and clock) and is to return the capacitor ratios in whole MIM units, an OTA with its switched-capacitor CMFB, and the SPICE netlist, GDS and LEF of every cell, all drawn from one typed description of each cell. The devices are nfet_01v8, pfet_01v8 and cap_mim_m3_1 from the sky130A PDK.
+
+The tool is built in parts. At present it draws the transmission gate and the MIM unit capacitor and takes both through DRC, LVS, extraction and the LEF check. Every part that is not built yet, and every specification row that no bench measures yet, is listed in `signoff/pending` with its reason.
+
+## Use
+
+```
+make         # builds every view of every cell into build/, and the documents
+make check   # runs the Rust tests and then signoff on what was just built
+```
+
+`make check` is the test command that CI runs, through `.ci/run`. It fails when signoff fails.
+
+The binary can also be run on its own.
+
+```
+kabquadsizer build [--out DIR] [--set KEY=VALUE]...
+```
+
+It writes `spice/`, `gds/` and `lef/` under DIR (build by default). Every view is rendered in memory first, so a refused parameter or shape leaves nothing behind. A bad parameter gets one error line and exit status 2.
+
+| key | meaning | default |
+|---|---|---|
+| tgate.wn | nfet width, um | 0.42 |
+| tgate.wp | pfet width, um | 0.84 |
+| tgate.l | channel length of both, um | 0.15 |
+| tgate.nmos, tgate.pmos | device names, nfet_01v8 and pfet_01v8 only | |
+| mimunit.side | capm side, um | 5 |
+
+## Cells
+
+| cell | port | layer | description |
+|---|---|---|---|
+| tgate | a, b | met1 | the two switched terminals |
+| | g, gb | met1 | nfet gate and pfet gate, driven in antiphase |
+| | vdd | met1 | pfet body (n-well tap) |
+| | vss | met1 | nfet body (p-tap) |
+| mimunit | top | met4 | top plate, to the virtual-ground side |
+| | bot | met3 | bottom plate |
+
+The committed netlists in `spice/` and abstracts in `lef/` are written by `kabquadsizer build` and say so in their first line. Signoff holds them equal to a fresh build, so they are regenerated with `make` and committed, never edited. GDS stays in build/.
+
+## Sign-off
+
+The project is signed off by `signoff`, a tool that this machine provides and the project does not contain. `signoff run signoff/biquad.toml` runs DRC (the kit's KLayout deck and Magic's full rules), LVS (Magic and netgen), extraction, the LEF check, the rebuilt-view check and the specification rows, and compares the limits with the locked copy. Only a last line of SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which is not signed off, and no release is made while that list holds a row.
+
+## Tools
+
+| tool | used for | version on this machine |
+|---|---|---|
+| Rust (cargo) | the crate, with gds21 0.2, lef21 0.2 and clap 4 | 1.95 |
+| signoff | sign-off | 1.6c |
+| Magic | DRC and extraction, through signoff | 8.3.629 |
+| netgen | LVS, through signoff | 1.5.321 |
+| KLayout | DRC with the kit's deck, through signoff | 0.30.8 |
+| ngspice | benches, through signoff | 45 |
+| Python 3 | docutils for the documents, in `.venv` | 3.11 |
+
+`.ci/run` installs the Python packages of `requirements.txt` into `.venv` and any missing Debian package, and expects the PDK at `$PDK_ROOT` (sky130A).
