@@ -1,10 +1,8 @@
-//! Typed cell descriptions and the SPICE writer.
-
 use std::fmt::Write;
 
 use crate::layout::mim::{Mim, MODEL as MIM_MODEL};
 use crate::layout::mos::{Mos, MosNets};
-use crate::layout::{Direction, PortUse};
+use crate::layout::{microns, Direction, PortUse};
 
 #[derive(Clone, Debug, PartialEq, Eq)]
 pub struct Port {
@@ -31,12 +29,6 @@ pub struct Description {
     pub name: String,
     pub ports: Vec<Port>,
     pub elements: Vec<Element>,
-}
-
-/// Microns with at most three decimals and no trailing zeros.
-pub fn microns(nm: i64) -> String {
-    let text = format!("{:.3}", nm as f64 / 1000.0);
-    text.trim_end_matches('0').trim_end_matches('.').to_string()
 }
 
 impl Description {

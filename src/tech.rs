@@ -1,9 +1,3 @@
-//! SKY130 layers and the design rules that the generators draw to.
-//!
-//! Rule names and values follow the kit's KLayout deck (sky130A_mr.drc). Where the deck
-//! does not state a rule that Magic's full rule set does check, the name is the one in
-//! the SkyWater periphery rules, which Magic's messages also quote.
-
 use std::fmt;
 
 /// Manufacturing grid of the kit.
@@ -219,6 +213,8 @@ impl fmt::Display for Layer {
 }
 
 /// One design rule: its name and its value in nanometres (or square nanometres for an area).
+/// Names are those of the kit's KLayout deck. Where the deck does not check a rule that
+/// Magic's full rules do, the name is the one in the SkyWater periphery rules.
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub struct Rule {
     pub name: &'static str,
@@ -232,16 +228,17 @@ const fn rule(name: &'static str, value: i64) -> Rule {
 // nwell
 pub const NWELL_WIDTH: Rule = rule("nwell.1", 840);
 pub const NWELL_SPACE: Rule = rule("nwell.2a", 1270);
-pub const NWELL_ENCLOSE_PDIFF: Rule = rule("diff/tap.8", 180);
-pub const NWELL_ENCLOSE_NTAP: Rule = rule("diff/tap.10", 180);
-pub const NWELL_SPACE_NDIFF: Rule = rule("diff/tap.9", 340);
-pub const NWELL_SPACE_PTAP: Rule = rule("diff/tap.11", 130);
+pub const NWELL_ENCLOSE_PDIFF: Rule = rule("difftap.8", 180);
+pub const NWELL_ENCLOSE_NTAP: Rule = rule("difftap.10", 180);
+pub const NWELL_SPACE_NDIFF: Rule = rule("difftap.9", 340);
+pub const NWELL_SPACE_PTAP: Rule = rule("difftap.11", 130);
 
 // diff and tap
 pub const DIFFTAP_WIDTH: Rule = rule("difftap.1", 150);
 pub const DIFFTAP_SPACE: Rule = rule("difftap.3", 270);
-/// Narrowest transistor that the kit's nfet_01v8 and pfet_01v8 layouts allow (periphery rule).
-pub const MOS_WIDTH: Rule = rule("difftap.2", 420);
+/// The pfet_01v8 model bins start at 0.42 um and the nfet_01v8 bins at 0.36 um. One
+/// minimum serves both, so that a switch can be drawn with either device at its narrowest.
+pub const MOS_WIDTH: Rule = rule("wmin of the pfet_01v8 model bins", 420);
 pub const TAP_AREA: Rule = rule("nsd.10b", 70_110);
 
 // poly
@@ -250,8 +247,7 @@ pub const POLY_SPACE: Rule = rule("poly.2", 210);
 pub const POLY_SPACE_DIFF: Rule = rule("poly.4", 75);
 pub const DIFF_EXTEND_GATE: Rule = rule("poly.7", 250);
 pub const POLY_EXTEND_GATE: Rule = rule("poly.8", 130);
-/// Longest channel that the generator draws; the kit's models are binned up to here.
-pub const MOS_LENGTH_MAX: Rule = rule("model bins", 100_000);
+pub const MOS_LENGTH_MAX: Rule = rule("lmax of the model bins", 100_000);
 
 // npc
 pub const NPC_WIDTH: Rule = rule("npc.1", 270);

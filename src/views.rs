@@ -1,5 +1,3 @@
-//! The files that `build` writes for each cell: SPICE subcircuit, GDS and LEF.
-
 use std::fs;
 use std::io;
 use std::path::{Path, PathBuf};

@@ -132,8 +132,7 @@ fn bad_device_parameters_are_refused_with_the_reason() {
     let mut params = CellParams::default();
     assert!(params.set("tgate.wn=0.41").is_ok());
     assert!(cells::all(&params).is_err());
-    let mut swapped = TgateParams::default();
-    swapped.nmos = MosKind::Pfet;
+    let swapped = TgateParams { nmos: MosKind::Pfet, ..TgateParams::default() };
     assert!(cells::tgate(&swapped).unwrap_err().to_string().contains("needs nfet_01v8"));
     assert!(cells::mimunit(&MimunitParams { side: 995 }).is_err());
     for garbled in ["tgate.wn", "tgate.wn=abc", "tgate.wn=-1", "tgate.wn=0.4205", "tgate.width=1", "tgate.nmos=nfet_5v"] {

@@ -1,5 +1,3 @@
-//! One cap_mim_m3_1 unit: top plate on met4, bottom plate on met3.
-
 use crate::circuit::{Description, Element, Port};
 use crate::layout::mim::{draw_mim, Mim};
 use crate::layout::{Cell, Direction, LayoutError, Pin, PortUse, Rect};

@@ -1,5 +1,3 @@
-//! The cells of the biquad, each drawn from its typed description.
-
 pub mod mimunit;
 pub mod tgate;
 

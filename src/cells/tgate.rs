@@ -1,5 +1,3 @@
-//! Transmission gate: nfet_01v8 and pfet_01v8 in parallel between a and b.
-
 use crate::circuit::{Description, Element, Port};
 use crate::layout::mos::{draw_mcon_pad, draw_mos, draw_tap, GateSide, Mos, MosKind, MosNets, TapKind, TAP_HALF_HEIGHT};
 use crate::layout::{Cell, Direction, LayoutError, Pin, PortUse, Rect};

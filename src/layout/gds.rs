@@ -1,6 +1,3 @@
-//! GDS output through gds21, with fixed library and structure dates so that a build is
-//! the same byte for byte.
-
 use std::path::Path;
 
 use chrono::{NaiveDate, NaiveDateTime};
@@ -8,7 +5,7 @@ use gds21::{GdsBoundary, GdsDateTimes, GdsElement, GdsLibrary, GdsPoint, GdsStru
 
 use super::{Cell, Rect};
 
-/// 2000-01-01 00:00:00, written as every creation and modification date.
+/// Every date in the file is 2000-01-01, so that a build is the same byte for byte.
 fn fixed_date() -> NaiveDateTime {
     NaiveDate::from_ymd_opt(2000, 1, 1).and_then(|d| d.and_hms_opt(0, 0, 0)).expect("a valid constant date")
 }

@@ -1,6 +1,3 @@
-//! LEF abstracts through lef21: the cell's size, its pins on their own metal, and every other
-//! routing shape as an obstruction.
-
 use lef21::{
     LefDecimal, LefForeign, LefGeometry, LefLayerGeometries, LefLibrary, LefMacro, LefMacroClass, LefPin, LefPinDirection,
     LefPinUse, LefPoint, LefPort, LefShape,

@@ -1,6 +1,4 @@
-//! cap_mim_m3_1 capacitors: capm over a met3 bottom plate, with a via3 array up to a met4 top plate.
-
-use super::{Cell, LayoutError, Rect};
+use super::{microns, Cell, LayoutError, Rect};
 use crate::tech::{self, Layer};
 
 pub const MODEL: &str = "sky130_fd_pr__cap_mim_m3_1";
@@ -24,13 +22,13 @@ impl Mim {
 
     pub fn check(&self) -> Result<(), LayoutError> {
         for side in [self.width, self.length] {
-            if side < tech::CAPM_WIDTH.value || side > SIDE_MAX_NM {
+            if !(tech::CAPM_WIDTH.value..=SIDE_MAX_NM).contains(&side) {
                 return Err(LayoutError::Parameter(format!(
                     "cap_mim_m3_1: side {} um is outside {} um ({}) to {} um",
-                    side as f64 / 1000.0,
-                    tech::CAPM_WIDTH.value as f64 / 1000.0,
+                    microns(side),
+                    microns(tech::CAPM_WIDTH.value),
                     tech::CAPM_WIDTH.name,
-                    SIDE_MAX_NM as f64 / 1000.0
+                    microns(SIDE_MAX_NM)
                 )));
             }
             if side % tech::GRID_NM != 0 {

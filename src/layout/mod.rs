@@ -1,5 +1,3 @@
-//! Rectangles in integer nanometres, the cells that hold them, and the GDS and LEF writers.
-
 pub mod gds;
 pub mod lef;
 pub mod mim;
@@ -8,6 +6,12 @@ pub mod mos;
 use std::fmt;
 
 use crate::tech::{Layer, GRID_NM};
+
+/// Microns with at most three decimals and no trailing zeros.
+pub fn microns(nm: i64) -> String {
+    let text = format!("{:.3}", nm as f64 / 1000.0);
+    text.trim_end_matches('0').trim_end_matches('.').to_string()
+}
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq, Hash, PartialOrd, Ord)]
 pub struct Rect {

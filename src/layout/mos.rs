@@ -1,9 +1,7 @@
-//! nfet_01v8 and pfet_01v8 devices, body taps and li-to-met1 contacts, drawn to the rules of `tech`.
-
 use std::fmt;
 use std::str::FromStr;
 
-use super::{Cell, LayoutError, Rect};
+use super::{microns, Cell, LayoutError, Rect};
 use crate::tech::{self, Layer};
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
@@ -84,17 +82,17 @@ impl Mos {
         if self.width < tech::MOS_WIDTH.value {
             return bad(format!(
                 "W = {} um is under the kit's minimum of {} um ({})",
-                um(self.width),
-                um(tech::MOS_WIDTH.value),
+                microns(self.width),
+                microns(tech::MOS_WIDTH.value),
                 tech::MOS_WIDTH.name
             ));
         }
         if self.length < tech::POLY_WIDTH.value || self.length > tech::MOS_LENGTH_MAX.value {
             return bad(format!(
                 "L = {} um is outside {} um to {} um",
-                um(self.length),
-                um(tech::POLY_WIDTH.value),
-                um(tech::MOS_LENGTH_MAX.value)
+                microns(self.length),
+                microns(tech::POLY_WIDTH.value),
+                microns(tech::MOS_LENGTH_MAX.value)
             ));
         }
         if self.width % tech::GRID_NM != 0 || self.length % tech::GRID_NM != 0 {
@@ -125,11 +123,6 @@ pub struct MosShapes {
     pub gate_li: Rect,
     /// Region that an nwell must cover for a pfet.
     pub well: Rect,
-}
-
-fn um(nm: i64) -> String {
-    let text = format!("{:.3}", nm as f64 / 1000.0);
-    text.trim_end_matches('0').trim_end_matches('.').to_string()
 }
 
 const LICON: i64 = tech::LICON_SIZE.value;
