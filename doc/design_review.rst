@@ -164,8 +164,9 @@ more before the build is counted, against a limit of 60 minutes.
    swing bench starts from the steady state.
 :Covered by: The wall time of each CI run, which is recorded in its log, in the
    part "CI run-time budget".
-:State: The first CI run of the foundation is far inside the budget, but the
-   budget only matters once the benches exist. sizer:ci-time stays open in
+:State: ``.ci/run`` on a fresh clone of the foundation, held to 2 cores with
+   taskset, took 51 s, which the last line of its output gives. The budget only
+   matters once the benches exist, so sizer:ci-time stays open in
    signoff/pending until then.
 
 6. Centre gain in the capacitor search

@@ -13,14 +13,27 @@ pub struct Port {
 
 impl Port {
     pub fn new(name: &str, direction: Direction, usage: PortUse) -> Port {
-        Port { name: name.to_string(), direction, usage }
+        Port {
+            name: name.to_string(),
+            direction,
+            usage,
+        }
     }
 }
 
 #[derive(Clone, Debug, PartialEq, Eq)]
 pub enum Element {
-    Mos { name: String, mos: Mos, nets: MosNets },
-    Mim { name: String, mim: Mim, top: String, bottom: String },
+    Mos {
+        name: String,
+        mos: Mos,
+        nets: MosNets,
+    },
+    Mim {
+        name: String,
+        mim: Mim,
+        top: String,
+        bottom: String,
+    },
 }
 
 /// A cell as its netlist sees it. The layout generator of each cell draws from the same values.
@@ -47,9 +60,16 @@ impl Description {
             match element {
                 Element::Mos { name, mos, nets } => {
                     for finger in 0..mos.fingers {
-                        let suffix = if mos.fingers > 1 { format!("_{finger}") } else { String::new() };
-                        let (drain, source) =
-                            if finger % 2 == 0 { (&nets.drain, &nets.source) } else { (&nets.source, &nets.drain) };
+                        let suffix = if mos.fingers > 1 {
+                            format!("_{finger}")
+                        } else {
+                            String::new()
+                        };
+                        let (drain, source) = if finger % 2 == 0 {
+                            (&nets.drain, &nets.source)
+                        } else {
+                            (&nets.source, &nets.drain)
+                        };
                         let _ = writeln!(
                             text,
                             "X{name}{suffix} {drain} {} {source} {} {} W={} L={}",

@@ -6,7 +6,11 @@ use clap::{Parser, Subcommand};
 use kabquadsizer::{cells, views};
 
 #[derive(Parser)]
-#[command(name = "kabquadsizer", version, about = "Sizes a switched-capacitor biquad on SKY130 and writes its views")]
+#[command(
+    name = "kabquadsizer",
+    version,
+    about = "Sizes a switched-capacitor biquad on SKY130 and writes its views"
+)]
 struct Cli {
     #[command(subcommand)]
     command: Command,

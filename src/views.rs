@@ -25,7 +25,10 @@ pub fn render(cells: &[CellView]) -> Result<Vec<View>, String> {
             bytes: cell.description.spice(&generator(name)).into_bytes(),
         });
         let library = gds::library(name, &[&cell.layout]);
-        views.push(View { path: PathBuf::from("gds").join(format!("{name}.gds")), bytes: gds::to_bytes(&library)? });
+        views.push(View {
+            path: PathBuf::from("gds").join(format!("{name}.gds")),
+            bytes: gds::to_bytes(&library)?,
+        });
         views.push(View {
             path: PathBuf::from("lef").join(format!("{name}.lef")),
             bytes: lef::to_text(&[&cell.layout], &generator(name))?.into_bytes(),

@@ -33,7 +33,10 @@ fn fingers_are_written_one_to_a_line_with_alternating_source_and_drain() {
     let mut params = CellParams::default();
     params.set("tgate.wn=1.005").unwrap();
     let view = cells::tgate(&params.tgate).unwrap();
-    assert!(view.description.spice("x").contains("XMN b g a vss sky130_fd_pr__nfet_01v8 W=1.005 L=0.15\n"));
+    assert!(view
+        .description
+        .spice("x")
+        .contains("XMN b g a vss sky130_fd_pr__nfet_01v8 W=1.005 L=0.15\n"));
 
     let mos = Mos::new(MosKind::Nfet, 500, 150, 3).unwrap();
     let description = kabquadsizer::circuit::Description {
@@ -42,13 +45,27 @@ fn fingers_are_written_one_to_a_line_with_alternating_source_and_drain() {
         elements: vec![kabquadsizer::circuit::Element::Mos {
             name: "M".into(),
             mos,
-            nets: MosNets { drain: "d".into(), gate: "g".into(), source: "s".into(), body: "b".into() },
+            nets: MosNets {
+                drain: "d".into(),
+                gate: "g".into(),
+                source: "s".into(),
+                body: "b".into(),
+            },
         }],
     };
     let text = description.spice("x");
-    assert!(text.contains("XM_0 d g s b sky130_fd_pr__nfet_01v8 W=0.5 L=0.15\n"), "{text}");
-    assert!(text.contains("XM_1 s g d b sky130_fd_pr__nfet_01v8 W=0.5 L=0.15\n"), "{text}");
-    assert!(text.contains("XM_2 d g s b sky130_fd_pr__nfet_01v8 W=0.5 L=0.15\n"), "{text}");
+    assert!(
+        text.contains("XM_0 d g s b sky130_fd_pr__nfet_01v8 W=0.5 L=0.15\n"),
+        "{text}"
+    );
+    assert!(
+        text.contains("XM_1 s g d b sky130_fd_pr__nfet_01v8 W=0.5 L=0.15\n"),
+        "{text}"
+    );
+    assert!(
+        text.contains("XM_2 d g s b sky130_fd_pr__nfet_01v8 W=0.5 L=0.15\n"),
+        "{text}"
+    );
 }
 
 #[test]
@@ -69,7 +86,12 @@ fn gds_is_the_same_byte_for_byte_and_reads_back() {
             .filter(|e| matches!(e, gds21::GdsElement::GdsTextElem(_)))
             .count();
         assert_eq!(labels, a.description.ports.len());
-        assert_eq!(gds::to_bytes(&parsed).unwrap(), bytes_a, "{} changed on a round trip", a.description.name);
+        assert_eq!(
+            gds::to_bytes(&parsed).unwrap(),
+            bytes_a,
+            "{} changed on a round trip",
+            a.description.name
+        );
     }
 }
 
@@ -78,9 +100,19 @@ fn every_port_has_a_pin_on_metal_and_in_the_lef() {
     for view in cells::all(&CellParams::default()).unwrap() {
         let text = lef::to_text(&[&view.layout], "generated").unwrap();
         for port in &view.description.ports {
-            let pin = view.layout.pins().iter().find(|p| p.name == port.name).expect("a pin for every port");
+            let pin = view
+                .layout
+                .pins()
+                .iter()
+                .find(|p| p.name == port.name)
+                .expect("a pin for every port");
             assert!(pin.layer.lef_name().is_some());
-            assert!(text.contains(&format!("PIN {} ", port.name)), "{}: no LEF pin {}", view.description.name, port.name);
+            assert!(
+                text.contains(&format!("PIN {} ", port.name)),
+                "{}: no LEF pin {}",
+                view.description.name,
+                port.name
+            );
         }
         let bbox = view.layout.bbox().unwrap();
         assert_eq!((bbox.x0, bbox.y0), (0, 0));
@@ -92,7 +124,14 @@ fn every_port_has_a_pin_on_metal_and_in_the_lef() {
 #[test]
 fn mimunit_plates_are_where_the_kit_wants_them() {
     let view = cells::mimunit(&MimunitParams::default()).unwrap();
-    let of = |layer: Layer| view.layout.shapes().iter().filter(|s| s.layer == layer).map(|s| s.rect).collect::<Vec<_>>();
+    let of = |layer: Layer| {
+        view.layout
+            .shapes()
+            .iter()
+            .filter(|s| s.layer == layer)
+            .map(|s| s.rect)
+            .collect::<Vec<_>>()
+    };
     let capm = of(Layer::Capm);
     assert_eq!(capm.len(), 1);
     assert_eq!((capm[0].width(), capm[0].height()), (5000, 5000));
@@ -105,10 +144,19 @@ fn mimunit_plates_are_where_the_kit_wants_them() {
 #[test]
 fn multi_finger_transistor_is_drawn_without_a_refused_shape() {
     for kind in [MosKind::Nfet, MosKind::Pfet] {
-        for (width, fingers, side) in [(420, 1, GateSide::Top), (2000, 4, GateSide::Bottom), (5000, 2, GateSide::Top)] {
+        for (width, length, fingers, side) in [
+            (420, 150, 1, GateSide::Top),
+            (2000, 500, 4, GateSide::Bottom),
+            (5000, 155, 2, GateSide::Top),
+        ] {
             let mut cell = Cell::new("m");
-            let mos = Mos::new(kind, width, 500, fingers).unwrap();
-            let nets = MosNets { drain: "d".into(), gate: "g".into(), source: "s".into(), body: "b".into() };
+            let mos = Mos::new(kind, width, length, fingers).unwrap();
+            let nets = MosNets {
+                drain: "d".into(),
+                gate: "g".into(),
+                source: "s".into(),
+                body: "b".into(),
+            };
             let shapes = draw_mos(&mut cell, &mos, &nets, 0, 0, side).unwrap();
             assert_eq!(shapes.contacts.len(), fingers + 1);
             let poly: i64 = cell.shapes().iter().filter(|s| s.layer == Layer::Poly).count() as i64;
@@ -120,22 +168,41 @@ fn multi_finger_transistor_is_drawn_without_a_refused_shape() {
 #[test]
 fn bad_device_parameters_are_refused_with_the_reason() {
     let narrow = Mos::new(MosKind::Nfet, 415, 150, 1).unwrap_err();
-    assert!(narrow.to_string().contains("under the kit's minimum of 0.42 um"), "{narrow}");
+    assert!(
+        narrow.to_string().contains("under the kit's minimum of 0.42 um"),
+        "{narrow}"
+    );
     let short = Mos::new(MosKind::Pfet, 420, 145, 1).unwrap_err();
     assert!(short.to_string().contains("L = 0.145 um"), "{short}");
     assert!(Mos::new(MosKind::Pfet, 420, 150, 0).is_err());
     let unknown = "nfet_05v0_nvt".parse::<MosKind>().unwrap_err();
     assert!(matches!(unknown, LayoutError::Parameter(_)));
-    assert!(unknown.to_string().contains("unknown device 'nfet_05v0_nvt'"), "{unknown}");
+    assert!(
+        unknown.to_string().contains("unknown device 'nfet_05v0_nvt'"),
+        "{unknown}"
+    );
     assert_eq!("sky130_fd_pr__pfet_01v8".parse::<MosKind>().unwrap(), MosKind::Pfet);
 
     let mut params = CellParams::default();
     assert!(params.set("tgate.wn=0.41").is_ok());
     assert!(cells::all(&params).is_err());
-    let swapped = TgateParams { nmos: MosKind::Pfet, ..TgateParams::default() };
-    assert!(cells::tgate(&swapped).unwrap_err().to_string().contains("needs nfet_01v8"));
+    let swapped = TgateParams {
+        nmos: MosKind::Pfet,
+        ..TgateParams::default()
+    };
+    assert!(cells::tgate(&swapped)
+        .unwrap_err()
+        .to_string()
+        .contains("needs nfet_01v8"));
     assert!(cells::mimunit(&MimunitParams { side: 995 }).is_err());
-    for garbled in ["tgate.wn", "tgate.wn=abc", "tgate.wn=-1", "tgate.wn=0.4205", "tgate.width=1", "tgate.nmos=nfet_5v"] {
+    for garbled in [
+        "tgate.wn",
+        "tgate.wn=abc",
+        "tgate.wn=-1",
+        "tgate.wn=0.4205",
+        "tgate.width=1",
+        "tgate.nmos=nfet_5v",
+    ] {
         assert!(CellParams::default().set(garbled).is_err(), "{garbled} was accepted");
     }
 }

@@ -27,7 +27,10 @@ fn build_writes_every_view() {
             assert!(path.is_file(), "{} is missing", path.display());
         }
     }
-    let leftovers: Vec<_> = walk(&out).into_iter().filter(|p| p.to_string_lossy().contains(".tmp")).collect();
+    let leftovers: Vec<_> = walk(&out)
+        .into_iter()
+        .filter(|p| p.to_string_lossy().contains(".tmp"))
+        .collect();
     assert!(leftovers.is_empty(), "{leftovers:?}");
 }
 
@@ -60,7 +63,10 @@ fn bad_parameters_fail_with_one_line_and_write_nothing() {
         let stderr = String::from_utf8_lossy(&result.stderr);
         assert_eq!(result.status.code(), Some(2), "{name}: {stderr}");
         assert_eq!(stderr.lines().count(), 1, "{name}: {stderr}");
-        assert!(stderr.starts_with("error: ") && stderr.contains(says), "{name}: {stderr}");
+        assert!(
+            stderr.starts_with("error: ") && stderr.contains(says),
+            "{name}: {stderr}"
+        );
         assert!(!out.exists(), "{name}: {} was written", out.display());
     }
 }

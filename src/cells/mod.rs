@@ -63,4 +63,3 @@ impl CellParams {
 pub fn all(params: &CellParams) -> Result<Vec<CellView>, LayoutError> {
     Ok(vec![tgate(&params.tgate)?, mimunit(&params.mimunit)?])
 }
-

@@ -1,5 +1,7 @@
 use crate::circuit::{Description, Element, Port};
-use crate::layout::mos::{draw_mcon_pad, draw_mos, draw_tap, GateSide, Mos, MosKind, MosNets, TapKind, TAP_HALF_HEIGHT};
+use crate::layout::mos::{
+    draw_mcon_pad, draw_mos, draw_tap, GateSide, Mos, MosKind, MosNets, TapKind, TAP_HALF_HEIGHT,
+};
 use crate::layout::{Cell, Direction, LayoutError, Pin, PortUse, Rect};
 use crate::tech::{self, Layer};
 
@@ -17,12 +19,23 @@ pub struct TgateParams {
 
 impl Default for TgateParams {
     fn default() -> Self {
-        TgateParams { nmos: MosKind::Nfet, pmos: MosKind::Pfet, wn: 420, wp: 840, length: 150 }
+        TgateParams {
+            nmos: MosKind::Nfet,
+            pmos: MosKind::Pfet,
+            wn: 420,
+            wp: 840,
+            length: 150,
+        }
     }
 }
 
 fn nets(drain: &str, gate: &str, source: &str, body: &str) -> MosNets {
-    MosNets { drain: drain.into(), gate: gate.into(), source: source.into(), body: body.into() }
+    MosNets {
+        drain: drain.into(),
+        gate: gate.into(),
+        source: source.into(),
+        body: body.into(),
+    }
 }
 
 pub fn tgate(params: &TgateParams) -> Result<CellView, LayoutError> {
@@ -48,8 +61,16 @@ pub fn tgate(params: &TgateParams) -> Result<CellView, LayoutError> {
             Port::new("vss", Direction::Inout, PortUse::Ground),
         ],
         elements: vec![
-            Element::Mos { name: "MN".into(), mos: n, nets: n_nets.clone() },
-            Element::Mos { name: "MP".into(), mos: p, nets: p_nets.clone() },
+            Element::Mos {
+                name: "MN".into(),
+                mos: n,
+                nets: n_nets.clone(),
+            },
+            Element::Mos {
+                name: "MP".into(),
+                mos: p,
+                nets: p_nets.clone(),
+            },
         ],
     };
 
@@ -63,9 +84,22 @@ pub fn tgate(params: &TgateParams) -> Result<CellView, LayoutError> {
     // body taps to the left, one diffusion space away, and held far enough from the other
     // transistor that their implants keep psdm.1 and nsdm.1 across the corner
     let tap_x = -tech::DIFFTAP_SPACE.value - (tech::LICON_SIZE.value + 2 * tech::DIFF_ENCLOSE_LICON_ONE_WAY.value) / 2;
-    let clear = 2 * tech::IMPLANT_ENCLOSE_DIFF.value + tech::PSDM_SPACE.value.max(tech::NSDM_SPACE.value) + TAP_HALF_HEIGHT;
-    let ptap = draw_tap(&mut cell, TapKind::Ptap, tap_x, tech::snap(nfet.diff.cy()).min(pfet.diff.y0 - clear), "vss")?;
-    let ntap = draw_tap(&mut cell, TapKind::Ntap, tap_x, tech::snap(pfet.diff.cy()).max(nfet.diff.y1 + clear), "vdd")?;
+    let clear =
+        2 * tech::IMPLANT_ENCLOSE_DIFF.value + tech::PSDM_SPACE.value.max(tech::NSDM_SPACE.value) + TAP_HALF_HEIGHT;
+    let ptap = draw_tap(
+        &mut cell,
+        TapKind::Ptap,
+        tap_x,
+        tech::snap(nfet.diff.cy()).min(pfet.diff.y0 - clear),
+        "vss",
+    )?;
+    let ntap = draw_tap(
+        &mut cell,
+        TapKind::Ntap,
+        tap_x,
+        tech::snap(pfet.diff.cy()).max(nfet.diff.y1 + clear),
+        "vdd",
+    )?;
     let well = pfet.well.union(&ntap.well);
     let well = well.grow_xy(0, ((tech::NWELL_WIDTH.value - well.height()).max(0) + 1) / 2);
     cell.add(Layer::Nwell, well, Some("vdd"))?;
@@ -80,16 +114,31 @@ pub fn tgate(params: &TgateParams) -> Result<CellView, LayoutError> {
         let pad = draw_mcon_pad(&mut cell, strap.cx(), (nfet.diff.y1 + pfet.diff.y0) / 2, net)?;
         pads.push((*net, pad));
     }
-    pads.push(("g", draw_mcon_pad(&mut cell, nfet.gate_li.cx(), nfet.gate_li.cy(), "g")?));
-    pads.push(("gb", draw_mcon_pad(&mut cell, pfet.gate_li.cx(), pfet.gate_li.cy(), "gb")?));
+    pads.push((
+        "g",
+        draw_mcon_pad(&mut cell, nfet.gate_li.cx(), nfet.gate_li.cy(), "g")?,
+    ));
+    pads.push((
+        "gb",
+        draw_mcon_pad(&mut cell, pfet.gate_li.cx(), pfet.gate_li.cy(), "gb")?,
+    ));
     pads.push(("vss", draw_mcon_pad(&mut cell, ptap.li.cx(), ptap.li.cy(), "vss")?));
     pads.push(("vdd", draw_mcon_pad(&mut cell, ntap.li.cx(), ntap.li.cy(), "vdd")?));
 
     for (name, pad) in pads {
         let port = description.port(name).expect("every pad is a port");
-        cell.add_pin(Pin { name: name.into(), layer: Layer::Met1, rect: pad, direction: port.direction, usage: port.usage })?;
+        cell.add_pin(Pin {
+            name: name.into(),
+            layer: Layer::Met1,
+            rect: pad,
+            direction: port.direction,
+            usage: port.usage,
+        })?;
     }
     cell.to_origin();
     cell.add_boundary();
-    Ok(CellView { description, layout: cell })
+    Ok(CellView {
+        description,
+        layout: cell,
+    })
 }

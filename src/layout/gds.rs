@@ -7,11 +7,16 @@ use super::{Cell, Rect};
 
 /// Every date in the file is 2000-01-01, so that a build is the same byte for byte.
 fn fixed_date() -> NaiveDateTime {
-    NaiveDate::from_ymd_opt(2000, 1, 1).and_then(|d| d.and_hms_opt(0, 0, 0)).expect("a valid constant date")
+    NaiveDate::from_ymd_opt(2000, 1, 1)
+        .and_then(|d| d.and_hms_opt(0, 0, 0))
+        .expect("a valid constant date")
 }
 
 fn dates() -> GdsDateTimes {
-    GdsDateTimes { modified: fixed_date(), accessed: fixed_date() }
+    GdsDateTimes {
+        modified: fixed_date(),
+        accessed: fixed_date(),
+    }
 }
 
 fn coordinate(value: i64) -> i32 {
@@ -19,7 +24,12 @@ fn coordinate(value: i64) -> i32 {
 }
 
 fn boundary(layer: (i16, i16), rect: &Rect) -> GdsElement {
-    let (x0, y0, x1, y1) = (coordinate(rect.x0), coordinate(rect.y0), coordinate(rect.x1), coordinate(rect.y1));
+    let (x0, y0, x1, y1) = (
+        coordinate(rect.x0),
+        coordinate(rect.y0),
+        coordinate(rect.x1),
+        coordinate(rect.y1),
+    );
     GdsElement::GdsBoundary(GdsBoundary {
         layer: layer.0,
         datatype: layer.1,
@@ -46,7 +56,11 @@ pub fn structure(cell: &Cell) -> GdsStruct {
             }));
         }
     }
-    GdsStruct { name: cell.name.clone(), dates: dates(), elems }
+    GdsStruct {
+        name: cell.name.clone(),
+        dates: dates(),
+        elems,
+    }
 }
 
 /// A library of 1 nm database units holding the given cells.
@@ -60,7 +74,9 @@ pub fn library(name: &str, cells: &[&Cell]) -> GdsLibrary {
 
 pub fn to_bytes(library: &GdsLibrary) -> Result<Vec<u8>, String> {
     let mut bytes = Vec::new();
-    library.write(&mut bytes).map_err(|e| format!("GDS write failed: {e:?}"))?;
+    library
+        .write(&mut bytes)
+        .map_err(|e| format!("GDS write failed: {e:?}"))?;
     Ok(bytes)
 }
 

@@ -1,6 +1,6 @@
 use lef21::{
-    LefDecimal, LefForeign, LefGeometry, LefLayerGeometries, LefLibrary, LefMacro, LefMacroClass, LefPin, LefPinDirection,
-    LefPinUse, LefPoint, LefPort, LefShape,
+    LefDecimal, LefForeign, LefGeometry, LefLayerGeometries, LefLibrary, LefMacro, LefMacroClass, LefPin,
+    LefPinDirection, LefPinUse, LefPoint, LefPort, LefShape,
 };
 
 use super::{Cell, Direction, PortUse, Rect};
@@ -32,7 +32,11 @@ pub fn lef_macro(cell: &Cell) -> LefMacro {
     let bbox = cell.bbox().unwrap_or(Rect::new(0, 0, 0, 0));
     let mut lef = LefMacro::new(cell.name.as_str());
     lef.class = Some(LefMacroClass::Block { tp: None });
-    lef.foreign = Some(LefForeign { cell_name: cell.name.clone(), pt: Some(LefPoint::new(0, 0)), orient: Default::default() });
+    lef.foreign = Some(LefForeign {
+        cell_name: cell.name.clone(),
+        pt: Some(LefPoint::new(0, 0)),
+        orient: Default::default(),
+    });
     lef.origin = Some(LefPoint::new(0, 0));
     lef.size = Some((microns(bbox.x1), microns(bbox.y1)));
 
@@ -50,7 +54,10 @@ pub fn lef_macro(cell: &Cell) -> LefMacro {
         };
         lef.pins.push(LefPin {
             name: pin.name.clone(),
-            ports: vec![LefPort { class: None, layers: vec![layer_geometries(layer, &[pin.rect])] }],
+            ports: vec![LefPort {
+                class: None,
+                layers: vec![layer_geometries(layer, &[pin.rect])],
+            }],
             direction: Some(direction),
             use_: Some(usage),
             ..Default::default()
@@ -61,7 +68,10 @@ pub fn lef_macro(cell: &Cell) -> LefMacro {
     let mut layers: Vec<(&str, Vec<Rect>)> = Vec::new();
     for shape in cell.shapes() {
         let Some(name) = shape.layer.lef_name() else { continue };
-        let is_pin = cell.pins().iter().any(|p| p.layer == shape.layer && p.rect == shape.rect);
+        let is_pin = cell
+            .pins()
+            .iter()
+            .any(|p| p.layer == shape.layer && p.rect == shape.rect);
         if is_pin {
             continue;
         }
@@ -70,7 +80,10 @@ pub fn lef_macro(cell: &Cell) -> LefMacro {
             None => layers.push((name, vec![shape.rect])),
         }
     }
-    lef.obs = layers.iter().map(|(name, rects)| layer_geometries(name, rects)).collect();
+    lef.obs = layers
+        .iter()
+        .map(|(name, rects)| layer_geometries(name, rects))
+        .collect();
     lef
 }
 

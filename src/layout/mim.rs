@@ -32,7 +32,9 @@ impl Mim {
                 )));
             }
             if side % tech::GRID_NM != 0 {
-                return Err(LayoutError::Parameter(format!("cap_mim_m3_1: side {side} nm is off the 5 nm grid")));
+                return Err(LayoutError::Parameter(format!(
+                    "cap_mim_m3_1: side {side} nm is off the 5 nm grid"
+                )));
             }
         }
         Ok(())
@@ -47,7 +49,14 @@ pub struct MimShapes {
 }
 
 /// Draws the capacitor with the capm's lower-left corner at (x, y).
-pub fn draw_mim(cell: &mut Cell, mim: &Mim, top_net: &str, bottom_net: &str, x: i64, y: i64) -> Result<MimShapes, LayoutError> {
+pub fn draw_mim(
+    cell: &mut Cell,
+    mim: &Mim,
+    top_net: &str,
+    bottom_net: &str,
+    x: i64,
+    y: i64,
+) -> Result<MimShapes, LayoutError> {
     mim.check()?;
     let capm = Rect::new(x, y, x + mim.width, y + mim.length);
     let bottom = capm.grow(tech::M3_ENCLOSE_CAPM.value);
@@ -70,5 +79,9 @@ pub fn draw_mim(cell: &mut Cell, mim: &Mim, top_net: &str, bottom_net: &str, x: 
             cell.add(Layer::Via3, Rect::new(vx, vy, vx + via, vy + via), Some(top_net))?;
         }
     }
-    Ok(MimShapes { capm, top: capm, bottom })
+    Ok(MimShapes {
+        capm,
+        top: capm,
+        bottom,
+    })
 }

@@ -24,12 +24,22 @@ pub struct Rect {
 impl Rect {
     /// A rectangle from two corners in any order.
     pub fn new(xa: i64, ya: i64, xb: i64, yb: i64) -> Rect {
-        Rect { x0: xa.min(xb), y0: ya.min(yb), x1: xa.max(xb), y1: ya.max(yb) }
+        Rect {
+            x0: xa.min(xb),
+            y0: ya.min(yb),
+            x1: xa.max(xb),
+            y1: ya.max(yb),
+        }
     }
 
     /// A rectangle of the given size centred on (cx, cy).
     pub fn centred(cx: i64, cy: i64, width: i64, height: i64) -> Rect {
-        Rect::new(cx - width / 2, cy - height / 2, cx - width / 2 + width, cy - height / 2 + height)
+        Rect::new(
+            cx - width / 2,
+            cy - height / 2,
+            cx - width / 2 + width,
+            cy - height / 2 + height,
+        )
     }
 
     pub fn width(&self) -> i64 {
@@ -65,7 +75,12 @@ impl Rect {
     }
 
     pub fn union(&self, other: &Rect) -> Rect {
-        Rect::new(self.x0.min(other.x0), self.y0.min(other.y0), self.x1.max(other.x1), self.y1.max(other.y1))
+        Rect::new(
+            self.x0.min(other.x0),
+            self.y0.min(other.y0),
+            self.x1.max(other.x1),
+            self.y1.max(other.y1),
+        )
     }
 
     /// True when the two share area or an edge, so that they merge into one shape.
@@ -85,7 +100,9 @@ impl Rect {
     }
 
     fn on_grid(&self) -> bool {
-        [self.x0, self.y0, self.x1, self.y1].iter().all(|v| v.rem_euclid(GRID_NM) == 0)
+        [self.x0, self.y0, self.x1, self.y1]
+            .iter()
+            .all(|v| v.rem_euclid(GRID_NM) == 0)
     }
 }
 
@@ -136,13 +153,42 @@ pub struct Pin {
 
 #[derive(Debug, Clone, PartialEq, Eq)]
 pub enum LayoutError {
-    OffGrid { layer: Layer, rect: Rect },
-    Narrow { layer: Layer, rect: Rect, rule: &'static str, min_nm: i64 },
-    CutSize { layer: Layer, rect: Rect, rule: &'static str, size_nm: i64 },
-    Close { layer: Layer, a: Rect, b: Rect, rule: &'static str, min_nm: i64 },
-    Short { layer: Layer, rect: Rect, nets: (String, String) },
-    PinLayer { name: String, layer: Layer },
-    PinUncovered { name: String, rect: Rect },
+    OffGrid {
+        layer: Layer,
+        rect: Rect,
+    },
+    Narrow {
+        layer: Layer,
+        rect: Rect,
+        rule: &'static str,
+        min_nm: i64,
+    },
+    CutSize {
+        layer: Layer,
+        rect: Rect,
+        rule: &'static str,
+        size_nm: i64,
+    },
+    Close {
+        layer: Layer,
+        a: Rect,
+        b: Rect,
+        rule: &'static str,
+        min_nm: i64,
+    },
+    Short {
+        layer: Layer,
+        rect: Rect,
+        nets: (String, String),
+    },
+    PinLayer {
+        name: String,
+        layer: Layer,
+    },
+    PinUncovered {
+        name: String,
+        rect: Rect,
+    },
     Parameter(String),
 }
 
@@ -150,13 +196,29 @@ impl fmt::Display for LayoutError {
     fn fmt(&self, f: &mut fmt::Formatter<'_>) -> fmt::Result {
         match self {
             LayoutError::OffGrid { layer, rect } => write!(f, "{layer} shape {rect} is off the 5 nm grid"),
-            LayoutError::Narrow { layer, rect, rule, min_nm } => {
+            LayoutError::Narrow {
+                layer,
+                rect,
+                rule,
+                min_nm,
+            } => {
                 write!(f, "{layer} shape {rect} is narrower than {rule} ({min_nm} nm)")
             }
-            LayoutError::CutSize { layer, rect, rule, size_nm } => {
+            LayoutError::CutSize {
+                layer,
+                rect,
+                rule,
+                size_nm,
+            } => {
                 write!(f, "{layer} cut {rect} is not the {size_nm} nm square of {rule}")
             }
-            LayoutError::Close { layer, a, b, rule, min_nm } => {
+            LayoutError::Close {
+                layer,
+                a,
+                b,
+                rule,
+                min_nm,
+            } => {
                 write!(f, "{layer} shapes {a} and {b} are closer than {rule} ({min_nm} nm)")
             }
             LayoutError::Short { layer, rect, nets } => {
@@ -182,7 +244,11 @@ pub struct Cell {
 
 impl Cell {
     pub fn new(name: &str) -> Cell {
-        Cell { name: name.to_string(), shapes: Vec::new(), pins: Vec::new() }
+        Cell {
+            name: name.to_string(),
+            shapes: Vec::new(),
+            pins: Vec::new(),
+        }
     }
 
     pub fn shapes(&self) -> &[Shape] {
@@ -205,12 +271,22 @@ impl Cell {
         }
         if let Some(cut) = layer.cut_size() {
             if rect.width() != cut.value || rect.height() != cut.value {
-                return Err(LayoutError::CutSize { layer, rect, rule: cut.name, size_nm: cut.value });
+                return Err(LayoutError::CutSize {
+                    layer,
+                    rect,
+                    rule: cut.name,
+                    size_nm: cut.value,
+                });
             }
         }
         if let Some(min) = layer.min_width() {
             if rect.width() < min.value || rect.height() < min.value {
-                return Err(LayoutError::Narrow { layer, rect, rule: min.name, min_nm: min.value });
+                return Err(LayoutError::Narrow {
+                    layer,
+                    rect,
+                    rule: min.name,
+                    min_nm: min.value,
+                });
             }
         }
         if let Some(net) = net {
@@ -230,24 +306,40 @@ impl Cell {
                     && other.rect.distance(&rect) < space.value as f64
             });
             if let Some(other) = close {
-                return Err(LayoutError::Close { layer, a: other.rect, b: rect, rule: space.name, min_nm: space.value });
+                return Err(LayoutError::Close {
+                    layer,
+                    a: other.rect,
+                    b: rect,
+                    rule: space.name,
+                    min_nm: space.value,
+                });
             }
         }
-        self.shapes.push(Shape { layer, rect, net: net.map(str::to_string) });
+        self.shapes.push(Shape {
+            layer,
+            rect,
+            net: net.map(str::to_string),
+        });
         Ok(())
     }
 
     /// Adds a port. Its pin must lie on metal of the same layer already drawn for its net.
     pub fn add_pin(&mut self, pin: Pin) -> Result<(), LayoutError> {
         if pin.layer.pin().is_none() {
-            return Err(LayoutError::PinLayer { name: pin.name, layer: pin.layer });
+            return Err(LayoutError::PinLayer {
+                name: pin.name,
+                layer: pin.layer,
+            });
         }
         let covered = self
             .shapes
             .iter()
             .any(|s| s.layer == pin.layer && s.net.as_deref() == Some(pin.name.as_str()) && s.rect.contains(&pin.rect));
         if !covered {
-            return Err(LayoutError::PinUncovered { name: pin.name, rect: pin.rect });
+            return Err(LayoutError::PinUncovered {
+                name: pin.name,
+                rect: pin.rect,
+            });
         }
         self.pins.push(pin);
         Ok(())
@@ -272,7 +364,11 @@ impl Cell {
     /// Draws the placement boundary over the bounding box.
     pub fn add_boundary(&mut self) {
         if let Some(bbox) = self.bbox() {
-            self.shapes.push(Shape { layer: Layer::Boundary, rect: bbox, net: None });
+            self.shapes.push(Shape {
+                layer: Layer::Boundary,
+                rect: bbox,
+                net: None,
+            });
         }
     }
 }

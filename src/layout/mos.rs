@@ -72,7 +72,12 @@ pub struct Mos {
 
 impl Mos {
     pub fn new(kind: MosKind, width: i64, length: i64, fingers: usize) -> Result<Mos, LayoutError> {
-        let mos = Mos { kind, width, length, fingers };
+        let mos = Mos {
+            kind,
+            width,
+            length,
+            fingers,
+        };
         mos.check()?;
         Ok(mos)
     }
@@ -129,7 +134,14 @@ const LICON: i64 = tech::LICON_SIZE.value;
 
 /// Draws the transistor with its diffusion's lower-left corner at (x, y): vertical poly
 /// fingers, a contact column between and beside them, and the gate contact bar on `side`.
-pub fn draw_mos(cell: &mut Cell, mos: &Mos, nets: &MosNets, x: i64, y: i64, side: GateSide) -> Result<MosShapes, LayoutError> {
+pub fn draw_mos(
+    cell: &mut Cell,
+    mos: &Mos,
+    nets: &MosNets,
+    x: i64,
+    y: i64,
+    side: GateSide,
+) -> Result<MosShapes, LayoutError> {
     mos.check()?;
     let end = tech::LICON_SPACE_GATE.value + LICON + tech::DIFF_ENCLOSE_LICON_ONE_WAY.value;
     let inner = 2 * tech::LICON_SPACE_GATE.value + LICON;
@@ -144,7 +156,8 @@ pub fn draw_mos(cell: &mut Cell, mos: &Mos, nets: &MosNets, x: i64, y: i64, side
     let gates: Vec<i64> = (0..fingers).map(|i| x + end + i * (mos.length + inner)).collect();
 
     // source and drain contacts, kept far enough inside the diffusion that their li ends
-    // there and stays clear of the gate contact's li
+    // there and stays clear of the gate contact's li; the 5 nm beyond li.5 keeps a
+    // one-contact strip above li.6's area
     let pitch = LICON + tech::LICON_SPACE.value;
     let li_end = tech::LI_ENCLOSE_LICON_ONE_WAY.value + 5;
     let rows = ((mos.width - 2 * li_end - LICON) / pitch + 1).max(1);
@@ -157,7 +170,11 @@ pub fn draw_mos(cell: &mut Cell, mos: &Mos, nets: &MosNets, x: i64, y: i64, side
         let net = if index % 2 == 0 { &nets.source } else { &nets.drain };
         for row in 0..rows {
             let cy = first + row * pitch;
-            cell.add(Layer::Licon, Rect::new(*column, cy, column + LICON, cy + LICON), Some(net))?;
+            cell.add(
+                Layer::Licon,
+                Rect::new(*column, cy, column + LICON, cy + LICON),
+                Some(net),
+            )?;
         }
         let strip = Rect::new(*column, first - li_end, column + LICON, first + span + li_end);
         cell.add(Layer::Li, strip, Some(net))?;
@@ -173,7 +190,7 @@ pub fn draw_mos(cell: &mut Cell, mos: &Mos, nets: &MosNets, x: i64, y: i64, side
     let licons: Vec<Rect> = gates
         .iter()
         .map(|g| {
-            let cx = g + mos.length / 2;
+            let cx = tech::snap(g + mos.length / 2);
             Rect::new(cx - LICON / 2, licon_y0, cx - LICON / 2 + LICON, licon_y1)
         })
         .collect();
@@ -199,11 +216,17 @@ pub fn draw_mos(cell: &mut Cell, mos: &Mos, nets: &MosNets, x: i64, y: i64, side
     }
     let npc = Rect::new(span_x0, licon_y0, span_x1, licon_y1).grow(tech::NPC_ENCLOSE_POLY_LICON.value);
     cell.add(Layer::Npc, npc, None)?;
+    // 15 nm above and below lifts a one-contact gate pad over li.6's area
     let gate_li = Rect::new(span_x0, licon_y0, span_x1, licon_y1).grow_xy(tech::LI_ENCLOSE_LICON_ONE_WAY.value, 15);
     cell.add(Layer::Li, gate_li, Some(&nets.gate))?;
 
     let well = diff.grow(tech::NWELL_ENCLOSE_PDIFF.value);
-    Ok(MosShapes { diff, contacts, gate_li, well })
+    Ok(MosShapes {
+        diff,
+        contacts,
+        gate_li,
+        well,
+    })
 }
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
@@ -239,7 +262,11 @@ pub fn draw_tap(cell: &mut Cell, kind: TapKind, cx: i64, cy: i64, net: &str) -> 
     cell.add(Layer::Licon, Rect::centred(cx, cy, LICON, LICON), Some(net))?;
     let li = Rect::centred(cx, cy, LICON, LICON + 2 * (tech::LI_ENCLOSE_LICON_ONE_WAY.value + 5));
     cell.add(Layer::Li, li, Some(net))?;
-    Ok(TapShapes { tap, li, well: tap.grow(tech::NWELL_ENCLOSE_NTAP.value) })
+    Ok(TapShapes {
+        tap,
+        li,
+        well: tap.grow(tech::NWELL_ENCLOSE_NTAP.value),
+    })
 }
 
 /// Draws an mcon and a met1 pad centred on (cx, cy) over li that the caller has drawn.

@@ -2,7 +2,10 @@ use super::*;
 use crate::tech::Layer;
 
 fn layers_with_width() -> Vec<(Layer, i64)> {
-    Layer::ALL.iter().filter_map(|layer| layer.min_width().map(|rule| (*layer, rule.value))).collect()
+    Layer::ALL
+        .iter()
+        .filter_map(|layer| layer.min_width().map(|rule| (*layer, rule.value)))
+        .collect()
 }
 
 /// A square that the layer accepts on its own: a cut at its size, else 4 times its width.
@@ -27,8 +30,12 @@ fn width_just_under_each_minimum_is_refused() {
             min - 5
         );
         let short = Rect::new(0, 0, 4 * min, min - 5);
-        assert!(matches!(cell.add(layer, short, None), Err(LayoutError::Narrow { .. })), "{layer} accepted a short shape");
-        cell.add(layer, Rect::new(0, 0, min, 4 * min), None).unwrap_or_else(|e| panic!("{layer} at its minimum: {e}"));
+        assert!(
+            matches!(cell.add(layer, short, None), Err(LayoutError::Narrow { .. })),
+            "{layer} accepted a short shape"
+        );
+        cell.add(layer, Rect::new(0, 0, min, 4 * min), None)
+            .unwrap_or_else(|e| panic!("{layer} at its minimum: {e}"));
     }
 }
 
@@ -39,7 +46,10 @@ fn cut_of_any_other_size_is_refused() {
         let mut cell = Cell::new("t");
         for (w, h) in [(size - 5, size), (size, size + 5), (size + 5, size + 5)] {
             assert!(
-                matches!(cell.add(layer, Rect::new(0, 0, w, h), None), Err(LayoutError::CutSize { .. })),
+                matches!(
+                    cell.add(layer, Rect::new(0, 0, w, h), None),
+                    Err(LayoutError::CutSize { .. })
+                ),
                 "{layer} accepted a {w} x {h} cut"
             );
         }
@@ -83,14 +93,20 @@ fn corner_to_corner_space_is_euclidean() {
 fn diff_and_tap_keep_difftap_space() {
     let mut cell = Cell::new("t");
     cell.add(Layer::Diff, Rect::new(0, 0, 600, 600), None).unwrap();
-    assert!(matches!(cell.add(Layer::Tap, Rect::new(865, 0, 1465, 600), None), Err(LayoutError::Close { .. })));
+    assert!(matches!(
+        cell.add(Layer::Tap, Rect::new(865, 0, 1465, 600), None),
+        Err(LayoutError::Close { .. })
+    ));
     cell.add(Layer::Tap, Rect::new(870, 0, 1470, 600), None).unwrap();
 }
 
 #[test]
 fn off_grid_shape_is_refused() {
     let mut cell = Cell::new("t");
-    assert!(matches!(cell.add(Layer::Met1, Rect::new(0, 0, 502, 500), None), Err(LayoutError::OffGrid { .. })));
+    assert!(matches!(
+        cell.add(Layer::Met1, Rect::new(0, 0, 502, 500), None),
+        Err(LayoutError::OffGrid { .. })
+    ));
 }
 
 #[test]
@@ -98,7 +114,10 @@ fn touching_shapes_of_two_nets_are_a_short() {
     let mut cell = Cell::new("t");
     cell.add(Layer::Met1, Rect::new(0, 0, 500, 500), Some("a")).unwrap();
     cell.add(Layer::Met1, Rect::new(500, 0, 1000, 500), Some("a")).unwrap();
-    assert!(matches!(cell.add(Layer::Met1, Rect::new(1000, 0, 1500, 500), Some("b")), Err(LayoutError::Short { .. })));
+    assert!(matches!(
+        cell.add(Layer::Met1, Rect::new(1000, 0, 1500, 500), Some("b")),
+        Err(LayoutError::Short { .. })
+    ));
     cell.add(Layer::Met2, Rect::new(1000, 0, 1500, 500), Some("b")).unwrap();
 }
 
@@ -117,7 +136,8 @@ fn pin_must_lie_on_its_own_metal() {
     assert!(cell.add_pin(pin("a", Layer::Met1, Rect::new(0, 0, 505, 500))).is_err());
     assert!(cell.add_pin(pin("a", Layer::Met2, Rect::new(0, 0, 500, 500))).is_err());
     assert!(cell.add_pin(pin("a", Layer::Poly, Rect::new(0, 0, 500, 500))).is_err());
-    cell.add_pin(pin("a", Layer::Met1, Rect::new(100, 100, 400, 400))).unwrap();
+    cell.add_pin(pin("a", Layer::Met1, Rect::new(100, 100, 400, 400)))
+        .unwrap();
 }
 
 #[test]
