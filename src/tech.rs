@@ -236,8 +236,8 @@ pub const NWELL_SPACE_PTAP: Rule = rule("difftap.11", 130);
 // diff and tap
 pub const DIFFTAP_WIDTH: Rule = rule("difftap.1", 150);
 pub const DIFFTAP_SPACE: Rule = rule("difftap.3", 270);
-/// The pfet_01v8 model bins start at 0.42 um and the nfet_01v8 bins at 0.36 um. One
-/// minimum serves both, so that a switch can be drawn with either device at its narrowest.
+/// The pfet_01v8 model bins start at 0.42 um and the nfet_01v8 bins at 0.36 um. The
+/// generator holds both devices to 0.42 um.
 pub const MOS_WIDTH: Rule = rule("wmin of the pfet_01v8 model bins", 420);
 pub const TAP_AREA: Rule = rule("nsd.10b", 70_110);
 

@@ -206,3 +206,28 @@ fn bad_device_parameters_are_refused_with_the_reason() {
         assert!(CellParams::default().set(garbled).is_err(), "{garbled} was accepted");
     }
 }
+
+#[test]
+fn tgate_draws_at_every_width_on_the_grid_near_the_minimum() {
+    for step in 0..40 {
+        let width = 420 + 5 * step;
+        for params in [
+            TgateParams {
+                wn: width,
+                ..TgateParams::default()
+            },
+            TgateParams {
+                wp: width,
+                ..TgateParams::default()
+            },
+            TgateParams {
+                wn: width,
+                wp: width,
+                length: 155,
+                ..TgateParams::default()
+            },
+        ] {
+            cells::tgate(&params).unwrap_or_else(|e| panic!("{params:?}: {e}"));
+        }
+    }
+}

@@ -101,7 +101,7 @@ pub fn tgate(params: &TgateParams) -> Result<CellView, LayoutError> {
         "vdd",
     )?;
     let well = pfet.well.union(&ntap.well);
-    let well = well.grow_xy(0, ((tech::NWELL_WIDTH.value - well.height()).max(0) + 1) / 2);
+    let well = well.grow_xy(0, tech::on_grid((tech::NWELL_WIDTH.value - well.height()).max(0) / 2));
     cell.add(Layer::Nwell, well, Some("vdd"))?;
 
     // a and b: li straps joining the two transistors, met1 pads in the gap

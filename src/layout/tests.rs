@@ -12,7 +12,7 @@ fn layers_with_width() -> Vec<(Layer, i64)> {
 fn side(layer: Layer) -> i64 {
     match layer.cut_size() {
         Some(cut) => cut.value,
-        None => crate::tech::on_grid(layer.min_width().map_or(1000, |rule| rule.value) * 4),
+        None => layer.min_width().map_or(1000, |rule| rule.value) * 4,
     }
 }
 
