@@ -8,12 +8,11 @@ and it worked by reading and analysis only, with no circuit simulation. Findings
 second reading of the plan, also without simulation. No requirement was eased to
 fix any of them.
 
-Only the crate foundation exists so far. It contains the layout primitives and
-the tgate and mimunit cells, with their DRC, LVS, extraction and LEF through
-``signoff run``. No capacitor-ratio code, OTA, CMFB, biquad, bench or Python
-model exists yet, so none of the tests and runs below has been built. Each
-finding stays open in signoff/pending, under the keys given in its section,
-until the part of the work that carries its test is built.
+The crate so far contains the layout primitives, the tgate and mimunit cells
+with their DRC, LVS, extraction and LEF through ``signoff run``, and the
+capacitor-ratio search with its z-domain model. No OTA, CMFB, biquad or bench
+exists yet. Each finding stays open in signoff/pending, under the keys given in
+its section, until the part of the work that carries its test is built.
 
 .. list-table::
    :header-rows: 1
@@ -53,7 +52,7 @@ until the part of the work that carries its test is built.
      - the capacitor search ignores the centre gain
      - the tool silently misses the specified gain
      - z-domain tests over a set of specifications
-     - open, not built
+     - closed by the ratio search and its tests
    * - 7
      - OA1 clips for specifications other than the acceptance case
      - the tool silently accepts a clipping design
@@ -91,7 +90,8 @@ budget of the plan had been stated at 1.8 V only.
 -------------------------
 
 Q is proportional to 1/C3, and C3 equals C4 for 0 dB. In the acceptance design
-(C3 = 35 units) one unit less gives Q = 5.15 and +0.26 dB, and in a 19-unit
+(C3 = 35 units) one unit less gives Q = 5.15 and +0.26 dB, as the z-domain
+model's test ``test_q_and_gain_stay_inside_their_rows`` holds, and in a 19-unit
 design it gives Q = 5.29 and +0.47 dB. Both stay inside the Q row (4.5 to 5.5)
 and the gain row. No whole-unit design within 1 % on f0 has fewer than 13 C3
 units, and none has a faulted Q above 5.4. A 9-unit design, which would expose
@@ -173,19 +173,32 @@ more before the build is counted, against a limit of 60 minutes.
 --------------------------------------
 
 C2 was taken from the s-domain formula, and the search held only f0 and Q. The
-z-domain damping raises the centre gain, and the error grows with f0/fc and
-with 1/Q. It reached 0.36 dB for a 5 kHz, Q = 5 design and 0.93 dB for a
-10 kHz, Q = 5 design, with no error raised. The acceptance case passed only
-by cancellation.
+review gave gain errors of 0.56 dB for a 1 kHz, Q = 0.707 design, 0.36 dB for
+a 5 kHz, Q = 5 design and 0.93 dB for a 10 kHz, Q = 5 design, with no error
+raised.
+
+On the exact transfer function of the plan's phase table these figures did
+not come out. The ideal s-domain design misses f0 by +2.35 %, +2.06 % and
++5.28 % for the three cases, and the gain at the specified f0 by 0.00,
+−0.06 and −0.53 dB. The Rust test
+``s_domain_formulas_miss_where_the_search_meets`` holds these figures. The
+finding stands all the same, because each of the three designs misses the
+search's tolerances.
 
 :Severity: The tool silently misses the specified gain.
 :Fix: C2 is solved from the centre gain on the exact transfer function. A
    whole-unit rounding is accepted only within 0.05 dB, and the z-domain test
    checks the gain as well as f0 and Q.
-:Covered by: The z-domain tests over a set of specifications in tests/cases/,
-   in the part "capacitor ratios and the z-domain model".
-:State: Not built. sizer:zdomain-model and sizer:zdomain-cases stay open in
-   signoff/pending until that part is built.
+:Covered by: The Rust tests ``acceptance_design``,
+   ``every_response_meets_its_specification``,
+   ``tolerances_hold_exactly_at_their_edges`` and
+   ``s_domain_formulas_miss_where_the_search_meets``; ``make acceptance``,
+   which runs the z-domain model on the default design and holds its gain
+   within 0.1 dB of the specification and of the tool; and ``make cases``,
+   which does the same for the ten specifications in tests/cases.
+:State: Closed. The search holds the gain within 0.05 dB, and the model
+   agrees with the tool on all eleven designs to every printed digit
+   (``make acceptance`` and ``make cases`` on 2026-12-24).
 
 7. OA1 swing for other specifications
 -------------------------------------
@@ -209,8 +222,9 @@ design and still passes. A check against the true swing would refuse every
    "Time Multiplexed Switched Capacitor Filters", Section 4.2.1, on which the
    shared Cw of the time-multiplexed variant relies.
 :Covered by: The swing check in the part "OTA sizing and the ota bench", fed by
-   the V1 peak from the capacitor search of "capacitor ratios and the z-domain
-   model".
+   the V1 peak from the capacitor search. The search exists, but it does not
+   compute the V1 peak yet, and it accepts the Q = 10 case (tests/cases,
+   bp1k_q10).
 :State: Found by reading and not simulated. It will be checked by the shortest
    simulation that shows it when its part is built. sizer:v1-swing stays open
    in signoff/pending until then.

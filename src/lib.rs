@@ -1,5 +1,7 @@
 pub mod cells;
 pub mod circuit;
 pub mod layout;
+pub mod ratios;
+pub mod spec;
 pub mod tech;
 pub mod views;

@@ -3,7 +3,8 @@ use std::process::ExitCode;
 
 use clap::{Parser, Subcommand};
 
-use kabquadsizer::{cells, views};
+use kabquadsizer::ratios::{self, SearchError};
+use kabquadsizer::{cells, spec, views};
 
 #[derive(Parser)]
 #[command(
@@ -26,6 +27,14 @@ enum Command {
         /// Override a cell parameter, such as tgate.wn=0.5 (microns)
         #[arg(long = "set", value_name = "KEY=VALUE")]
         set: Vec<String>,
+    },
+    /// Size the capacitors of a specification in whole units and write <design>/ratios.toml
+    Ratios {
+        /// Specification file, such as designs/bp1k.toml
+        spec: PathBuf,
+        /// Folder that receives <design>/ratios.toml
+        #[arg(long, default_value = "build")]
+        out: PathBuf,
     },
 }
 
@@ -63,5 +72,50 @@ fn main() -> ExitCode {
             }
             ExitCode::SUCCESS
         }
+        Command::Ratios { spec, out } => ratios_command(&spec, &out),
     }
+}
+
+fn ratios_command(path: &std::path::Path, out: &std::path::Path) -> ExitCode {
+    let spec = match spec::read(path) {
+        Ok(spec) => spec,
+        Err(error) => {
+            eprintln!("error: {error}");
+            return ExitCode::from(2);
+        }
+    };
+    let design = match ratios::search(&spec) {
+        Ok(design) => design,
+        Err(SearchError::NoDesign { closest }) => {
+            let closest = match closest {
+                Some(design) => format!(
+                    ", the closest rounding has {} units and gives f0 {:.2} Hz, Q {:.4} and {:+.3} dB",
+                    design.total(),
+                    design.figures.f0_hz,
+                    design.figures.q,
+                    design.figures.gain_db
+                ),
+                None => String::new(),
+            };
+            eprintln!(
+                "error: {}: no whole-unit design of at most {} units meets f0 and Q within {} % and the gain within {} dB{closest}",
+                spec.design,
+                ratios::MAX_TOTAL_UNITS,
+                100.0 * ratios::F0_TOLERANCE,
+                ratios::GAIN_TOLERANCE_DB
+            );
+            return ExitCode::from(1);
+        }
+    };
+    let view = views::View {
+        path: PathBuf::from(&spec.design).join("ratios.toml"),
+        bytes: ratios::ratios_toml(&spec, &design).into_bytes(),
+    };
+    if let Err(error) = views::write(out, std::slice::from_ref(&view)) {
+        eprintln!("error: writing into {}: {error}", out.display());
+        return ExitCode::from(1);
+    }
+    print!("{}", ratios::table(&spec, &design));
+    println!("{}", out.join(&view.path).display());
+    ExitCode::SUCCESS
 }

@@ -70,3 +70,91 @@ fn bad_parameters_fail_with_one_line_and_write_nothing() {
         assert!(!out.exists(), "{name}: {} was written", out.display());
     }
 }
+
+fn ratios(spec: &std::path::Path, out: &PathBuf) -> std::process::Output {
+    Command::new(env!("CARGO_BIN_EXE_kabquadsizer"))
+        .arg("ratios")
+        .arg(spec)
+        .arg("--out")
+        .arg(out)
+        .output()
+        .expect("the binary runs")
+}
+
+/// The text that a case's first line says its error must contain, between quotes.
+fn expected_error(case: &std::path::Path) -> String {
+    let text = std::fs::read_to_string(case).unwrap();
+    let first = text.lines().next().unwrap();
+    let quoted: Vec<&str> = first.split('\'').collect();
+    assert_eq!(quoted.len(), 3, "{}: first line names no quoted text", case.display());
+    quoted[1].to_string()
+}
+
+fn cases(folder: &str) -> Vec<PathBuf> {
+    let mut found: Vec<PathBuf> = std::fs::read_dir(PathBuf::from(env!("CARGO_MANIFEST_DIR")).join(folder))
+        .unwrap()
+        .map(|entry| entry.unwrap().path())
+        .filter(|path| path.extension().is_some_and(|extension| extension == "toml"))
+        .collect();
+    found.sort();
+    assert!(!found.is_empty(), "no cases in {folder}");
+    found
+}
+
+#[test]
+fn ratios_writes_the_default_design() {
+    let out = scratch("ratios");
+    let spec = PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("designs/bp1k.toml");
+    let result = ratios(&spec, &out);
+    let stdout = String::from_utf8_lossy(&result.stdout);
+    assert!(result.status.success(), "{}", String::from_utf8_lossy(&result.stderr));
+    assert!(stdout.contains("C2             80"), "{stdout}");
+    assert!(stdout.contains("total         163"), "{stdout}");
+    let written = std::fs::read_to_string(out.join("bp1k/ratios.toml")).unwrap();
+    assert!(written.starts_with("# bp1k: written by kabquadsizer ratios from "));
+    let leftovers: Vec<_> = walk(&out)
+        .into_iter()
+        .filter(|p| p.to_string_lossy().contains(".tmp"))
+        .collect();
+    assert!(leftovers.is_empty(), "{leftovers:?}");
+}
+
+#[test]
+fn bad_specifications_fail_with_one_line_and_write_nothing() {
+    for case in cases("tests/cases/bad") {
+        let name = case.file_stem().unwrap().to_string_lossy().to_string();
+        let out = scratch(&format!("bad-spec-{name}"));
+        let result = ratios(&case, &out);
+        let stderr = String::from_utf8_lossy(&result.stderr);
+        assert_eq!(result.status.code(), Some(2), "{name}: {stderr}");
+        assert_eq!(stderr.lines().count(), 1, "{name}: {stderr}");
+        assert!(stderr.starts_with("error: "), "{name}: {stderr}");
+        assert!(stderr.contains(&expected_error(&case)), "{name}: {stderr}");
+        assert!(result.stdout.is_empty(), "{name}");
+        assert!(!out.exists(), "{name}: {} was written", out.display());
+    }
+}
+
+#[test]
+fn a_missing_specification_fails_and_writes_nothing() {
+    let out = scratch("missing-spec");
+    let result = ratios(&out.join("absent.toml"), &out);
+    let stderr = String::from_utf8_lossy(&result.stderr);
+    assert_eq!(result.status.code(), Some(2), "{stderr}");
+    assert!(stderr.contains("cannot be read"), "{stderr}");
+    assert!(!out.exists());
+}
+
+#[test]
+fn specifications_with_no_design_fail_and_write_nothing() {
+    for case in cases("tests/cases/refused") {
+        let name = case.file_stem().unwrap().to_string_lossy().to_string();
+        let out = scratch(&format!("refused-{name}"));
+        let result = ratios(&case, &out);
+        let stderr = String::from_utf8_lossy(&result.stderr);
+        assert_eq!(result.status.code(), Some(1), "{name}: {stderr}");
+        assert_eq!(stderr.lines().count(), 1, "{name}: {stderr}");
+        assert!(stderr.contains(&expected_error(&case)), "{name}: {stderr}");
+        assert!(!out.exists(), "{name}: {} was written", out.display());
+    }
+}

@@ -6,6 +6,10 @@ pub const MODEL: &str = "sky130_fd_pr__cap_mim_m3_1";
 /// Longest side of a single capm rectangle that the generator draws.
 pub const SIDE_MAX_NM: i64 = 30_000;
 
+// nominal model values of cap_mim_m3_1 (sw_cap_mim_ca and sw_cap_mim_dw)
+const AREA_FF_PER_UM2: f64 = 2.0;
+const SIDE_GROWTH_UM: f64 = 0.15;
+
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub struct Mim {
     /// capm width and length, in nm
@@ -38,6 +42,14 @@ impl Mim {
             }
         }
         Ok(())
+    }
+
+    /// Capacitance at the kit's nominal corner, in fF. The model grows each side by
+    /// sw_cap_mim_dw before it applies the area capacitance.
+    pub fn nominal_ff(&self) -> f64 {
+        let width = self.width as f64 / 1000.0 + SIDE_GROWTH_UM;
+        let length = self.length as f64 / 1000.0 + SIDE_GROWTH_UM;
+        AREA_FF_PER_UM2 * width * length
     }
 }
 

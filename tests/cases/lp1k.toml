@@ -1,0 +1,6 @@
+response = "lowpass"
+f0_hz = 1000
+q = 0.707
+gain_db = 0
+clock_hz = 100000
+unit_side_um = 5

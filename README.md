@@ -2,18 +2,24 @@
 
 kabquadsizer sizes a fully differential, stray-insensitive switched-capacitor biquad on SKY130. It takes a biquad specification (f0, Q, centre gain and clock) and is to return the capacitor ratios in whole MIM units, an OTA with its switched-capacitor CMFB, and the SPICE netlist, GDS and LEF of every cell, all drawn from one typed description of each cell. The devices are nfet_01v8, pfet_01v8 and cap_mim_m3_1 from the sky130A PDK.
 
-The tool is built in parts. At present it draws the transmission gate and the MIM unit capacitor and takes both through DRC, LVS, extraction and the LEF check. Every part that is not built yet, and every specification row that no bench measures yet, is listed in `signoff/pending` with its reason.
+The tool is built in parts. At present it sizes the capacitor ratios of a specification in whole units, draws the transmission gate and the MIM unit capacitor, and takes both cells through DRC, LVS, extraction and the LEF check. Every part that is not built yet, and every specification row that no bench measures yet, is listed in `signoff/pending` with its reason.
 
 ## Use
 
 ```
-make         # builds every view of every cell into build/, and the documents
-make check   # runs the Rust tests and then signoff on what was just built
+make         # builds every view of every cell, the ratios of designs/bp1k.toml and the documents into build/
+make check   # runs the Rust and Python tests, the z-domain checks, and then signoff on what was just built
 ```
 
-`make check` is the test command that CI runs, through `.ci/run`. It fails when signoff fails.
+Both commands create `.venv` and install `requirements.txt` into it on first use. `make check` is the test command that CI runs, through `.ci/run`. It fails when signoff fails.
 
 The binary can also be run on its own.
+
+```
+kabquadsizer ratios SPEC [--out DIR]
+```
+
+It prints the capacitor table of the specification file SPEC, in units and fF for one half of the differential circuit, with the exact f0, Q and gain of the whole-unit design, and writes `<design>/ratios.toml` under DIR (build by default). The design is named after the file's stem. doc/ratios.rst gives the transfer function, the search and the keys of the specification file. A bad specification gets one error line naming the key and exit status 2. A specification that no design within the unit limit meets gets one error line and exit status 1. Neither writes anything.
 
 ```
 kabquadsizer build [--out DIR] [--set KEY=VALUE]...
@@ -40,6 +46,16 @@ It writes `spice/`, `gds/` and `lef/` under DIR (build by default). Every view i
 | mimunit | top | met4 | top plate, to the virtual-ground side |
 | | bot | met3 | bottom plate |
 
+## Checks
+
+| command | what it holds |
+|---|---|
+| `make test` | the Rust unit and command-line tests, and the Python tests of `model/` |
+| `make acceptance` | the z-domain model in `model/`, written apart from the Rust code, agrees with `build/bp1k/ratios.toml` and with its specification on f0 and Q within 1 % and on the gain within 0.1 dB |
+| `make cases` | the same for every specification in `tests/cases/`; a case listed in `signoff/pending` as `sizer:zdomain-case:NAME` is a known miss |
+
+`tests/cases/bad/` and `tests/cases/refused/` hold specifications that must be refused, each with the text of its error line in its first line.
+
 The committed netlists in `spice/` and abstracts in `lef/` are written by `kabquadsizer build` and say so in their first line. Signoff holds them equal to a fresh build, so they are regenerated with `make` and committed, never edited. GDS stays in build/.
 
 ## Sign-off
@@ -50,12 +66,12 @@ The project is signed off by `signoff`, a tool that this machine provides and th
 
 | tool | used for | version on this machine |
 |---|---|---|
-| Rust (cargo) | the crate, with gds21 0.2, lef21 0.2 and clap 4 | 1.95 |
+| Rust (cargo) | the crate, with gds21 0.2, lef21 0.2, clap 4 and toml 0.5 | 1.95 |
 | signoff | sign-off | 1.6c |
 | Magic | DRC and extraction, through signoff | 8.3.629 |
 | netgen | LVS, through signoff | 1.5.321 |
 | KLayout | DRC with the kit's deck, through signoff | 0.30.8 |
-| ngspice | benches, through signoff | 45 |
-| Python 3 | docutils for the documents, in `.venv` | 3.11 |
+| ngspice | benches, through signoff, and the unit-capacitance test | 45 |
+| Python 3 | docutils for the documents, numpy and scipy for the z-domain model, in `.venv` | 3.11 or 3.13 |
 
-`.ci/run` installs the Python packages of `requirements.txt` into `.venv` and any missing Debian package, and expects the PDK at `$PDK_ROOT` (sky130A).
+`.ci/run` installs any missing Debian package and runs `make check`, which installs the Python packages of `requirements.txt` into `.venv`. The PDK is expected at `$PDK_ROOT` (sky130A).
