@@ -355,14 +355,14 @@ struct Search<'a> {
     spec: &'a Specification,
     loop_gain: f64,
     damping: f64,
+    limit: u32,
     best: Option<Design>,
     closest: Option<Design>,
 }
 
 impl Search<'_> {
     fn budget(&self) -> u32 {
-        self.best
-            .map_or(MAX_TOTAL_UNITS, |best| best.total().min(MAX_TOTAL_UNITS))
+        self.best.map_or(self.limit, |best| best.total().min(self.limit))
     }
 
     fn offer(&mut self, units: [u32; 8]) {
@@ -391,6 +391,14 @@ impl Search<'_> {
         }
     }
 
+    /// C3 from Q, solved on the exact loop of the other capacitors, rounded down and up.
+    fn c3_roundings(&self, others: &Capacitors) -> Vec<u32> {
+        let Some(damping) = damping_for_q(others.loop_gain(), self.spec.q) else {
+            return Vec::new();
+        };
+        roundings(damping / Capacitors { c3: 1.0, ..*others }.damping())
+    }
+
     /// C6 from f0 and C3 from Q, each solved on the exact loop of the capacitors
     /// chosen so far. `rest` completes the units once C3 and C6 are whole.
     fn loop_capacitors(&mut self, base: Capacitors, mut rest: impl FnMut(&mut Self, Capacitors, [u32; 2])) {
@@ -404,11 +412,7 @@ impl Search<'_> {
                 c6: f64::from(c6),
                 ..base
             };
-            let Some(damping) = damping_for_q(with_c6.loop_gain(), self.spec.q) else {
-                continue;
-            };
-            let per_c3 = Capacitors { c3: 1.0, ..with_c6 }.damping();
-            for c3 in roundings(damping / per_c3) {
+            for c3 in self.c3_roundings(&with_c6) {
                 rest(
                     self,
                     Capacitors {
@@ -500,11 +504,7 @@ impl Search<'_> {
                         c4: f64::from(c4),
                         ..base
                     };
-                    let Some(damping) = damping_for_q(with_c4.loop_gain(), self.spec.q) else {
-                        continue;
-                    };
-                    let per_c3 = Capacitors { c3: 1.0, ..with_c4 }.damping();
-                    for c3 in roundings(damping / per_c3) {
+                    for c3 in self.c3_roundings(&with_c4) {
                         if !notch {
                             self.offer([0, c2, c3, c4, cw, c6, 0, cw]);
                             continue;
@@ -540,11 +540,18 @@ impl Search<'_> {
 /// Searches every whole-unit rounding for the smallest total that meets the
 /// specification, with C5 = C7 = C8 = Cw wherever they are present.
 pub fn search(spec: &Specification) -> Result<Design, SearchError> {
+    search_within(spec, MAX_TOTAL_UNITS)
+}
+
+/// The search with its own limit on the total of one half, which may not exceed
+/// MAX_TOTAL_UNITS.
+pub fn search_within(spec: &Specification, limit: u32) -> Result<Design, SearchError> {
     let (loop_gain, damping) = target_loop(spec.f0_hz, spec.q, spec.clock_hz);
     let mut search = Search {
         spec,
         loop_gain,
         damping,
+        limit: limit.min(MAX_TOTAL_UNITS),
         best: None,
         closest: None,
     };
@@ -867,6 +874,13 @@ mod tests {
             let design = search(&spec).unwrap();
             assert!(design.worst_error <= 1.0, "{f0} {q}: {design:?}");
         }
+    }
+
+    #[test]
+    fn the_unit_limit_holds_at_its_edge() {
+        let spec = spec(Response::Bandpass, 1000.0, 5.0, 0.0);
+        assert_eq!(search_within(&spec, 163).unwrap().total(), 163);
+        assert!(matches!(search_within(&spec, 162), Err(SearchError::NoDesign { .. })));
     }
 
     #[test]

@@ -248,6 +248,18 @@ mod tests {
         assert_eq!(field_of(&at("q", "0.4999")), Some("q".into()));
         assert!(parse(Path::new("x.toml"), &at("q", "50")).is_ok());
         assert_eq!(field_of(&at("q", "50.001")), Some("q".into()));
+        let at_both = |f0: &str, clock: &str| at("clock_hz", clock).replace("f0_hz = ", &format!("f0_hz = {f0} #"));
+        assert!(parse(Path::new("x.toml"), &at_both("100000", "1000000")).is_ok());
+        assert_eq!(field_of(&at_both("100000.5", "1000000")), Some("f0_hz".into()));
+        assert_eq!(field_of(&at_both("100000", "1000000.5")), Some("clock_hz".into()));
+        assert!(parse(Path::new("x.toml"), &at_both("1", "1000")).is_ok());
+        assert_eq!(field_of(&at_both("0.999", "1000")), Some("f0_hz".into()));
+        assert_eq!(field_of(&at_both("1", "999.9")), Some("clock_hz".into()));
+        assert!(parse(Path::new("x.toml"), &at("unit_side_um", "1")).is_ok());
+        assert_eq!(field_of(&at("unit_side_um", "0.995")), Some("unit_side_um".into()));
+        assert!(parse(Path::new("x.toml"), &at("unit_side_um", "30")).is_ok());
+        assert_eq!(field_of(&at("unit_side_um", "30.005")), Some("unit_side_um".into()));
+        assert_eq!(field_of(&at("unit_side_um", "5.0001")), Some("unit_side_um".into()));
         assert_eq!(field_of(&at("gain_db", "40.01")), Some("gain_db".into()));
         assert_eq!(field_of(&at("gain_db", "-40.01")), Some("gain_db".into()));
     }
