@@ -244,8 +244,9 @@ plate connections of each capacitor in each phase from a table, writes the
 charge balance of both virtual grounds for each phase, solves it for V1 and the
 output, and chains the two phases into one state-space system for scipy. Its
 poles, zeros and gain come from that system alone. The signoff fault
-``swap_c6_c8`` swaps C6 and C8 in the tool's damping term, and the model then
-reads Q = 41.0 and +17.5 dB where the tool reports 4.99 and −0.01 dB.
+``swap_c6_c8`` swaps C6 and C8 in the tool's damping term. In the ``make
+check`` run of 2026-12-24 the model then read Q = 41.0 and +17.5 dB where the
+tool reported 4.99 and −0.01 dB (build/signoff/biquad/faults/swap_c6_c8).
 
 Limitations
 -----------
@@ -256,7 +257,9 @@ both. The transistor-level response bench, which is not built yet, is the check
 of those.
 
 Because C5 = C8 for a low-pass or a notch, a high pass-band gain needs a large
-Cw. A 40 dB, Q = 5 low-pass at 1 kHz has no design within 1000 units.
+Cw. A 40 dB, Q = 5 low-pass at 1 kHz has no design within 1000 units, which
+the test ``specifications_with_no_design_fail_and_write_nothing`` holds with
+``tests/cases/refused/lp1k_40db.toml``.
 
 The peak of V1 against the swing of OA1 is not checked yet (sizer:v1-swing in
 ``signoff/pending``), so ``ratios`` accepts the Q = 10 band-pass that finding 7

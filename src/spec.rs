@@ -5,6 +5,7 @@ use std::path::{Path, PathBuf};
 use std::str::FromStr;
 
 use crate::layout::mim::Mim;
+use crate::layout::nanometres;
 
 pub const F0_RANGE_HZ: RangeInclusive<f64> = 1.0..=100_000.0;
 pub const Q_RANGE: RangeInclusive<f64> = 0.5..=50.0;
@@ -194,15 +195,9 @@ pub fn parse(path: &Path, text: &str) -> Result<Specification, SpecError> {
     }
 
     let side_um = positive("unit_side_um")?;
-    let side_nm = side_um * 1000.0;
-    if (side_nm - side_nm.round()).abs() > 1e-6 || side_nm > 1e9 {
-        return Err(fail(
-            Some("unit_side_um"),
-            format!("{side_um} is not a whole number of nm"),
-        ));
-    }
-    let unit = Mim::new(side_nm.round() as i64, side_nm.round() as i64)
-        .map_err(|error| fail(Some("unit_side_um"), error.to_string()))?;
+    let side_nm = nanometres(side_um)
+        .ok_or_else(|| fail(Some("unit_side_um"), format!("{side_um} is not a whole number of nm")))?;
+    let unit = Mim::new(side_nm, side_nm).map_err(|error| fail(Some("unit_side_um"), error.to_string()))?;
 
     Ok(Specification {
         design,

@@ -2,7 +2,7 @@ pub mod mimunit;
 pub mod tgate;
 
 use crate::circuit::Description;
-use crate::layout::{Cell, LayoutError};
+use crate::layout::{nanometres, Cell, LayoutError};
 
 pub use mimunit::{mimunit, MimunitParams};
 pub use tgate::{tgate, TgateParams};
@@ -25,14 +25,7 @@ pub struct CellParams {
 fn parse_length(key: &str, value: &str) -> Result<i64, LayoutError> {
     let bad = || LayoutError::Parameter(format!("{key}: '{value}' is not a length in microns"));
     let microns: f64 = value.trim().parse().map_err(|_| bad())?;
-    if !microns.is_finite() || microns <= 0.0 {
-        return Err(bad());
-    }
-    let nm = microns * 1000.0;
-    if (nm - nm.round()).abs() > 1e-6 || nm > 1e9 {
-        return Err(bad());
-    }
-    Ok(nm.round() as i64)
+    nanometres(microns).ok_or_else(bad)
 }
 
 impl CellParams {

@@ -8,6 +8,14 @@ use std::fmt;
 use crate::tech::{Layer, GRID_NM};
 
 /// Microns with at most three decimals and no trailing zeros.
+/// A length in microns as whole nanometres, or None where it is not positive, finer
+/// than 1 nm or longer than 1 m.
+pub fn nanometres(microns: f64) -> Option<i64> {
+    let nm = microns * 1000.0;
+    let whole = microns.is_finite() && microns > 0.0 && (nm - nm.round()).abs() <= 1e-6 && nm <= 1e9;
+    whole.then(|| nm.round() as i64)
+}
+
 pub fn microns(nm: i64) -> String {
     let text = format!("{:.3}", nm as f64 / 1000.0);
     text.trim_end_matches('0').trim_end_matches('.').to_string()
