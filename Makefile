@@ -8,7 +8,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 DESIGN := bp1k
 
-.PHONY: all views ratios test docs acceptance cases check clean
+.PHONY: all views ratios lut bench-lut test docs acceptance cases check clean
 
 all: views ratios docs
 
@@ -29,7 +29,25 @@ ratios: build/$(DESIGN)/ratios.toml
 build/$(DESIGN)/ratios.toml: $(BIN) designs/$(DESIGN).toml
 	$(BIN) ratios designs/$(DESIGN).toml --out build
 
-test: $(VENV)/installed
+lut: build/lut/.done
+
+build/lut/.done: $(BIN) signoff/biquad.limits.toml
+	$(BIN) lut --out build/lut --jobs $(JOBS)
+	touch $@
+
+# three full sweeps from an empty folder each, then the median wall time
+bench-lut: $(BIN)
+	@mkdir -p build
+	@rm -f build/bench-lut.times
+	@for run in 1 2 3; do \
+		rm -rf build/bench-lut; \
+		/usr/bin/time -a -o build/bench-lut.times -f '%e %U %S' \
+			$(BIN) lut --out build/bench-lut --jobs $(JOBS) > /dev/null || exit 1; \
+	done
+	@awk '{ printf "run %d: wall %.2f s, user %.2f s, system %.2f s\n", NR, $$1, $$2, $$3 }' build/bench-lut.times
+	@sort -n build/bench-lut.times | awk 'NR == 2 { printf "median wall: %.2f s\n", $$1 }'
+
+test: build/lut/.done $(VENV)/installed
 	$(CARGO) test --release --locked
 	$(PY) -m unittest discover -s model/tests -t .
 

@@ -1,5 +1,6 @@
 pub mod cells;
 pub mod circuit;
+pub mod gmid;
 pub mod layout;
 pub mod ratios;
 pub mod spec;

@@ -1,10 +1,10 @@
-use std::path::PathBuf;
+use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
 use clap::{Parser, Subcommand};
 
 use kabquadsizer::ratios::{self, SearchError};
-use kabquadsizer::{cells, spec, views};
+use kabquadsizer::{cells, gmid, spec, views};
 
 #[derive(Parser)]
 #[command(
@@ -35,6 +35,21 @@ enum Command {
         /// Folder that receives <design>/ratios.toml
         #[arg(long, default_value = "build")]
         out: PathBuf,
+    },
+    /// Sweep nfet_01v8 and pfet_01v8 in ngspice at every corner and write their gm/ID tables
+    Lut {
+        /// Limits file whose [[corner]] tables give the corners
+        #[arg(long, default_value = "signoff/biquad.limits.toml")]
+        limits: PathBuf,
+        /// Folder that receives the tables and the ngspice run folders
+        #[arg(long, default_value = "build/lut")]
+        out: PathBuf,
+        /// ngspice processes run at once, by default one per processor
+        #[arg(long)]
+        jobs: Option<usize>,
+        /// ngspice binary
+        #[arg(long, default_value = "ngspice")]
+        ngspice: PathBuf,
     },
 }
 
@@ -73,10 +88,47 @@ fn main() -> ExitCode {
             ExitCode::SUCCESS
         }
         Command::Ratios { spec, out } => ratios_command(&spec, &out),
+        Command::Lut {
+            limits,
+            out,
+            jobs,
+            ngspice,
+        } => lut_command(&limits, &out, jobs, &ngspice),
     }
 }
 
-fn ratios_command(path: &std::path::Path, out: &std::path::Path) -> ExitCode {
+fn lut_command(limits: &Path, out: &Path, jobs: Option<usize>, ngspice: &Path) -> ExitCode {
+    let jobs = match jobs {
+        Some(0) => {
+            eprintln!("error: --jobs 0: at least one ngspice process must run");
+            return ExitCode::from(2);
+        }
+        Some(jobs) => jobs,
+        None => std::thread::available_parallelism().map_or(1, |count| count.get()),
+    };
+    let corners = match gmid::read_corners(limits) {
+        Ok(corners) => corners,
+        Err(error) => {
+            eprintln!("error: {error}");
+            return ExitCode::from(2);
+        }
+    };
+    let written = gmid::Kit::from_env().and_then(|kit| gmid::sweep_all(&corners, &kit, out, jobs, ngspice));
+    match written {
+        Ok(tables) => {
+            for table in tables {
+                println!("{}", table.display());
+            }
+            ExitCode::SUCCESS
+        }
+        Err(error) => {
+            eprintln!("error: {error}");
+            ExitCode::from(1)
+        }
+    }
+}
+
+fn ratios_command(path: &Path, out: &Path) -> ExitCode {
     let spec = match spec::read(path) {
         Ok(spec) => spec,
         Err(error) => {

@@ -35,6 +35,28 @@ It writes `spice/`, `gds/` and `lef/` under DIR (build by default). Every view i
 | tgate.nmos, tgate.pmos | device names, nfet_01v8 and pfet_01v8 only | |
 | mimunit.side | capm side, um | 5 |
 
+```
+kabquadsizer lut [--limits FILE] [--out DIR] [--jobs N] [--ngspice PATH]
+```
+
+It sweeps nfet_01v8 and pfet_01v8 in ngspice at every `[[corner]]` of the limits file (`signoff/biquad.limits.toml` by default) and writes one gm/ID table per device and corner, such as `nfet_01v8_tt.tsv`, under DIR (`build/lut` by default). Each sweep is one single-threaded ngspice process in its own run folder, `run/<device>_<corner>/` under DIR, which keeps the deck and the log. Up to N processes run at once, one per processor by default. The kit is found through `$PDK_ROOT`. The process of a corner must be one of the kit's sections tt, ss, ff, sf or fs, and its `res` and `cap` keys are ignored. Bad arguments or a bad limits file get one error line and exit status 2. A missing kit or a failed sweep gets one error line, naming the file and its first offending line, and exit status 1. ngspice carries on after most errors, so a sweep counts as failed when its log holds an error line or its output has a missing row, an off-grid bias, a number that is not finite, or a drain current that is not positive. When any sweep fails, everything that the command wrote is removed again.
+
+Each table is tab-separated text. It opens with `#` lines that name the generator, the kit's open_pdks commit, the device, the corner and the swept width, then a line of column names, then one row per grid point. Every device is swept at one finger of 2 um, at lengths of 0.5, 1, 2, 4 and 8 um, and the biases are source-referenced magnitudes, so that vgs is VSG for the pfet.
+
+| column | unit | grid or meaning |
+|---|---|---|
+| l_um | um | 0.5, 1, 2, 4, 8 |
+| vgs | V | 0 to 2 in 20 mV steps |
+| vds | V | 0.05 to 2 in 50 mV steps |
+| vsb | V | 0 to 0.8 in 0.1 V steps |
+| id_w | A/um | drain current over width |
+| gm_id | 1/V | gm over drain current |
+| gds_id | 1/V | gds over drain current |
+| vt | V | threshold voltage |
+| cgg_w, cgs_w, cgd_w, cdd_w | F/um | capacitances over width, cgs and cgd as positive values |
+
+`kabquadsizer::gmid` loads the tables. A lookup is made at one of the table lengths exactly, because the kit's models are binned in length, and is interpolated trilinearly in vgs, vds and vsb, with ln(id_w) in place of id_w across vgs and vsb, where the current is exponential in weak inversion, and id_w itself across vds, where it is close to linear in triode. A point outside any axis is refused. At five test points halfway between grid values, in weak and strong inversion, in triode and at the saturation edge, the interpolated id_w and gm_id agree with a fresh ngspice operating point within 1 % (`tests/lut.rs`). The pfet's gm/ID is not monotonic in moderate inversion at tt and ff, where it rises again by up to 0.2 /V at tt (near 18 /V) and 1.2 /V at ff (between 20 and 23 /V). A gm/ID target there is met at more than one vgs, and the lookup returns the lowest.
+
 ## Cells
 
 | cell | port | layer | description |
@@ -50,9 +72,12 @@ It writes `spice/`, `gds/` and `lef/` under DIR (build by default). Every view i
 
 | command | what it holds |
 |---|---|
+| `make lut` | the gm/ID tables in `build/lut`, which the Rust tests read |
 | `make test` | the Rust unit and command-line tests, and the Python tests of `model/` |
 | `make acceptance` | the z-domain model in `model/`, written apart from the Rust code, agrees with `build/bp1k/ratios.toml` and with its specification on f0 and Q within 1 % and on the gain within 0.1 dB |
 | `make cases` | the same for every specification in `tests/cases/`; a case listed in `signoff/pending` as `sizer:zdomain-case:NAME` is a known miss |
+
+`make bench-lut` runs the sweeps of `make lut` three times into `build/bench-lut` and prints the wall, user and system time of each run and the median wall time. It is not part of `make check`.
 
 `tests/cases/bad/` and `tests/cases/refused/` hold specifications that must be refused, each with the text of its error line in its first line.
 
