@@ -21,8 +21,8 @@ $(VENV)/installed: requirements.txt
 	$(PY) -m pip install -q --disable-pip-version-check -r requirements.txt
 	touch $@
 
-views: $(BIN)
-	$(BIN) build --out build
+views: $(BIN) build/lut/.done designs/$(DESIGN).toml
+	$(BIN) build --out build --spec designs/$(DESIGN).toml --lut build/lut
 
 ratios: build/$(DESIGN)/ratios.toml
 

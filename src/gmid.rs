@@ -29,7 +29,7 @@ pub const VSB: Axis = Axis {
     name: "vsb",
     start_mv: 0,
     step_mv: 100,
-    count: 9,
+    count: 13,
 };
 
 pub const DEVICES: [MosKind; 2] = [MosKind::Nfet, MosKind::Pfet];
@@ -1322,7 +1322,7 @@ mod tests {
     fn axis_ends_are_held_exactly() {
         let table = synthetic();
         assert!(table.at(500, 0.0, 0.05, 0.0).is_ok());
-        assert!(table.at(8000, 2.0, 2.0, 0.8).is_ok());
+        assert!(table.at(8000, 2.0, 2.0, 1.2).is_ok());
         let error = table.at(500, 2.001, 1.0, 0.0).unwrap_err().to_string();
         assert!(error.contains("vgs 2.001 V is outside the table's 0 to 2 V"), "{error}");
         let error = table.at(500, 1.0, 0.049, 0.0).unwrap_err().to_string();
@@ -1391,7 +1391,7 @@ mod tests {
         assert!(deck.contains("xm4 d g 0 b sky130_fd_pr__pfet_01v8 w=2 l=8\n"));
         assert!(deck.contains("dc vg 0 -2 -0.02 vd -0.05 -2 -0.05\n"));
         assert!(deck.contains("alter vb dc = 0\n"));
-        assert!(deck.contains("alter vb dc = 0.8\n"));
+        assert!(deck.contains("alter vb dc = 1.2\n"));
         assert!(deck.contains("wrdata vsb8.txt v(g) v(d) v(b) @m.xm0.msky130_fd_pr__pfet_01v8[id]"));
         assert!(!deck.contains('$'));
         let nfet = super::deck(MosKind::Nfet, &typical(), &kit);

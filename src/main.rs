@@ -4,7 +4,7 @@ use std::process::ExitCode;
 use clap::{Parser, Subcommand};
 
 use kabquadsizer::ratios::{self, SearchError};
-use kabquadsizer::{cells, gmid, spec, views};
+use kabquadsizer::{cells, gmid, sizing, spec, views};
 
 #[derive(Parser)]
 #[command(
@@ -27,12 +27,35 @@ enum Command {
         /// Override a cell parameter, such as tgate.wn=0.5 (microns)
         #[arg(long = "set", value_name = "KEY=VALUE")]
         set: Vec<String>,
+        /// Specification whose design sizes the ota; without it the ota is not written
+        #[arg(long)]
+        spec: Option<PathBuf>,
+        /// Folder of the gm/ID tables that `lut` writes
+        #[arg(long, default_value = "build/lut")]
+        lut: PathBuf,
+        /// Limits file whose [[corner]] tables give the corners
+        #[arg(long, default_value = "signoff/biquad.limits.toml")]
+        limits: PathBuf,
     },
     /// Size the capacitors of a specification in whole units and write <design>/ratios.toml
     Ratios {
         /// Specification file, such as designs/bp1k.toml
         spec: PathBuf,
         /// Folder that receives <design>/ratios.toml
+        #[arg(long, default_value = "build")]
+        out: PathBuf,
+    },
+    /// Size the OTA for the loads of a specification's design and write <design>/ota.toml
+    Size {
+        /// Specification file, such as designs/bp1k.toml
+        spec: PathBuf,
+        /// Folder of the gm/ID tables that `lut` writes
+        #[arg(long, default_value = "build/lut")]
+        lut: PathBuf,
+        /// Limits file whose [[corner]] tables give the corners
+        #[arg(long, default_value = "signoff/biquad.limits.toml")]
+        limits: PathBuf,
+        /// Folder that receives <design>/ota.toml
         #[arg(long, default_value = "build")]
         out: PathBuf,
     },
@@ -56,7 +79,13 @@ enum Command {
 fn main() -> ExitCode {
     let cli = Cli::parse();
     match cli.command {
-        Command::Build { out, set } => {
+        Command::Build {
+            out,
+            set,
+            spec,
+            lut,
+            limits,
+        } => {
             let mut params = cells::CellParams::default();
             for assignment in &set {
                 if let Err(error) = params.set(assignment) {
@@ -64,13 +93,26 @@ fn main() -> ExitCode {
                     return ExitCode::from(2);
                 }
             }
-            let drawn = match cells::all(&params) {
+            let mut drawn = match cells::all(&params) {
                 Ok(drawn) => drawn,
                 Err(error) => {
                     eprintln!("error: {error}");
                     return ExitCode::from(2);
                 }
             };
+            if let Some(spec) = spec {
+                let sized = match size_design(&spec, &lut, &limits) {
+                    Ok(sized) => sized,
+                    Err(code) => return code,
+                };
+                match cells::ota(&sized.evaluation.sizes) {
+                    Ok(view) => drawn.push(view),
+                    Err(error) => {
+                        eprintln!("error: {error}");
+                        return ExitCode::from(1);
+                    }
+                }
+            }
             let rendered = match views::render(&drawn) {
                 Ok(rendered) => rendered,
                 Err(error) => {
@@ -88,6 +130,7 @@ fn main() -> ExitCode {
             ExitCode::SUCCESS
         }
         Command::Ratios { spec, out } => ratios_command(&spec, &out),
+        Command::Size { spec, lut, limits, out } => size_command(&spec, &lut, &limits, &out),
         Command::Lut {
             limits,
             out,
@@ -168,6 +211,66 @@ fn ratios_command(path: &Path, out: &Path) -> ExitCode {
         return ExitCode::from(1);
     }
     print!("{}", ratios::table(&spec, &design));
+    println!("{}", out.join(&view.path).display());
+    ExitCode::SUCCESS
+}
+
+/// A specification's capacitor design and the OTA sized for its loads.
+struct Sized {
+    spec: spec::Specification,
+    loads: [sizing::Load; 2],
+    requirements: sizing::Requirements,
+    evaluation: sizing::Evaluation,
+}
+
+fn size_design(path: &Path, lut: &Path, limits: &Path) -> Result<Sized, ExitCode> {
+    let spec = spec::read(path).map_err(|error| {
+        eprintln!("error: {error}");
+        ExitCode::from(2)
+    })?;
+    let corners = gmid::read_corners(limits).map_err(|error| {
+        eprintln!("error: {error}");
+        ExitCode::from(2)
+    })?;
+    let design = ratios::search(&spec).map_err(|SearchError::NoDesign { .. }| {
+        eprintln!(
+            "error: {}: no whole-unit capacitor design, `kabquadsizer ratios` says why",
+            spec.design
+        );
+        ExitCode::from(1)
+    })?;
+    let library = gmid::Library::load(lut, &corners).map_err(|error| {
+        eprintln!("error: {error}");
+        ExitCode::from(1)
+    })?;
+    let loads = sizing::oa2_loads(&design, &spec.unit);
+    let requirements = sizing::Requirements::default();
+    let evaluation = sizing::size(&library, &corners, &loads, &spec.unit, &requirements).map_err(|error| {
+        eprintln!("error: {}: {error}", spec.design);
+        ExitCode::from(1)
+    })?;
+    Ok(Sized {
+        spec,
+        loads,
+        requirements,
+        evaluation,
+    })
+}
+
+fn size_command(path: &Path, lut: &Path, limits: &Path, out: &Path) -> ExitCode {
+    let sized = match size_design(path, lut, limits) {
+        Ok(sized) => sized,
+        Err(code) => return code,
+    };
+    let view = views::View {
+        path: PathBuf::from(&sized.spec.design).join("ota.toml"),
+        bytes: sizing::report_toml(&sized.spec, &sized.evaluation, &sized.loads, &sized.requirements).into_bytes(),
+    };
+    if let Err(error) = views::write(out, std::slice::from_ref(&view)) {
+        eprintln!("error: writing into {}: {error}", out.display());
+        return ExitCode::from(1);
+    }
+    print!("{}", sizing::table(&sized.evaluation));
     println!("{}", out.join(&view.path).display());
     ExitCode::SUCCESS
 }

@@ -24,14 +24,17 @@ pub fn render(cells: &[CellView]) -> Result<Vec<View>, String> {
             path: PathBuf::from("spice").join(format!("{name}.spice")),
             bytes: cell.description.spice(&generator(name)).into_bytes(),
         });
-        let library = gds::library(name, &[&cell.layout]);
+        let Some(layout) = &cell.layout else {
+            continue;
+        };
+        let library = gds::library(name, &[layout]);
         views.push(View {
             path: PathBuf::from("gds").join(format!("{name}.gds")),
             bytes: gds::to_bytes(&library)?,
         });
         views.push(View {
             path: PathBuf::from("lef").join(format!("{name}.lef")),
-            bytes: lef::to_text(&[&cell.layout], &generator(name))?.into_bytes(),
+            bytes: lef::to_text(&[layout], &generator(name))?.into_bytes(),
         });
     }
     Ok(views)

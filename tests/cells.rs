@@ -73,8 +73,8 @@ fn gds_is_the_same_byte_for_byte_and_reads_back() {
     let first = cells::all(&CellParams::default()).unwrap();
     let second = cells::all(&CellParams::default()).unwrap();
     for (a, b) in first.iter().zip(&second) {
-        let bytes_a = gds::to_bytes(&gds::library(&a.description.name, &[&a.layout])).unwrap();
-        let bytes_b = gds::to_bytes(&gds::library(&b.description.name, &[&b.layout])).unwrap();
+        let bytes_a = gds::to_bytes(&gds::library(&a.description.name, &[a.layout.as_ref().unwrap()])).unwrap();
+        let bytes_b = gds::to_bytes(&gds::library(&b.description.name, &[b.layout.as_ref().unwrap()])).unwrap();
         assert_eq!(bytes_a, bytes_b);
 
         let parsed = gds21::GdsLibrary::from_bytes(bytes_a.clone()).unwrap();
@@ -98,10 +98,12 @@ fn gds_is_the_same_byte_for_byte_and_reads_back() {
 #[test]
 fn every_port_has_a_pin_on_metal_and_in_the_lef() {
     for view in cells::all(&CellParams::default()).unwrap() {
-        let text = lef::to_text(&[&view.layout], "generated").unwrap();
+        let text = lef::to_text(&[view.layout.as_ref().unwrap()], "generated").unwrap();
         for port in &view.description.ports {
             let pin = view
                 .layout
+                .as_ref()
+                .unwrap()
                 .pins()
                 .iter()
                 .find(|p| p.name == port.name)
@@ -114,7 +116,7 @@ fn every_port_has_a_pin_on_metal_and_in_the_lef() {
                 port.name
             );
         }
-        let bbox = view.layout.bbox().unwrap();
+        let bbox = view.layout.as_ref().unwrap().bbox().unwrap();
         assert_eq!((bbox.x0, bbox.y0), (0, 0));
         let size = format!("SIZE {} BY {} ;", bbox.x1 as f64 / 1000.0, bbox.y1 as f64 / 1000.0);
         assert!(text.contains(&size), "{}: {size} missing", view.description.name);
@@ -126,6 +128,8 @@ fn mimunit_plates_are_where_the_kit_wants_them() {
     let view = cells::mimunit(&MimunitParams::default()).unwrap();
     let of = |layer: Layer| {
         view.layout
+            .as_ref()
+            .unwrap()
             .shapes()
             .iter()
             .filter(|s| s.layer == layer)

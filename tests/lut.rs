@@ -39,14 +39,14 @@ fn project_corners() -> Vec<Corner> {
 fn points_just_outside_the_table_are_refused() {
     let table = load("nfet_01v8_tt.tsv");
     assert!(table.at(2000, 0.0, 0.05, 0.0).is_ok());
-    assert!(table.at(2000, 2.0, 2.0, 0.8).is_ok());
+    assert!(table.at(2000, 2.0, 2.0, 1.2).is_ok());
     let cases = [
         (2000, -0.001, 1.0, 0.3, "vgs -0.001 V"),
         (2000, 2.001, 1.0, 0.3, "vgs 2.001 V"),
         (2000, 0.8, 0.049, 0.3, "vds 0.049 V"),
         (2000, 0.8, 2.001, 0.3, "vds 2.001 V"),
         (2000, 0.8, 1.0, -0.001, "vsb -0.001 V"),
-        (2000, 0.8, 1.0, 0.801, "vsb 0.801 V"),
+        (2000, 0.8, 1.0, 1.201, "vsb 1.201 V"),
         (1500, 0.8, 1.0, 0.3, "length 1500 nm is not a table length"),
     ];
     for (length, vgs, vds, vsb, says) in cases {
@@ -180,7 +180,7 @@ fn damaged_tables_fail_to_load_naming_the_fault() {
         (
             "truncated",
             truncated.join("\n"),
-            "holds 181790 of the 181800 grid points".to_string(),
+            "holds 262590 of the 262600 grid points".to_string(),
         ),
         (
             "garbled",
@@ -210,7 +210,24 @@ fn the_run_checker_refuses_a_garbled_ngspice_run() {
         "run/ngspice.log: line 2: Error: no such vector @m.xm0.msky130_fd_pr__nfet_01v8[gm]"
     );
 
-    let path = built("run/nfet_01v8_tt/vsb3.txt");
+    // the runner keeps no raw sweep, so one is made here from the tool's own deck
+    let folder = scratch("lut-raw");
+    fs::create_dir_all(&folder).unwrap();
+    let kit = gmid::Kit::from_env().unwrap();
+    let typical = project_corners()
+        .into_iter()
+        .find(|corner| corner.name == "tt")
+        .unwrap();
+    fs::write(folder.join("deck.spice"), gmid::deck(MosKind::Nfet, &typical, &kit)).unwrap();
+    fs::write(folder.join(".spiceinit"), "set ngbehavior=hsa\nset ng_nomodcheck\n").unwrap();
+    let run = Command::new("ngspice")
+        .args(["-b", "deck.spice"])
+        .current_dir(&folder)
+        .env("OMP_NUM_THREADS", "1")
+        .output()
+        .expect("ngspice must be on PATH");
+    assert!(run.status.success(), "{}", String::from_utf8_lossy(&run.stderr));
+    let path = folder.join("vsb3.txt");
     let text = fs::read_to_string(&path).unwrap();
     gmid::read_sweep(MosKind::Nfet, 3, &path, &text).unwrap();
     let error = gmid::read_sweep(MosKind::Nfet, 4, &path, &text)

@@ -58,6 +58,6 @@ pub fn mimunit(params: &MimunitParams) -> Result<CellView, LayoutError> {
     cell.add_boundary();
     Ok(CellView {
         description,
-        layout: cell,
+        layout: Some(cell),
     })
 }

@@ -1,17 +1,19 @@
 pub mod mimunit;
+pub mod ota;
 pub mod tgate;
 
 use crate::circuit::Description;
 use crate::layout::{nanometres, Cell, LayoutError};
 
 pub use mimunit::{mimunit, MimunitParams};
+pub use ota::ota;
 pub use tgate::{tgate, TgateParams};
 
-/// A cell's netlist description and the layout drawn from it.
+/// A cell's netlist description and the layout drawn from it, where it has one yet.
 #[derive(Clone, Debug)]
 pub struct CellView {
     pub description: Description,
-    pub layout: Cell,
+    pub layout: Option<Cell>,
 }
 
 /// Sizes of every cell that `build` draws. The defaults are the signed-off views.

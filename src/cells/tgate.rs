@@ -139,6 +139,6 @@ pub fn tgate(params: &TgateParams) -> Result<CellView, LayoutError> {
     cell.add_boundary();
     Ok(CellView {
         description,
-        layout: cell,
+        layout: Some(cell),
     })
 }

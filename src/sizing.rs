@@ -1,0 +1,1176 @@
+use std::fmt;
+use std::fmt::Write;
+
+use crate::gmid::{Corner, Library, LutError, Point, Table, LENGTHS_NM, WIDTH_UM};
+use crate::layout::microns;
+use crate::layout::mim::Mim;
+use crate::layout::mos::MosKind;
+use crate::ratios::{Complex, Design};
+
+/// What the OTA must do, from the plan's budgets and the swing that OA1 needs.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Requirements {
+    pub vcm: f64,
+    /// DC gain at the common mode, V/V
+    pub gain: f64,
+    /// DC gain, V/V, that must hold over the whole swing
+    pub swing_gain: f64,
+    /// output swing of each half around vcm, V
+    pub swing: f64,
+    pub tail_a: f64,
+    /// current of one output branch, A
+    pub branch_a: f64,
+    /// whole OTA, A
+    pub budget_a: f64,
+    /// lowest gm/ID of the input pair, which must stay in weak inversion
+    pub input_gm_id: f64,
+    /// predicted loop phase margin of OA2 in either phase, degrees
+    pub phase_margin_deg: f64,
+}
+
+impl Default for Requirements {
+    fn default() -> Self {
+        Requirements {
+            vcm: 0.9,
+            gain: 1000.0,
+            swing_gain: 1000.0,
+            swing: 0.55,
+            tail_a: 0.4e-6,
+            branch_a: 0.4e-6,
+            budget_a: 1.2e-6,
+            input_gm_id: 20.0,
+            phase_margin_deg: 60.0,
+        }
+    }
+}
+
+/// The search asks this much more of the gain at the common mode, and of the phase margin, than the
+/// requirements do, for what the model leaves out (mismatch, wiring, the CMFB's own devices). The
+/// gain at the ends of the swing gets no margin, because there the model reads about 1 dB low.
+pub const GAIN_MARGIN_DB: f64 = 3.0;
+pub const PHASE_MARGIN_MARGIN_DEG: f64 = 5.0;
+
+/// Diode and cross-coupled fingers of each first-stage load. At equal current density the load's
+/// differential conductance is a quarter of the diode's gm, and its common-mode one the sum of both.
+pub const LOAD_DIODE_FINGERS: usize = 4;
+pub const LOAD_CROSS_FINGERS: usize = 3;
+
+/// Planned CMFB capacitors on each output, in units, until the cmfb cell is sized.
+pub const CMFB_SENSE_UNITS: f64 = 4.0;
+pub const CMFB_REFRESH_UNITS: f64 = 1.0;
+
+const MAX_MILLER_UNITS: u32 = 200;
+const MAX_NULLING_SERIES: usize = 8;
+const BISECTION_STEPS: usize = 40;
+const OPERATING_POINT_PASSES: usize = 12;
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub struct Device {
+    pub kind: MosKind,
+    /// fingers of the table width, 2 um each
+    pub fingers: usize,
+    pub length_nm: i64,
+}
+
+impl Device {
+    pub fn width_um(&self) -> f64 {
+        WIDTH_UM * self.fingers as f64
+    }
+
+    pub fn gate_area_um2(&self) -> f64 {
+        self.width_um() * self.length_nm as f64 / 1000.0
+    }
+}
+
+/// Sizes of one OTA. Every device but the tail exists once in each half.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Sizes {
+    pub tail: Device,
+    pub input: Device,
+    pub diode: Device,
+    pub cross: Device,
+    pub output: Device,
+    pub sink: Device,
+    /// series nfets of the nulling resistor, gate at vdda
+    pub nulling: Device,
+    pub nulling_series: usize,
+    pub miller_units: u32,
+    pub unit: Mim,
+}
+
+impl Sizes {
+    pub fn gate_area_um2(&self) -> f64 {
+        let halves = [self.input, self.diode, self.cross, self.output, self.sink]
+            .iter()
+            .map(Device::gate_area_um2)
+            .sum::<f64>()
+            + self.nulling.gate_area_um2() * self.nulling_series as f64;
+        self.tail.gate_area_um2() + 2.0 * halves
+    }
+
+    pub fn miller_ff(&self) -> f64 {
+        self.miller_units as f64 * self.unit.nominal_ff()
+    }
+}
+
+/// Capacitance on each output of OA2, and its feedback factor, in one phase.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Load {
+    pub phase: u8,
+    pub load_ff: f64,
+    pub feedback: f64,
+}
+
+/// The loads of OA2 in both phases, from the capacitor units of a design. The OTA's own input
+/// capacitance is added by the loop model. Bottom-plate and wiring capacitance are not included.
+pub fn oa2_loads(design: &Design, unit: &Mim) -> [Load; 2] {
+    let [c1, c2, c3, _c4, _c5, c6, c7, c8] = design.units.map(f64::from);
+    let unit_ff = unit.nominal_ff();
+    let cmfb = CMFB_SENSE_UNITS + CMFB_REFRESH_UNITS;
+    // phase 1: C6 hangs on the output, C7 and C8 sample elsewhere
+    // phase 2: C7 and C8 dump into the virtual ground, C6 sits at VCM
+    let series = |a: f64, b: f64| if a + b > 0.0 { a * b / (a + b) } else { 0.0 };
+    let phase1 = Load {
+        phase: 1,
+        load_ff: unit_ff * (c3 + c6 + cmfb + series(c2, c1)),
+        feedback: c2 / (c2 + c1),
+    };
+    let phase2 = Load {
+        phase: 2,
+        load_ff: unit_ff * (c3 + cmfb + series(c2, c1 + c7 + c8)),
+        feedback: c2 / (c2 + c1 + c7 + c8),
+    };
+    [phase1, phase2]
+}
+
+#[derive(Clone, Debug)]
+pub enum SizingError {
+    Table(LutError),
+    /// no candidate meets every requirement; the best one's misses
+    Unmet(Vec<Miss>),
+}
+
+impl fmt::Display for SizingError {
+    fn fmt(&self, f: &mut fmt::Formatter) -> fmt::Result {
+        match self {
+            SizingError::Table(error) => write!(f, "{error}"),
+            SizingError::Unmet(misses) => {
+                let names: Vec<String> = misses.iter().map(|miss| miss.to_string()).collect();
+                write!(
+                    f,
+                    "no OTA sizing meets every requirement, the closest misses {}",
+                    names.join("; ")
+                )
+            }
+        }
+    }
+}
+
+impl From<LutError> for SizingError {
+    fn from(error: LutError) -> Self {
+        SizingError::Table(error)
+    }
+}
+
+/// One requirement that a sizing misses at one corner.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Miss {
+    pub requirement: &'static str,
+    pub corner: String,
+    pub found: String,
+    pub needed: String,
+}
+
+impl fmt::Display for Miss {
+    fn fmt(&self, f: &mut fmt::Formatter) -> fmt::Result {
+        write!(
+            f,
+            "{} at {}: {}, needs {}",
+            self.requirement, self.corner, self.found, self.needed
+        )
+    }
+}
+
+/// Bias of one device: the voltages it sees and the small-signal values there.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Bias {
+    pub vgs: f64,
+    pub vds: f64,
+    pub vsb: f64,
+    pub id: f64,
+    pub gm: f64,
+    pub gds: f64,
+    pub gm_id: f64,
+    /// F, for the whole device
+    pub cgg: f64,
+    pub cgd: f64,
+    pub cdd: f64,
+}
+
+fn bias(table: &Table, device: &Device, vgs: f64, vds: f64, vsb: f64) -> Result<Bias, LutError> {
+    let point: Point = table.at(device.length_nm, vgs, vds, vsb)?;
+    let width = device.width_um();
+    let id = point.id_w * width;
+    Ok(Bias {
+        vgs,
+        vds,
+        vsb,
+        id,
+        gm: point.gm_id * id,
+        gds: point.gds_id * id,
+        gm_id: point.gm_id,
+        cgg: point.cgg_w * width,
+        cgd: point.cgd_w * width,
+        cdd: point.cdd_w * width,
+    })
+}
+
+/// The lowest value in [low, high] where an increasing function reaches a target, by a fixed count of
+/// halvings.
+fn bisect(
+    mut low: f64,
+    mut high: f64,
+    target: f64,
+    mut value: impl FnMut(f64) -> Result<f64, LutError>,
+) -> Result<f64, LutError> {
+    for _ in 0..BISECTION_STEPS {
+        let middle = 0.5 * (low + high);
+        if value(middle)? < target {
+            low = middle;
+        } else {
+            high = middle;
+        }
+    }
+    Ok(0.5 * (low + high))
+}
+
+/// Operating point and small-signal figures of one sizing at one corner, at the common mode.
+#[derive(Clone, Debug, PartialEq)]
+pub struct OperatingPoint {
+    pub corner: Corner,
+    pub tail_node: f64,
+    pub first_stage: f64,
+    pub vcmfb: f64,
+    pub tail: Bias,
+    pub input: Bias,
+    pub diode: Bias,
+    pub cross: Bias,
+    pub output: Bias,
+    pub sink: Bias,
+    pub first_gain: f64,
+    pub second_gain: f64,
+    pub supply_a: f64,
+    /// on-resistance of the whole nulling stack, ohm, and its channel capacitance to the gates, F
+    pub nulling_ohm: f64,
+    pub nulling_cap: f64,
+}
+
+impl OperatingPoint {
+    pub fn gain(&self) -> f64 {
+        self.first_gain * self.second_gain
+    }
+}
+
+fn tables<'a>(library: &'a Library, corner: &Corner) -> (&'a Table, &'a Table) {
+    (
+        library.table(MosKind::Nfet, &corner.name),
+        library.table(MosKind::Pfet, &corner.name),
+    )
+}
+
+/// Source-gate voltage of the first-stage load, a diode at its share of half the tail current.
+fn load_vsg(pfet: &Table, sizes: &Sizes, half_a: f64) -> Result<f64, LutError> {
+    let density = half_a / (sizes.diode.width_um() + sizes.cross.width_um());
+    bisect(0.0, 2.0, density, |vsg| {
+        Ok(pfet.at(sizes.diode.length_nm, vsg, vsg.max(0.05), 0.0)?.id_w)
+    })
+}
+
+pub fn operating_point(
+    library: &Library,
+    corner: &Corner,
+    sizes: &Sizes,
+    requirements: &Requirements,
+) -> Result<OperatingPoint, LutError> {
+    let (nfet, pfet) = tables(library, corner);
+    let vdd = corner.vdd;
+    let vcm = requirements.vcm;
+    let half = requirements.tail_a / 2.0;
+
+    // first stage: the loads set its common mode, the input pair the tail node
+    let vsg = load_vsg(pfet, sizes, half)?;
+    let first_stage = vdd - vsg;
+    let mut tail_node = 0.3;
+    let density = half / sizes.input.width_um();
+    for _ in 0..OPERATING_POINT_PASSES {
+        let vds = (first_stage - tail_node).max(0.05);
+        let vsb = tail_node.clamp(0.0, 1.2);
+        let vgs = bisect(0.0, 2.0, density, |vgs| {
+            Ok(nfet.at(sizes.input.length_nm, vgs, vds, vsb)?.id_w)
+        })?;
+        tail_node = vcm - vgs;
+    }
+    let input = bias(nfet, &sizes.input, vcm - tail_node, first_stage - tail_node, tail_node)?;
+    let tail_density = requirements.tail_a / sizes.tail.width_um();
+    let tail_vgs = bisect(0.0, 2.0, tail_density, |vgs| {
+        Ok(nfet.at(sizes.tail.length_nm, vgs, tail_node.max(0.05), 0.0)?.id_w)
+    })?;
+    let tail = bias(nfet, &sizes.tail, tail_vgs, tail_node, 0.0)?;
+    let diode = bias(pfet, &sizes.diode, vsg, vsg, 0.0)?;
+    let cross = bias(pfet, &sizes.cross, vsg, vsg, 0.0)?;
+
+    // output stage: the pfet mirrors the load, the CMFB sets the sink to carry the same current
+    let output = bias(pfet, &sizes.output, vsg, vdd - vcm, 0.0)?;
+    let sink_density = output.id / sizes.sink.width_um();
+    let vcmfb = bisect(0.0, 2.0, sink_density, |vgs| {
+        Ok(nfet.at(sizes.sink.length_nm, vgs, vcm, 0.0)?.id_w)
+    })?;
+    let sink = bias(nfet, &sizes.sink, vcmfb, vcm, 0.0)?;
+
+    let first_gain = input.gm / (diode.gm - cross.gm + input.gds + diode.gds + cross.gds);
+    let second_gain = output.gm / (output.gds + sink.gds);
+    let (nulling_ohm, nulling_cap) = nulling_resistance(nfet, sizes, vdd - first_stage, first_stage)?;
+    Ok(OperatingPoint {
+        corner: corner.clone(),
+        tail_node,
+        first_stage,
+        vcmfb,
+        tail,
+        input,
+        diode,
+        cross,
+        output,
+        sink,
+        first_gain,
+        second_gain,
+        supply_a: requirements.tail_a + 2.0 * output.id,
+        nulling_ohm,
+        nulling_cap,
+    })
+}
+
+/// On-resistance near zero drain voltage, from the first two drain points of the table,
+/// extrapolated to zero because the current bends over in triode.
+fn nulling_resistance(nfet: &Table, sizes: &Sizes, vgs: f64, vsb: f64) -> Result<(f64, f64), LutError> {
+    let first = nfet.at(sizes.nulling.length_nm, vgs, 0.05, vsb)?;
+    let second = nfet.at(sizes.nulling.length_nm, vgs, 0.10, vsb)?;
+    let conductance = (2.0 * first.id_w / 0.05 - second.id_w / 0.10) * sizes.nulling.width_um();
+    let series = sizes.nulling_series as f64;
+    Ok((series / conductance, series * first.cgg_w * sizes.nulling.width_um()))
+}
+
+/// Gain of the common-mode loop that holds the output common mode, as in the ota bench.
+pub const COMMON_MODE_LOOP_GAIN: f64 = 1000.0;
+
+/// Differential DC gain of the whole circuit, both halves and the tail node, from the small-signal
+/// values of each device. The halves may be biased apart, so the output stage of each has its own
+/// figures. The common-mode loop holds the output common mode and moves both sink gates together.
+fn differential_gain(point: &OperatingPoint, outputs: [(&Bias, &Bias); 2]) -> f64 {
+    let (input, diode, cross, tail) = (&point.input, &point.diode, &point.cross, &point.tail);
+    // unknowns: tail node, xa, xb, outp, outn, sink gate; the input is +1/2 on inp and -1/2 on inn
+    let mut a = [[0.0f64; 6]; 6];
+    let mut b = [0.0f64; 6];
+    let (t, first, out, gate) = (0, [1, 2], [3, 4], 5);
+    for half in 0..2 {
+        let sign = if half == 0 { 0.5 } else { -0.5 };
+        let x = first[half];
+        let other = first[1 - half];
+        // input pair current from x to the tail node
+        let pair = |a: &mut [[f64; 6]; 6], row: usize, direction: f64| {
+            a[row][t] -= direction * (input.gm + input.gds);
+            a[row][x] += direction * input.gds;
+        };
+        pair(&mut a, x, 1.0);
+        b[x] -= input.gm * sign;
+        pair(&mut a, t, -1.0);
+        b[t] += input.gm * sign;
+        // diode and cross-coupled load into x
+        a[x][x] += diode.gm + diode.gds + cross.gds;
+        a[x][other] += cross.gm;
+        // output stage of this half
+        let (output, sink) = outputs[half];
+        let o = out[half];
+        a[o][x] += output.gm;
+        a[o][o] += output.gds + sink.gds;
+        a[o][gate] += sink.gm;
+    }
+    a[t][t] += tail.gds;
+    a[gate][gate] = 1.0;
+    a[gate][out[0]] = -0.5 * COMMON_MODE_LOOP_GAIN;
+    a[gate][out[1]] = -0.5 * COMMON_MODE_LOOP_GAIN;
+    let v = solve(a, b);
+    v[out[0]] - v[out[1]]
+}
+
+fn solve<const N: usize>(mut a: [[f64; N]; N], mut b: [f64; N]) -> [f64; N] {
+    for pivot in 0..N {
+        let best = (pivot..N)
+            .max_by(|&p, &q| a[p][pivot].abs().total_cmp(&a[q][pivot].abs()))
+            .unwrap_or(pivot);
+        a.swap(pivot, best);
+        b.swap(pivot, best);
+        for row in pivot + 1..N {
+            let factor = a[row][pivot] / a[pivot][pivot];
+            for column in pivot..N {
+                a[row][column] -= factor * a[pivot][column];
+            }
+            b[row] -= factor * b[pivot];
+        }
+    }
+    let mut x = [0.0; N];
+    for row in (0..N).rev() {
+        let mut sum = b[row];
+        for column in row + 1..N {
+            sum -= a[row][column] * x[column];
+        }
+        x[row] = sum / a[row][row];
+    }
+    x
+}
+
+/// Differential DC gain with the outputs held at vcm + swing and vcm - swing. The CMFB sets one
+/// gate voltage for both sinks, and the first stage moves its outputs apart until each output
+/// pfet carries what its sink does. The first stage keeps its figures at the common mode.
+pub fn gain_at_swing(
+    library: &Library,
+    point: &OperatingPoint,
+    sizes: &Sizes,
+    requirements: &Requirements,
+    swing: f64,
+) -> Result<f64, LutError> {
+    let (nfet, pfet) = tables(library, &point.corner);
+    let vdd = point.corner.vdd;
+    let vsg = vdd - point.first_stage;
+    let outputs = [requirements.vcm + swing, requirements.vcm - swing];
+
+    let needed_vsg = |vcmfb: f64, out: f64| -> Result<f64, LutError> {
+        let current = nfet.at(sizes.sink.length_nm, vcmfb, out, 0.0)?.id_w * sizes.sink.width_um();
+        let density = current / sizes.output.width_um();
+        bisect(0.0, 2.0, density, |vsg| {
+            Ok(pfet.at(sizes.output.length_nm, vsg, vdd - out, 0.0)?.id_w)
+        })
+    };
+    let vcmfb = bisect(0.0, 2.0, 2.0 * vsg, |vcmfb| {
+        Ok(needed_vsg(vcmfb, outputs[0])? + needed_vsg(vcmfb, outputs[1])?)
+    })?;
+
+    let mut stages = Vec::new();
+    for out in outputs {
+        let gate = needed_vsg(vcmfb, out)?;
+        stages.push((
+            bias(pfet, &sizes.output, gate, vdd - out, 0.0)?,
+            bias(nfet, &sizes.sink, vcmfb, out, 0.0)?,
+        ));
+    }
+    Ok(differential_gain(
+        point,
+        [(&stages[0].0, &stages[0].1), (&stages[1].0, &stages[1].1)],
+    ))
+}
+
+/// The largest swing of each half at which the gain still reaches the requirement.
+pub fn largest_swing(
+    library: &Library,
+    point: &OperatingPoint,
+    sizes: &Sizes,
+    requirements: &Requirements,
+) -> Result<f64, LutError> {
+    let reach = (point.corner.vdd - requirements.vcm).min(requirements.vcm) - 0.05;
+    if gain_at_swing(library, point, sizes, requirements, 0.0)? < requirements.swing_gain {
+        return Ok(0.0);
+    }
+    // the gain falls with the swing, so bisect on its negative
+    bisect(0.0, reach, -requirements.swing_gain, |swing| {
+        Ok(-gain_at_swing(library, point, sizes, requirements, swing)?)
+    })
+}
+
+/// Loop of OA2 in one phase: unity-gain frequency in Hz and phase margin in degrees.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Loop {
+    pub phase: u8,
+    pub load_ff: f64,
+    pub feedback: f64,
+    pub unity_hz: f64,
+    pub phase_margin_deg: f64,
+}
+
+/// Half-circuit of the two stages with the nulling resistor and the Miller capacitor, solved at
+/// one frequency for the output per unit of differential input.
+fn open_loop(point: &OperatingPoint, sizes: &Sizes, load_ff: f64, omega: f64) -> Complex {
+    let j = |value: f64| Complex::new(0.0, value);
+    let first_conductance = point.diode.gm - point.cross.gm + point.input.gds + point.diode.gds + point.cross.gds;
+    let first_cap = point.input.cdd
+        + point.diode.cgg
+        + point.diode.cdd
+        + point.cross.cgg
+        + point.cross.cdd
+        + 2.0 * point.cross.cgd
+        + point.output.cgg
+        - point.output.cgd;
+    let bridge = point.output.cgd;
+    let output_cap = load_ff * 1e-15 + point.output.cdd + point.sink.cdd;
+    let miller = sizes.miller_ff() * 1e-15;
+    let nulling = 1.0 / point.nulling_ohm;
+    // the stack's channel capacitance goes to its gates at vdda, half at each end
+    let channel = 0.5 * point.nulling_cap;
+
+    // nodes x (first stage), z (between the nulling resistor and Cc), o (output)
+    let a = [
+        [
+            Complex::real(first_conductance + nulling) + j(omega * (first_cap + bridge + channel)),
+            Complex::real(-nulling),
+            j(-omega * bridge),
+        ],
+        [
+            Complex::real(-nulling),
+            Complex::real(nulling) + j(omega * (miller + channel)),
+            j(-omega * miller),
+        ],
+        [
+            Complex::real(point.output.gm) + j(-omega * bridge),
+            j(-omega * miller),
+            Complex::real(point.output.gds + point.sink.gds) + j(omega * (output_cap + miller + bridge)),
+        ],
+    ];
+    let b = [Complex::real(-point.input.gm), Complex::real(0.0), Complex::real(0.0)];
+    solve3(a, b)[2]
+}
+
+fn solve3(mut a: [[Complex; 3]; 3], mut b: [Complex; 3]) -> [Complex; 3] {
+    for pivot in 0..3 {
+        let best = (pivot..3)
+            .max_by(|&p, &q| a[p][pivot].abs().total_cmp(&a[q][pivot].abs()))
+            .unwrap_or(pivot);
+        a.swap(pivot, best);
+        b.swap(pivot, best);
+        for row in pivot + 1..3 {
+            let factor = a[row][pivot] / a[pivot][pivot];
+            for column in pivot..3 {
+                a[row][column] = a[row][column] - factor * a[pivot][column];
+            }
+            b[row] = b[row] - factor * b[pivot];
+        }
+    }
+    let mut x = [Complex::real(0.0); 3];
+    for row in (0..3).rev() {
+        let mut sum = b[row];
+        for column in row + 1..3 {
+            sum = sum - a[row][column] * x[column];
+        }
+        x[row] = sum / a[row][row];
+    }
+    x
+}
+
+/// Steps per decade of the frequency scan, from 1 Hz to 1 GHz, and halvings at the crossing.
+const SCAN_STEPS_PER_DECADE: usize = 50;
+const CROSSING_STEPS: usize = 30;
+
+pub fn loop_figures(point: &OperatingPoint, sizes: &Sizes, load: &Load) -> Loop {
+    let feedback = load.feedback;
+    let gain = |hz: f64| feedback * open_loop(point, sizes, load.load_ff, 2.0 * std::f64::consts::PI * hz);
+    // the phase is unwrapped step by step so that it falls continuously from 0
+    let turn = |from: Complex, to: Complex| {
+        let change = (to / from).arg().to_degrees();
+        if change > 180.0 {
+            change - 360.0
+        } else {
+            change
+        }
+    };
+    let mut previous_hz = 1.0;
+    let mut previous = gain(previous_hz);
+    let mut phase = previous.arg().to_degrees();
+    let mut result = Loop {
+        phase: load.phase,
+        load_ff: load.load_ff,
+        feedback,
+        unity_hz: 0.0,
+        phase_margin_deg: 180.0,
+    };
+    for step in 1..=9 * SCAN_STEPS_PER_DECADE {
+        let hz = 10f64.powf(step as f64 / SCAN_STEPS_PER_DECADE as f64);
+        let value = gain(hz);
+        if previous.abs() >= 1.0 && value.abs() < 1.0 {
+            let (mut low, mut high) = (previous_hz.ln(), hz.ln());
+            for _ in 0..CROSSING_STEPS {
+                let middle = 0.5 * (low + high);
+                if gain(middle.exp()).abs() >= 1.0 {
+                    low = middle;
+                } else {
+                    high = middle;
+                }
+            }
+            let crossing = (0.5 * (low + high)).exp();
+            result.unity_hz = crossing;
+            result.phase_margin_deg = 180.0 + phase + turn(previous, gain(crossing));
+            return result;
+        }
+        phase += turn(previous, value);
+        previous = value;
+        previous_hz = hz;
+    }
+    result
+}
+
+/// Every figure of one sizing at every corner.
+#[derive(Clone, Debug)]
+pub struct Evaluation {
+    pub sizes: Sizes,
+    pub corners: Vec<CornerFigures>,
+}
+
+#[derive(Clone, Debug)]
+pub struct CornerFigures {
+    pub point: OperatingPoint,
+    pub swing_gain: f64,
+    pub largest_swing: f64,
+    pub loops: [Loop; 2],
+}
+
+pub fn evaluate(
+    library: &Library,
+    corners: &[Corner],
+    sizes: &Sizes,
+    loads: &[Load; 2],
+    requirements: &Requirements,
+) -> Result<Evaluation, LutError> {
+    let mut figures = Vec::new();
+    for corner in corners {
+        let point = operating_point(library, corner, sizes, requirements)?;
+        let swing_gain = gain_at_swing(library, &point, sizes, requirements, requirements.swing)?;
+        let largest_swing = largest_swing(library, &point, sizes, requirements)?;
+        let loops = [
+            loop_figures(&point, sizes, &loads[0]),
+            loop_figures(&point, sizes, &loads[1]),
+        ];
+        figures.push(CornerFigures {
+            point,
+            swing_gain,
+            largest_swing,
+            loops,
+        });
+    }
+    Ok(Evaluation {
+        sizes: *sizes,
+        corners: figures,
+    })
+}
+
+fn decibels(gain: f64) -> f64 {
+    20.0 * gain.log10()
+}
+
+/// Every requirement that the evaluation misses, at every corner.
+pub fn check(evaluation: &Evaluation, requirements: &Requirements) -> Vec<Miss> {
+    let mut misses = Vec::new();
+    let mut miss = |requirement, corner: &Corner, found: String, needed: String| {
+        misses.push(Miss {
+            requirement,
+            corner: corner.name.clone(),
+            found,
+            needed,
+        })
+    };
+    for figures in &evaluation.corners {
+        let point = &figures.point;
+        let corner = &point.corner;
+        if !(point.gain() >= requirements.gain) {
+            miss(
+                "gain",
+                corner,
+                format!("{:.1} dB", decibels(point.gain())),
+                format!("{:.1} dB", decibels(requirements.gain)),
+            );
+        }
+        if !(figures.swing_gain >= requirements.swing_gain) {
+            miss(
+                "swing",
+                corner,
+                format!("{:.1} dB at ±{} V", decibels(figures.swing_gain), requirements.swing),
+                format!("{:.1} dB over the swing", decibels(requirements.swing_gain)),
+            );
+        }
+        if !(point.output.id <= requirements.branch_a) {
+            miss(
+                "output branch current",
+                corner,
+                format!("{:.3} uA", point.output.id * 1e6),
+                format!("at most {:.3} uA", requirements.branch_a * 1e6),
+            );
+        }
+        if !(point.supply_a <= requirements.budget_a) {
+            miss(
+                "current budget",
+                corner,
+                format!("{:.3} uA", point.supply_a * 1e6),
+                format!("at most {:.3} uA", requirements.budget_a * 1e6),
+            );
+        }
+        if !(point.input.gm_id >= requirements.input_gm_id) {
+            miss(
+                "input pair in weak inversion",
+                corner,
+                format!("gm/ID {:.1} /V", point.input.gm_id),
+                format!("at least {:.1} /V", requirements.input_gm_id),
+            );
+        }
+        for figures in &figures.loops {
+            if !(figures.phase_margin_deg >= requirements.phase_margin_deg) || figures.unity_hz <= 0.0 {
+                miss(
+                    if figures.phase == 1 {
+                        "phase margin in phase 1"
+                    } else {
+                        "phase margin in phase 2"
+                    },
+                    corner,
+                    format!("{:.1} deg", figures.phase_margin_deg),
+                    format!("at least {:.1} deg", requirements.phase_margin_deg),
+                );
+            }
+        }
+    }
+    misses
+}
+
+/// What the search holds each candidate to: the requirements with their margins.
+pub fn with_margins(requirements: &Requirements) -> Requirements {
+    Requirements {
+        gain: requirements.gain * 10f64.powf(GAIN_MARGIN_DB / 20.0),
+        phase_margin_deg: requirements.phase_margin_deg + PHASE_MARGIN_MARGIN_DEG,
+        ..*requirements
+    }
+}
+
+/// Candidate devices of the first stage and output stage, before the compensation is chosen.
+fn candidates(unit: &Mim) -> Vec<Sizes> {
+    let device = |kind, fingers, length_nm| Device {
+        kind,
+        fingers,
+        length_nm,
+    };
+    let mut found = Vec::new();
+    for &input_length in &LENGTHS_NM[..3] {
+        for input_fingers in 1..=8 {
+            for &load_length in &LENGTHS_NM[1..4] {
+                for scale in 1..=2 {
+                    for &sink_length in &LENGTHS_NM[2..] {
+                        for &tail_length in &LENGTHS_NM[3..] {
+                            let diode = device(MosKind::Pfet, LOAD_DIODE_FINGERS * scale, load_length);
+                            let cross = device(MosKind::Pfet, LOAD_CROSS_FINGERS * scale, load_length);
+                            let load_fingers = diode.fingers + cross.fingers;
+                            // each output branch carries up to twice half the tail current
+                            let output = device(MosKind::Pfet, 2 * load_fingers, load_length);
+                            found.push(Sizes {
+                                tail: device(MosKind::Nfet, 1, tail_length),
+                                input: device(MosKind::Nfet, input_fingers, input_length),
+                                diode,
+                                cross,
+                                output,
+                                sink: device(MosKind::Nfet, 1, sink_length),
+                                nulling: device(MosKind::Nfet, 1, LENGTHS_NM[4]),
+                                nulling_series: 1,
+                                miller_units: 1,
+                                unit: *unit,
+                            });
+                        }
+                    }
+                }
+            }
+        }
+    }
+    found
+}
+
+/// Static checks, everything but the loop, at every corner.
+fn static_misses(evaluation: &Evaluation, requirements: &Requirements) -> Vec<Miss> {
+    check(evaluation, requirements)
+        .into_iter()
+        .filter(|miss| !miss.requirement.starts_with("phase margin"))
+        .collect()
+}
+
+/// The largest count of output fingers, up to twice the load's, whose branch current stays within
+/// its budget at every corner. The pfet mirror runs a little high where the output's source-drain
+/// voltage exceeds the load's.
+fn output_fingers(
+    library: &Library,
+    corners: &[Corner],
+    sizes: &Sizes,
+    requirements: &Requirements,
+) -> Result<usize, LutError> {
+    let mut per_finger = Vec::new();
+    for corner in corners {
+        let point = operating_point(library, corner, sizes, requirements)?;
+        per_finger.push(point.output.id / sizes.output.fingers as f64);
+    }
+    Ok(fingers_within(sizes.output.fingers, requirements.branch_a, &per_finger))
+}
+
+/// Fingers, at most `most`, whose current at the corner with the most current per finger stays
+/// within the budget.
+pub fn fingers_within(most: usize, budget_a: f64, per_finger_a: &[f64]) -> usize {
+    let highest = -least(per_finger_a.iter().map(|current| -current));
+    if !(highest > 0.0) {
+        return 0;
+    }
+    most.min((budget_a / highest * (1.0 + 1e-9)).floor() as usize)
+}
+
+/// The lowest of a set of figures, and not a number if any of them is not.
+pub fn least(values: impl IntoIterator<Item = f64>) -> f64 {
+    let mut lowest = f64::INFINITY;
+    for value in values {
+        if value.is_nan() {
+            return f64::NAN;
+        }
+        lowest = lowest.min(value);
+    }
+    lowest
+}
+
+/// Sizes the OTA for the loads of a design: the smallest gate area that meets every static
+/// requirement with its margin, then the smallest Miller capacitor, with the nulling stack that
+/// gives it the best worst phase margin, that meets the phase margin with its margin.
+pub fn size(
+    library: &Library,
+    corners: &[Corner],
+    loads: &[Load; 2],
+    unit: &Mim,
+    requirements: &Requirements,
+) -> Result<Evaluation, SizingError> {
+    let target = with_margins(requirements);
+    let mut best: Option<Evaluation> = None;
+    let mut closest: Option<(usize, Vec<Miss>)> = None;
+    for mut candidate in candidates(unit) {
+        candidate.output.fingers = output_fingers(library, corners, &candidate, requirements)?;
+        if candidate.output.fingers == 0 {
+            continue;
+        }
+        let evaluation = evaluate_statics(library, corners, &candidate, &target)?;
+        let misses = static_misses(&evaluation, &target);
+        if !misses.is_empty() {
+            if closest.as_ref().map_or(true, |(count, _)| misses.len() < *count) {
+                closest = Some((misses.len(), misses));
+            }
+            continue;
+        }
+        let better = match &best {
+            None => true,
+            Some(incumbent) => {
+                let area = candidate.gate_area_um2();
+                let incumbent_area = incumbent.sizes.gate_area_um2();
+                area < incumbent_area - 1e-9
+                    || (area < incumbent_area + 1e-9 && worst_gain(&evaluation) > worst_gain(incumbent))
+            }
+        };
+        if better {
+            best = Some(evaluation);
+        }
+    }
+    let Some(statics) = best else {
+        return Err(SizingError::Unmet(
+            closest.map(|(_, misses)| misses).unwrap_or_default(),
+        ));
+    };
+
+    let mut closest: Option<(f64, Sizes)> = None;
+    let mut found: Option<Sizes> = None;
+    'miller: for miller_units in 1..=MAX_MILLER_UNITS {
+        let mut chosen: Option<(f64, Sizes)> = None;
+        for &length_nm in &LENGTHS_NM {
+            for series in 1..=MAX_NULLING_SERIES {
+                let sizes = Sizes {
+                    nulling: Device {
+                        kind: MosKind::Nfet,
+                        fingers: 1,
+                        length_nm,
+                    },
+                    nulling_series: series,
+                    miller_units,
+                    ..statics.sizes
+                };
+                let mut margin = f64::INFINITY;
+                for figures in &statics.corners {
+                    let mut point = figures.point.clone();
+                    let nfet = library.table(MosKind::Nfet, &point.corner.name);
+                    let vdd = point.corner.vdd;
+                    (point.nulling_ohm, point.nulling_cap) =
+                        nulling_resistance(nfet, &sizes, vdd - point.first_stage, point.first_stage)?;
+                    for load in loads {
+                        let figures = loop_figures(&point, &sizes, load);
+                        let found = if figures.unity_hz > 0.0 {
+                            figures.phase_margin_deg
+                        } else {
+                            f64::NEG_INFINITY
+                        };
+                        margin = least([margin, found]);
+                    }
+                }
+                if chosen.as_ref().map_or(true, |(best, _)| margin > *best) {
+                    chosen = Some((margin, sizes));
+                }
+            }
+        }
+        let (margin, sizes) = chosen.expect("at least one nulling stack");
+        if margin >= target.phase_margin_deg {
+            found = Some(sizes);
+            break 'miller;
+        }
+        if closest.as_ref().map_or(true, |(best, _)| margin > *best) {
+            closest = Some((margin, sizes));
+        }
+    }
+    match found {
+        Some(sizes) => Ok(evaluate(library, corners, &sizes, loads, requirements)?),
+        None => {
+            let (_, sizes) = closest.expect("at least one Miller capacitor");
+            let evaluation = evaluate(library, corners, &sizes, loads, requirements)?;
+            Err(SizingError::Unmet(check(&evaluation, &target)))
+        }
+    }
+}
+
+/// The operating points and swing only, which is what the device search needs.
+fn evaluate_statics(
+    library: &Library,
+    corners: &[Corner],
+    sizes: &Sizes,
+    requirements: &Requirements,
+) -> Result<Evaluation, LutError> {
+    let mut figures = Vec::new();
+    for corner in corners {
+        let point = operating_point(library, corner, sizes, requirements)?;
+        let swing_gain = gain_at_swing(library, &point, sizes, requirements, requirements.swing)?;
+        let idle = Loop {
+            phase: 0,
+            load_ff: 0.0,
+            feedback: 0.0,
+            unity_hz: 0.0,
+            phase_margin_deg: 0.0,
+        };
+        figures.push(CornerFigures {
+            point,
+            swing_gain,
+            largest_swing: requirements.swing,
+            loops: [idle, idle],
+        });
+    }
+    Ok(Evaluation {
+        sizes: *sizes,
+        corners: figures,
+    })
+}
+
+pub fn worst_gain(evaluation: &Evaluation) -> f64 {
+    least(
+        evaluation
+            .corners
+            .iter()
+            .map(|figures| figures.point.gain().min(figures.swing_gain)),
+    )
+}
+
+pub fn worst_phase_margin(evaluation: &Evaluation) -> f64 {
+    least(
+        evaluation
+            .corners
+            .iter()
+            .flat_map(|figures| figures.loops.iter())
+            .map(|figures| {
+                if figures.unity_hz > 0.0 {
+                    figures.phase_margin_deg
+                } else {
+                    f64::NEG_INFINITY
+                }
+            }),
+    )
+}
+
+fn device_row(text: &mut String, name: &str, device: &Device, bias: &Bias) {
+    let _ = writeln!(
+        text,
+        "{name:<10} {:<10} {:>3} {:>6} {:>6} {:>7.1} {:>9.1} {:>7.3}",
+        device.kind.to_string(),
+        device.fingers,
+        microns((device.width_um() * 1000.0).round() as i64),
+        microns(device.length_nm),
+        bias.gm_id,
+        bias.id * 1e9,
+        bias.vgs
+    );
+}
+
+/// The sizing table that the `size` command prints.
+pub fn table(evaluation: &Evaluation) -> String {
+    let sizes = &evaluation.sizes;
+    let mut text = String::new();
+    let typical = evaluation
+        .corners
+        .iter()
+        .find(|figures| figures.point.corner.name == "tt")
+        .unwrap_or(&evaluation.corners[0]);
+    let point = &typical.point;
+    let _ = writeln!(text, "devices at {} (each half, tail shared)", point.corner.name);
+    let _ = writeln!(
+        text,
+        "{:<10} {:<10} {:>3} {:>6} {:>6} {:>7} {:>9} {:>7}",
+        "device", "model", "nf", "W um", "L um", "gm/ID", "ID nA", "VGS V"
+    );
+    device_row(&mut text, "tail", &sizes.tail, &point.tail);
+    device_row(&mut text, "input", &sizes.input, &point.input);
+    device_row(&mut text, "diode", &sizes.diode, &point.diode);
+    device_row(&mut text, "cross", &sizes.cross, &point.cross);
+    device_row(&mut text, "output", &sizes.output, &point.output);
+    device_row(&mut text, "sink", &sizes.sink, &point.sink);
+    let _ = writeln!(
+        text,
+        "nulling    {} x nfet_01v8 W {} um L {} um in series, gate at vdda",
+        sizes.nulling_series,
+        microns((sizes.nulling.width_um() * 1000.0).round() as i64),
+        microns(sizes.nulling.length_nm)
+    );
+    let _ = writeln!(
+        text,
+        "miller     {} units of cap_mim_m3_1 {} x {} um, {:.0} fF",
+        sizes.miller_units,
+        microns(sizes.unit.width),
+        microns(sizes.unit.length),
+        sizes.miller_ff()
+    );
+    let _ = writeln!(text);
+    let _ = writeln!(
+        text,
+        "{:<6} {:>8} {:>9} {:>9} {:>9} {:>8} {:>8} {:>9} {:>9}",
+        "corner", "gain dB", "swing dB", "swing V", "IDD uA", "vcmfb V", "Rz kohm", "pm1 deg", "pm2 deg"
+    );
+    for figures in &evaluation.corners {
+        let point = &figures.point;
+        let _ = writeln!(
+            text,
+            "{:<6} {:>8.1} {:>9.1} {:>9.3} {:>9.3} {:>8.3} {:>8.0} {:>9.1} {:>9.1}",
+            point.corner.name,
+            decibels(point.gain()),
+            decibels(figures.swing_gain),
+            figures.largest_swing,
+            point.supply_a * 1e6,
+            point.vcmfb,
+            point.nulling_ohm / 1e3,
+            figures.loops[0].phase_margin_deg,
+            figures.loops[1].phase_margin_deg,
+        );
+    }
+    text
+}
+
+/// The sizing as TOML: requirements, devices, and the figures of every corner.
+pub fn report_toml(
+    spec: &crate::spec::Specification,
+    evaluation: &Evaluation,
+    loads: &[Load; 2],
+    requirements: &Requirements,
+) -> String {
+    let sizes = &evaluation.sizes;
+    let mut text = String::new();
+    let _ = writeln!(text, "# written by kabquadsizer size from src/sizing.rs, do not edit");
+    let _ = writeln!(text, "design = \"{}\"", spec.design);
+    let _ = writeln!(text);
+    let _ = writeln!(text, "[requirements]");
+    let _ = writeln!(text, "vcm_v = {}", requirements.vcm);
+    let _ = writeln!(text, "gain_db = {:.1}", decibels(requirements.gain));
+    let _ = writeln!(text, "gain_db_sized = {:.1}", decibels(with_margins(requirements).gain));
+    let _ = writeln!(text, "swing_v = {}", requirements.swing);
+    let _ = writeln!(text, "tail_ua = {}", requirements.tail_a * 1e6);
+    let _ = writeln!(text, "branch_ua = {}", requirements.branch_a * 1e6);
+    let _ = writeln!(text, "budget_ua = {}", requirements.budget_a * 1e6);
+    let _ = writeln!(text, "input_gm_id = {}", requirements.input_gm_id);
+    let _ = writeln!(text, "phase_margin_deg = {}", requirements.phase_margin_deg);
+    let _ = writeln!(
+        text,
+        "phase_margin_deg_sized = {}",
+        with_margins(requirements).phase_margin_deg
+    );
+    for load in loads {
+        let _ = writeln!(text);
+        let _ = writeln!(text, "[load.phase{}]", load.phase);
+        let _ = writeln!(text, "load_ff = {:.1}", load.load_ff);
+        let _ = writeln!(text, "feedback = {:.4}", load.feedback);
+    }
+    let devices = [
+        ("tail", &sizes.tail),
+        ("input", &sizes.input),
+        ("diode", &sizes.diode),
+        ("cross", &sizes.cross),
+        ("output", &sizes.output),
+        ("sink", &sizes.sink),
+        ("nulling", &sizes.nulling),
+    ];
+    for (name, device) in devices {
+        let _ = writeln!(text);
+        let _ = writeln!(text, "[device.{name}]");
+        let _ = writeln!(text, "model = \"{}\"", device.kind);
+        let _ = writeln!(text, "fingers = {}", device.fingers);
+        let _ = writeln!(text, "finger_w_um = {}", WIDTH_UM);
+        let _ = writeln!(text, "l_um = {}", microns(device.length_nm));
+    }
+    let _ = writeln!(text, "series = {}", sizes.nulling_series);
+    let _ = writeln!(text);
+    let _ = writeln!(text, "[miller]");
+    let _ = writeln!(text, "units = {}", sizes.miller_units);
+    let _ = writeln!(text, "unit_side_um = {}", microns(sizes.unit.width));
+    let _ = writeln!(text, "ff = {:.1}", sizes.miller_ff());
+    for figures in &evaluation.corners {
+        let point = &figures.point;
+        let _ = writeln!(text);
+        let _ = writeln!(text, "[corner.{}]", point.corner.name);
+        let _ = writeln!(text, "vdd_v = {}", point.corner.vdd);
+        let _ = writeln!(text, "temp_c = {}", point.corner.temp);
+        let _ = writeln!(text, "gain_db = {:.2}", decibels(point.gain()));
+        let _ = writeln!(text, "first_stage_gain = {:.2}", point.first_gain);
+        let _ = writeln!(text, "second_stage_gain = {:.1}", point.second_gain);
+        let _ = writeln!(text, "gain_at_swing_db = {:.2}", decibels(figures.swing_gain));
+        let _ = writeln!(text, "largest_swing_v = {:.3}", figures.largest_swing);
+        let _ = writeln!(text, "supply_ua = {:.4}", point.supply_a * 1e6);
+        let _ = writeln!(text, "output_branch_ua = {:.4}", point.output.id * 1e6);
+        let _ = writeln!(text, "tail_node_v = {:.4}", point.tail_node);
+        let _ = writeln!(text, "first_stage_v = {:.4}", point.first_stage);
+        let _ = writeln!(text, "vcmfb_v = {:.4}", point.vcmfb);
+        let _ = writeln!(text, "input_gm_id = {:.2}", point.input.gm_id);
+        let _ = writeln!(text, "nulling_kohm = {:.1}", point.nulling_ohm / 1e3);
+        for figures in &figures.loops {
+            let _ = writeln!(text, "unity_khz_phase{} = {:.1}", figures.phase, figures.unity_hz / 1e3);
+            let _ = writeln!(
+                text,
+                "phase_margin_deg_phase{} = {:.1}",
+                figures.phase, figures.phase_margin_deg
+            );
+        }
+    }
+    text
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn least_takes_the_lowest_in_either_order_and_keeps_a_gap() {
+        assert_eq!(least([62.0, 58.0]), 58.0);
+        assert_eq!(least([58.0, 62.0]), 58.0);
+        assert!(least([62.0, f64::NAN, 58.0]).is_nan());
+        assert_eq!(least([]), f64::INFINITY);
+    }
+
+    #[test]
+    fn output_fingers_follow_the_corner_with_the_most_current() {
+        // 28.6 nA per finger fits 13 fingers in 0.4 uA, 27.0 nA would fit 14
+        assert_eq!(fingers_within(14, 0.4e-6, &[27.0e-9, 28.6e-9]), 13);
+        assert_eq!(fingers_within(14, 0.4e-6, &[28.6e-9, 27.0e-9]), 13);
+        assert_eq!(fingers_within(14, 0.4e-6, &[27.0e-9]), 14);
+        // exactly at the budget is within it
+        assert_eq!(fingers_within(14, 0.4e-6, &[0.4e-6 / 13.0]), 13);
+        assert_eq!(fingers_within(14, 0.4e-6, &[f64::NAN, 27.0e-9]), 0);
+        assert_eq!(fingers_within(14, 0.4e-6, &[]), 0);
+    }
+}

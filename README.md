@@ -48,7 +48,7 @@ Each table is tab-separated text. It opens with `#` lines that name the generato
 | l_um | um | 0.5, 1, 2, 4, 8 |
 | vgs | V | 0 to 2 in 20 mV steps |
 | vds | V | 0.05 to 2 in 50 mV steps |
-| vsb | V | 0 to 0.8 in 0.1 V steps |
+| vsb | V | 0 to 1.2 in 0.1 V steps |
 | id_w | A/um | drain current over width |
 | gm_id | 1/V | gm over drain current |
 | gds_id | 1/V | gds over drain current |
