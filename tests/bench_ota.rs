@@ -180,8 +180,17 @@ fn bench_reference_matches_the_tail() {
 
 #[test]
 fn a_resized_tail_is_refused() {
-    let bench = crate_path("benches/ota.sp");
     let folder = scratch("bench_ota");
+    let bench = folder.join("bench.sp");
+    fs::write(
+        &bench,
+        "bench with a tail reference\n\
+         ibias vdda vbn dc 0.4u\n\
+         xref vbn vbn vssa vssa sky130_fd_pr__nfet_01v8 W=2 L=8\n\
+         xdut inp inn outp outn vcmfb vbn vdda vssa ota\n\
+         .end\n",
+    )
+    .unwrap();
     let cases = [
         ("same", "XM0 tail vbn vssa vssa sky130_fd_pr__nfet_01v8 W=2 L=8\n"),
         ("wider", "XM0 tail vbn vssa vssa sky130_fd_pr__nfet_01v8 W=4 L=8\n"),
