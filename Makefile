@@ -8,9 +8,9 @@ VENV := .venv
 PY := $(VENV)/bin/python
 DESIGN := bp1k
 
-.PHONY: all views ratios lut bench-lut test docs acceptance cases check clean
+.PHONY: all views ratios sizing lut bench-lut test docs acceptance cases check clean
 
-all: views ratios docs
+all: views ratios sizing docs
 
 $(BIN): $(SOURCES)
 	$(CARGO) build --release --locked
@@ -28,6 +28,11 @@ ratios: build/$(DESIGN)/ratios.toml
 
 build/$(DESIGN)/ratios.toml: $(BIN) designs/$(DESIGN).toml
 	$(BIN) ratios designs/$(DESIGN).toml --out build
+
+sizing: build/$(DESIGN)/ota.toml
+
+build/$(DESIGN)/ota.toml: $(BIN) build/lut/.done designs/$(DESIGN).toml
+	$(BIN) size designs/$(DESIGN).toml --lut build/lut --out build
 
 lut: build/lut/.done
 
@@ -64,7 +69,7 @@ acceptance: build/$(DESIGN)/ratios.toml $(VENV)/installed
 cases: $(BIN) $(VENV)/installed
 	$(PY) -m model.cases $(BIN) tests/cases build/cases signoff/pending
 
-check: views ratios test docs acceptance cases
+check: views ratios sizing test docs acceptance cases
 	signoff run signoff/biquad.toml -j $(JOBS)
 
 clean:

@@ -442,6 +442,11 @@ pub fn gain_at_swing(
     let vdd = point.corner.vdd;
     let vsg = vdd - point.first_stage;
     let outputs = [requirements.vcm + swing, requirements.vcm - swing];
+    // an output closer to a rail than the tables reach leaves the gain unknown there
+    let lowest = crate::gmid::VDS.first();
+    if outputs.iter().any(|&out| out < lowest || vdd - out < lowest) {
+        return Ok(f64::NAN);
+    }
 
     let needed_vsg = |vcmfb: f64, out: f64| -> Result<f64, LutError> {
         let current = nfet.at(sizes.sink.length_nm, vcmfb, out, 0.0)?.id_w * sizes.sink.width_um();
@@ -688,7 +693,14 @@ pub fn check(evaluation: &Evaluation, requirements: &Requirements) -> Vec<Miss> 
             miss(
                 "swing",
                 corner,
-                format!("{:.1} dB at ±{} V", decibels(figures.swing_gain), requirements.swing),
+                if figures.swing_gain.is_nan() {
+                    format!(
+                        "±{} V reaches past the tables' lowest drain voltage",
+                        requirements.swing
+                    )
+                } else {
+                    format!("{:.1} dB at ±{} V", decibels(figures.swing_gain), requirements.swing)
+                },
                 format!("{:.1} dB over the swing", decibels(requirements.swing_gain)),
             );
         }

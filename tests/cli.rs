@@ -158,3 +158,41 @@ fn specifications_with_no_design_fail_and_write_nothing() {
         assert!(!out.exists(), "{name}: {} was written", out.display());
     }
 }
+
+fn size(spec: &str, lut: &str, out: &PathBuf) -> std::process::Output {
+    let root = PathBuf::from(env!("CARGO_MANIFEST_DIR"));
+    Command::new(env!("CARGO_BIN_EXE_kabquadsizer"))
+        .current_dir(&root)
+        .arg("size")
+        .arg(spec)
+        .arg("--lut")
+        .arg(lut)
+        .arg("--out")
+        .arg(out)
+        .output()
+        .expect("the binary runs")
+}
+
+#[test]
+fn size_writes_the_sizing_of_the_default_design() {
+    let out = scratch("size");
+    let result = size("designs/bp1k.toml", "build/lut", &out);
+    assert!(result.status.success(), "{}", String::from_utf8_lossy(&result.stderr));
+    let text = std::fs::read_to_string(out.join("bp1k/ota.toml")).unwrap();
+    for section in ["[device.input]", "[miller]", "[corner.tt]", "[corner.ss]", "[corner.ff]"] {
+        assert!(text.contains(section), "{section} is missing");
+    }
+}
+
+#[test]
+fn size_fails_on_a_bad_specification_or_missing_tables_and_writes_nothing() {
+    let out = scratch("size-bad");
+    let bad = size("tests/cases/bad/garbled.toml", "build/lut", &out);
+    assert_eq!(bad.status.code(), Some(2));
+    let missing = size("designs/bp1k.toml", "build/no-such-lut", &out);
+    assert_eq!(missing.status.code(), Some(1));
+    let message = String::from_utf8_lossy(&missing.stderr);
+    assert_eq!(message.lines().count(), 1, "{message}");
+    assert!(message.contains("nfet_01v8_tt.tsv: cannot be read"), "{message}");
+    assert!(!out.exists());
+}

@@ -1,0 +1,304 @@
+use std::fs;
+use std::path::{Path, PathBuf};
+use std::process::Command;
+use std::sync::OnceLock;
+
+use kabquadsizer::gmid::{self, Corner, Library};
+use kabquadsizer::sizing::{self, Evaluation, Load, Requirements};
+use kabquadsizer::{ratios, spec};
+
+fn crate_path(relative: &str) -> PathBuf {
+    PathBuf::from(env!("CARGO_MANIFEST_DIR")).join(relative)
+}
+
+struct Setup {
+    library: Library,
+    corners: Vec<Corner>,
+    loads: [Load; 2],
+    unit: kabquadsizer::layout::mim::Mim,
+    evaluation: Evaluation,
+}
+
+/// The default design sized once from the built tables, for every test here.
+fn setup() -> &'static Setup {
+    static SETUP: OnceLock<Setup> = OnceLock::new();
+    SETUP.get_or_init(|| {
+        let lut = std::env::var_os("KABQUADSIZER_LUT")
+            .map(PathBuf::from)
+            .unwrap_or_else(|| crate_path("build/lut"));
+        let corners = gmid::read_corners(&crate_path("signoff/biquad.limits.toml")).unwrap();
+        let library = Library::load(&lut, &corners).unwrap_or_else(|error| panic!("{error}, run `make lut` first"));
+        let spec = spec::read(&crate_path("designs/bp1k.toml")).unwrap();
+        let design = ratios::search(&spec).unwrap();
+        let loads = sizing::oa2_loads(&design, &spec.unit);
+        let evaluation = sizing::size(&library, &corners, &loads, &spec.unit, &Requirements::default())
+            .unwrap_or_else(|error| panic!("{error}"));
+        Setup {
+            library,
+            corners,
+            loads,
+            unit: spec.unit,
+            evaluation,
+        }
+    })
+}
+
+fn figures<'a>(evaluation: &'a Evaluation, corner: &str) -> &'a sizing::CornerFigures {
+    evaluation
+        .corners
+        .iter()
+        .find(|figures| figures.point.corner.name == corner)
+        .unwrap()
+}
+
+fn decibels(gain: f64) -> f64 {
+    20.0 * gain.log10()
+}
+
+fn misses_of(evaluation: &Evaluation, requirements: &Requirements, requirement: &str) -> Vec<String> {
+    sizing::check(evaluation, requirements)
+        .into_iter()
+        .filter(|miss| miss.requirement == requirement)
+        .map(|miss| miss.corner)
+        .collect()
+}
+
+#[test]
+fn the_default_design_meets_every_requirement() {
+    let setup = setup();
+    let misses = sizing::check(&setup.evaluation, &Requirements::default());
+    assert!(misses.is_empty(), "{misses:?}");
+    assert_eq!(setup.evaluation.corners.len(), 3);
+}
+
+#[test]
+fn the_gain_check_fails_just_past_its_limit() {
+    let setup = setup();
+    let lowest = sizing::least(setup.evaluation.corners.iter().map(|figures| figures.point.gain()));
+    let corner = setup
+        .evaluation
+        .corners
+        .iter()
+        .find(|figures| figures.point.gain() == lowest)
+        .unwrap()
+        .point
+        .corner
+        .name
+        .clone();
+    let above = Requirements {
+        gain: lowest * 1.001,
+        ..Requirements::default()
+    };
+    assert_eq!(misses_of(&setup.evaluation, &above, "gain"), vec![corner]);
+    let below = Requirements {
+        gain: lowest * 0.999,
+        ..Requirements::default()
+    };
+    assert!(misses_of(&setup.evaluation, &below, "gain").is_empty());
+}
+
+#[test]
+fn the_swing_check_fails_just_past_its_limit() {
+    let setup = setup();
+    let largest = figures(&setup.evaluation, "ss").largest_swing;
+    for (swing, fails) in [(largest + 0.003, true), (largest - 0.003, false)] {
+        let requirements = Requirements {
+            swing,
+            ..Requirements::default()
+        };
+        let evaluation = sizing::evaluate(
+            &setup.library,
+            &setup.corners,
+            &setup.evaluation.sizes,
+            &setup.loads,
+            &requirements,
+        )
+        .unwrap();
+        let misses = misses_of(&evaluation, &requirements, "swing");
+        assert_eq!(misses.contains(&"ss".to_string()), fails, "±{swing} V: {misses:?}");
+    }
+}
+
+#[test]
+fn the_current_checks_fail_just_past_their_limits() {
+    let setup = setup();
+    let branch = sizing::least(setup.evaluation.corners.iter().map(|f| -f.point.output.id));
+    let supply = sizing::least(setup.evaluation.corners.iter().map(|f| -f.point.supply_a));
+    let tight = Requirements {
+        branch_a: -branch * 0.999,
+        budget_a: -supply * 0.999,
+        ..Requirements::default()
+    };
+    assert!(!misses_of(&setup.evaluation, &tight, "output branch current").is_empty());
+    assert!(!misses_of(&setup.evaluation, &tight, "current budget").is_empty());
+    let loose = Requirements {
+        branch_a: -branch * 1.001,
+        budget_a: -supply * 1.001,
+        ..Requirements::default()
+    };
+    assert!(misses_of(&setup.evaluation, &loose, "output branch current").is_empty());
+    assert!(misses_of(&setup.evaluation, &loose, "current budget").is_empty());
+}
+
+#[test]
+fn an_unmet_requirement_is_named() {
+    let setup = setup();
+    let requirements = Requirements {
+        swing: 0.7,
+        ..Requirements::default()
+    };
+    let error = sizing::size(&setup.library, &setup.corners, &setup.loads, &setup.unit, &requirements)
+        .unwrap_err()
+        .to_string();
+    assert!(error.contains("swing at ss"), "{error}");
+}
+
+#[test]
+fn missing_tables_fail_to_load() {
+    let corners = gmid::read_corners(&crate_path("signoff/biquad.limits.toml")).unwrap();
+    let folder = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("no-tables");
+    let error = Library::load(&folder, &corners).unwrap_err().to_string();
+    assert!(error.contains("nfet_01v8_tt.tsv: cannot be read"), "{error}");
+}
+
+/// The ota bench, or a variant of it, run by ngspice on the committed netlist at one corner.
+fn bench_run(corner: &Corner, name: &str, edit: impl Fn(String) -> String, control: &str) -> String {
+    let root = std::env::var("PDK_ROOT").expect("PDK_ROOT must point at the kit");
+    let library = Path::new(&root).join("sky130A/libs.tech/combined/sky130.lib.spice");
+    let bench = fs::read_to_string(crate_path("benches/ota.sp")).unwrap();
+    let mut deck = edit(bench.replace("{vdd}", &corner.vdd.to_string()));
+    let models = format!(
+        ".lib {} {}\n.temp {}\n.include {}\n.control\nset num_threads=1\n{control}\n.endc\n.end\n",
+        library.display(),
+        corner.process,
+        corner.temp,
+        crate_path("spice/ota.spice").display()
+    );
+    deck = deck.replace("\n.end\n", &format!("\n{models}"));
+
+    let folder = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join(format!("ota-{name}-{}", corner.name));
+    let _ = fs::remove_dir_all(&folder);
+    fs::create_dir_all(&folder).unwrap();
+    fs::write(folder.join("bench.spice"), &deck).unwrap();
+    fs::write(folder.join(".spiceinit"), "set ngbehavior=hsa\nset ng_nomodcheck\n").unwrap();
+    let result = Command::new("ngspice")
+        .args(["-b", "bench.spice"])
+        .current_dir(&folder)
+        .env("OMP_NUM_THREADS", "1")
+        .output()
+        .expect("ngspice must be on PATH");
+    let log = String::from_utf8_lossy(&result.stdout).to_string() + &String::from_utf8_lossy(&result.stderr);
+    assert!(result.status.success(), "{log}");
+    gmid::check_log(&folder.join("bench.spice"), &log).unwrap();
+    log
+}
+
+fn value(log: &str, name: &str) -> f64 {
+    let line = log
+        .lines()
+        .find(|line| line.trim_start().starts_with(name) && line.contains('='))
+        .unwrap_or_else(|| panic!("ngspice printed no {name}: {log}"));
+    line.split('=')
+        .nth(1)
+        .unwrap()
+        .split_whitespace()
+        .next()
+        .unwrap()
+        .parse()
+        .unwrap()
+}
+
+fn corner(name: &str) -> Corner {
+    setup()
+        .corners
+        .iter()
+        .find(|corner| corner.name == name)
+        .unwrap()
+        .clone()
+}
+
+#[test]
+fn predicted_gain_agrees_with_the_ota_bench_at_tt() {
+    let typical = corner("tt");
+    let log = bench_run(
+        &typical,
+        "gain",
+        |deck| deck,
+        "ac dec 20 0.01 100meg\nmeas ac dc_gain_db find vdb(vd) at=0.1",
+    );
+    let measured = 10f64.powf(value(&log, "dc_gain_db") / 20.0);
+    let predicted = figures(&setup().evaluation, "tt").point.gain();
+    let ratio = measured / predicted;
+    assert!(
+        (0.8..=1.2).contains(&ratio),
+        "measured {measured:.0}, predicted {predicted:.0}"
+    );
+}
+
+#[test]
+fn swing_gain_and_supply_agree_with_ngspice_at_ss() {
+    let slow = corner("ss");
+    let swing = Requirements::default().swing;
+    let log = bench_run(
+        &slow,
+        "swing",
+        |deck| {
+            deck.replace(
+                "ediff vd 0 outp outn 1",
+                &format!("ediff vd 0 vol='v(outp) - v(outn) - {}'", 2.0 * swing),
+            )
+        },
+        "op\nprint i(vdda)\nac dec 20 0.01 100meg\nmeas ac dc_gain_db find vdb(vd) at=0.1",
+    );
+    let ss = figures(&setup().evaluation, "ss");
+    let measured_db = value(&log, "dc_gain_db");
+    let predicted_db = decibels(ss.swing_gain);
+    assert!(
+        (measured_db - predicted_db).abs() <= 1.5,
+        "at ±{swing} V: measured {measured_db:.2} dB, predicted {predicted_db:.2} dB"
+    );
+
+    // the bench's tail reference draws its 0.4 uA from vdda too
+    let measured_a = -value(&log, "i(vdda)") - 0.4e-6;
+    let predicted_a = ss.point.supply_a;
+    assert!(
+        (measured_a / predicted_a - 1.0).abs() <= 0.05,
+        "measured {measured_a:.4e} A, predicted {predicted_a:.4e} A"
+    );
+}
+
+#[test]
+fn loop_figures_agree_with_ngspice_at_ss() {
+    let slow = corner("ss");
+    let ss = figures(&setup().evaluation, "ss");
+    for (load, predicted) in setup().loads.iter().zip(&ss.loops) {
+        let log = bench_run(
+            &slow,
+            &format!("loop{}", load.phase),
+            |deck| {
+                deck.replace(
+                    "xdut inp",
+                    &format!("cla outp 0 {0}f\nclb outn 0 {0}f\nxdut inp", load.load_ff),
+                )
+            },
+            &format!(
+                "ac dec 50 0.01 100meg\nlet lg = {}*(v(outp)-v(outn))\nlet lgdb = db(lg)\nlet lph = 180/pi*cph(lg)\nmeas ac unity_hz when lgdb=0\nmeas ac crossing_deg find lph when lgdb=0",
+                load.feedback
+            ),
+        );
+        let unity = value(&log, "unity_hz");
+        let margin = 180.0 + value(&log, "crossing_deg");
+        assert!(
+            (unity / predicted.unity_hz - 1.0).abs() <= 0.15,
+            "phase {}: unity-gain {unity:.0} Hz, predicted {:.0} Hz",
+            load.phase,
+            predicted.unity_hz
+        );
+        assert!(
+            (margin - predicted.phase_margin_deg).abs() <= 6.0,
+            "phase {}: margin {margin:.1} deg, predicted {:.1} deg",
+            load.phase,
+            predicted.phase_margin_deg
+        );
+    }
+}
