@@ -27,7 +27,7 @@ its section, until the part of the work that carries its test is built.
      - OA1 cannot swing to full scale at ss
      - misses a binding row
      - swing bench at ss, unit test of the swing check
-     - open, not built
+     - in part, swing check of the sizing
    * - 2
      - removing one C3 unit cannot fail the Q row
      - blocks CI as planned
@@ -80,11 +80,18 @@ budget of the plan had been stated at 1.8 V only.
 :Fix: The OTA has a common-source output stage, which leaves one device between
    the output and each rail. The swing budget is ±0.55 V for each half at
    1.62 V and 85 C, and the tool checks it at every corner.
-:Covered by: The swing bench at ss (cm_error and thd rows) belongs to the part
-   "swing, startup and noise benches". The unit test of the swing check in the tool
-   belongs to "OTA sizing and the ota bench".
-:State: Not built. biquad:spec:cm_error, sizer:swing-check and the stretch row
-   layout:biquad-thd stay open in signoff/pending until those parts are built.
+:Covered by: In part, by the OTA sizing. The ota has a common-source output
+   stage, and the sizing holds its DC gain above 60 dB with the outputs at
+   0.9 V ± 0.55 V at tt, ss and ff. The test
+   ``the_swing_check_fails_just_past_its_limit`` in tests/sizing.rs holds that
+   the check fails 3 mV past the largest swing at ss, and
+   ``swing_gain_and_supply_agree_with_ngspice_at_ss`` compares the gain at
+   ±0.55 V at ss with ngspice (60.86 dB against 60.11 dB predicted, in
+   the section Checks against ngspice of the OTA page). The swing bench at ss (cm_error and thd rows) belongs to the
+   part "swing, startup and noise benches".
+:State: In part. The swing check of the sizing is built. biquad:spec:cm_error
+   and the stretch row layout:biquad-thd stay open in signoff/pending until the
+   biquad and its swing bench are built.
 
 2. C3 fault and the Q row
 -------------------------

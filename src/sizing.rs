@@ -46,7 +46,7 @@ impl Default for Requirements {
 
 /// The search asks this much more of the gain at the common mode, and of the phase margin, than the
 /// requirements do, for what the model leaves out (mismatch, wiring, the CMFB's own devices). The
-/// gain at the ends of the swing gets no margin, because there the model reads about 1 dB low.
+/// gain at the ends of the swing gets no margin, because there the model reads about 0.75 dB low at ss.
 pub const GAIN_MARGIN_DB: f64 = 3.0;
 pub const PHASE_MARGIN_MARGIN_DEG: f64 = 5.0;
 
@@ -122,7 +122,7 @@ pub struct Load {
 }
 
 /// The loads of OA2 in both phases, from the capacitor units of a design. The OTA's own input
-/// capacitance is added by the loop model. Bottom-plate and wiring capacitance are not included.
+/// capacitance, bottom-plate and wiring capacitance are not included.
 pub fn oa2_loads(design: &Design, unit: &Mim) -> [Load; 2] {
     let [c1, c2, c3, _c4, _c5, c6, c7, c8] = design.units.map(f64::from);
     let unit_ff = unit.nominal_ff();

@@ -229,6 +229,11 @@ fn predicted_gain_agrees_with_the_ota_bench_at_tt() {
     let measured = 10f64.powf(value(&log, "dc_gain_db") / 20.0);
     let predicted = figures(&setup().evaluation, "tt").point.gain();
     let ratio = measured / predicted;
+    eprintln!(
+        "tt dc gain: ngspice {:.2} dB, predicted {:.2} dB",
+        20.0 * measured.log10(),
+        20.0 * predicted.log10()
+    );
     assert!(
         (0.8..=1.2).contains(&ratio),
         "measured {measured:.0}, predicted {predicted:.0}"
@@ -253,6 +258,7 @@ fn swing_gain_and_supply_agree_with_ngspice_at_ss() {
     let ss = figures(&setup().evaluation, "ss");
     let measured_db = value(&log, "dc_gain_db");
     let predicted_db = decibels(ss.swing_gain);
+    eprintln!("ss gain at ±{swing} V: ngspice {measured_db:.2} dB, predicted {predicted_db:.2} dB");
     assert!(
         (measured_db - predicted_db).abs() <= 1.5,
         "at ±{swing} V: measured {measured_db:.2} dB, predicted {predicted_db:.2} dB"
@@ -261,6 +267,7 @@ fn swing_gain_and_supply_agree_with_ngspice_at_ss() {
     // the bench's tail reference draws its 0.4 uA from vdda too
     let measured_a = -value(&log, "i(vdda)") - 0.4e-6;
     let predicted_a = ss.point.supply_a;
+    eprintln!("ss supply: ngspice {:.4} uA, predicted {:.4} uA", measured_a * 1e6, predicted_a * 1e6);
     assert!(
         (measured_a / predicted_a - 1.0).abs() <= 0.05,
         "measured {measured_a:.4e} A, predicted {predicted_a:.4e} A"
@@ -288,6 +295,13 @@ fn loop_figures_agree_with_ngspice_at_ss() {
         );
         let unity = value(&log, "unity_hz");
         let margin = 180.0 + value(&log, "crossing_deg");
+        eprintln!(
+            "ss phase {}: ngspice {:.1} kHz {margin:.1} deg, predicted {:.1} kHz {:.1} deg",
+            load.phase,
+            unity / 1e3,
+            predicted.unity_hz / 1e3,
+            predicted.phase_margin_deg
+        );
         assert!(
             (unity / predicted.unity_hz - 1.0).abs() <= 0.15,
             "phase {}: unity-gain {unity:.0} Hz, predicted {:.0} Hz",

@@ -2,7 +2,7 @@
 
 kabquadsizer sizes a fully differential, stray-insensitive switched-capacitor biquad on SKY130. It takes a biquad specification (f0, Q, centre gain and clock) and is to return the capacitor ratios in whole MIM units, an OTA with its switched-capacitor CMFB, and the SPICE netlist, GDS and LEF of every cell, all drawn from one typed description of each cell. The devices are nfet_01v8, pfet_01v8 and cap_mim_m3_1 from the sky130A PDK.
 
-The tool is built in parts. At present it sizes the capacitor ratios of a specification in whole units, draws the transmission gate and the MIM unit capacitor, and takes both cells through DRC, LVS, extraction and the LEF check. Every part that is not built yet, and every specification row that no bench measures yet, is listed in `signoff/pending` with its reason.
+The tool is built in parts. At present it sizes the capacitor ratios of a specification in whole units, draws the transmission gate and the MIM unit capacitor, and takes both cells through DRC, LVS, extraction and the LEF check. It also builds gm/ID tables of both devices from its own ngspice sweeps and sizes the OTA from them. The OTA has a netlist but no layout yet, and its DC gain is held to the ota_gain row on its schematic. Every part that is not built yet, and every specification row that no bench measures yet, is listed in `signoff/pending` with its reason.
 
 ## Use
 
@@ -22,10 +22,16 @@ kabquadsizer ratios SPEC [--out DIR]
 It prints the capacitor table of the specification file SPEC, in units and fF for one half of the differential circuit, with the exact f0, Q and gain of the whole-unit design, and writes `<design>/ratios.toml` under DIR (build by default). The design is named after the file's stem. doc/ratios.rst gives the transfer function, the search and the keys of the specification file. A bad specification gets one error line naming the key and exit status 2. A specification that no design within the unit limit meets gets one error line and exit status 1. Neither writes anything.
 
 ```
-kabquadsizer build [--out DIR] [--set KEY=VALUE]...
+kabquadsizer size SPEC [--lut DIR] [--limits FILE] [--out DIR]
 ```
 
-It writes `spice/`, `gds/` and `lef/` under DIR (build by default). Every view is rendered in memory first, so a refused parameter or shape leaves nothing behind. A bad parameter gets one error line and exit status 2.
+It sizes the OTA for the loads of the specification's design, from the gm/ID tables in the `--lut` folder (`build/lut` by default) at every `[[corner]]` of the limits file (`signoff/biquad.limits.toml` by default). It prints the device table and the figures at each corner, and writes `<design>/ota.toml` under the `--out` folder (build by default). doc/ota.rst gives the circuit, the requirements, the search and the figures of bp1k. A bad specification or limits file gets one error line and exit status 2. Missing or broken tables, a specification with no whole-unit capacitor design, or no sizing that meets the requirements get one error line and exit status 1. Neither writes anything.
+
+```
+kabquadsizer build [--out DIR] [--set KEY=VALUE]... [--spec SPEC [--lut DIR] [--limits FILE]]
+```
+
+It writes `spice/`, `gds/` and `lef/` under DIR (build by default). With `--spec` it also sizes the OTA as `size` does and writes `spice/ota.spice`, with no GDS or LEF for the ota yet. Every view is rendered in memory first, so a refused parameter or shape leaves nothing behind. A bad parameter gets one error line and exit status 2, and the sizing fails as `size` does.
 
 | key | meaning | default |
 |---|---|---|
@@ -39,23 +45,7 @@ It writes `spice/`, `gds/` and `lef/` under DIR (build by default). Every view i
 kabquadsizer lut [--limits FILE] [--out DIR] [--jobs N] [--ngspice PATH]
 ```
 
-It sweeps nfet_01v8 and pfet_01v8 in ngspice at every `[[corner]]` of the limits file (`signoff/biquad.limits.toml` by default) and writes one gm/ID table per device and corner, such as `nfet_01v8_tt.tsv`, under DIR (`build/lut` by default). Each sweep is one single-threaded ngspice process in its own run folder, `run/<device>_<corner>/` under DIR, which keeps the deck and the log. Up to N processes run at once, one per processor by default. The kit is found through `$PDK_ROOT`. The process of a corner must be one of the kit's sections tt, ss, ff, sf or fs, and its `res` and `cap` keys are ignored. Bad arguments or a bad limits file get one error line and exit status 2. A missing kit or a failed sweep gets one error line, naming the file and its first offending line, and exit status 1. ngspice carries on after most errors, so a sweep counts as failed when its log holds an error line or its output has a missing row, an off-grid bias, a number that is not finite, or a drain current that is not positive. When any sweep fails, everything that the command wrote is removed again.
-
-Each table is tab-separated text. It opens with `#` lines that name the generator, the kit's open_pdks commit, the device, the corner and the swept width, then a line of column names, then one row per grid point. Every device is swept at one finger of 2 um, at lengths of 0.5, 1, 2, 4 and 8 um, and the biases are source-referenced magnitudes, so that vgs is VSG for the pfet.
-
-| column | unit | grid or meaning |
-|---|---|---|
-| l_um | um | 0.5, 1, 2, 4, 8 |
-| vgs | V | 0 to 2 in 20 mV steps |
-| vds | V | 0.05 to 2 in 50 mV steps |
-| vsb | V | 0 to 1.2 in 0.1 V steps |
-| id_w | A/um | drain current over width |
-| gm_id | 1/V | gm over drain current |
-| gds_id | 1/V | gds over drain current |
-| vt | V | threshold voltage |
-| cgg_w, cgs_w, cgd_w, cdd_w | F/um | capacitances over width, cgs and cgd as positive values |
-
-`kabquadsizer::gmid` loads the tables. A lookup is made at one of the table lengths exactly, because the kit's models are binned in length, and is interpolated trilinearly in vgs, vds and vsb, with ln(id_w) in place of id_w across vgs and vsb, where the current is exponential in weak inversion, and id_w itself across vds, where it is close to linear in triode. A point outside any axis is refused. At five test points halfway between grid values, in weak and strong inversion, in triode and at the saturation edge, the interpolated id_w and gm_id agree with a fresh ngspice operating point within 1 % (`tests/lut.rs`). The pfet's gm/ID is not monotonic in moderate inversion at tt and ff, where it rises again by up to 0.2 /V at tt (near 18 /V) and 1.2 /V at ff (between 20 and 23 /V). A gm/ID target there is met at more than one vgs, and the lookup returns the lowest.
+It sweeps nfet_01v8 and pfet_01v8 in ngspice at every `[[corner]]` of the limits file (`signoff/biquad.limits.toml` by default) and writes one gm/ID table per device and corner under DIR (`build/lut` by default). Each sweep runs in its own folder, `run/<device>_<corner>/` under DIR, which keeps the deck and the log, and up to N sweeps run at once, one per processor by default. Bad arguments or a bad limits file get one error line and exit status 2, and a missing kit or a failed sweep gets one error line and exit status 1, after which everything that the command wrote is removed again. doc/ota.rst describes the tables and their lookup.
 
 ## Cells
 
@@ -67,6 +57,12 @@ Each table is tab-separated text. It opens with `#` lines that name the generato
 | | vss | met1 | nfet body (p-tap) |
 | mimunit | top | met4 | top plate, to the virtual-ground side |
 | | bot | met3 | bottom plate |
+| ota | inp, inn | none yet | differential input, common mode at 0.9 V |
+| | outp, outn | none yet | differential output |
+| | vcmfb | none yet | gate of both output sinks, from the CMFB |
+| | vbn | none yet | gate of the tail, from the bias cell |
+| | vdda | none yet | supply |
+| | vssa | none yet | ground |
 
 ## Checks
 
