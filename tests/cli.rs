@@ -179,7 +179,13 @@ fn size_writes_the_sizing_of_the_default_design() {
     let result = size("designs/bp1k.toml", "build/lut", &out);
     assert!(result.status.success(), "{}", String::from_utf8_lossy(&result.stderr));
     let text = std::fs::read_to_string(out.join("bp1k/ota.toml")).unwrap();
-    for section in ["[device.input]", "[miller]", "[corner.tt]", "[corner.ss]", "[corner.ff]"] {
+    for section in [
+        "[device.input]",
+        "[miller]",
+        "[corner.tt]",
+        "[corner.ss]",
+        "[corner.ff]",
+    ] {
         assert!(text.contains(section), "{section} is missing");
     }
 }

@@ -2,6 +2,8 @@ use std::fs;
 use std::path::{Path, PathBuf};
 use std::process::Command;
 
+mod common;
+
 use kabquadsizer::gmid::{self, Corner, Library, Table};
 use kabquadsizer::layout::mos::MosKind;
 
@@ -90,19 +92,7 @@ fn ngspice_points(points: &[(MosKind, i64, f64, f64, f64)], corner: &Corner) -> 
     deck.extend(prints.iter().cloned());
     deck.extend([".endc".to_string(), ".end".to_string()]);
 
-    let folder = scratch("lut-points");
-    fs::create_dir_all(&folder).unwrap();
-    fs::write(folder.join("points.spice"), deck.join("\n") + "\n").unwrap();
-    fs::write(folder.join(".spiceinit"), "set ngbehavior=hsa\nset ng_nomodcheck\n").unwrap();
-    let result = Command::new("ngspice")
-        .args(["-b", "points.spice"])
-        .current_dir(&folder)
-        .env("OMP_NUM_THREADS", "1")
-        .output()
-        .expect("ngspice must be on PATH");
-    let log = String::from_utf8_lossy(&result.stdout).to_string() + &String::from_utf8_lossy(&result.stderr);
-    assert!(result.status.success(), "{log}");
-    gmid::check_log(&folder.join("points.spice"), &log).unwrap();
+    let log = common::ngspice(&scratch("lut-points"), &(deck.join("\n") + "\n"));
 
     let value = |name: &str| -> f64 {
         let prefix = format!("{name} = ");
@@ -212,21 +202,12 @@ fn the_run_checker_refuses_a_garbled_ngspice_run() {
 
     // the runner keeps no raw sweep, so one is made here from the tool's own deck
     let folder = scratch("lut-raw");
-    fs::create_dir_all(&folder).unwrap();
     let kit = gmid::Kit::from_env().unwrap();
     let typical = project_corners()
         .into_iter()
         .find(|corner| corner.name == "tt")
         .unwrap();
-    fs::write(folder.join("deck.spice"), gmid::deck(MosKind::Nfet, &typical, &kit)).unwrap();
-    fs::write(folder.join(".spiceinit"), "set ngbehavior=hsa\nset ng_nomodcheck\n").unwrap();
-    let run = Command::new("ngspice")
-        .args(["-b", "deck.spice"])
-        .current_dir(&folder)
-        .env("OMP_NUM_THREADS", "1")
-        .output()
-        .expect("ngspice must be on PATH");
-    assert!(run.status.success(), "{}", String::from_utf8_lossy(&run.stderr));
+    common::ngspice(&folder, &gmid::deck(MosKind::Nfet, &typical, &kit));
     let path = folder.join("vsb3.txt");
     let text = fs::read_to_string(&path).unwrap();
     gmid::read_sweep(MosKind::Nfet, 3, &path, &text).unwrap();

@@ -1,7 +1,8 @@
 use std::fs;
 use std::path::{Path, PathBuf};
-use std::process::Command;
 use std::sync::OnceLock;
+
+mod common;
 
 use kabquadsizer::gmid::{self, Corner, Library};
 use kabquadsizer::sizing::{self, Evaluation, Load, Requirements};
@@ -177,20 +178,7 @@ fn bench_run(corner: &Corner, name: &str, edit: impl Fn(String) -> String, contr
     deck = deck.replace("\n.end\n", &format!("\n{models}"));
 
     let folder = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join(format!("ota-{name}-{}", corner.name));
-    let _ = fs::remove_dir_all(&folder);
-    fs::create_dir_all(&folder).unwrap();
-    fs::write(folder.join("bench.spice"), &deck).unwrap();
-    fs::write(folder.join(".spiceinit"), "set ngbehavior=hsa\nset ng_nomodcheck\n").unwrap();
-    let result = Command::new("ngspice")
-        .args(["-b", "bench.spice"])
-        .current_dir(&folder)
-        .env("OMP_NUM_THREADS", "1")
-        .output()
-        .expect("ngspice must be on PATH");
-    let log = String::from_utf8_lossy(&result.stdout).to_string() + &String::from_utf8_lossy(&result.stderr);
-    assert!(result.status.success(), "{log}");
-    gmid::check_log(&folder.join("bench.spice"), &log).unwrap();
-    log
+    common::ngspice(&folder, &deck)
 }
 
 fn value(log: &str, name: &str) -> f64 {
@@ -267,7 +255,11 @@ fn swing_gain_and_supply_agree_with_ngspice_at_ss() {
     // the bench's tail reference draws its 0.4 uA from vdda too
     let measured_a = -value(&log, "i(vdda)") - 0.4e-6;
     let predicted_a = ss.point.supply_a;
-    eprintln!("ss supply: ngspice {:.4} uA, predicted {:.4} uA", measured_a * 1e6, predicted_a * 1e6);
+    eprintln!(
+        "ss supply: ngspice {:.4} uA, predicted {:.4} uA",
+        measured_a * 1e6,
+        predicted_a * 1e6
+    );
     assert!(
         (measured_a / predicted_a - 1.0).abs() <= 0.05,
         "measured {measured_a:.4e} A, predicted {predicted_a:.4e} A"

@@ -6,15 +6,6 @@ use crate::sizing::{Device, Sizes};
 
 use super::CellView;
 
-fn nets(drain: &str, gate: &str, source: &str, body: &str) -> MosNets {
-    MosNets {
-        drain: drain.into(),
-        gate: gate.into(),
-        source: source.into(),
-        body: body.into(),
-    }
-}
-
 fn transistor(name: &str, device: &Device, nets: MosNets) -> Result<Element, LayoutError> {
     let width = nanometres(WIDTH_UM).expect("the table width is on the grid");
     Ok(Element::Mos {
@@ -39,7 +30,11 @@ pub fn ports() -> Vec<Port> {
 
 /// The two-stage OTA of the sizing. It has no layout yet.
 pub fn ota(sizes: &Sizes) -> Result<CellView, LayoutError> {
-    let mut elements = vec![transistor("M0", &sizes.tail, nets("tail", "vbn", "vssa", "vssa"))?];
+    let mut elements = vec![transistor(
+        "M0",
+        &sizes.tail,
+        MosNets::new("tail", "vbn", "vssa", "vssa"),
+    )?];
 
     // half a drives outp from inp, half b outn from inn
     for (half, input, first, other, output, node) in [
@@ -49,27 +44,27 @@ pub fn ota(sizes: &Sizes) -> Result<CellView, LayoutError> {
         elements.push(transistor(
             &format!("M1{half}"),
             &sizes.input,
-            nets(first, input, "tail", "vssa"),
+            MosNets::new(first, input, "tail", "vssa"),
         )?);
         elements.push(transistor(
             &format!("M3{half}"),
             &sizes.diode,
-            nets(first, first, "vdda", "vdda"),
+            MosNets::new(first, first, "vdda", "vdda"),
         )?);
         elements.push(transistor(
             &format!("M4{half}"),
             &sizes.cross,
-            nets(first, other, "vdda", "vdda"),
+            MosNets::new(first, other, "vdda", "vdda"),
         )?);
         elements.push(transistor(
             &format!("M5{half}"),
             &sizes.output,
-            nets(output, first, "vdda", "vdda"),
+            MosNets::new(output, first, "vdda", "vdda"),
         )?);
         elements.push(transistor(
             &format!("M6{half}"),
             &sizes.sink,
-            nets(output, "vcmfb", "vssa", "vssa"),
+            MosNets::new(output, "vcmfb", "vssa", "vssa"),
         )?);
 
         // nulling resistor: nfets in series from the first-stage output to the Miller capacitor
@@ -87,7 +82,7 @@ pub fn ota(sizes: &Sizes) -> Result<CellView, LayoutError> {
             elements.push(transistor(
                 &format!("MZ{half}{index}"),
                 &sizes.nulling,
-                nets(&to, "vdda", &from, "vssa"),
+                MosNets::new(&to, "vdda", &from, "vssa"),
             )?);
         }
 

@@ -29,15 +29,6 @@ impl Default for TgateParams {
     }
 }
 
-fn nets(drain: &str, gate: &str, source: &str, body: &str) -> MosNets {
-    MosNets {
-        drain: drain.into(),
-        gate: gate.into(),
-        source: source.into(),
-        body: body.into(),
-    }
-}
-
 pub fn tgate(params: &TgateParams) -> Result<CellView, LayoutError> {
     if params.nmos != MosKind::Nfet || params.pmos != MosKind::Pfet {
         return Err(LayoutError::Parameter(format!(
@@ -47,8 +38,8 @@ pub fn tgate(params: &TgateParams) -> Result<CellView, LayoutError> {
     }
     let n = Mos::new(params.nmos, params.wn, params.length, 1)?;
     let p = Mos::new(params.pmos, params.wp, params.length, 1)?;
-    let n_nets = nets("b", "g", "a", "vss");
-    let p_nets = nets("b", "gb", "a", "vdd");
+    let n_nets = MosNets::new("b", "g", "a", "vss");
+    let p_nets = MosNets::new("b", "gb", "a", "vdd");
 
     let description = Description {
         name: "tgate".into(),

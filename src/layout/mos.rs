@@ -119,6 +119,17 @@ pub struct MosNets {
     pub body: String,
 }
 
+impl MosNets {
+    pub fn new(drain: &str, gate: &str, source: &str, body: &str) -> MosNets {
+        MosNets {
+            drain: drain.into(),
+            gate: gate.into(),
+            source: source.into(),
+            body: body.into(),
+        }
+    }
+}
+
 /// What a drawn transistor offers to the cell's routing.
 #[derive(Clone, Debug)]
 pub struct MosShapes {
