@@ -308,3 +308,24 @@ fn loop_figures_agree_with_ngspice_at_ss() {
         );
     }
 }
+
+#[test]
+fn the_whole_circuit_gain_at_no_swing_equals_the_product_of_the_stages() {
+    let setup = setup();
+    for figures in &setup.evaluation.corners {
+        let whole = sizing::gain_at_swing(
+            &setup.library,
+            &figures.point,
+            &setup.evaluation.sizes,
+            &Requirements::default(),
+            0.0,
+        )
+        .unwrap();
+        let product = figures.point.gain();
+        assert!(
+            (whole / product - 1.0).abs() < 0.02,
+            "{}: whole circuit {whole:.0}, product {product:.0}",
+            figures.point.corner.name
+        );
+    }
+}

@@ -69,7 +69,8 @@ It sweeps nfet_01v8 and pfet_01v8 in ngspice at every `[[corner]]` of the limits
 | command | what it holds |
 |---|---|
 | `make lut` | the gm/ID tables in `build/lut`, which the Rust tests read |
-| `make test` | the Rust unit and command-line tests, and the Python tests of `model/` |
+| `make sizing` | the OTA of bp1k sized from those tables into `build/bp1k/ota.toml` |
+| `make test` | the Rust unit and command-line tests, and the Python tests of `model/`; among them, tests/sizing.rs runs the ota bench and variants of it in ngspice and compares the DC gain, the gain at the swing ends, the supply current and the loop of OA2 with the sizing |
 | `make acceptance` | the z-domain model in `model/`, written apart from the Rust code, agrees with `build/bp1k/ratios.toml` and with its specification on f0 and Q within 1 % and on the gain within 0.1 dB |
 | `make cases` | the same for every specification in `tests/cases/`; a case listed in `signoff/pending` as `sizer:zdomain-case:NAME` is a known miss |
 
