@@ -431,6 +431,14 @@ figures below come from ``cargo test --release --test sizing -- --nocapture``.
      - 1.1181 uA
      - 1.1417 uA
      - 5 %
+   * - loop of OA2 at tt, phase 1
+     - 239.3 kHz, 86.8 deg
+     - 257.3 kHz, 86.5 deg
+     - 15 %, 6 deg
+   * - loop of OA2 at tt, phase 2
+     - 255.0 kHz, 91.5 deg
+     - 276.1 kHz, 90.9 deg
+     - 15 %, 6 deg
    * - loop of OA2 at ss, phase 1
      - 460.4 kHz, 74.4 deg
      - 467.9 kHz, 69.8 deg
@@ -439,14 +447,25 @@ figures below come from ``cargo test --release --test sizing -- --nocapture``.
      - 526.6 kHz, 72.5 deg
      - 529.9 kHz, 67.8 deg
      - 15 %, 6 deg
+   * - loop of OA2 at ff, phase 1
+     - 223.8 kHz, 63.3 deg
+     - 234.1 kHz, 65.2 deg
+     - 15 %, 6 deg
+   * - loop of OA2 at ff, phase 2
+     - 229.1 kHz, 67.1 deg
+     - 239.7 kHz, 69.0 deg
+     - 15 %, 6 deg
 
 The supply current from ngspice is the bench's vdda current less the 0.4 uA of
 its tail reference, and it is lower than predicted because the tail, whose
 drain sits at the tail node, carries a little less than its diode-connected
 reference. The loop runs use the ota bench with each output loaded by the
 phase's capacitance to ground and the loop gain taken as the feedback factor
-times the differential gain. At ss the model's phase margin reads about
-5 degrees below ngspice, so there the sizing errs on the safe side.
+times the differential gain. The model reads the unity-gain frequency 2 to
+8 % high. At ss its phase margin reads about 5 degrees below ngspice, but at
+ff about 2 degrees above, so at ff in phase 1 ngspice gives 63.3 degrees
+against the 65 degrees that the sizing aims for, which is still above the
+60 degrees required.
 
 Ota bench
 ---------

@@ -267,12 +267,13 @@ fn swing_gain_and_supply_agree_with_ngspice_at_ss() {
 }
 
 #[test]
-fn loop_figures_agree_with_ngspice_at_ss() {
-    let slow = corner("ss");
-    let ss = figures(&setup().evaluation, "ss");
-    for (load, predicted) in setup().loads.iter().zip(&ss.loops) {
-        let log = bench_run(
-            &slow,
+fn loop_figures_agree_with_ngspice_at_every_corner() {
+    for name in ["tt", "ss", "ff"] {
+        let at = corner(name);
+        let figures = figures(&setup().evaluation, name);
+        for (load, predicted) in setup().loads.iter().zip(&figures.loops) {
+            let log = bench_run(
+            &at,
             &format!("loop{}", load.phase),
             |deck| {
                 deck.replace(
@@ -285,27 +286,28 @@ fn loop_figures_agree_with_ngspice_at_ss() {
                 load.feedback
             ),
         );
-        let unity = value(&log, "unity_hz");
-        let margin = 180.0 + value(&log, "crossing_deg");
-        eprintln!(
-            "ss phase {}: ngspice {:.1} kHz {margin:.1} deg, predicted {:.1} kHz {:.1} deg",
-            load.phase,
-            unity / 1e3,
-            predicted.unity_hz / 1e3,
-            predicted.phase_margin_deg
-        );
-        assert!(
-            (unity / predicted.unity_hz - 1.0).abs() <= 0.15,
-            "phase {}: unity-gain {unity:.0} Hz, predicted {:.0} Hz",
-            load.phase,
-            predicted.unity_hz
-        );
-        assert!(
-            (margin - predicted.phase_margin_deg).abs() <= 6.0,
-            "phase {}: margin {margin:.1} deg, predicted {:.1} deg",
-            load.phase,
-            predicted.phase_margin_deg
-        );
+            let unity = value(&log, "unity_hz");
+            let margin = 180.0 + value(&log, "crossing_deg");
+            eprintln!(
+                "{name} phase {}: ngspice {:.1} kHz {margin:.1} deg, predicted {:.1} kHz {:.1} deg",
+                load.phase,
+                unity / 1e3,
+                predicted.unity_hz / 1e3,
+                predicted.phase_margin_deg
+            );
+            assert!(
+                (unity / predicted.unity_hz - 1.0).abs() <= 0.15,
+                "{name} phase {}: unity-gain {unity:.0} Hz, predicted {:.0} Hz",
+                load.phase,
+                predicted.unity_hz
+            );
+            assert!(
+                (margin - predicted.phase_margin_deg).abs() <= 6.0,
+                "{name} phase {}: margin {margin:.1} deg, predicted {:.1} deg",
+                load.phase,
+                predicted.phase_margin_deg
+            );
+        }
     }
 }
 
