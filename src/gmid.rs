@@ -262,143 +262,14 @@ impl Kit {
     }
 }
 
-enum Json {
-    Text(String),
-    Object(Vec<(String, Json)>),
-    Other,
-}
-
 /// The string at a path of object keys in a JSON document.
 fn json_text(text: &str, keys: &[&str]) -> Option<String> {
-    let mut reader = JsonReader {
-        bytes: text.as_bytes(),
-        at: 0,
-    };
-    let mut value = reader.value()?;
+    let document: serde_json::Value = serde_json::from_str(text).ok()?;
+    let mut value = &document;
     for key in keys {
-        value = match value {
-            Json::Object(members) => members.into_iter().find(|(name, _)| name == key)?.1,
-            _ => return None,
-        };
+        value = value.get(key)?;
     }
-    match value {
-        Json::Text(text) => Some(text),
-        _ => None,
-    }
-}
-
-struct JsonReader<'a> {
-    bytes: &'a [u8],
-    at: usize,
-}
-
-impl JsonReader<'_> {
-    fn skip_space(&mut self) {
-        while self.bytes.get(self.at).is_some_and(u8::is_ascii_whitespace) {
-            self.at += 1;
-        }
-    }
-
-    fn next(&mut self) -> Option<u8> {
-        self.skip_space();
-        let byte = *self.bytes.get(self.at)?;
-        self.at += 1;
-        Some(byte)
-    }
-
-    fn value(&mut self) -> Option<Json> {
-        self.skip_space();
-        match *self.bytes.get(self.at)? {
-            b'"' => self.text().map(Json::Text),
-            b'{' => {
-                self.at += 1;
-                let mut members = Vec::new();
-                self.skip_space();
-                if self.bytes.get(self.at) == Some(&b'}') {
-                    self.at += 1;
-                    return Some(Json::Object(members));
-                }
-                loop {
-                    self.skip_space();
-                    let key = self.text()?;
-                    if self.next()? != b':' {
-                        return None;
-                    }
-                    members.push((key, self.value()?));
-                    match self.next()? {
-                        b',' => continue,
-                        b'}' => return Some(Json::Object(members)),
-                        _ => return None,
-                    }
-                }
-            }
-            b'[' => {
-                self.at += 1;
-                self.skip_space();
-                if self.bytes.get(self.at) == Some(&b']') {
-                    self.at += 1;
-                    return Some(Json::Other);
-                }
-                loop {
-                    self.value()?;
-                    match self.next()? {
-                        b',' => continue,
-                        b']' => return Some(Json::Other),
-                        _ => return None,
-                    }
-                }
-            }
-            _ => {
-                let start = self.at;
-                while self
-                    .bytes
-                    .get(self.at)
-                    .is_some_and(|byte| !b",]} \t\r\n".contains(byte))
-                {
-                    self.at += 1;
-                }
-                (self.at > start).then_some(Json::Other)
-            }
-        }
-    }
-
-    fn text(&mut self) -> Option<String> {
-        if self.bytes.get(self.at) != Some(&b'"') {
-            return None;
-        }
-        self.at += 1;
-        let mut text = String::new();
-        let mut plain = self.at;
-        loop {
-            match *self.bytes.get(self.at)? {
-                b'"' => {
-                    text.push_str(std::str::from_utf8(&self.bytes[plain..self.at]).ok()?);
-                    self.at += 1;
-                    return Some(text);
-                }
-                b'\\' => {
-                    text.push_str(std::str::from_utf8(&self.bytes[plain..self.at]).ok()?);
-                    let escaped = *self.bytes.get(self.at + 1)?;
-                    self.at += 2;
-                    match escaped {
-                        b'n' => text.push('\n'),
-                        b't' => text.push('\t'),
-                        b'r' => text.push('\r'),
-                        b'b' => text.push('\u{8}'),
-                        b'f' => text.push('\u{c}'),
-                        b'u' => {
-                            let hex = std::str::from_utf8(self.bytes.get(self.at..self.at + 4)?).ok()?;
-                            text.push(char::from_u32(u32::from_str_radix(hex, 16).ok()?).unwrap_or('\u{fffd}'));
-                            self.at += 4;
-                        }
-                        other => text.push(other as char),
-                    }
-                    plain = self.at;
-                }
-                _ => self.at += 1,
-            }
-        }
-    }
+    value.as_str().map(str::to_string)
 }
 
 /// The sign that turns a source-referenced magnitude into the node voltage of the device.

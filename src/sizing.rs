@@ -641,15 +641,39 @@ pub fn evaluate(
     loads: &[Load; 2],
     requirements: &Requirements,
 ) -> Result<Evaluation, LutError> {
+    evaluate_corners(library, corners, sizes, Some(loads), requirements)
+}
+
+/// Without loads only the operating points and the gain at the swing are found, which is what the
+/// device search needs, and the loops and the largest swing are left idle.
+fn evaluate_corners(
+    library: &Library,
+    corners: &[Corner],
+    sizes: &Sizes,
+    loads: Option<&[Load; 2]>,
+    requirements: &Requirements,
+) -> Result<Evaluation, LutError> {
+    let idle = Loop {
+        phase: 0,
+        load_ff: 0.0,
+        feedback: 0.0,
+        unity_hz: 0.0,
+        phase_margin_deg: 0.0,
+    };
     let mut figures = Vec::new();
     for corner in corners {
         let point = operating_point(library, corner, sizes, requirements)?;
         let swing_gain = gain_at_swing(library, &point, sizes, requirements, requirements.swing)?;
-        let largest_swing = largest_swing(library, &point, sizes, requirements)?;
-        let loops = [
-            loop_figures(&point, sizes, &loads[0]),
-            loop_figures(&point, sizes, &loads[1]),
-        ];
+        let (largest_swing, loops) = match loads {
+            Some(loads) => (
+                largest_swing(library, &point, sizes, requirements)?,
+                [
+                    loop_figures(&point, sizes, &loads[0]),
+                    loop_figures(&point, sizes, &loads[1]),
+                ],
+            ),
+            None => (requirements.swing, [idle, idle]),
+        };
         figures.push(CornerFigures {
             point,
             swing_gain,
@@ -860,7 +884,7 @@ pub fn size(
         if candidate.output.fingers == 0 {
             continue;
         }
-        let evaluation = evaluate_statics(library, corners, &candidate, &target)?;
+        let evaluation = evaluate_corners(library, corners, &candidate, None, &target)?;
         let misses = static_misses(&evaluation, &target);
         if !misses.is_empty() {
             if closest.as_ref().map_or(true, |(count, _)| misses.len() < *count) {
@@ -942,37 +966,6 @@ pub fn size(
             Err(SizingError::Unmet(check(&evaluation, &target)))
         }
     }
-}
-
-/// The operating points and swing only, which is what the device search needs.
-fn evaluate_statics(
-    library: &Library,
-    corners: &[Corner],
-    sizes: &Sizes,
-    requirements: &Requirements,
-) -> Result<Evaluation, LutError> {
-    let mut figures = Vec::new();
-    for corner in corners {
-        let point = operating_point(library, corner, sizes, requirements)?;
-        let swing_gain = gain_at_swing(library, &point, sizes, requirements, requirements.swing)?;
-        let idle = Loop {
-            phase: 0,
-            load_ff: 0.0,
-            feedback: 0.0,
-            unity_hz: 0.0,
-            phase_margin_deg: 0.0,
-        };
-        figures.push(CornerFigures {
-            point,
-            swing_gain,
-            largest_swing: requirements.swing,
-            loops: [idle, idle],
-        });
-    }
-    Ok(Evaluation {
-        sizes: *sizes,
-        corners: figures,
-    })
 }
 
 pub fn worst_gain(evaluation: &Evaluation) -> f64 {

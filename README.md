@@ -88,7 +88,7 @@ The project is signed off by `signoff`, a tool that this machine provides and th
 
 | tool | used for | version on this machine |
 |---|---|---|
-| Rust (cargo) | the crate, with gds21 0.2, lef21 0.2, clap 4 and toml 0.5 | 1.95 |
+| Rust (cargo) | the crate, with gds21 0.2, lef21 0.2, clap 4, toml 0.5 and serde_json 1 | 1.95 |
 | signoff | sign-off | 1.6c |
 | Magic | DRC and extraction, through signoff | 8.3.629 |
 | netgen | LVS, through signoff | 1.5.321 |
