@@ -174,7 +174,8 @@ The plan allows 0.4 uA for the first stage and 0.4 uA for each output branch,
 finger count, at most twice the load's 7, whose branch current stays within
 0.4 uA at every corner. The mirror runs a little high where the output's
 source-drain voltage exceeds the load's. With 14 fingers the branch would
-carry 0.4003 uA at ff, so 13 are used. Each branch then carries 0.371 uA, and
+carry about 0.4003 uA at ff (the 13-finger current of the run below scaled by
+14/13), so 13 are used. Each branch then carries 0.371 uA, and
 the OTA draws 1.143 uA at tt, 1.142 uA at ss and 1.143 uA at ff (from
 ``kabquadsizer size designs/bp1k.toml``).
 
