@@ -8,7 +8,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 DESIGN := bp1k
 
-.PHONY: all views ratios sizing lut bench-lut test docs acceptance cases check clean
+.PHONY: all views ratios sizing lut bench-lut test docs acceptance cases guard-ring check clean
 
 all: views ratios sizing docs
 
@@ -55,6 +55,7 @@ bench-lut: $(BIN)
 test: build/lut/.done $(VENV)/installed
 	$(CARGO) test --release --locked
 	$(PY) -m unittest discover -s model/tests -t .
+	$(PY) -m unittest discover -s checks/tests -t .
 
 # docutils stops at the first warning, so a broken table fails the build
 docs: $(DOCS:doc/%.rst=build/doc/%.html)
@@ -69,7 +70,11 @@ acceptance: build/$(DESIGN)/ratios.toml $(VENV)/installed
 cases: $(BIN) $(VENV)/installed
 	$(PY) -m model.cases $(BIN) tests/cases build/cases signoff/pending
 
-check: views ratios sizing test docs acceptance cases
+# the input pair of every ota that the build writes sits in a closed p+ ring on vssa
+guard-ring: views $(VENV)/installed
+	$(PY) -m checks.guard_ring build/gds/ota.gds
+
+check: views ratios sizing test docs acceptance cases guard-ring
 	signoff run signoff/biquad.toml -j $(JOBS)
 
 clean:

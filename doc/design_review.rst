@@ -8,10 +8,10 @@ and it worked by reading and analysis only, with no circuit simulation. Findings
 second reading of the plan, also without simulation. No requirement was eased to
 fix any of them.
 
-The crate so far contains the layout primitives, the tgate and mimunit cells
-with their DRC, LVS, extraction and LEF through ``signoff run``, and the
-capacitor-ratio search with its z-domain model. No OTA, CMFB, biquad or bench
-exists yet. Each finding stays open in signoff/pending, under the keys given in
+The crate so far contains the layout primitives, the tgate, mimunit and ota
+cells with their DRC, LVS, extraction and LEF through ``signoff run``, the
+capacitor-ratio search with its z-domain model, the gm/ID tables, the OTA
+sizing and the ota bench. No CMFB, bias, biquad or filter bench exists yet. Each finding stays open in signoff/pending, under the keys given in
 its section, until the part of the work that carries its test is built.
 
 .. list-table::
@@ -27,7 +27,7 @@ its section, until the part of the work that carries its test is built.
      - OA1 cannot swing to full scale at ss
      - misses a binding row
      - swing bench at ss, unit test of the swing check
-     - in part, swing check of the sizing
+     - in part, swing check of the sizing and the extracted ota
    * - 2
      - removing one C3 unit cannot fail the Q row
      - blocks CI as planned
@@ -86,10 +86,15 @@ budget of the plan had been stated at 1.8 V only.
    ``the_swing_check_fails_just_past_its_limit`` in tests/sizing.rs holds that
    the check fails 3 mV past the largest swing at ss, and
    ``swing_gain_and_supply_agree_with_ngspice_at_ss`` compares the gain at
-   ±0.55 V at ss with ngspice (60.86 dB against 60.11 dB predicted, in
-   the section Checks against ngspice of the OTA page). The swing bench at ss (cm_error and thd rows) belongs to the
-   part "swing, startup and noise benches".
-:State: In part. The swing check of the sizing is built. biquad:spec:cm_error
+   ±0.55 V at ss with ngspice (60.94 dB against 60.19 dB predicted, in
+   the section Checks against ngspice of the OTA page). The ota now has a
+   layout, and the ota bench on its extracted netlist gives 69.945, 69.124 and
+   70.318 dB of DC gain at tt, ss and ff (spec row ota_gain of ``signoff run``,
+   section Figures of the OTA page), at the common mode only. The swing bench at
+   ss (cm_error and thd rows) belongs to the part "swing, startup and noise
+   benches".
+:State: In part. The swing check of the sizing and the extracted ota are
+   built. biquad:spec:cm_error
    and the stretch row layout:biquad-thd stay open in signoff/pending until the
    biquad and its swing bench are built.
 

@@ -5,8 +5,9 @@ The OTA of the biquad is a fully differential two-stage amplifier whose input
 pair runs in weak inversion on 0.4 uA. It is sized for the loads of OA2 and
 for the output swing that OA1 needs. ``kabquadsizer size SPEC`` sizes it from
 gm/ID tables of nfet_01v8 and pfet_01v8 at every corner, and ``kabquadsizer
-build --spec designs/bp1k.toml`` writes its netlist, spice/ota.spice, as the
-cell ``ota``. The cell has no layout yet.
+build --spec designs/bp1k.toml`` writes its netlist (spice/ota.spice), its GDS
+and its LEF (lef/ota.lef) as the cell ``ota``, all from one description in
+src/cells/ota.rs.
 
 Circuit
 -------
@@ -35,7 +36,7 @@ one keeps its gain above 60 dB to within about 0.17 V of VDD at ss (from
 
 Each half is compensated by a Miller capacitor (CCA, CCB) in series with a
 nulling resistor, from the first-stage output to the output. The capacitor is
-57 units of cap_mim_m3_1, 5 x 5 um each (3024 fF nominal). The top plates are
+58 units of cap_mim_m3_1, 5 x 5 um each (3077 fF nominal). The top plates are
 on the resistor's side and the bottom plates (met3) on the output, which is
 the low-impedance node. The resistor is a stack of 4 nfets, W 2 um and L 8 um,
 in series with their gates at vdda and their bodies at vssa, so they operate
@@ -110,12 +111,12 @@ VSG.
    * - input
      - M1A, M1B
      - nfet_01v8
-     - 3
-     - 6
+     - 4
+     - 8
      - 0.5
-     - 24.6
+     - 24.9
      - 200.0
-     - 0.574
+     - 0.565
    * - diode
      - M3A, M3B
      - pfet_01v8
@@ -164,7 +165,7 @@ VSG.
 
 The sink's VGS is vcmfb at tt. The netlist has one instance per finger, such
 as XM5A_0 to XM5A_12 with drain and source swapped on every other finger, and
-one per Miller unit (XCCA0 to XCCA56).
+one per Miller unit (XCCA0 to XCCA57).
 
 Current budget
 --------------
@@ -219,7 +220,8 @@ defaults are ``Requirements::default`` in src/sizing.rs.
      - at least 60 degrees
      - 65 degrees
 
-The gain over the swing gets no margin because the model reads it low at ss (60.11 dB predicted against 60.86 dB from ngspice, see Checks against ngspice).
+The gain over the swing gets no margin because the model reads it low at ss
+(60.19 dB predicted against 60.94 dB from ngspice, see Checks against ngspice).
 The swing of ±0.55 V covers the ±0.52 V that OA1 needs at full scale in the
 Q = 5 design (finding 1 of the design review). The swing is fixed for every
 specification, and the check of each specification's own peak of V1 is still
@@ -301,7 +303,8 @@ Search
 
 The candidates cover these devices:
 
-* input pair of L 0.5, 1 or 2 um and 1 to 8 fingers
+* input pair of L 0.5, 1 or 2 um and 4 or 8 fingers, because the layout
+  draws the pair in two-finger units in the order ABBA
 * load of L 1, 2 or 4 um with 7 or 14 fingers (diode and cross-coupled in the
   ratio 4 to 3)
 * sink of L 2, 4 or 8 um
@@ -324,9 +327,11 @@ Figures
 -------
 
 The predicted figures come from ``kabquadsizer size designs/bp1k.toml``
-(build/bp1k/ota.toml). The measured DC gain comes from ``signoff run
-signoff/biquad.toml``, the ota bench on the schematic (spec row ota_gain, item
-ota_gain/schematic).
+(build/bp1k/ota.toml). The measured DC gain is the ota bench of ``signoff run
+signoff/biquad.toml`` on the extracted netlist (spec row ota_gain). ``signoff
+sim signoff/biquad.toml ota --corner C --schematic`` gives the same figures to
+three decimals on spice/ota.spice, because the extraction adds capacitance
+only and the gain is read at 0.1 Hz.
 
 .. list-table::
    :header-rows: 1
@@ -344,28 +349,28 @@ ota_gain/schematic).
    * - tt
      - 1.8
      - 27
-     - 69.9
-     - 69.84
-     - 67.6
-     - 0.697
+     - 70.0
+     - 69.945
+     - 67.7
+     - 0.699
      - 1.143
      - 0.641
    * - ss
      - 1.62
      - 85
-     - 69.1
-     - 69.04
-     - 60.1
-     - 0.551
+     - 69.2
+     - 69.124
+     - 60.2
+     - 0.552
      - 1.142
      - 0.632
    * - ff
      - 1.98
      - −40
-     - 70.2
-     - 70.16
-     - 69.1
-     - 0.734
+     - 70.4
+     - 70.318
+     - 69.2
+     - 0.736
      - 1.143
      - 0.660
 
@@ -381,29 +386,29 @@ ota_gain/schematic).
      - phase 2 margin, degrees
    * - tt
      - 356
-     - 257.3
-     - 86.5
-     - 276.1
-     - 90.9
+     - 259.1
+     - 86.9
+     - 278.4
+     - 91.2
    * - ss
      - 738
-     - 467.9
-     - 69.8
-     - 529.9
-     - 67.8
+     - 472.1
+     - 69.5
+     - 534.4
+     - 67.5
    * - ff
      - 160
-     - 234.1
-     - 65.2
-     - 239.7
-     - 69.0
+     - 234.8
+     - 65.3
+     - 240.4
+     - 69.1
 
 The unity-gain frequency at ss is high because the nulling resistance there
 puts the left-half-plane zero below the crossover, which leaves a pole-zero
 doublet. The settling bench of a later part measures its effect.
 
-The row ota_gain asks for at least 60 dB. It stays in ``signoff/pending`` until
-the ota has a layout, because the row must hold on the extracted netlist.
+The row ota_gain asks for at least 60 dB on the extracted netlist at every
+corner, and it is met with 9.1 dB to spare at ss.
 
 Checks against ngspice
 ----------------------
@@ -421,40 +426,40 @@ figures below come from ``cargo test --release --test sizing -- --nocapture``.
      - predicted
      - held within
    * - DC gain at tt
-     - 69.84 dB
-     - 69.89 dB
+     - 69.94 dB
+     - 69.99 dB
      - 20 %
    * - DC gain at ss, outputs at 0.9 V ± 0.55 V
-     - 60.86 dB
-     - 60.11 dB
+     - 60.94 dB
+     - 60.19 dB
      - 1.5 dB
    * - OTA supply current at ss
-     - 1.1181 uA
+     - 1.1191 uA
      - 1.1417 uA
      - 5 %
    * - loop of OA2 at tt, phase 1
-     - 239.3 kHz, 86.8 deg
-     - 257.3 kHz, 86.5 deg
+     - 241.1 kHz, 87.2 deg
+     - 259.1 kHz, 86.9 deg
      - 15 %, 6 deg
    * - loop of OA2 at tt, phase 2
-     - 255.0 kHz, 91.5 deg
-     - 276.1 kHz, 90.9 deg
+     - 257.2 kHz, 91.9 deg
+     - 278.4 kHz, 91.2 deg
      - 15 %, 6 deg
    * - loop of OA2 at ss, phase 1
-     - 460.4 kHz, 74.4 deg
-     - 467.9 kHz, 69.8 deg
+     - 465.4 kHz, 73.9 deg
+     - 472.1 kHz, 69.5 deg
      - 15 %, 6 deg
    * - loop of OA2 at ss, phase 2
-     - 526.6 kHz, 72.5 deg
-     - 529.9 kHz, 67.8 deg
+     - 532.0 kHz, 72.0 deg
+     - 534.4 kHz, 67.5 deg
      - 15 %, 6 deg
    * - loop of OA2 at ff, phase 1
-     - 223.8 kHz, 63.3 deg
-     - 234.1 kHz, 65.2 deg
+     - 224.6 kHz, 63.5 deg
+     - 234.8 kHz, 65.3 deg
      - 15 %, 6 deg
    * - loop of OA2 at ff, phase 2
-     - 229.1 kHz, 67.1 deg
-     - 239.7 kHz, 69.0 deg
+     - 229.9 kHz, 67.3 deg
+     - 240.4 kHz, 69.1 deg
      - 15 %, 6 deg
 
 The supply current from ngspice is the bench's vdda current less the 0.4 uA of
@@ -462,11 +467,153 @@ its tail reference, and it is lower than predicted because the tail, whose
 drain sits at the tail node, carries a little less than its diode-connected
 reference. The loop runs use the ota bench with each output loaded by the
 phase's capacitance to ground and the loop gain taken as the feedback factor
-times the differential gain. The model reads the unity-gain frequency 2 to
-8 % high. At ss its phase margin reads about 5 degrees below ngspice, but at
-ff about 2 degrees above, so at ff in phase 1 ngspice gives 63.3 degrees
+times the differential gain. The model reads the unity-gain frequency 0.5 to
+8 % high. At ss its phase margin reads about 4.5 degrees below ngspice, but at
+ff about 2 degrees above, so at ff in phase 1 ngspice gives 63.5 degrees
 against the 65 degrees that the sizing aims for, which is still above the
 60 degrees required.
+
+Layout
+------
+
+The layout is drawn by src/cells/ota.rs from the sizes of the description, and
+every shape passes the generator's own width, spacing and short checks as it
+is added (src/layout). It is built of blocks, each one diffusion of fingers in
+its own closed tap ring, placed in three rows that are mirror images about the
+vertical centre line, with the Miller capacitors above them. For bp1k the cell
+is 119.04 x 63.155 um in its LEF, and LVS reports 7518 um² (ota.area_um2 of
+``signoff run``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 30 30
+
+   * - row
+     - middle
+     - each side, from the middle out
+   * - 1 (bottom)
+     - tail M0 in a p+ ring
+     - nulling stack, 4 nfets on one diffusion, in a p+ ring
+   * - 2
+     - input pair with dummies in the guard ring
+     - sink M6 in a p+ ring
+   * - 3 (top)
+     -
+     - loads M3 and M4 on one diffusion, then output M5, each in an n+ ring
+
+The input pair is one diffusion of two-finger units, each a drain between two
+tail strips, in the order A B B A (A is M1A), with one dummy finger at each
+end. The dummy's gate is tied in li to its outer strip, so all its terminals
+are on the tail, and LVS drops it. A closed p+ tap ring on vssa encloses the
+pair alone. Its hole is 8.74 x 2.99 um for bp1k. The p+ rings of the other
+nfet blocks are on vssa as well. The pfet blocks sit in one n-well on vdda,
+and each has its own n+ ring. The diode and cross-coupled loads of one half
+share a diffusion, the diode's fingers nearer the middle.
+
+Every ring is 0.41 um of tap with licons every micron or so and li over its
+centre line. It keeps 0.2 um from the block's implant and poly, which gives
+0.325 um from the diffusion and keeps the ring's implant off the block's.
+
+Each source and drain strip carries mcons and a met1 stub down to a met2
+track below its row, and each gate contact bar a stub up to a track above.
+The lower corners of each ring reach their net's track the same way. A net
+and its image in the other half have buses of the same length, mirrored, and
+share a track where they do not overlap. Each bus runs out to a met3 trunk at
+the side, nets of half a on the left and of half b on the right, with vias at
+every crossing. vssa, vdda, vbn and vcmfb have a trunk on both sides, and the
+tail a trunk on the centre line.
+
+Each Miller capacitor is a grid of units on one met3 bottom plate tied to the
+output trunk, 10 columns and 6 rows for 58 units, the last row filled from the
+outer edge. The top plates are joined by one met4 sheet over the array, which
+drops to a via3 on the trunk of the nulling node below the plate. A sheet is
+used because straps across the 0.84 um gaps between plates leave met4 slivers
+that break Magic's met4.5a. The bottom plates keep 2.5 um from every other
+met3 (capm.2b_a and Magic's 1.34 um to unrelated met3).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 40
+
+   * - pin
+     - layer
+     - place
+   * - inp, outp
+     - met3
+     - foot of their trunks on the left
+   * - inn, outn
+     - met3
+     - foot of their trunks on the right
+   * - vcmfb, vbn, vdda, vssa
+     - met3
+     - foot of their left trunks
+
+Each pin is 1 um of its trunk at the lower edge of the cell. The LEF has
+these pins and every other routing shape as an obstruction.
+
+Extraction
+~~~~~~~~~~
+
+``signoff run signoff/biquad.toml`` passes drc (the kit's KLayout deck and
+Magic's full rules), lvs with 175 devices and 8 ports, pex and lef on the
+cell. The extracted wiring capacitance is 674.9 fF (ota.wiring_fF). The
+extraction has capacitance only, so the DC gain is the schematic's. The table
+gives the extracted capacitance of each net of one half against its image,
+summed over every coupling capacitor of the net in
+build/signoff/biquad/netlists/ota.spice.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 16 14
+
+   * - net
+     - fF
+     - image
+     - fF
+   * - inp
+     - 13.0
+     - inn
+     - 9.7
+   * - xa
+     - 47.6
+     - xb
+     - 51.5
+   * - za
+     - 181.5
+     - zb
+     - 181.6
+   * - outp
+     - 220.9
+     - outn
+     - 218.5
+
+The remaining differences come from the pair and the cross-coupled loads. In
+ABBA the drains and gates of M1A sit at both ends of the pair, so the buses of
+inp, inn, xa and xb cross the centre line, and a net and its image then lie
+on neighbouring tracks with different neighbours. The largest difference,
+3.9 fF on xa and xb, is under 1 % of the gate capacitance of M5 on those
+nodes.
+
+Guard-ring check
+~~~~~~~~~~~~~~~~
+
+``make guard-ring`` runs ``python -m checks.guard_ring build/gds/ota.gds``, a
+KLayout script that extracts the flattened layout on its own. It finds the
+nfets whose gates are on the nets labelled inp and inn, and requires one
+closed p+ tap ring on the net labelled vssa around all of their gates. It
+prints one line per input and exits with status 1 on any failure, including
+a file it cannot read or a layout with no input pair. On bp1k it prints
+
+.. code-block:: text
+
+   PASS inp: 4 gates inside the closed p+ tap ring on vssa, inner 8.740 x 2.990 um
+   PASS inn: 4 gates inside the closed p+ tap ring on vssa, inner 8.740 x 2.990 um
+   guard ring: PASS
+
+tests/guard_ring.rs holds the reported hole equal to the one that the
+generator drew, and runs the check on three other sets of sizes. The fault
+no_guard_ring of signoff/biquad.toml leaves the ring out, and the check must
+then fail.
 
 Ota bench
 ---------
@@ -567,7 +714,8 @@ The predictions rest on a model with these simplifications:
 * The first stage keeps its common-mode figures when the gain is computed at a
   swing.
 * The MIM capacitors are nominal at every corner, and bottom-plate and wiring
-  capacitance are not included.
+  capacitance are not included in the predictions, though the layout and its
+  extraction now exist.
 * The feedback factor leaves out the OTA's own input capacitance.
 * The CMFB load is the planned capacitors only.
 * There is no mismatch.

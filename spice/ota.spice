@@ -4,6 +4,7 @@ XM0 tail vbn vssa vssa sky130_fd_pr__nfet_01v8 W=2 L=4
 XM1A_0 xa inp tail vssa sky130_fd_pr__nfet_01v8 W=2 L=0.5
 XM1A_1 tail inp xa vssa sky130_fd_pr__nfet_01v8 W=2 L=0.5
 XM1A_2 xa inp tail vssa sky130_fd_pr__nfet_01v8 W=2 L=0.5
+XM1A_3 tail inp xa vssa sky130_fd_pr__nfet_01v8 W=2 L=0.5
 XM3A_0 xa xa vdda vdda sky130_fd_pr__pfet_01v8 W=2 L=2
 XM3A_1 vdda xa xa vdda sky130_fd_pr__pfet_01v8 W=2 L=2
 XM3A_2 xa xa vdda vdda sky130_fd_pr__pfet_01v8 W=2 L=2
@@ -86,9 +87,11 @@ XCCA53 za outp sky130_fd_pr__cap_mim_m3_1 W=5 L=5
 XCCA54 za outp sky130_fd_pr__cap_mim_m3_1 W=5 L=5
 XCCA55 za outp sky130_fd_pr__cap_mim_m3_1 W=5 L=5
 XCCA56 za outp sky130_fd_pr__cap_mim_m3_1 W=5 L=5
+XCCA57 za outp sky130_fd_pr__cap_mim_m3_1 W=5 L=5
 XM1B_0 xb inn tail vssa sky130_fd_pr__nfet_01v8 W=2 L=0.5
 XM1B_1 tail inn xb vssa sky130_fd_pr__nfet_01v8 W=2 L=0.5
 XM1B_2 xb inn tail vssa sky130_fd_pr__nfet_01v8 W=2 L=0.5
+XM1B_3 tail inn xb vssa sky130_fd_pr__nfet_01v8 W=2 L=0.5
 XM3B_0 xb xb vdda vdda sky130_fd_pr__pfet_01v8 W=2 L=2
 XM3B_1 vdda xb xb vdda sky130_fd_pr__pfet_01v8 W=2 L=2
 XM3B_2 xb xb vdda vdda sky130_fd_pr__pfet_01v8 W=2 L=2
@@ -171,4 +174,5 @@ XCCB53 zb outn sky130_fd_pr__cap_mim_m3_1 W=5 L=5
 XCCB54 zb outn sky130_fd_pr__cap_mim_m3_1 W=5 L=5
 XCCB55 zb outn sky130_fd_pr__cap_mim_m3_1 W=5 L=5
 XCCB56 zb outn sky130_fd_pr__cap_mim_m3_1 W=5 L=5
+XCCB57 zb outn sky130_fd_pr__cap_mim_m3_1 W=5 L=5
 .ends ota

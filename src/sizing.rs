@@ -59,6 +59,9 @@ pub const LOAD_CROSS_FINGERS: usize = 3;
 pub const CMFB_SENSE_UNITS: f64 = 4.0;
 pub const CMFB_REFRESH_UNITS: f64 = 1.0;
 
+/// The input pair is drawn as two-finger units in the order ABBA, so each side has a multiple
+/// of four fingers.
+pub const PAIR_FINGER_STEP: usize = 4;
 const MAX_MILLER_UNITS: u32 = 200;
 const MAX_NULLING_SERIES: usize = 8;
 const BISECTION_STEPS: usize = 40;
@@ -788,7 +791,7 @@ fn candidates(unit: &Mim) -> Vec<Sizes> {
     };
     let mut found = Vec::new();
     for &input_length in &LENGTHS_NM[..3] {
-        for input_fingers in 1..=8 {
+        for input_fingers in (PAIR_FINGER_STEP..=2 * PAIR_FINGER_STEP).step_by(PAIR_FINGER_STEP) {
             for &load_length in &LENGTHS_NM[1..4] {
                 for scale in 1..=2 {
                     for &sink_length in &LENGTHS_NM[2..] {
@@ -1086,9 +1089,9 @@ pub fn report_toml(
     let _ = writeln!(text, "gain_db = {:.1}", decibels(requirements.gain));
     let _ = writeln!(text, "gain_db_sized = {:.1}", decibels(with_margins(requirements).gain));
     let _ = writeln!(text, "swing_v = {}", requirements.swing);
-    let _ = writeln!(text, "tail_ua = {}", requirements.tail_a * 1e6);
-    let _ = writeln!(text, "branch_ua = {}", requirements.branch_a * 1e6);
-    let _ = writeln!(text, "budget_ua = {}", requirements.budget_a * 1e6);
+    let _ = writeln!(text, "tail_ua = {:.3}", requirements.tail_a * 1e6);
+    let _ = writeln!(text, "branch_ua = {:.3}", requirements.branch_a * 1e6);
+    let _ = writeln!(text, "budget_ua = {:.3}", requirements.budget_a * 1e6);
     let _ = writeln!(text, "input_gm_id = {}", requirements.input_gm_id);
     let _ = writeln!(text, "phase_margin_deg = {}", requirements.phase_margin_deg);
     let _ = writeln!(

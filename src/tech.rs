@@ -295,12 +295,19 @@ pub const M1_AREA: Rule = rule("m1.6", 83_000);
 // via and met2
 pub const VIA_SIZE: Rule = rule("via.1a", 150);
 pub const VIA_SPACE: Rule = rule("via.2", 170);
+pub const M1_ENCLOSE_VIA: Rule = rule("via.4a", 55);
+pub const M1_ENCLOSE_VIA_ONE_WAY: Rule = rule("via.5a", 85);
+pub const M2_ENCLOSE_VIA: Rule = rule("m2.4", 55);
+pub const M2_ENCLOSE_VIA_ONE_WAY: Rule = rule("m2.5", 85);
 pub const M2_WIDTH: Rule = rule("m2.1", 140);
 pub const M2_SPACE: Rule = rule("m2.2", 140);
 
 // via2 and met3
 pub const VIA2_SIZE: Rule = rule("via2.1a", 200);
 pub const VIA2_SPACE: Rule = rule("via2.2", 200);
+pub const M2_ENCLOSE_VIA2: Rule = rule("via2.4", 40);
+pub const M3_ENCLOSE_VIA2: Rule = rule("m3.4", 65);
+pub const M3_ENCLOSE_VIA2_ONE_WAY: Rule = rule("via2.5", 85);
 pub const M3_WIDTH: Rule = rule("m3.1", 300);
 pub const M3_SPACE: Rule = rule("m3.2", 300);
 pub const M3_AREA: Rule = rule("m3.6", 240_000);
@@ -309,6 +316,7 @@ pub const M3_AREA: Rule = rule("m3.6", 240_000);
 pub const VIA3_SIZE: Rule = rule("via3.1", 200);
 pub const VIA3_SPACE: Rule = rule("via3.2", 200);
 pub const M3_ENCLOSE_VIA3: Rule = rule("via3.4", 60);
+pub const M3_ENCLOSE_VIA3_ONE_WAY: Rule = rule("via3.5", 90);
 pub const M4_WIDTH: Rule = rule("m4.1", 300);
 pub const M4_SPACE: Rule = rule("m4.2", 300);
 pub const M4_ENCLOSE_VIA3: Rule = rule("m4.3", 65);
@@ -320,6 +328,8 @@ pub const CAPM_SPACE: Rule = rule("capm.2a", 840);
 pub const CAPM_BOTTOM_PLATE_SPACE: Rule = rule("capm.2b", 1200);
 pub const M3_ENCLOSE_CAPM: Rule = rule("capm.3", 140);
 pub const CAPM_ENCLOSE_VIA3: Rule = rule("capm.4", 140);
+pub const BOTTOM_PLATE_SPACE_M3: Rule = rule("capm.2b_a", 1200);
+pub const CAPM_SPACE_M3: Rule = rule("capm.11", 500);
 
 /// Rounds up to the manufacturing grid.
 pub fn on_grid(value: i64) -> i64 {

@@ -1,48 +1,11 @@
 use std::fs;
 use std::path::{Path, PathBuf};
-use std::sync::OnceLock;
 
 mod common;
 
+use common::{crate_path, setup};
 use kabquadsizer::gmid::{self, Corner, Library};
-use kabquadsizer::sizing::{self, Evaluation, Load, Requirements};
-use kabquadsizer::{ratios, spec};
-
-fn crate_path(relative: &str) -> PathBuf {
-    PathBuf::from(env!("CARGO_MANIFEST_DIR")).join(relative)
-}
-
-struct Setup {
-    library: Library,
-    corners: Vec<Corner>,
-    loads: [Load; 2],
-    unit: kabquadsizer::layout::mim::Mim,
-    evaluation: Evaluation,
-}
-
-/// The default design sized once from the built tables, for every test here.
-fn setup() -> &'static Setup {
-    static SETUP: OnceLock<Setup> = OnceLock::new();
-    SETUP.get_or_init(|| {
-        let lut = std::env::var_os("KABQUADSIZER_LUT")
-            .map(PathBuf::from)
-            .unwrap_or_else(|| crate_path("build/lut"));
-        let corners = gmid::read_corners(&crate_path("signoff/biquad.limits.toml")).unwrap();
-        let library = Library::load(&lut, &corners).unwrap_or_else(|error| panic!("{error}, run `make lut` first"));
-        let spec = spec::read(&crate_path("designs/bp1k.toml")).unwrap();
-        let design = ratios::search(&spec).unwrap();
-        let loads = sizing::oa2_loads(&design, &spec.unit);
-        let evaluation = sizing::size(&library, &corners, &loads, &spec.unit, &Requirements::default())
-            .unwrap_or_else(|error| panic!("{error}"));
-        Setup {
-            library,
-            corners,
-            loads,
-            unit: spec.unit,
-            evaluation,
-        }
-    })
-}
+use kabquadsizer::sizing::{self, Evaluation, Requirements};
 
 fn figures<'a>(evaluation: &'a Evaluation, corner: &str) -> &'a sizing::CornerFigures {
     evaluation

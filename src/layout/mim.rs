@@ -73,6 +73,19 @@ pub fn draw_mim(
     let capm = Rect::new(x, y, x + mim.width, y + mim.length);
     let bottom = capm.grow(tech::M3_ENCLOSE_CAPM.value);
     cell.add(Layer::Met3, bottom, Some(bottom_net))?;
+    draw_mim_on_plate(cell, mim, top_net, x, y)?;
+    Ok(MimShapes {
+        capm,
+        top: capm,
+        bottom,
+    })
+}
+
+/// Draws the capm, its via3 array and the met4 over it with the capm's lower-left corner at
+/// (x, y), over a bottom plate that the caller draws.
+pub fn draw_mim_on_plate(cell: &mut Cell, mim: &Mim, top_net: &str, x: i64, y: i64) -> Result<(), LayoutError> {
+    mim.check()?;
+    let capm = Rect::new(x, y, x + mim.width, y + mim.length);
     cell.add(Layer::Capm, capm, Some(top_net))?;
     cell.add(Layer::Met4, capm, Some(top_net))?;
 
@@ -91,9 +104,5 @@ pub fn draw_mim(
             cell.add(Layer::Via3, Rect::new(vx, vy, vx + via, vy + via), Some(top_net))?;
         }
     }
-    Ok(MimShapes {
-        capm,
-        top: capm,
-        bottom,
-    })
+    Ok(())
 }

@@ -2,10 +2,15 @@ pub mod gds;
 pub mod lef;
 pub mod mim;
 pub mod mos;
+pub mod route;
 
+use std::collections::HashMap;
 use std::fmt;
 
 use crate::tech::{Layer, GRID_NM};
+
+/// Side of the square buckets that index a cell's shapes, in nm.
+const BUCKET_NM: i64 = 2000;
 
 /// Microns with at most three decimals and no trailing zeros.
 /// A length in microns as whole nanometres, or None where it is not positive, finer
@@ -248,15 +253,34 @@ pub struct Cell {
     pub name: String,
     shapes: Vec<Shape>,
     pins: Vec<Pin>,
+    /// shapes by spacing group and bucket, so that a new shape is compared with its neighbours only
+    index: HashMap<(Layer, i64, i64), Vec<usize>>,
+}
+
+fn buckets(rect: &Rect) -> impl Iterator<Item = (i64, i64)> {
+    let (x0, x1) = (rect.x0.div_euclid(BUCKET_NM), rect.x1.div_euclid(BUCKET_NM));
+    let (y0, y1) = (rect.y0.div_euclid(BUCKET_NM), rect.y1.div_euclid(BUCKET_NM));
+    (x0..=x1).flat_map(move |x| (y0..=y1).map(move |y| (x, y)))
 }
 
 impl Cell {
     pub fn new(name: &str) -> Cell {
         Cell {
             name: name.to_string(),
-            shapes: Vec::new(),
-            pins: Vec::new(),
+            ..Cell::default()
         }
+    }
+
+    /// Indices of the shapes of a spacing group that come within `reach` of a rectangle.
+    fn near(&self, group: Layer, rect: &Rect, reach: i64) -> Vec<usize> {
+        let mut found: Vec<usize> = buckets(&rect.grow(reach))
+            .filter_map(|(x, y)| self.index.get(&(group, x, y)))
+            .flatten()
+            .copied()
+            .collect();
+        found.sort_unstable();
+        found.dedup();
+        found
     }
 
     pub fn shapes(&self) -> &[Shape] {
@@ -297,8 +321,11 @@ impl Cell {
                 });
             }
         }
+        let group = layer.spacing_group();
+        let space = layer.min_space();
+        let near = self.near(group, &rect, space.map_or(0, |rule| rule.value));
         if let Some(net) = net {
-            let short = self.shapes.iter().find(|other| {
+            let short = near.iter().map(|&i| &self.shapes[i]).find(|other| {
                 other.layer == layer && other.rect.touches(&rect) && other.net.as_deref().is_some_and(|n| n != net)
             });
             if let Some(other) = short {
@@ -306,13 +333,11 @@ impl Cell {
                 return Err(LayoutError::Short { layer, rect, nets });
             }
         }
-        if let Some(space) = layer.min_space() {
-            let group = layer.spacing_group();
-            let close = self.shapes.iter().find(|other| {
-                other.layer.spacing_group() == group
-                    && !other.rect.touches(&rect)
-                    && other.rect.distance(&rect) < space.value as f64
-            });
+        if let Some(space) = space {
+            let close = near
+                .iter()
+                .map(|&i| &self.shapes[i])
+                .find(|other| !other.rect.touches(&rect) && other.rect.distance(&rect) < space.value as f64);
             if let Some(other) = close {
                 return Err(LayoutError::Close {
                     layer,
@@ -322,6 +347,12 @@ impl Cell {
                     min_nm: space.value,
                 });
             }
+        }
+        for bucket in buckets(&rect) {
+            self.index
+                .entry((group, bucket.0, bucket.1))
+                .or_default()
+                .push(self.shapes.len());
         }
         self.shapes.push(Shape {
             layer,
@@ -353,6 +384,16 @@ impl Cell {
         Ok(())
     }
 
+    /// Adds every shape of another cell, moved by (dx, dy), under the same checks.
+    pub fn absorb(&mut self, other: &Cell, dx: i64, dy: i64) -> Result<(), LayoutError> {
+        for shape in &other.shapes {
+            if shape.layer != Layer::Boundary {
+                self.add(shape.layer, shape.rect.shift(dx, dy), shape.net.as_deref())?;
+            }
+        }
+        Ok(())
+    }
+
     pub fn bbox(&self) -> Option<Rect> {
         self.shapes.iter().map(|s| s.rect).reduce(|a, b| a.union(&b))
     }
@@ -365,6 +406,17 @@ impl Cell {
             }
             for pin in &mut self.pins {
                 pin.rect = pin.rect.shift(-bbox.x0, -bbox.y0);
+            }
+            self.index.clear();
+            for (i, shape) in self.shapes.iter().enumerate() {
+                if shape.layer != Layer::Boundary {
+                    for bucket in buckets(&shape.rect) {
+                        self.index
+                            .entry((shape.layer.spacing_group(), bucket.0, bucket.1))
+                            .or_default()
+                            .push(i);
+                    }
+                }
             }
         }
     }

@@ -141,7 +141,69 @@ pub struct MosShapes {
     pub well: Rect,
 }
 
+/// A row of fingers on one diffusion, where every diffusion strip and every gate has its own
+/// net: an interdigitated pair, a series stack, or a plain transistor.
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct Fingers {
+    pub kind: MosKind,
+    pub width: i64,
+    pub length: i64,
+    /// nets of the diffusion strips, left to right, one more than the gates
+    pub strips: Vec<String>,
+    pub gates: Vec<String>,
+}
+
+impl Fingers {
+    /// The fingers of one transistor: source and drain alternate, source first.
+    pub fn of(mos: &Mos, nets: &MosNets) -> Fingers {
+        let strips = (0..=mos.fingers)
+            .map(|i| {
+                if i % 2 == 0 {
+                    nets.source.clone()
+                } else {
+                    nets.drain.clone()
+                }
+            })
+            .collect();
+        Fingers {
+            kind: mos.kind,
+            width: mos.width,
+            length: mos.length,
+            strips,
+            gates: vec![nets.gate.clone(); mos.fingers],
+        }
+    }
+
+    /// Length of the diffusion along the row.
+    pub fn span(&self) -> i64 {
+        let fingers = self.gates.len() as i64;
+        2 * END + fingers * self.length + (fingers - 1) * INNER
+    }
+}
+
+/// A run of neighbouring fingers on one gate net, contacted by one poly bar.
+#[derive(Clone, Debug)]
+pub struct GateGroup {
+    pub net: String,
+    pub li: Rect,
+    pub bar: Rect,
+}
+
+#[derive(Clone, Debug)]
+pub struct FingerShapes {
+    pub diff: Rect,
+    /// each strip's net and li, left to right
+    pub strips: Vec<(String, Rect)>,
+    pub gates: Vec<GateGroup>,
+    /// region that an nwell must cover for a pfet
+    pub well: Rect,
+    /// everything drawn: diffusion, implant, poly and li
+    pub extent: Rect,
+}
+
 const LICON: i64 = tech::LICON_SIZE.value;
+const END: i64 = tech::LICON_SPACE_GATE.value + LICON + tech::DIFF_ENCLOSE_LICON_ONE_WAY.value;
+const INNER: i64 = 2 * tech::LICON_SPACE_GATE.value + LICON;
 
 /// Draws the transistor with its diffusion's lower-left corner at (x, y): vertical poly
 /// fingers, a contact column between and beside them, and the gate contact bar on `side`.
@@ -154,33 +216,57 @@ pub fn draw_mos(
     side: GateSide,
 ) -> Result<MosShapes, LayoutError> {
     mos.check()?;
-    let end = tech::LICON_SPACE_GATE.value + LICON + tech::DIFF_ENCLOSE_LICON_ONE_WAY.value;
-    let inner = 2 * tech::LICON_SPACE_GATE.value + LICON;
-    let fingers = mos.fingers as i64;
-    let length = 2 * end + fingers * mos.length + (fingers - 1) * inner;
-    let diff = Rect::new(x, y, x + length, y + mos.width);
+    let drawn = draw_fingers(cell, &Fingers::of(mos, nets), x, y, side)?;
+    Ok(MosShapes {
+        diff: drawn.diff,
+        contacts: drawn.strips.iter().map(|(_, li)| *li).collect(),
+        gate_li: drawn.gates[0].li,
+        well: drawn.well,
+    })
+}
+
+/// Draws a row of fingers with its diffusion's lower-left corner at (x, y). Neighbouring
+/// fingers on the same gate net share a contact bar on `side`; the bars of other nets are
+/// separate, so they must keep poly.2 between them.
+pub fn draw_fingers(
+    cell: &mut Cell,
+    row: &Fingers,
+    x: i64,
+    y: i64,
+    side: GateSide,
+) -> Result<FingerShapes, LayoutError> {
+    if row.gates.is_empty() || row.strips.len() != row.gates.len() + 1 {
+        return Err(LayoutError::Parameter(format!(
+            "{}: {} strips do not fit {} fingers",
+            row.kind,
+            row.strips.len(),
+            row.gates.len()
+        )));
+    }
+    Mos::new(row.kind, row.width, row.length, row.gates.len())?;
+    let diff = Rect::new(x, y, x + row.span(), y + row.width);
     cell.add(Layer::Diff, diff, None)?;
-
     let implant = diff.grow(tech::IMPLANT_ENCLOSE_DIFF.value);
-    cell.add(mos.kind.implant(), implant, None)?;
+    cell.add(row.kind.implant(), implant, None)?;
 
-    let gates: Vec<i64> = (0..fingers).map(|i| x + end + i * (mos.length + inner)).collect();
+    let gates: Vec<i64> = (0..row.gates.len() as i64)
+        .map(|i| x + END + i * (row.length + INNER))
+        .collect();
 
     // source and drain contacts, kept far enough inside the diffusion that their li ends
     // there and stays clear of the gate contact's li; the 5 nm beyond li.5 keeps a
     // one-contact strip above li.6's area
     let pitch = LICON + tech::LICON_SPACE.value;
     let li_end = tech::LI_ENCLOSE_LICON_ONE_WAY.value + 5;
-    let rows = ((mos.width - 2 * li_end - LICON) / pitch + 1).max(1);
+    let rows = ((row.width - 2 * li_end - LICON) / pitch + 1).max(1);
     let span = rows * LICON + (rows - 1) * tech::LICON_SPACE.value;
-    let first = y + tech::snap((mos.width - span) / 2);
+    let first = y + tech::snap((row.width - span) / 2);
     let mut columns = vec![x + tech::DIFF_ENCLOSE_LICON_ONE_WAY.value];
-    columns.extend(gates.iter().map(|g| g + mos.length + tech::LICON_SPACE_GATE.value));
-    let mut contacts = Vec::new();
-    for (index, column) in columns.iter().enumerate() {
-        let net = if index % 2 == 0 { &nets.source } else { &nets.drain };
-        for row in 0..rows {
-            let cy = first + row * pitch;
+    columns.extend(gates.iter().map(|g| g + row.length + tech::LICON_SPACE_GATE.value));
+    let mut strips = Vec::new();
+    for (column, net) in columns.iter().zip(&row.strips) {
+        for index in 0..rows {
+            let cy = first + index * pitch;
             cell.add(
                 Layer::Licon,
                 Rect::new(*column, cy, column + LICON, cy + LICON),
@@ -189,54 +275,81 @@ pub fn draw_mos(
         }
         let strip = Rect::new(*column, first - li_end, column + LICON, first + span + li_end);
         cell.add(Layer::Li, strip, Some(net))?;
-        contacts.push(strip);
+        strips.push((net.clone(), strip));
     }
 
-    // gate contact bar
-    let reach = mos.kind.poly_licon_space();
+    // gate contact bars, one for each run of fingers on one net
+    let reach = row.kind.poly_licon_space();
     let (licon_y0, licon_y1) = match side {
         GateSide::Top => (diff.y1 + reach, diff.y1 + reach + LICON),
         GateSide::Bottom => (diff.y0 - reach - LICON, diff.y0 - reach),
     };
-    let licons: Vec<Rect> = gates
-        .iter()
-        .map(|g| {
-            let cx = tech::snap(g + mos.length / 2);
-            Rect::new(cx - LICON / 2, licon_y0, cx - LICON / 2 + LICON, licon_y1)
-        })
-        .collect();
-    let span_x0 = licons[0].x0;
-    let span_x1 = licons[licons.len() - 1].x1;
-    let one_way = tech::POLY_ENCLOSE_LICON_ONE_WAY.value;
-    let bar = Rect::new(
-        gates[0].min(span_x0 - tech::POLY_ENCLOSE_LICON.value),
-        licon_y0 - one_way,
-        (gates[gates.len() - 1] + mos.length).max(span_x1 + tech::POLY_ENCLOSE_LICON.value),
-        licon_y1 + one_way,
-    );
-    cell.add(Layer::Poly, bar, Some(&nets.gate))?;
-    for gate in &gates {
-        let finger = match side {
-            GateSide::Top => Rect::new(*gate, diff.y0 - tech::POLY_EXTEND_GATE.value, gate + mos.length, bar.y0),
-            GateSide::Bottom => Rect::new(*gate, bar.y1, gate + mos.length, diff.y1 + tech::POLY_EXTEND_GATE.value),
-        };
-        cell.add(Layer::Poly, finger, Some(&nets.gate))?;
+    let mut groups: Vec<(String, Vec<i64>)> = Vec::new();
+    for (gate, net) in gates.iter().zip(&row.gates) {
+        match groups.last_mut() {
+            Some((last, members)) if last == net => members.push(*gate),
+            _ => groups.push((net.clone(), vec![*gate])),
+        }
     }
-    for licon in &licons {
-        cell.add(Layer::Licon, *licon, Some(&nets.gate))?;
+    let mut bars = Vec::new();
+    let mut licon_span: Option<Rect> = None;
+    let mut poly = diff;
+    for (net, members) in &groups {
+        let licons: Vec<Rect> = members
+            .iter()
+            .map(|g| {
+                let cx = tech::snap(g + row.length / 2);
+                Rect::new(cx - LICON / 2, licon_y0, cx - LICON / 2 + LICON, licon_y1)
+            })
+            .collect();
+        let span_x0 = licons[0].x0;
+        let span_x1 = licons[licons.len() - 1].x1;
+        let one_way = tech::POLY_ENCLOSE_LICON_ONE_WAY.value;
+        let bar = Rect::new(
+            members[0].min(span_x0 - tech::POLY_ENCLOSE_LICON.value),
+            licon_y0 - one_way,
+            (members[members.len() - 1] + row.length).max(span_x1 + tech::POLY_ENCLOSE_LICON.value),
+            licon_y1 + one_way,
+        );
+        cell.add(Layer::Poly, bar, Some(net))?;
+        for gate in members {
+            let finger = match side {
+                GateSide::Top => Rect::new(*gate, diff.y0 - tech::POLY_EXTEND_GATE.value, gate + row.length, bar.y0),
+                GateSide::Bottom => Rect::new(*gate, bar.y1, gate + row.length, diff.y1 + tech::POLY_EXTEND_GATE.value),
+            };
+            cell.add(Layer::Poly, finger, Some(net))?;
+            poly = poly.union(&finger);
+        }
+        for licon in &licons {
+            cell.add(Layer::Licon, *licon, Some(net))?;
+        }
+        let contacts = Rect::new(span_x0, licon_y0, span_x1, licon_y1);
+        licon_span = Some(licon_span.map_or(contacts, |all| all.union(&contacts)));
+        // 15 nm above and below lifts a one-contact gate pad over li.6's area
+        let li = contacts.grow_xy(tech::LI_ENCLOSE_LICON_ONE_WAY.value, 15);
+        cell.add(Layer::Li, li, Some(net))?;
+        bars.push(GateGroup {
+            net: net.clone(),
+            li,
+            bar,
+        });
     }
-    let npc = Rect::new(span_x0, licon_y0, span_x1, licon_y1).grow(tech::NPC_ENCLOSE_POLY_LICON.value);
+    // one npc over every gate contact of the row, since separate ones would break npc.2
+    let npc = licon_span
+        .expect("at least one gate")
+        .grow(tech::NPC_ENCLOSE_POLY_LICON.value);
     cell.add(Layer::Npc, npc, None)?;
-    // 15 nm above and below lifts a one-contact gate pad over li.6's area
-    let gate_li = Rect::new(span_x0, licon_y0, span_x1, licon_y1).grow_xy(tech::LI_ENCLOSE_LICON_ONE_WAY.value, 15);
-    cell.add(Layer::Li, gate_li, Some(&nets.gate))?;
 
-    let well = diff.grow(tech::NWELL_ENCLOSE_PDIFF.value);
-    Ok(MosShapes {
+    let mut extent = implant.union(&npc).union(&poly);
+    for group in &bars {
+        extent = extent.union(&group.bar).union(&group.li);
+    }
+    Ok(FingerShapes {
         diff,
-        contacts,
-        gate_li,
-        well,
+        strips,
+        gates: bars,
+        well: diff.grow(tech::NWELL_ENCLOSE_PDIFF.value),
+        extent,
     })
 }
 

@@ -1,8 +1,49 @@
-use std::fs;
-use std::path::Path;
-use std::process::Command;
+#![allow(dead_code)]
 
-use kabquadsizer::gmid;
+use std::fs;
+use std::path::{Path, PathBuf};
+use std::process::Command;
+use std::sync::OnceLock;
+
+use kabquadsizer::gmid::{self, Corner, Library};
+use kabquadsizer::sizing::{self, Evaluation, Load, Requirements};
+use kabquadsizer::{ratios, spec};
+
+pub fn crate_path(relative: &str) -> PathBuf {
+    PathBuf::from(env!("CARGO_MANIFEST_DIR")).join(relative)
+}
+
+pub struct Setup {
+    pub library: Library,
+    pub corners: Vec<Corner>,
+    pub loads: [Load; 2],
+    pub unit: kabquadsizer::layout::mim::Mim,
+    pub evaluation: Evaluation,
+}
+
+/// The default design sized once from the built tables, for every test of a binary.
+pub fn setup() -> &'static Setup {
+    static SETUP: OnceLock<Setup> = OnceLock::new();
+    SETUP.get_or_init(|| {
+        let lut = std::env::var_os("KABQUADSIZER_LUT")
+            .map(PathBuf::from)
+            .unwrap_or_else(|| crate_path("build/lut"));
+        let corners = gmid::read_corners(&crate_path("signoff/biquad.limits.toml")).unwrap();
+        let library = Library::load(&lut, &corners).unwrap_or_else(|error| panic!("{error}, run `make lut` first"));
+        let spec = spec::read(&crate_path("designs/bp1k.toml")).unwrap();
+        let design = ratios::search(&spec).unwrap();
+        let loads = sizing::oa2_loads(&design, &spec.unit);
+        let evaluation = sizing::size(&library, &corners, &loads, &spec.unit, &Requirements::default())
+            .unwrap_or_else(|error| panic!("{error}"));
+        Setup {
+            library,
+            corners,
+            loads,
+            unit: spec.unit,
+            evaluation,
+        }
+    })
+}
 
 /// Runs a deck in a fresh folder with one ngspice thread, and returns its log. A failed run, or a
 /// log with an error line, fails the test.

@@ -2,7 +2,7 @@
 
 kabquadsizer sizes a fully differential, stray-insensitive switched-capacitor biquad on SKY130. It takes a biquad specification (f0, Q, centre gain and clock) and is to return the capacitor ratios in whole MIM units, an OTA with its switched-capacitor CMFB, and the SPICE netlist, GDS and LEF of every cell, all drawn from one typed description of each cell. The devices are nfet_01v8, pfet_01v8 and cap_mim_m3_1 from the sky130A PDK.
 
-The tool is built in parts. At present it sizes the capacitor ratios of a specification in whole units, draws the transmission gate and the MIM unit capacitor, and takes both cells through DRC, LVS, extraction and the LEF check. It also builds gm/ID tables of both devices from its own ngspice sweeps and sizes the OTA from them. The OTA has a netlist but no layout yet, and its DC gain is held to the ota_gain row on its schematic. Every part that is not built yet, and every specification row that no bench measures yet, is listed in `signoff/pending` with its reason.
+The tool is built in parts. At present it sizes the capacitor ratios of a specification in whole units, builds gm/ID tables of both devices from its own ngspice sweeps, sizes the OTA from them, and draws the transmission gate, the MIM unit capacitor and the OTA. All three cells pass DRC, LVS, extraction and the LEF check, and the OTA's DC gain is held to the ota_gain row on its extracted netlist at every corner. Every part that is not built yet, and every specification row that no bench measures yet, is listed in `signoff/pending` with its reason.
 
 ## Use
 
@@ -31,7 +31,7 @@ It sizes the OTA for the loads of the specification's design, from the gm/ID tab
 kabquadsizer build [--out DIR] [--set KEY=VALUE]... [--spec SPEC [--lut DIR] [--limits FILE]]
 ```
 
-It writes `spice/`, `gds/` and `lef/` under DIR (build by default). With `--spec` it also sizes the OTA as `size` does and writes `spice/ota.spice`, with no GDS or LEF for the ota yet. Every view is rendered in memory first, so a refused parameter or shape leaves nothing behind. A bad parameter gets one error line and exit status 2, and the sizing fails as `size` does.
+It writes `spice/`, `gds/` and `lef/` under DIR (build by default). With `--spec` it also sizes the OTA as `size` does and writes its netlist, GDS and LEF. doc/ota.rst describes the OTA's layout. Every view is rendered in memory first, so a refused parameter or shape leaves nothing behind. A bad parameter gets one error line and exit status 2, and the sizing fails as `size` does.
 
 | key | meaning | default |
 |---|---|---|
@@ -57,12 +57,12 @@ It sweeps nfet_01v8 and pfet_01v8 in ngspice at every `[[corner]]` of the limits
 | | vss | met1 | nfet body (p-tap) |
 | mimunit | top | met4 | top plate, to the virtual-ground side |
 | | bot | met3 | bottom plate |
-| ota | inp, inn | none yet | differential input, common mode at 0.9 V |
-| | outp, outn | none yet | differential output |
-| | vcmfb | none yet | gate of both output sinks, from the CMFB |
-| | vbn | none yet | gate of the tail, from the bias cell |
-| | vdda | none yet | supply |
-| | vssa | none yet | ground |
+| ota | inp, inn | met3 | differential input, common mode at 0.9 V |
+| | outp, outn | met3 | differential output |
+| | vcmfb | met3 | gate of both output sinks, from the CMFB |
+| | vbn | met3 | gate of the tail, from the bias cell |
+| | vdda | met3 | supply |
+| | vssa | met3 | ground |
 
 ## Checks
 
@@ -70,9 +70,10 @@ It sweeps nfet_01v8 and pfet_01v8 in ngspice at every `[[corner]]` of the limits
 |---|---|
 | `make lut` | the gm/ID tables in `build/lut`, which the Rust tests read |
 | `make sizing` | the OTA of bp1k sized from those tables into `build/bp1k/ota.toml` |
-| `make test` | the Rust unit and command-line tests, and the Python tests of `model/`; among them, tests/sizing.rs runs the ota bench and variants of it in ngspice and compares the DC gain, the gain at the swing ends, the supply current and the loop of OA2 with the sizing |
+| `make test` | the Rust unit and command-line tests, and the Python tests of `model/` and `checks/`; among them, tests/guard_ring.rs compares the guard ring that the check reports with the one the generator drew, and tests/sizing.rs runs the ota bench and variants of it in ngspice and compares the DC gain, the gain at the swing ends, the supply current and the loop of OA2 with the sizing |
 | `make acceptance` | the z-domain model in `model/`, written apart from the Rust code, agrees with `build/bp1k/ratios.toml` and with its specification on f0 and Q within 1 % and on the gain within 0.1 dB |
 | `make cases` | the same for every specification in `tests/cases/`; a case listed in `signoff/pending` as `sizer:zdomain-case:NAME` is a known miss |
+| `make guard-ring` | the KLayout script `checks/guard_ring.py` finds the input pair of `build/gds/ota.gds` from the nets labelled inp and inn, and requires one closed p+ tap ring on vssa around it; its own tests in `checks/tests/` run in `make test` |
 
 `make bench-lut` runs the sweeps of `make lut` three times into `build/bench-lut` and prints the wall, user and system time of each run and the median wall time. It is not part of `make check`.
 
@@ -94,6 +95,6 @@ The project is signed off by `signoff`, a tool that this machine provides and th
 | netgen | LVS, through signoff | 1.5.321 |
 | KLayout | DRC with the kit's deck, through signoff | 0.30.8 |
 | ngspice | benches, through signoff, and the unit-capacitance test | 45 |
-| Python 3 | docutils for the documents, numpy and scipy for the z-domain model, in `.venv` | 3.11 or 3.13 |
+| Python 3 | docutils for the documents, numpy and scipy for the z-domain model, the klayout module for the guard-ring check, in `.venv` | 3.11 or 3.13 |
 
 `.ci/run` installs any missing Debian package and runs `make check`, which installs the Python packages of `requirements.txt` into `.venv`. The PDK is expected at `$PDK_ROOT` (sky130A).
