@@ -116,7 +116,7 @@ pub fn draw_ring(cell: &mut Cell, kind: TapKind, inner: Rect, net: &str) -> Resu
         cell.add(Layer::Li, *side, Some(net))?;
     }
 
-    // licons along each side, kept a pitch away from the corners
+    // licons along each side, clear of the corners
     let bottom_y = inner.y0 - RING_TAP / 2;
     let top_y = inner.y1 + RING_TAP / 2;
     let left_x = inner.x0 - RING_TAP / 2;
