@@ -505,7 +505,7 @@ The input pair is one diffusion of two-finger units, each a drain between two
 tail strips, in the order A B B A (A is M1A), with one dummy finger at each
 end. The dummy's gate is tied in li to its outer strip, so all its terminals
 are on the tail, and LVS drops it. A closed p+ tap ring on vssa encloses the
-pair alone. Its hole is 8.74 x 2.99 um for bp1k. The p+ rings of the other
+pair alone. Its hole is 8.74 x 2.99 um for bp1k (``make guard-ring``). The p+ rings of the other
 nfet blocks are on vssa as well. The pfet blocks sit in one n-well on vdda,
 and each has its own n+ ring. The diode and cross-coupled loads of one half
 share a diffusion, the diode's fingers nearer the middle.
@@ -590,9 +590,8 @@ build/signoff/biquad/netlists/ota.spice.
 The remaining differences come from the pair and the cross-coupled loads. In
 ABBA the drains and gates of M1A sit at both ends of the pair, so the buses of
 inp, inn, xa and xb cross the centre line, and a net and its image then lie
-on neighbouring tracks with different neighbours. The largest difference,
-3.9 fF on xa and xb, is under 1 % of the gate capacitance of M5 on those
-nodes.
+on neighbouring tracks with different neighbours. The largest difference is
+3.9 fF, on xa and xb.
 
 Guard-ring check
 ~~~~~~~~~~~~~~~~

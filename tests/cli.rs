@@ -1,6 +1,10 @@
 use std::path::PathBuf;
 use std::process::Command;
 
+mod common;
+
+use common::assert_refused;
+
 fn scratch(name: &str) -> PathBuf {
     let folder = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join(name);
     let _ = std::fs::remove_dir_all(&folder);
@@ -60,14 +64,7 @@ fn bad_parameters_fail_with_one_line_and_write_nothing() {
     for (name, set, says) in cases {
         let out = scratch(&format!("bad-{}", name.replace(' ', "-")));
         let result = build(&out, &[set]);
-        let stderr = String::from_utf8_lossy(&result.stderr);
-        assert_eq!(result.status.code(), Some(2), "{name}: {stderr}");
-        assert_eq!(stderr.lines().count(), 1, "{name}: {stderr}");
-        assert!(
-            stderr.starts_with("error: ") && stderr.contains(says),
-            "{name}: {stderr}"
-        );
-        assert!(!out.exists(), "{name}: {} was written", out.display());
+        assert_refused(name, &result, 2, says, &out);
     }
 }
 
@@ -125,13 +122,8 @@ fn bad_specifications_fail_with_one_line_and_write_nothing() {
         let name = case.file_stem().unwrap().to_string_lossy().to_string();
         let out = scratch(&format!("bad-spec-{name}"));
         let result = ratios(&case, &out);
-        let stderr = String::from_utf8_lossy(&result.stderr);
-        assert_eq!(result.status.code(), Some(2), "{name}: {stderr}");
-        assert_eq!(stderr.lines().count(), 1, "{name}: {stderr}");
-        assert!(stderr.starts_with("error: "), "{name}: {stderr}");
-        assert!(stderr.contains(&expected_error(&case)), "{name}: {stderr}");
+        assert_refused(&name, &result, 2, &expected_error(&case), &out);
         assert!(result.stdout.is_empty(), "{name}");
-        assert!(!out.exists(), "{name}: {} was written", out.display());
     }
 }
 
@@ -151,11 +143,7 @@ fn specifications_with_no_design_fail_and_write_nothing() {
         let name = case.file_stem().unwrap().to_string_lossy().to_string();
         let out = scratch(&format!("refused-{name}"));
         let result = ratios(&case, &out);
-        let stderr = String::from_utf8_lossy(&result.stderr);
-        assert_eq!(result.status.code(), Some(1), "{name}: {stderr}");
-        assert_eq!(stderr.lines().count(), 1, "{name}: {stderr}");
-        assert!(stderr.contains(&expected_error(&case)), "{name}: {stderr}");
-        assert!(!out.exists(), "{name}: {} was written", out.display());
+        assert_refused(&name, &result, 1, &expected_error(&case), &out);
     }
 }
 

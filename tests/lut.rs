@@ -310,13 +310,6 @@ fn bad_arguments_exit_with_2_and_write_nothing() {
             .current_dir(env!("CARGO_MANIFEST_DIR"))
             .output()
             .expect("the binary runs");
-        let stderr = String::from_utf8_lossy(&result.stderr);
-        assert_eq!(result.status.code(), Some(2), "{name}: {stderr}");
-        assert_eq!(stderr.lines().count(), 1, "{name}: {stderr}");
-        assert!(
-            stderr.starts_with("error: ") && stderr.contains(says),
-            "{name}: {stderr}"
-        );
-        assert!(!out.exists(), "{name}: {} was written", out.display());
+        common::assert_refused(name, &result, 2, says, &out);
     }
 }

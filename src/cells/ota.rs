@@ -347,13 +347,11 @@ fn draw(sizes: &Sizes, description: &Description) -> Result<OtaLayout, LayoutErr
             .map(|r| Ring {
                 inner: r.inner.shift(0, dy),
                 outer: r.outer.shift(0, dy),
-                li: r.li.map(|l| l.shift(0, dy)),
-                ..r
             })
             .collect();
         if index == 1 {
             // the pair is the middle block of the second row
-            guard_ring = rings.first().cloned();
+            guard_ring = rings.first().copied();
         }
         if index == 2 {
             pfet_rings = rings;

@@ -348,18 +348,21 @@ impl Cell {
                 });
             }
         }
-        for bucket in buckets(&rect) {
-            self.index
-                .entry((group, bucket.0, bucket.1))
-                .or_default()
-                .push(self.shapes.len());
-        }
         self.shapes.push(Shape {
             layer,
             rect,
             net: net.map(str::to_string),
         });
+        self.index_shape(self.shapes.len() - 1);
         Ok(())
+    }
+
+    fn index_shape(&mut self, index: usize) {
+        let shape = &self.shapes[index];
+        let group = shape.layer.spacing_group();
+        for (x, y) in buckets(&shape.rect) {
+            self.index.entry((group, x, y)).or_default().push(index);
+        }
     }
 
     /// Adds a port. Its pin must lie on metal of the same layer already drawn for its net.
@@ -408,14 +411,9 @@ impl Cell {
                 pin.rect = pin.rect.shift(-bbox.x0, -bbox.y0);
             }
             self.index.clear();
-            for (i, shape) in self.shapes.iter().enumerate() {
-                if shape.layer != Layer::Boundary {
-                    for bucket in buckets(&shape.rect) {
-                        self.index
-                            .entry((shape.layer.spacing_group(), bucket.0, bucket.1))
-                            .or_default()
-                            .push(i);
-                    }
+            for index in 0..self.shapes.len() {
+                if self.shapes[index].layer != Layer::Boundary {
+                    self.index_shape(index);
                 }
             }
         }

@@ -215,7 +215,6 @@ pub fn draw_mos(
     y: i64,
     side: GateSide,
 ) -> Result<MosShapes, LayoutError> {
-    mos.check()?;
     let drawn = draw_fingers(cell, &Fingers::of(mos, nets), x, y, side)?;
     Ok(MosShapes {
         diff: drawn.diff,

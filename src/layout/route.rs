@@ -69,14 +69,11 @@ pub fn draw_stub(cell: &mut Cell, strip: &Rect, to_y: i64, net: &str) -> Result<
     Ok(stub)
 }
 
-/// A closed tap ring: its hole, its outer edge and the li over its centre line.
-#[derive(Clone, Debug)]
+/// A closed tap ring: its hole and its outer edge.
+#[derive(Clone, Copy, Debug)]
 pub struct Ring {
     pub inner: Rect,
     pub outer: Rect,
-    /// the li ring's centre line, one rectangle to a side: bottom, top, left, right
-    pub li: [Rect; 4],
-    pub net: String,
 }
 
 /// Width of a ring's tap, which holds its licons with licon.7 on both sides.
@@ -111,9 +108,8 @@ pub fn draw_ring(cell: &mut Cell, kind: TapKind, inner: Rect, net: &str) -> Resu
     }
 
     let half = (RING_TAP - tech::LI_WIDTH.value) / 2;
-    let li = frame(&inner.grow(half), tech::LI_WIDTH.value);
-    for side in &li {
-        cell.add(Layer::Li, *side, Some(net))?;
+    for side in frame(&inner.grow(half), tech::LI_WIDTH.value) {
+        cell.add(Layer::Li, side, Some(net))?;
     }
 
     // licons along each side, clear of the corners
@@ -143,8 +139,6 @@ pub fn draw_ring(cell: &mut Cell, kind: TapKind, inner: Rect, net: &str) -> Resu
     Ok(Ring {
         inner,
         outer: inner.grow(RING_TAP),
-        li,
-        net: net.to_string(),
     })
 }
 
@@ -182,12 +176,11 @@ pub struct Bus {
     pub rect: Rect,
 }
 
-/// A row as drawn: its buses and rings.
+/// A row as drawn: its buses, and the ring of each block in the order given.
 #[derive(Clone, Debug)]
 pub struct RowShapes {
     pub buses: Vec<Bus>,
     pub rings: Vec<Ring>,
-    pub blocks: Vec<super::mos::FingerShapes>,
 }
 
 struct Terminal {
@@ -233,7 +226,6 @@ pub fn draw_row(
 
     let mut terminals = Vec::new();
     let mut rings = Vec::new();
-    let mut drawn = Vec::new();
     for (block, x) in blocks {
         let shapes = draw_fingers(cell, &block.fingers, *x, 0, GateSide::Top)?;
         let hole = shapes.extent.grow(RING_CLEAR);
@@ -277,7 +269,6 @@ pub fn draw_row(
             });
         }
         rings.push(ring);
-        drawn.push(shapes);
     }
 
     let bottom = rings.iter().map(|r| r.outer.y0).min().unwrap_or(0);
@@ -319,11 +310,7 @@ pub fn draw_row(
             buses.push(Bus { net: net.clone(), rect });
         }
     }
-    Ok(RowShapes {
-        buses,
-        rings,
-        blocks: drawn,
-    })
+    Ok(RowShapes { buses, rings })
 }
 
 #[cfg(test)]

@@ -9,6 +9,19 @@ use kabquadsizer::gmid::{self, Corner, Library};
 use kabquadsizer::sizing::{self, Evaluation, Load, Requirements};
 use kabquadsizer::{ratios, spec};
 
+/// Holds that a command was refused with `status`, one error line that contains `says`, and
+/// nothing written to `out`.
+pub fn assert_refused(name: &str, result: &std::process::Output, status: i32, says: &str, out: &Path) {
+    let stderr = String::from_utf8_lossy(&result.stderr);
+    assert_eq!(result.status.code(), Some(status), "{name}: {stderr}");
+    assert_eq!(stderr.lines().count(), 1, "{name}: {stderr}");
+    assert!(
+        stderr.starts_with("error: ") && stderr.contains(says),
+        "{name}: {stderr}"
+    );
+    assert!(!out.exists(), "{name}: {} was written", out.display());
+}
+
 pub fn crate_path(relative: &str) -> PathBuf {
     PathBuf::from(env!("CARGO_MANIFEST_DIR")).join(relative)
 }
