@@ -6,8 +6,8 @@ ota differential dc gain, ac with a dc feedback path and a bench common-mode loo
 vdda vdda 0 {vdd}
 vssa vssa 0 0
 
-* tail bias, a replica of xm0 fed 0.4 uA
-ibias vdda vbn dc 0.4u
+* tail bias: one finger of xm0 as a diode fed the 0.1 uA reference (the bias cell also cascodes it)
+ibias vdda vbn dc 0.1u
 xref vbn vbn vssa vssa sky130_fd_pr__nfet_01v8 W=2 L=4
 
 * differential drive

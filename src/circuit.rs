@@ -34,6 +34,12 @@ pub enum Element {
         top: String,
         bottom: String,
     },
+    /// An instance of another of the project's cells, its nets in the order of that cell's ports.
+    Instance {
+        name: String,
+        cell: String,
+        nets: Vec<String>,
+    },
 }
 
 /// A cell as its netlist sees it. The layout generator of each cell draws from the same values.
@@ -80,6 +86,9 @@ impl Description {
                             microns(mos.length)
                         );
                     }
+                }
+                Element::Instance { name, cell, nets } => {
+                    let _ = writeln!(text, "X{name} {} {cell}", nets.join(" "));
                 }
                 Element::Mim { name, mim, top, bottom } => {
                     let _ = writeln!(

@@ -105,11 +105,20 @@ fn main() -> ExitCode {
                     Ok(sized) => sized,
                     Err(code) => return code,
                 };
-                match cells::ota(&sized.evaluation.sizes) {
-                    Ok(view) => drawn.push(view),
+                let bias = match &sized.evaluation.bias {
+                    Ok(bias) => bias,
                     Err(error) => {
-                        eprintln!("error: {error}");
+                        eprintln!("error: {}: {error}", sized.spec.design);
                         return ExitCode::from(1);
+                    }
+                };
+                for view in [cells::ota(&sized.evaluation.sizes), cells::bias(bias)] {
+                    match view {
+                        Ok(view) => drawn.push(view),
+                        Err(error) => {
+                            eprintln!("error: {error}");
+                            return ExitCode::from(1);
+                        }
                     }
                 }
             }

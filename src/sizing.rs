@@ -7,6 +7,11 @@ use crate::layout::mim::Mim;
 use crate::layout::mos::MosKind;
 use crate::ratios::{Complex, Design};
 
+pub mod bias;
+pub mod cmfb;
+
+use bias::{BiasError, BiasSizes, Supply};
+
 /// What the OTA must do, from the plan's budgets and the swing that OA1 needs.
 #[derive(Clone, Copy, Debug, PartialEq)]
 pub struct Requirements {
@@ -26,6 +31,12 @@ pub struct Requirements {
     pub input_gm_id: f64,
     /// predicted loop phase margin of OA2 in either phase, degrees
     pub phase_margin_deg: f64,
+    /// reference current into the ibias pin, A
+    pub ibias_a: f64,
+    /// bias branches and IBIAS, A
+    pub bias_budget_a: f64,
+    /// the whole analog supply, both OTAs, CMFBs, bias and IBIAS, A: the specification's limit
+    pub supply_limit_a: f64,
 }
 
 impl Default for Requirements {
@@ -40,6 +51,9 @@ impl Default for Requirements {
             budget_a: 1.2e-6,
             input_gm_id: 20.0,
             phase_margin_deg: 60.0,
+            ibias_a: 0.1e-6,
+            bias_budget_a: 0.5e-6,
+            supply_limit_a: 4.0e-6,
         }
     }
 }
@@ -54,10 +68,6 @@ pub const PHASE_MARGIN_MARGIN_DEG: f64 = 5.0;
 /// differential conductance is a quarter of the diode's gm, and its common-mode one the sum of both.
 pub const LOAD_DIODE_FINGERS: usize = 4;
 pub const LOAD_CROSS_FINGERS: usize = 3;
-
-/// Planned CMFB capacitors on each output, in units, until the cmfb cell is sized.
-pub const CMFB_SENSE_UNITS: f64 = 4.0;
-pub const CMFB_REFRESH_UNITS: f64 = 1.0;
 
 /// The input pair is drawn as two-finger units in the order ABBA, so each side has a multiple
 /// of four fingers.
@@ -129,7 +139,8 @@ pub struct Load {
 pub fn oa2_loads(design: &Design, unit: &Mim) -> [Load; 2] {
     let [c1, c2, c3, _c4, _c5, c6, c7, c8] = design.units.map(f64::from);
     let unit_ff = unit.nominal_ff();
-    let cmfb = CMFB_SENSE_UNITS + CMFB_REFRESH_UNITS;
+    // both CMFB capacitors hang on the output in the sense phase, and the load counts them in both
+    let cmfb = f64::from(cmfb::CmfbSizes::chosen().load_units());
     // phase 1: C6 hangs on the output, C7 and C8 sample elsewhere
     // phase 2: C7 and C8 dump into the virtual ground, C6 sits at VCM
     let series = |a: f64, b: f64| if a + b > 0.0 { a * b / (a + b) } else { 0.0 };
@@ -149,6 +160,7 @@ pub fn oa2_loads(design: &Design, unit: &Mim) -> [Load; 2] {
 #[derive(Clone, Debug)]
 pub enum SizingError {
     Table(LutError),
+    Bias(BiasError),
     /// no candidate meets every requirement; the best one's misses
     Unmet(Vec<Miss>),
 }
@@ -157,6 +169,7 @@ impl fmt::Display for SizingError {
     fn fmt(&self, f: &mut fmt::Formatter) -> fmt::Result {
         match self {
             SizingError::Table(error) => write!(f, "{error}"),
+            SizingError::Bias(error) => write!(f, "{error}"),
             SizingError::Unmet(misses) => {
                 let names: Vec<String> = misses.iter().map(|miss| miss.to_string()).collect();
                 write!(
@@ -230,7 +243,7 @@ fn bias(table: &Table, device: &Device, vgs: f64, vds: f64, vsb: f64) -> Result<
 
 /// The lowest value in [low, high] where an increasing function reaches a target, by a fixed count of
 /// halvings.
-fn bisect(
+pub(crate) fn bisect(
     mut low: f64,
     mut high: f64,
     target: f64,
@@ -274,7 +287,7 @@ impl OperatingPoint {
     }
 }
 
-fn tables<'a>(library: &'a Library, corner: &Corner) -> (&'a Table, &'a Table) {
+pub(crate) fn tables<'a>(library: &'a Library, corner: &Corner) -> (&'a Table, &'a Table) {
     (
         library.table(MosKind::Nfet, &corner.name),
         library.table(MosKind::Pfet, &corner.name),
@@ -626,6 +639,8 @@ pub fn loop_figures(point: &OperatingPoint, sizes: &Sizes, load: &Load) -> Loop 
 #[derive(Clone, Debug)]
 pub struct Evaluation {
     pub sizes: Sizes,
+    /// the bias cell that serves this OTA, or why it can't
+    pub bias: Result<BiasSizes, BiasError>,
     pub corners: Vec<CornerFigures>,
 }
 
@@ -635,6 +650,8 @@ pub struct CornerFigures {
     pub swing_gain: f64,
     pub largest_swing: f64,
     pub loops: [Loop; 2],
+    /// the biquad's analog supply, where the bias cell can be sized
+    pub supply: Option<Supply>,
 }
 
 pub fn evaluate(
@@ -663,6 +680,7 @@ fn evaluate_corners(
         unity_hz: 0.0,
         phase_margin_deg: 0.0,
     };
+    let bias = bias::bias_sizes(sizes, requirements);
     let mut figures = Vec::new();
     for corner in corners {
         let point = operating_point(library, corner, sizes, requirements)?;
@@ -677,15 +695,21 @@ fn evaluate_corners(
             ),
             None => (requirements.swing, [idle, idle]),
         };
+        let supply = match &bias {
+            Ok(bias) => Some(bias::supply(library, &point, bias, requirements)?),
+            Err(_) => None,
+        };
         figures.push(CornerFigures {
             point,
             swing_gain,
             largest_swing,
             loops,
+            supply,
         });
     }
     Ok(Evaluation {
         sizes: *sizes,
+        bias,
         corners: figures,
     })
 }
@@ -697,6 +721,14 @@ fn decibels(gain: f64) -> f64 {
 /// Every requirement that the evaluation misses, at every corner.
 pub fn check(evaluation: &Evaluation, requirements: &Requirements) -> Vec<Miss> {
     let mut misses = Vec::new();
+    if let Err(error) = &evaluation.bias {
+        misses.push(Miss {
+            requirement: "bias cell",
+            corner: "every corner".into(),
+            found: error.0.clone(),
+            needed: "a bias cell for the OTA".into(),
+        });
+    }
     let mut miss = |requirement, corner: &Corner, found: String, needed: String| {
         misses.push(Miss {
             requirement,
@@ -708,6 +740,24 @@ pub fn check(evaluation: &Evaluation, requirements: &Requirements) -> Vec<Miss> 
     for figures in &evaluation.corners {
         let point = &figures.point;
         let corner = &point.corner;
+        if let Some(supply) = &figures.supply {
+            if !(supply.bias_a() <= requirements.bias_budget_a) {
+                miss(
+                    "bias budget",
+                    corner,
+                    format!("{:.3} uA", supply.bias_a() * 1e6),
+                    format!("at most {:.3} uA", requirements.bias_budget_a * 1e6),
+                );
+            }
+            if !(supply.total_a() <= requirements.supply_limit_a) {
+                miss(
+                    "analog supply",
+                    corner,
+                    format!("{:.3} uA", supply.total_a() * 1e6),
+                    format!("at most {:.3} uA", requirements.supply_limit_a * 1e6),
+                );
+            }
+        }
         if !(point.gain() >= requirements.gain) {
             miss(
                 "gain",
@@ -783,7 +833,7 @@ pub fn with_margins(requirements: &Requirements) -> Requirements {
 }
 
 /// Candidate devices of the first stage and output stage, before the compensation is chosen.
-fn candidates(unit: &Mim) -> Vec<Sizes> {
+fn candidates(unit: &Mim, tail_units: usize) -> Vec<Sizes> {
     let device = |kind, fingers, length_nm| Device {
         kind,
         fingers,
@@ -802,7 +852,7 @@ fn candidates(unit: &Mim) -> Vec<Sizes> {
                             // each output branch carries up to twice half the tail current
                             let output = device(MosKind::Pfet, 2 * load_fingers, load_length);
                             found.push(Sizes {
-                                tail: device(MosKind::Nfet, 1, tail_length),
+                                tail: device(MosKind::Nfet, tail_units, tail_length),
                                 input: device(MosKind::Nfet, input_fingers, input_length),
                                 diode,
                                 cross,
@@ -880,9 +930,10 @@ pub fn size(
     requirements: &Requirements,
 ) -> Result<Evaluation, SizingError> {
     let target = with_margins(requirements);
+    let tail_units = bias::tail_units(requirements).map_err(SizingError::Bias)?;
     let mut best: Option<Evaluation> = None;
     let mut closest: Option<(usize, Vec<Miss>)> = None;
-    for mut candidate in candidates(unit) {
+    for mut candidate in candidates(unit, tail_units) {
         candidate.output.fingers = output_fingers(library, corners, &candidate, requirements)?;
         if candidate.output.fingers == 0 {
             continue;

@@ -1,13 +1,31 @@
+pub mod bias;
+pub mod cmfb;
 pub mod mimunit;
 pub mod ota;
 pub mod tgate;
 
-use crate::circuit::Description;
+use crate::circuit::{Description, Element};
+use crate::gmid::WIDTH_UM;
+use crate::layout::mos::{Mos, MosNets};
 use crate::layout::{nanometres, Cell, LayoutError};
+use crate::sizing::cmfb::CmfbSizes;
+use crate::sizing::Device;
 
+pub use bias::bias;
+pub use cmfb::cmfb;
 pub use mimunit::{mimunit, MimunitParams};
 pub use ota::ota;
 pub use tgate::{tgate, TgateParams};
+
+/// One transistor of the table's finger width.
+pub(crate) fn transistor(name: &str, device: &Device, nets: MosNets) -> Result<Element, LayoutError> {
+    let width = nanometres(WIDTH_UM).expect("the table width is on the grid");
+    Ok(Element::Mos {
+        name: name.into(),
+        mos: Mos::new(device.kind, width, device.length_nm, device.fingers)?,
+        nets,
+    })
+}
 
 /// A cell's netlist description and the layout drawn from it, where it has one yet.
 #[derive(Clone, Debug)]
@@ -21,6 +39,8 @@ pub struct CellView {
 pub struct CellParams {
     pub tgate: TgateParams,
     pub mimunit: MimunitParams,
+    /// Cs and Cr in units, held to their rules only when the cmfb is drawn
+    pub cmfb: CmfbSizes,
 }
 
 /// Parses a length in microns into nanometres, refusing anything finer than 1 nm.
@@ -28,6 +48,14 @@ fn parse_length(key: &str, value: &str) -> Result<i64, LayoutError> {
     let bad = || LayoutError::Parameter(format!("{key}: '{value}' is not a length in microns"));
     let microns: f64 = value.trim().parse().map_err(|_| bad())?;
     nanometres(microns).ok_or_else(bad)
+}
+
+/// Parses a whole count of capacitor units.
+fn parse_units(key: &str, value: &str) -> Result<u32, LayoutError> {
+    value
+        .trim()
+        .parse()
+        .map_err(|_| LayoutError::Parameter(format!("{key}: '{value}' is not a whole count of units")))
 }
 
 impl CellParams {
@@ -44,9 +72,11 @@ impl CellParams {
             "tgate.wp" => self.tgate.wp = parse_length(key, value)?,
             "tgate.l" => self.tgate.length = parse_length(key, value)?,
             "mimunit.side" => self.mimunit.side = parse_length(key, value)?,
+            "cmfb.cs" => self.cmfb.sense_units = parse_units(key, value)?,
+            "cmfb.cr" => self.cmfb.refresh_units = parse_units(key, value)?,
             _ => {
                 return Err(LayoutError::Parameter(format!(
-                    "unknown cell parameter '{key}': known are tgate.nmos, tgate.pmos, tgate.wn, tgate.wp, tgate.l and mimunit.side"
+                    "unknown cell parameter '{key}': known are tgate.nmos, tgate.pmos, tgate.wn, tgate.wp, tgate.l, mimunit.side, cmfb.cs and cmfb.cr"
                 )))
             }
         }
@@ -56,5 +86,11 @@ impl CellParams {
 
 /// Draws every cell. Any refused parameter or shape fails the whole set.
 pub fn all(params: &CellParams) -> Result<Vec<CellView>, LayoutError> {
-    Ok(vec![tgate(&params.tgate)?, mimunit(&params.mimunit)?])
+    let sizes = CmfbSizes::new(params.cmfb.sense_units, params.cmfb.refresh_units)
+        .map_err(|error| LayoutError::Parameter(error.to_string()))?;
+    Ok(vec![
+        tgate(&params.tgate)?,
+        mimunit(&params.mimunit)?,
+        cmfb(&sizes, params)?,
+    ])
 }

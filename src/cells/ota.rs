@@ -1,22 +1,13 @@
 use crate::circuit::{Description, Element, Port};
 use crate::gmid::WIDTH_UM;
 use crate::layout::mim::Mim;
-use crate::layout::mos::{Fingers, Mos, MosNets, TapKind};
+use crate::layout::mos::{Fingers, MosNets, TapKind};
 use crate::layout::route::{draw_row, draw_via2, draw_via3, Block, Bus, Ring, BLOCK_GAP, TRUNK_PITCH, TRUNK_WIDTH};
 use crate::layout::{nanometres, Cell, Direction, LayoutError, Pin, PortUse, Rect};
 use crate::sizing::{Device, Sizes, PAIR_FINGER_STEP};
 use crate::tech::{self, Layer};
 
-use super::CellView;
-
-fn transistor(name: &str, device: &Device, nets: MosNets) -> Result<Element, LayoutError> {
-    let width = nanometres(WIDTH_UM).expect("the table width is on the grid");
-    Ok(Element::Mos {
-        name: name.into(),
-        mos: Mos::new(device.kind, width, device.length_nm, device.fingers)?,
-        nets,
-    })
-}
+use super::{transistor, CellView};
 
 pub fn ports() -> Vec<Port> {
     vec![
@@ -251,7 +242,13 @@ fn draw(sizes: &Sizes, description: &Description) -> Result<OtaLayout, LayoutErr
         TapKind::Ptap,
         "vssa",
     );
-    let tail = block(&sizes.tail, vec!["vssa", "tail"], vec!["vbn"], TapKind::Ptap, "vssa");
+    let tail = block(
+        &sizes.tail,
+        alternating("vssa", "tail", sizes.tail.fingers),
+        vec!["vbn"; sizes.tail.fingers],
+        TapKind::Ptap,
+        "vssa",
+    );
     let sink = block(
         &sizes.sink,
         alternating("vssa", "outp", sizes.sink.fingers),
