@@ -73,33 +73,36 @@ MACRO ota ;
     END inn 
     OBS 
         LAYER li1 ;
-            RECT 57.295 3.14 57.465 4.84 ; 
-            RECT 61.575 3.14 61.745 4.84 ; 
-            RECT 59.355 5.165 59.685 5.365 ; 
-            RECT 56.62 2.37 62.42 2.54 ; 
-            RECT 56.62 5.77 62.42 5.94 ; 
-            RECT 56.62 2.37 56.79 5.94 ; 
-            RECT 62.25 2.37 62.42 5.94 ; 
-            RECT 21.415 3.14 21.585 4.84 ; 
-            RECT 29.695 3.14 29.865 4.84 ; 
-            RECT 37.975 3.14 38.145 4.84 ; 
-            RECT 46.255 3.14 46.425 4.84 ; 
-            RECT 54.535 3.14 54.705 4.84 ; 
-            RECT 25.475 5.165 50.645 5.365 ; 
-            RECT 20.74 2.37 55.38 2.54 ; 
-            RECT 20.74 5.77 55.38 5.94 ; 
-            RECT 20.74 2.37 20.91 5.94 ; 
-            RECT 55.21 2.37 55.38 5.94 ; 
-            RECT 64.335 3.14 64.505 4.84 ; 
-            RECT 72.615 3.14 72.785 4.84 ; 
-            RECT 80.895 3.14 81.065 4.84 ; 
-            RECT 89.175 3.14 89.345 4.84 ; 
-            RECT 97.455 3.14 97.625 4.84 ; 
-            RECT 68.395 5.165 93.565 5.365 ; 
-            RECT 63.66 2.37 98.3 2.54 ; 
-            RECT 63.66 5.77 98.3 5.94 ; 
-            RECT 63.66 2.37 63.83 5.94 ; 
-            RECT 98.13 2.37 98.3 5.94 ; 
+            RECT 50.875 3.14 51.045 4.84 ; 
+            RECT 55.155 3.14 55.325 4.84 ; 
+            RECT 59.435 3.14 59.605 4.84 ; 
+            RECT 63.715 3.14 63.885 4.84 ; 
+            RECT 67.995 3.14 68.165 4.84 ; 
+            RECT 52.935 5.165 66.105 5.365 ; 
+            RECT 50.2 2.37 68.84 2.54 ; 
+            RECT 50.2 5.77 68.84 5.94 ; 
+            RECT 50.2 2.37 50.37 5.94 ; 
+            RECT 68.67 2.37 68.84 5.94 ; 
+            RECT 14.995 3.14 15.165 4.84 ; 
+            RECT 23.275 3.14 23.445 4.84 ; 
+            RECT 31.555 3.14 31.725 4.84 ; 
+            RECT 39.835 3.14 40.005 4.84 ; 
+            RECT 48.115 3.14 48.285 4.84 ; 
+            RECT 19.055 5.165 44.225 5.365 ; 
+            RECT 14.32 2.37 48.96 2.54 ; 
+            RECT 14.32 5.77 48.96 5.94 ; 
+            RECT 14.32 2.37 14.49 5.94 ; 
+            RECT 48.79 2.37 48.96 5.94 ; 
+            RECT 70.755 3.14 70.925 4.84 ; 
+            RECT 79.035 3.14 79.205 4.84 ; 
+            RECT 87.315 3.14 87.485 4.84 ; 
+            RECT 95.595 3.14 95.765 4.84 ; 
+            RECT 103.875 3.14 104.045 4.84 ; 
+            RECT 74.815 5.165 99.985 5.365 ; 
+            RECT 70.08 2.37 104.72 2.54 ; 
+            RECT 70.08 5.77 104.72 5.94 ; 
+            RECT 70.08 2.37 70.25 5.94 ; 
+            RECT 104.55 2.37 104.72 5.94 ; 
             RECT 55.535 12.37 55.705 14.07 ; 
             RECT 56.315 12.37 56.485 14.07 ; 
             RECT 57.095 12.37 57.265 14.07 ; 
@@ -205,12 +208,12 @@ MACRO ota ;
             RECT 78.86 20.83 79.03 24.445 ; 
             RECT 109.85 20.83 110.02 24.445 ; 
         LAYER met2 ;
-            RECT 7.2 1.25 21.7 1.55 ; 
-            RECT 97.34 1.25 111.84 1.55 ; 
-            RECT 6.2 0.65 54.82 0.95 ; 
-            RECT 64.22 0.65 112.84 0.95 ; 
+            RECT 7.2 1.25 15.28 1.55 ; 
+            RECT 103.76 1.25 111.84 1.55 ; 
+            RECT 6.2 0.65 48.4 0.95 ; 
+            RECT 70.64 0.65 112.84 0.95 ; 
             RECT 0.2 0.05 118.84 0.35 ; 
-            RECT 57.18 1.25 61.86 1.55 ; 
+            RECT 55.04 1.25 64 1.55 ; 
             RECT 2.2 6.76 116.84 7.06 ; 
             RECT 1.2 7.36 117.84 7.66 ; 
             RECT 7.2 10.48 62.06 10.78 ; 
@@ -230,36 +233,42 @@ MACRO ota ;
             RECT 7.2 25.265 73.64 25.565 ; 
             RECT 45.4 25.865 111.84 26.165 ; 
         LAYER met1 ;
-            RECT 21.385 1.4 21.615 4.855 ; 
-            RECT 21.34 1.24 21.66 1.56 ; 
-            RECT 97.425 1.4 97.655 4.855 ; 
-            RECT 97.38 1.24 97.7 1.56 ; 
-            RECT 54.505 0.8 54.735 4.855 ; 
-            RECT 54.46 0.64 54.78 0.96 ; 
-            RECT 64.305 0.8 64.535 4.855 ; 
-            RECT 64.26 0.64 64.58 0.96 ; 
-            RECT 57.265 0.2 57.495 4.855 ; 
-            RECT 57.22 0.04 57.54 0.36 ; 
-            RECT 56.59 0.2 56.82 2.6 ; 
-            RECT 56.545 0.04 56.865 0.36 ; 
-            RECT 62.22 0.2 62.45 2.6 ; 
-            RECT 62.175 0.04 62.495 0.36 ; 
-            RECT 20.71 0.2 20.94 2.6 ; 
-            RECT 20.665 0.04 20.985 0.36 ; 
-            RECT 55.18 0.2 55.41 2.6 ; 
-            RECT 55.135 0.04 55.455 0.36 ; 
-            RECT 63.63 0.2 63.86 2.6 ; 
-            RECT 63.585 0.04 63.905 0.36 ; 
-            RECT 98.1 0.2 98.33 2.6 ; 
-            RECT 98.055 0.04 98.375 0.36 ; 
-            RECT 61.545 1.4 61.775 4.855 ; 
-            RECT 61.5 1.24 61.82 1.56 ; 
+            RECT 14.965 1.4 15.195 4.855 ; 
+            RECT 14.92 1.24 15.24 1.56 ; 
+            RECT 103.845 1.4 104.075 4.855 ; 
+            RECT 103.8 1.24 104.12 1.56 ; 
+            RECT 48.085 0.8 48.315 4.855 ; 
+            RECT 48.04 0.64 48.36 0.96 ; 
+            RECT 70.725 0.8 70.955 4.855 ; 
+            RECT 70.68 0.64 71 0.96 ; 
+            RECT 50.845 0.2 51.075 4.855 ; 
+            RECT 50.8 0.04 51.12 0.36 ; 
+            RECT 59.405 0.2 59.635 4.855 ; 
+            RECT 59.36 0.04 59.68 0.36 ; 
+            RECT 67.965 0.2 68.195 4.855 ; 
+            RECT 67.92 0.04 68.24 0.36 ; 
+            RECT 50.17 0.2 50.4 2.6 ; 
+            RECT 50.125 0.04 50.445 0.36 ; 
+            RECT 68.64 0.2 68.87 2.6 ; 
+            RECT 68.595 0.04 68.915 0.36 ; 
+            RECT 14.29 0.2 14.52 2.6 ; 
+            RECT 14.245 0.04 14.565 0.36 ; 
+            RECT 48.76 0.2 48.99 2.6 ; 
+            RECT 48.715 0.04 49.035 0.36 ; 
+            RECT 70.05 0.2 70.28 2.6 ; 
+            RECT 70.005 0.04 70.325 0.36 ; 
+            RECT 104.52 0.2 104.75 2.6 ; 
+            RECT 104.475 0.04 104.795 0.36 ; 
+            RECT 55.125 1.4 55.355 4.855 ; 
+            RECT 55.08 1.24 55.4 1.56 ; 
+            RECT 63.685 1.4 63.915 4.855 ; 
+            RECT 63.64 1.24 63.96 1.56 ; 
             RECT 59.405 5.12 59.635 6.91 ; 
             RECT 59.36 6.75 59.68 7.07 ; 
-            RECT 37.945 5.12 38.175 7.51 ; 
-            RECT 37.9 7.35 38.22 7.67 ; 
-            RECT 80.865 5.12 81.095 7.51 ; 
-            RECT 80.82 7.35 81.14 7.67 ; 
+            RECT 31.525 5.12 31.755 7.51 ; 
+            RECT 31.48 7.35 31.8 7.67 ; 
+            RECT 87.285 5.12 87.515 7.51 ; 
+            RECT 87.24 7.35 87.56 7.67 ; 
             RECT 57.065 10.63 57.295 14.085 ; 
             RECT 57.02 10.47 57.34 10.79 ; 
             RECT 61.745 10.63 61.975 14.085 ; 

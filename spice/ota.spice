@@ -1,6 +1,9 @@
 * ota: written by kabquadsizer build from src/cells/ota.rs, do not edit
 .subckt ota inp inn outp outn vcmfb vbn vdda vssa
-XM0 tail vbn vssa vssa sky130_fd_pr__nfet_01v8 W=2 L=4
+XM0_0 tail vbn vssa vssa sky130_fd_pr__nfet_01v8 W=2 L=4
+XM0_1 vssa vbn tail vssa sky130_fd_pr__nfet_01v8 W=2 L=4
+XM0_2 tail vbn vssa vssa sky130_fd_pr__nfet_01v8 W=2 L=4
+XM0_3 vssa vbn tail vssa sky130_fd_pr__nfet_01v8 W=2 L=4
 XM1A_0 xa inp tail vssa sky130_fd_pr__nfet_01v8 W=2 L=0.5
 XM1A_1 tail inp xa vssa sky130_fd_pr__nfet_01v8 W=2 L=0.5
 XM1A_2 xa inp tail vssa sky130_fd_pr__nfet_01v8 W=2 L=0.5

@@ -2,6 +2,7 @@ use std::f64::consts::PI;
 use std::fmt::Write;
 use std::ops::{Add, Div, Mul, Sub};
 
+use crate::sizing::cmfb::CmfbSizes;
 use crate::spec::{Response, Specification};
 
 /// A rounding is accepted only when its exact response meets these.
@@ -598,6 +599,10 @@ pub fn table(spec: &Specification, design: &Design) -> String {
     }
     let total = design.total();
     let _ = writeln!(text, "{:<10}{total:>7}{:>12.1}", "total", f64::from(total) * unit_ff);
+    let cmfb = CmfbSizes::chosen();
+    for (name, units) in [("Cs", cmfb.sense_units), ("Cr", cmfb.refresh_units)] {
+        let _ = writeln!(text, "{name:<10}{units:>7}{:>12.1}", f64::from(units) * unit_ff);
+    }
     let figures = &design.figures;
     let _ = write!(
         text,
@@ -617,6 +622,14 @@ pub fn table(spec: &Specification, design: &Design) -> String {
         text,
         "units are one half of the differential circuit, Cw = {}",
         design.cw()
+    );
+    let _ = writeln!(
+        text,
+        "Cs and Cr are on each output of each CMFB, which corrects {:.0} % of a common-mode error per period ({} periods from {} V to {} mV)",
+        100.0 * cmfb.correction(),
+        cmfb.settle_periods(),
+        crate::sizing::cmfb::START_ERROR_V,
+        1000.0 * crate::sizing::cmfb::SETTLED_V
     );
     text
 }
@@ -652,6 +665,15 @@ pub fn ratios_toml(spec: &Specification, design: &Design) -> String {
         let _ = writeln!(text, "{} = {:.3}", name.to_lowercase(), f64::from(units) * unit_ff);
     }
     let _ = writeln!(text, "total = {:.3}", f64::from(design.total()) * unit_ff);
+
+    let cmfb = CmfbSizes::chosen();
+    let _ = writeln!(text, "\n[cmfb]");
+    let _ = writeln!(text, "sense_units = {}", cmfb.sense_units);
+    let _ = writeln!(text, "refresh_units = {}", cmfb.refresh_units);
+    let _ = writeln!(text, "sense_ff = {:.3}", f64::from(cmfb.sense_units) * unit_ff);
+    let _ = writeln!(text, "refresh_ff = {:.3}", f64::from(cmfb.refresh_units) * unit_ff);
+    let _ = writeln!(text, "correction_per_period = {:.4}", cmfb.correction());
+    let _ = writeln!(text, "settle_periods = {}", cmfb.settle_periods());
 
     let figures = &design.figures;
     let _ = writeln!(text, "\n[response]");

@@ -53,10 +53,13 @@ impl Default for Requirements {
             phase_margin_deg: 60.0,
             ibias_a: 0.1e-6,
             bias_budget_a: 0.5e-6,
-            supply_limit_a: 4.0e-6,
+            supply_limit_a: SUPPLY_LIMIT_A,
         }
     }
 }
+
+/// The specification's limit on the analog supply current, A.
+pub const SUPPLY_LIMIT_A: f64 = 4.0e-6;
 
 /// The search asks this much more of the gain at the common mode, and of the phase margin, than the
 /// requirements do, for what the model leaves out (mismatch, wiring, the CMFB's own devices). The
@@ -1120,6 +1123,56 @@ pub fn table(evaluation: &Evaluation) -> String {
             figures.loops[1].phase_margin_deg,
         );
     }
+    match &evaluation.bias {
+        Ok(bias) => {
+            let _ = writeln!(text);
+            let _ = writeln!(
+                text,
+                "bias       reference and mirror {} x {} finger L {} um, cascodes {} fingers L {} um,",
+                bias.unit.kind,
+                bias.unit.fingers,
+                microns(bias.unit.length_nm),
+                bias.cascode.fingers,
+                microns(bias.cascode.length_nm)
+            );
+            let _ = writeln!(
+                text,
+                "           replica load {} fingers, output {} fingers L {} um, sink stack {} x L {} um",
+                bias.load.fingers,
+                bias.output.fingers,
+                microns(bias.output.length_nm),
+                bias.stack,
+                microns(bias.sink.length_nm)
+            );
+        }
+        Err(error) => {
+            let _ = writeln!(text, "{error}");
+        }
+    }
+    let _ = writeln!(text);
+    let _ = writeln!(
+        text,
+        "{:<6} {:>9} {:>9} {:>9} {:>10} {:>9}",
+        "corner", "OTA uA", "bias uA", "IBIAS uA", "supply uA", "limit uA"
+    );
+    for figures in &evaluation.corners {
+        if let Some(supply) = &figures.supply {
+            let _ = writeln!(
+                text,
+                "{:<6} {:>9.3} {:>9.3} {:>9.3} {:>10.3} {:>9.3}",
+                figures.point.corner.name,
+                supply.ota_a * 1e6,
+                (supply.mirror_a + supply.replica_a) * 1e6,
+                supply.reference_a * 1e6,
+                supply.total_a() * 1e6,
+                SUPPLY_LIMIT_A * 1e6
+            );
+        }
+    }
+    let _ = writeln!(
+        text,
+        "supply is both OTAs, the bias cell and IBIAS; the CMFBs draw no DC current"
+    );
     text
 }
 
@@ -1143,6 +1196,9 @@ pub fn report_toml(
     let _ = writeln!(text, "tail_ua = {:.3}", requirements.tail_a * 1e6);
     let _ = writeln!(text, "branch_ua = {:.3}", requirements.branch_a * 1e6);
     let _ = writeln!(text, "budget_ua = {:.3}", requirements.budget_a * 1e6);
+    let _ = writeln!(text, "ibias_ua = {:.3}", requirements.ibias_a * 1e6);
+    let _ = writeln!(text, "bias_budget_ua = {:.3}", requirements.bias_budget_a * 1e6);
+    let _ = writeln!(text, "supply_limit_ua = {:.3}", requirements.supply_limit_a * 1e6);
     let _ = writeln!(text, "input_gm_id = {}", requirements.input_gm_id);
     let _ = writeln!(text, "phase_margin_deg = {}", requirements.phase_margin_deg);
     let _ = writeln!(
@@ -1174,6 +1230,23 @@ pub fn report_toml(
         let _ = writeln!(text, "l_um = {}", microns(device.length_nm));
     }
     let _ = writeln!(text, "series = {}", sizes.nulling_series);
+    if let Ok(bias) = &evaluation.bias {
+        for (name, device) in [
+            ("unit", &bias.unit),
+            ("cascode", &bias.cascode),
+            ("load", &bias.load),
+            ("output", &bias.output),
+            ("sink", &bias.sink),
+        ] {
+            let _ = writeln!(text);
+            let _ = writeln!(text, "[bias.{name}]");
+            let _ = writeln!(text, "model = \"{}\"", device.kind);
+            let _ = writeln!(text, "fingers = {}", device.fingers);
+            let _ = writeln!(text, "finger_w_um = {}", WIDTH_UM);
+            let _ = writeln!(text, "l_um = {}", microns(device.length_nm));
+        }
+        let _ = writeln!(text, "series = {}", bias.stack);
+    }
     let _ = writeln!(text);
     let _ = writeln!(text, "[miller]");
     let _ = writeln!(text, "units = {}", sizes.miller_units);
@@ -1197,6 +1270,13 @@ pub fn report_toml(
         let _ = writeln!(text, "vcmfb_v = {:.4}", point.vcmfb);
         let _ = writeln!(text, "input_gm_id = {:.2}", point.input.gm_id);
         let _ = writeln!(text, "nulling_kohm = {:.1}", point.nulling_ohm / 1e3);
+        if let Some(supply) = &figures.supply {
+            let _ = writeln!(text, "ibias_ua = {:.4}", supply.reference_a * 1e6);
+            let _ = writeln!(text, "bias_mirror_ua = {:.4}", supply.mirror_a * 1e6);
+            let _ = writeln!(text, "bias_replica_ua = {:.4}", supply.replica_a * 1e6);
+            let _ = writeln!(text, "bias_and_ibias_ua = {:.4}", supply.bias_a() * 1e6);
+            let _ = writeln!(text, "analog_supply_ua = {:.4}", supply.total_a() * 1e6);
+        }
         for figures in &figures.loops {
             let _ = writeln!(text, "unity_khz_phase{} = {:.1}", figures.phase, figures.unity_hz / 1e3);
             let _ = writeln!(

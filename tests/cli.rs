@@ -52,6 +52,23 @@ fn walk(folder: &PathBuf) -> Vec<PathBuf> {
 }
 
 #[test]
+fn cmfb_capacitors_are_refused_below_four_refresh_units_and_accepted_at_four() {
+    let out = scratch("cmfb-7-2");
+    let result = build(&out, &["cmfb.cs=7", "cmfb.cr=2"]);
+    assert_refused("7 and 2", &result, 2, "Cs of 7 units is below 4 Cr (8 units)", &out);
+
+    for (sense, refresh) in [(4, 1), (8, 2)] {
+        let out = scratch(&format!("cmfb-{sense}-{refresh}"));
+        let result = build(&out, &[&format!("cmfb.cs={sense}"), &format!("cmfb.cr={refresh}")]);
+        assert!(result.status.success(), "{}", String::from_utf8_lossy(&result.stderr));
+        let netlist = std::fs::read_to_string(out.join("spice/cmfb.spice")).unwrap();
+        let count = |prefix: &str| netlist.lines().filter(|line| line.starts_with(prefix)).count();
+        assert_eq!(count("XCS"), 2 * sense);
+        assert_eq!(count("XCR"), 2 * refresh);
+    }
+}
+
+#[test]
 fn bad_parameters_fail_with_one_line_and_write_nothing() {
     let cases = [
         ("narrow", "tgate.wn=0.30", "under the kit's minimum"),
@@ -60,6 +77,12 @@ fn bad_parameters_fail_with_one_line_and_write_nothing() {
         ("garbled", "tgate.wp=wide", "not a length"),
         ("key", "tgate.fingers=2", "unknown cell parameter"),
         ("small capacitor", "mimunit.side=0.5", "capm.1"),
+        (
+            "sense below four refresh",
+            "cmfb.cs=3",
+            "Cs of 3 units is below 4 Cr (4 units)",
+        ),
+        ("garbled units", "cmfb.cr=one", "not a whole count of units"),
     ];
     for (name, set, says) in cases {
         let out = scratch(&format!("bad-{}", name.replace(' ', "-")));

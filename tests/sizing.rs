@@ -1,5 +1,4 @@
-use std::fs;
-use std::path::{Path, PathBuf};
+use std::path::PathBuf;
 
 mod common;
 
@@ -105,6 +104,46 @@ fn the_current_checks_fail_just_past_their_limits() {
 }
 
 #[test]
+fn the_bias_and_supply_checks_fail_just_past_their_limits_at_the_corner_that_draws_most() {
+    let setup = setup();
+    let supplies: Vec<_> = setup.evaluation.corners.iter().map(|f| f.supply.unwrap()).collect();
+    let most = |value: &dyn Fn(&kabquadsizer::sizing::bias::Supply) -> f64| {
+        -sizing::least(supplies.iter().map(|supply| -value(supply)))
+    };
+    let bias = most(&|supply| supply.bias_a());
+    let total = most(&|supply| supply.total_a());
+    let hungriest = |value: f64, of: &dyn Fn(&kabquadsizer::sizing::bias::Supply) -> f64| {
+        setup
+            .evaluation
+            .corners
+            .iter()
+            .filter(|f| of(&f.supply.unwrap()) > value)
+            .map(|f| f.point.corner.name.clone())
+            .collect::<Vec<_>>()
+    };
+    let tight = Requirements {
+        bias_budget_a: bias * 0.999,
+        supply_limit_a: total * 0.999,
+        ..Requirements::default()
+    };
+    assert_eq!(
+        misses_of(&setup.evaluation, &tight, "bias budget"),
+        hungriest(bias * 0.999, &|supply| supply.bias_a())
+    );
+    assert_eq!(
+        misses_of(&setup.evaluation, &tight, "analog supply"),
+        hungriest(total * 0.999, &|supply| supply.total_a())
+    );
+    let loose = Requirements {
+        bias_budget_a: bias * 1.001,
+        supply_limit_a: total * 1.001,
+        ..Requirements::default()
+    };
+    assert!(misses_of(&setup.evaluation, &loose, "bias budget").is_empty());
+    assert!(misses_of(&setup.evaluation, &loose, "analog supply").is_empty());
+}
+
+#[test]
 fn an_unmet_requirement_is_named() {
     let setup = setup();
     let requirements = Requirements {
@@ -127,36 +166,7 @@ fn missing_tables_fail_to_load() {
 
 /// The ota bench, or a variant of it, run by ngspice on the committed netlist at one corner.
 fn bench_run(corner: &Corner, name: &str, edit: impl Fn(String) -> String, control: &str) -> String {
-    let root = std::env::var("PDK_ROOT").expect("PDK_ROOT must point at the kit");
-    let library = Path::new(&root).join("sky130A/libs.tech/combined/sky130.lib.spice");
-    let bench = fs::read_to_string(crate_path("benches/ota.sp")).unwrap();
-    let mut deck = edit(bench.replace("{vdd}", &corner.vdd.to_string()));
-    let models = format!(
-        ".lib {} {}\n.temp {}\n.include {}\n.control\nset num_threads=1\n{control}\n.endc\n.end\n",
-        library.display(),
-        corner.process,
-        corner.temp,
-        crate_path("spice/ota.spice").display()
-    );
-    deck = deck.replace("\n.end\n", &format!("\n{models}"));
-
-    let folder = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join(format!("ota-{name}-{}", corner.name));
-    common::ngspice(&folder, &deck)
-}
-
-fn value(log: &str, name: &str) -> f64 {
-    let line = log
-        .lines()
-        .find(|line| line.trim_start().starts_with(name) && line.contains('='))
-        .unwrap_or_else(|| panic!("ngspice printed no {name}: {log}"));
-    line.split('=')
-        .nth(1)
-        .unwrap()
-        .split_whitespace()
-        .next()
-        .unwrap()
-        .parse()
-        .unwrap()
+    common::bench("ota", &["ota"], corner, name, edit, control)
 }
 
 fn corner(name: &str) -> Corner {
@@ -177,7 +187,7 @@ fn predicted_gain_agrees_with_the_ota_bench_at_tt() {
         |deck| deck,
         "ac dec 20 0.01 100meg\nmeas ac dc_gain_db find vdb(vd) at=0.1",
     );
-    let measured = 10f64.powf(value(&log, "dc_gain_db") / 20.0);
+    let measured = 10f64.powf(common::value(&log, "dc_gain_db") / 20.0);
     let predicted = figures(&setup().evaluation, "tt").point.gain();
     let ratio = measured / predicted;
     eprintln!(
@@ -207,7 +217,7 @@ fn swing_gain_and_supply_agree_with_ngspice_at_ss() {
         "op\nprint i(vdda)\nac dec 20 0.01 100meg\nmeas ac dc_gain_db find vdb(vd) at=0.1",
     );
     let ss = figures(&setup().evaluation, "ss");
-    let measured_db = value(&log, "dc_gain_db");
+    let measured_db = common::value(&log, "dc_gain_db");
     let predicted_db = decibels(ss.swing_gain);
     eprintln!("ss gain at ±{swing} V: ngspice {measured_db:.2} dB, predicted {predicted_db:.2} dB");
     assert!(
@@ -216,7 +226,7 @@ fn swing_gain_and_supply_agree_with_ngspice_at_ss() {
     );
 
     // the bench's tail reference draws its 0.4 uA from vdda too
-    let measured_a = -value(&log, "i(vdda)") - 0.4e-6;
+    let measured_a = -common::value(&log, "i(vdda)") - 0.4e-6;
     let predicted_a = ss.point.supply_a;
     eprintln!(
         "ss supply: ngspice {:.4} uA, predicted {:.4} uA",
@@ -249,8 +259,8 @@ fn loop_figures_agree_with_ngspice_at_every_corner() {
                 load.feedback
             ),
         );
-            let unity = value(&log, "unity_hz");
-            let margin = 180.0 + value(&log, "crossing_deg");
+            let unity = common::value(&log, "unity_hz");
+            let margin = 180.0 + common::value(&log, "crossing_deg");
             eprintln!(
                 "{name} phase {}: ngspice {:.1} kHz {margin:.1} deg, predicted {:.1} kHz {:.1} deg",
                 load.phase,

@@ -8,8 +8,8 @@ use crate::gmid::{Library, LutError};
 use crate::layout::mos::MosKind;
 
 /// A series stack of the sink's nfet carries less current than one device of the stack's whole
-/// length would at the same gate voltage. tests/bias.rs measures this shortfall at every corner
-/// in ngspice (5.5 % to 8.5 % for 13 of W 2 um L 8 um), and the stack is shortened by it.
+/// length would at the same gate voltage. tests/cmfb_bias.rs measures this shortfall in ngspice
+/// at every corner (4.4 % to 8.5 % for 13 of W 2 um L 8 um), and the stack is shortened by it.
 pub const STACK_SHORTFALL: f64 = 0.07;
 
 /// Devices of the bias cell. The reference diode and the mirror into the replica are each one
@@ -161,4 +161,38 @@ pub fn supply(
         ota_a: point.supply_a,
         otas: OTAS,
     })
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn requirements(tail_a: f64) -> Requirements {
+        Requirements {
+            tail_a,
+            ..Requirements::default()
+        }
+    }
+
+    #[test]
+    fn the_tail_is_a_whole_even_number_of_references() {
+        assert_eq!(tail_units(&requirements(0.4e-6)), Ok(4));
+        assert_eq!(tail_units(&requirements(0.2e-6)), Ok(2));
+        assert!(tail_units(&requirements(0.3e-6)).is_err());
+        assert!(tail_units(&requirements(0.35e-6)).is_err());
+        assert!(tail_units(&requirements(0.0)).is_err());
+    }
+
+    #[test]
+    fn the_supply_adds_two_otas_to_the_bias_and_ibias() {
+        let supply = Supply {
+            reference_a: 100e-9,
+            mirror_a: 100e-9,
+            replica_a: 30e-9,
+            ota_a: 1.2e-6,
+            otas: OTAS,
+        };
+        assert!((supply.bias_a() - 230e-9).abs() < 1e-15);
+        assert!((supply.total_a() - 2.63e-6).abs() < 1e-15);
+    }
 }

@@ -77,3 +77,50 @@ pub fn ngspice(folder: &Path, deck: &str) -> String {
     gmid::check_log(&folder.join("deck.spice"), &log).unwrap();
     log
 }
+
+/// A bench of benches/, or a variant of it, run by ngspice at one corner on the committed
+/// netlists of `cells`, in a folder of its own.
+pub fn bench(
+    name: &str,
+    cells: &[&str],
+    corner: &Corner,
+    variant: &str,
+    edit: impl Fn(String) -> String,
+    control: &str,
+) -> String {
+    let root = std::env::var("PDK_ROOT").expect("PDK_ROOT must point at the kit");
+    let library = Path::new(&root).join("sky130A/libs.tech/combined/sky130.lib.spice");
+    let bench = fs::read_to_string(crate_path(&format!("benches/{name}.sp"))).unwrap();
+    let mut deck = edit(bench.replace("{vdd}", &corner.vdd.to_string()));
+    let includes: String = cells
+        .iter()
+        .map(|cell| format!(".include {}\n", crate_path(&format!("spice/{cell}.spice")).display()))
+        .collect();
+    let models = format!(
+        ".lib {} {}\n.temp {}\n{includes}.control\nset num_threads=1\n{control}\n.endc\n.end\n",
+        library.display(),
+        corner.process,
+        corner.temp,
+    );
+    assert!(deck.contains("\n.end\n"), "benches/{name}.sp must end in .end");
+    deck = deck.replace("\n.end\n", &format!("\n{models}"));
+
+    let folder = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join(format!("{name}-{variant}-{}", corner.name));
+    ngspice(&folder, &deck)
+}
+
+/// The first figure that ngspice printed under `name`.
+pub fn value(log: &str, name: &str) -> f64 {
+    let line = log
+        .lines()
+        .find(|line| line.split_whitespace().next() == Some(name) && line.contains('='))
+        .unwrap_or_else(|| panic!("ngspice printed no {name}: {log}"));
+    line.split('=')
+        .nth(1)
+        .unwrap()
+        .split_whitespace()
+        .next()
+        .unwrap()
+        .parse()
+        .unwrap_or_else(|_| panic!("{name} is not a number: {line}"))
+}
