@@ -8,10 +8,11 @@ and it worked by reading and analysis only, with no circuit simulation. Findings
 second reading of the plan, also without simulation. No requirement was eased to
 fix any of them.
 
-The crate so far contains the layout primitives, the tgate, mimunit and ota
-cells with their DRC, LVS, extraction and LEF through ``signoff run``, the
-capacitor-ratio search with its z-domain model, the gm/ID tables, the OTA
-sizing and the ota bench. No CMFB, bias, biquad or filter bench exists yet. Each finding stays open in signoff/pending, under the keys given in
+The crate so far contains the layout primitives, the tgate, mimunit, ota, cmfb
+and bias cells with their DRC, LVS, extraction and LEF through ``signoff run``,
+the capacitor-ratio search with its z-domain model, the gm/ID tables, the OTA,
+CMFB and bias sizing, the ota bench and the bias bench. No biquad or filter
+bench exists yet. Each finding stays open in signoff/pending, under the keys given in
 its section, until the part of the work that carries its test is built.
 
 .. list-table::
@@ -139,8 +140,10 @@ cm_error from an FFT, which gives a DC figure.
 :Covered by: The fault entry belongs to the part "biquad layout, extraction and
    the planted faults". The test of the swing post script on a synthetic
    common-mode tone belongs to "swing, startup and noise benches".
-:State: Not built. layout:fault-sense-cap and biquad:spec:cm_error stay open in
-   signoff/pending until those parts are built.
+:State: Built in part. The CMFB sizing refuses a Cs below 4 Cr (tests in
+   tests/cli.rs and src/sizing/cmfb.rs), and bp1k has Cs = 4 Cr. The fault
+   entry and the cm_error row are not built, and layout:fault-sense-cap and
+   biquad:spec:cm_error stay open in signoff/pending until they are.
 
 4. Noise bench
 --------------

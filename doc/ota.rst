@@ -15,7 +15,9 @@ Circuit
 The first stage is the NMOS input pair M1A and M1B on the NMOS tail M0. The
 gates of the pair are inp and inn, their sources meet at the tail node, and
 their drains are the first-stage outputs xa and xb. The gate of the tail is
-vbn.
+vbn. The tail has one finger for each 0.1 uA reference of the bias cell, whose
+reference device is one finger of the same nfet (see the page on the CMFB and
+bias).
 
 Each first-stage output is loaded by a diode-connected pfet M3 of 4 fingers in
 parallel with a cross-coupled pfet M4 of 3 fingers, whose gate is on the other
@@ -28,7 +30,7 @@ The second stage of each half is a common-source pfet M5 (M5A with its gate on
 xa drives outp) and an NMOS current sink M6 whose gate is vcmfb. M5 has the
 length of the load and runs at the same current density, so it mirrors the
 load in the ratio of their fingers. vcmfb is the control voltage of the
-switched-capacitor CMFB (cell cmfb, not built yet). One device sits between
+switched-capacitor CMFB (cell cmfb). One device sits between
 each output and each rail. A cascoded output cannot reach the 1.42 V
 that OA1 needs at 1.62 V and 85 C (finding 1 of the design review), while this
 one keeps its gain above 60 dB to within about 0.17 V of VDD at ss (from
@@ -68,8 +70,8 @@ Ports
        output common mode down.
    * - vbn
      - input
-     - gate of the tail, from the bias cell, which is to make the tail carry
-       0.4 uA
+     - gate of the tail, the ibias pin of the bias cell, which makes the tail
+       carry 0.4 uA
    * - vdda
      - supply
      -
@@ -102,12 +104,12 @@ VSG.
    * - tail
      - M0
      - nfet_01v8
-     - 1
-     - 2
      - 4
-     - 18.0
+     - 8
+     - 4
+     - 21.9
      - 400.0
-     - 0.616
+     - 0.547
    * - input
      - M1A, M1B
      - nfet_01v8
@@ -256,9 +258,8 @@ by bisection up to 0.05 V short of the nearer rail.
 Loads
 ~~~~~
 
-OA2 drives the capacitors below in each phase, together with the planned
-capacitors of the CMFB (4 units sense and 1 unit refresh on each output) until
-the cmfb cell is sized. The figures are those of bp1k (C1 = 0, C2 = 80,
+OA2 drives the capacitors below in each phase, together with the capacitors of
+its CMFB (4 units of Cs and 1 unit of Cr on each output). The figures are those of bp1k (C1 = 0, C2 = 80,
 C3 = 35, C6 = 11 and C7 = C8 = 1 unit of 53.0 fF).
 
 .. list-table::
@@ -308,7 +309,7 @@ The candidates cover these devices:
 * load of L 1, 2 or 4 um with 7 or 14 fingers (diode and cross-coupled in the
   ratio 4 to 3)
 * sink of L 2, 4 or 8 um
-* tail of L 4 or 8 um
+* tail of L 4 or 8 um, with one finger for each 0.1 uA reference
 
 The output pfet takes the length of the load and the finger count of the
 current budget. Among the candidates that meet every requirement but the
@@ -434,42 +435,42 @@ figures below come from ``cargo test --release --test sizing -- --nocapture``.
      - 60.19 dB
      - 1.5 dB
    * - OTA supply current at ss
-     - 1.1191 uA
+     - 1.1208 uA
      - 1.1417 uA
      - 5 %
    * - loop of OA2 at tt, phase 1
-     - 241.1 kHz, 87.2 deg
+     - 240.8 kHz, 87.2 deg
      - 259.1 kHz, 86.9 deg
      - 15 %, 6 deg
    * - loop of OA2 at tt, phase 2
-     - 257.2 kHz, 91.9 deg
+     - 256.8 kHz, 91.9 deg
      - 278.4 kHz, 91.2 deg
      - 15 %, 6 deg
    * - loop of OA2 at ss, phase 1
-     - 465.4 kHz, 73.9 deg
+     - 466.3 kHz, 73.9 deg
      - 472.1 kHz, 69.5 deg
      - 15 %, 6 deg
    * - loop of OA2 at ss, phase 2
-     - 532.0 kHz, 72.0 deg
+     - 533.0 kHz, 72.0 deg
      - 534.4 kHz, 67.5 deg
      - 15 %, 6 deg
    * - loop of OA2 at ff, phase 1
-     - 224.6 kHz, 63.5 deg
+     - 223.3 kHz, 63.3 deg
      - 234.8 kHz, 65.3 deg
      - 15 %, 6 deg
    * - loop of OA2 at ff, phase 2
-     - 229.9 kHz, 67.3 deg
+     - 228.6 kHz, 67.1 deg
      - 240.4 kHz, 69.1 deg
      - 15 %, 6 deg
 
-The supply current from ngspice is the bench's vdda current less the 0.4 uA of
+The supply current from ngspice is the bench's vdda current less the 0.1 uA of
 its tail reference, and it is lower than predicted because the tail, whose
 drain sits at the tail node, carries a little less than its diode-connected
 reference. The loop runs use the ota bench with each output loaded by the
 phase's capacitance to ground and the loop gain taken as the feedback factor
-times the differential gain. The model reads the unity-gain frequency 0.5 to
-8 % high. At ss its phase margin reads about 4.5 degrees below ngspice, but at
-ff about 2 degrees above, so at ff in phase 1 ngspice gives 63.5 degrees
+times the differential gain. The model reads the unity-gain frequency 0.3 to
+8.4 % high. At ss its phase margin reads about 4.5 degrees below ngspice, but at
+ff about 2 degrees above, so at ff in phase 1 ngspice gives 63.3 degrees
 against the 65 degrees that the sizing aims for, which is still above the
 60 degrees required.
 
@@ -555,8 +556,8 @@ Extraction
 ~~~~~~~~~~
 
 ``signoff run signoff/biquad.toml`` passes drc (the kit's KLayout deck and
-Magic's full rules), lvs with 175 devices and 8 ports, pex and lef on the
-cell. The extracted wiring capacitance is 674.9 fF (ota.wiring_fF). The
+Magic's full rules), lvs with 178 devices and 8 ports, pex and lef on the
+cell. The extracted wiring capacitance is 677.9 fF (ota.wiring_fF). The
 extraction has capacitance only, so the DC gain is the schematic's. The table
 gives the extracted capacitance of each net of one half against its image,
 summed over every coupling capacitor of the net in
@@ -575,13 +576,13 @@ build/signoff/biquad/netlists/ota.spice.
      - inn
      - 9.7
    * - xa
-     - 47.6
+     - 46.8
      - xb
-     - 51.5
+     - 50.7
    * - za
-     - 181.5
+     - 180.4
      - zb
-     - 181.6
+     - 180.5
    * - outp
      - 220.9
      - outn
@@ -621,10 +622,11 @@ benches/ota.sp measures the differential DC gain in an AC analysis. The
 difference v(outp) − v(outn) is fed back onto the inputs through an RC
 low-pass of 1e9 ohm and 1 F, which fixes the DC point and leaves the loop open
 at every AC frequency used. An E source closes a common-mode loop of its own
-with vcmfb = 0.6 + 1000 × (output common mode − 0.9). The tail is biased by a
-diode-connected copy of the tail fed 0.4 uA. dc_gain_db is read at 0.1 Hz. The
-test tests/bench_ota.rs holds the bench's reference device equal to the tail
-of spice/ota.spice.
+with vcmfb = 0.6 + 1000 × (output common mode − 0.9). The tail is biased by one
+finger of the tail's nfet, diode-connected and fed 0.1 uA. dc_gain_db is read
+at 0.1 Hz. The test tests/bench_ota.rs holds the bench's reference device to
+the model and length of the tail of spice/ota.spice, and to its width in the
+ratio of the tail current to the reference current.
 
 gm/ID tables
 ------------
@@ -716,5 +718,5 @@ The predictions rest on a model with these simplifications:
   capacitance are not included in the predictions, though the layout and its
   extraction now exist.
 * The feedback factor leaves out the OTA's own input capacitance.
-* The CMFB load is the planned capacitors only.
+* The CMFB load is its capacitors only, without its switches.
 * There is no mismatch.

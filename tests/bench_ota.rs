@@ -1,6 +1,8 @@
 use std::fs;
 use std::path::{Path, PathBuf};
 
+use kabquadsizer::sizing::Requirements;
+
 const BIAS_NET: &str = "vbn";
 
 #[derive(Debug)]
@@ -159,14 +161,38 @@ fn compare(bench: &Path, netlist: &Path) -> Result<(), String> {
 
     let (bench_model, bench_w, bench_l) = total(bench, "diode-connected reference", &reference)?;
     let (tail_model, tail_w, tail_l) = total(netlist, "tail device in subcircuit ota", &tail)?;
-    if bench_model != tail_model || !same(bench_w, tail_w) || !same(bench_l, tail_l) {
+    let ratio = Requirements::default().tail_a / reference_current(bench)?;
+    if bench_model != tail_model || !same(bench_w * ratio, tail_w) || !same(bench_l, tail_l) {
         return Err(format!(
-            "{} biases the tail with {bench_model} W={bench_w} L={bench_l}, but {} has {tail_model} W={tail_w} L={tail_l}",
+            "{} biases the tail with {bench_model} W={bench_w} L={bench_l} for {ratio} times its current, but {} has {tail_model} W={tail_w} L={tail_l}",
             bench.display(),
             netlist.display()
         ));
     }
     Ok(())
+}
+
+// the DC value of the current source ibias, which feeds the reference
+fn reference_current(bench: &Path) -> Result<f64, String> {
+    let text = fs::read_to_string(bench).map_err(|error| format!("{}: {error}", bench.display()))?;
+    for (line, statement) in statements(&text, true) {
+        let words: Vec<&str> = statement.split_whitespace().collect();
+        if !words[0].eq_ignore_ascii_case("ibias") {
+            continue;
+        }
+        let value = match words.as_slice() {
+            [_, _, _, dc, value, ..] if dc.eq_ignore_ascii_case("dc") => *value,
+            [_, _, _, value] => *value,
+            _ => return Err(format!("{}:{line}: cannot read the current of ibias", bench.display())),
+        };
+        let (digits, scale) = match value.to_ascii_lowercase().chars().last() {
+            Some('u') => (&value[..value.len() - 1], 1e-6),
+            Some('n') => (&value[..value.len() - 1], 1e-9),
+            _ => (value, 1.0),
+        };
+        return number(bench, line, "ibias", digits).map(|current| current * scale);
+    }
+    Err(format!("{}: no current source ibias", bench.display()))
 }
 
 #[test]
@@ -225,6 +251,16 @@ fn a_resized_tail_is_refused() {
             assert!(error.contains(&path.display().to_string()), "{error}");
         }
     }
+
+    let garbled = folder.join("garbled.sp");
+    fs::write(
+        &garbled,
+        "bench\nibias vdda vbn dc lots\nxref vbn vbn vssa vssa sky130_fd_pr__nfet_01v8 W=2 L=8\n.end\n",
+    )
+    .unwrap();
+    let same = folder.join("same.spice");
+    let error = compare(&garbled, &same).unwrap_err();
+    assert!(error.contains("ibias=lots"), "{error}");
 
     let missing = folder.join("missing.spice");
     let error = compare(&bench, &missing).unwrap_err();

@@ -225,8 +225,8 @@ fn swing_gain_and_supply_agree_with_ngspice_at_ss() {
         "at ±{swing} V: measured {measured_db:.2} dB, predicted {predicted_db:.2} dB"
     );
 
-    // the bench's tail reference draws its 0.4 uA from vdda too
-    let measured_a = -common::value(&log, "i(vdda)") - 0.4e-6;
+    // the bench's tail reference draws its 0.1 uA from vdda too
+    let measured_a = -common::value(&log, "i(vdda)") - Requirements::default().ibias_a;
     let predicted_a = ss.point.supply_a;
     eprintln!(
         "ss supply: ngspice {:.4} uA, predicted {:.4} uA",

@@ -144,7 +144,7 @@ fn mirrored(block: &Block) -> Block {
     }
 }
 
-fn block(device: &Device, strips: Vec<&str>, gates: Vec<&str>, tap: TapKind, ring_net: &str) -> Block {
+pub(crate) fn block(device: &Device, strips: Vec<&str>, gates: Vec<&str>, tap: TapKind, ring_net: &str) -> Block {
     let width = nanometres(WIDTH_UM).expect("the table width is on the grid");
     Block {
         fingers: Fingers {
@@ -160,7 +160,7 @@ fn block(device: &Device, strips: Vec<&str>, gates: Vec<&str>, tap: TapKind, rin
 }
 
 /// Strips of a transistor whose sources are on `source`: source, drain, source and so on.
-fn alternating<'a>(source: &'a str, drain: &'a str, fingers: usize) -> Vec<&'a str> {
+pub(crate) fn alternating<'a>(source: &'a str, drain: &'a str, fingers: usize) -> Vec<&'a str> {
     (0..=fingers).map(|i| if i % 2 == 0 { source } else { drain }).collect()
 }
 
