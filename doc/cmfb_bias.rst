@@ -111,6 +111,32 @@ phases.
 needs more than 50 periods, with exit status 2. The tests in tests/cli.rs
 refuse 3 and 1 and 7 and 2, and accept 4 and 1 and 8 and 2.
 
+Layout
+~~~~~~
+
+src/cells/cmfb.rs draws the cell from the same sizes, with the tgate and the
+mimunit as their own generators draw them. For bp1k it is 36.7 x 20.11 um in
+its LEF, and LVS matches 26 devices. The N half is the mirror image of the P
+half about the vertical centre line, with its nets renamed, so both outputs
+see the same wiring.
+
+The capacitors are at the top. The 4 Cs units of each half sit 2 x 2 on one
+met3 plate on the output, the plates of both halves 1.3 um apart at the centre
+line, and one met4 sheet on vcmfb covers all 8 units. Each Cr unit has a plate
+of its own on rpo (rno) outside its half's Cs plate. Every other met3 keeps at least 1.3 um below the plates, clear of
+Magic's 1.34 um from capm to unrelated met3.
+
+Below the capacitors each half has one row of its four tgates, S2, S1, S3 and
+S4 from the outer edge inwards, in one n-well. Each switch terminal reaches a
+met3 trunk of its own net through a via1 and a short met2 stub. The rpo and
+output trunks rise into their plates, and the rpc and vcmfb trunks rise to
+met4 through via3. The clocks, vcm, vbcm, vdda and vssa run as met2 buses
+across both halves, below and above the rows, and each has a trunk on either
+side of the centre line, so that both halves carry the same wiring.
+
+Every pin is met3, 1 um of its trunk at the lower edge of the cell. The bus
+nets are pinned on their left trunk.
+
 Bias
 ----
 
@@ -351,6 +377,64 @@ state.
      - output common mode of each OTA less VCM
    * - cm_offset_mv
      - the larger magnitude of the two
+
+``signoff run signoff/biquad.toml`` runs the bench on the extracted netlists of
+all three cells at every corner. Its logs (build/signoff/biquad/spec/bias/)
+gave these figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 12 12 12
+
+   * - figure
+     - tt
+     - ss
+     - ff
+   * - ibias_na
+     - 100.0
+     - 100.0
+     - 100.0
+   * - bias_na
+     - 128.7
+     - 128.7
+     - 128.8
+   * - ota1_na, ota2_na
+     - 1143.1
+     - 1142.0
+     - 1143.9
+   * - idd_ua
+     - 2.515
+     - 2.513
+     - 2.517
+   * - bias_ua
+     - 0.229
+     - 0.229
+     - 0.229
+   * - vbn_v
+     - 0.5473
+     - 0.5215
+     - 0.5829
+   * - tail1_v
+     - 0.3354
+     - 0.3659
+     - 0.2948
+   * - vbcm_v
+     - 0.6411
+     - 0.6327
+     - 0.6578
+   * - vcmfb1_v, vcmfb2_v
+     - 0.6411
+     - 0.6315
+     - 0.6596
+   * - cm1_offset_mv, cm2_offset_mv
+     - −0.11
+     - −2.03
+     - +2.21
+
+Both OTAs give the same figures, because they see the same circuit. The output
+common mode is within 2.3 mV of VCM at every corner, mostly from the
+difference between vcmfb and vbcm (0.0, −1.1 and +1.8 mV), which is the
+replica's error. The switches' charge injection adds the rest.
 
 On the extracted netlists the devices are renumbered, so the bench reads the
 currents at the supply sources. The bias cell's two branches and each OTA's

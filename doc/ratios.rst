@@ -166,7 +166,10 @@ Results
 -------
 
 The command prints the table and writes ``build/<design>/ratios.toml`` through
-a temporary file. A unit of 5 um is 53.045 fF at the kit's nominal corner, from
+a temporary file. Below the table it gives the sense and refresh capacitors of
+the CMFB on each output (Cs = 4 and Cr = 1 unit for every design, see the page
+on the CMFB and bias), which are also in the file's ``[cmfb]`` table with the
+share of a common-mode error that they correct per period. A unit of 5 um is 53.045 fF at the kit's nominal corner, from
 its cap_mim_m3_1 model (2 fF/um² over the side plus 0.15 um, squared). The test
 ``test_unit_capacitance`` measures the same figure with ngspice at tt.
 

@@ -12,7 +12,6 @@ use crate::tech::{Layer, GRID_NM};
 /// Side of the square buckets that index a cell's shapes, in nm.
 const BUCKET_NM: i64 = 2000;
 
-/// Microns with at most three decimals and no trailing zeros.
 /// A length in microns as whole nanometres, or None where it is not positive, finer
 /// than 1 nm or longer than 1 m.
 pub fn nanometres(microns: f64) -> Option<i64> {
@@ -21,6 +20,7 @@ pub fn nanometres(microns: f64) -> Option<i64> {
     whole.then(|| nm.round() as i64)
 }
 
+/// Microns with at most three decimals and no trailing zeros.
 pub fn microns(nm: i64) -> String {
     let text = format!("{:.3}", nm as f64 / 1000.0);
     text.trim_end_matches('0').trim_end_matches('.').to_string()

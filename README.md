@@ -2,7 +2,7 @@
 
 kabquadsizer sizes a fully differential, stray-insensitive switched-capacitor biquad on SKY130. It takes a biquad specification (f0, Q, centre gain and clock) and is to return the capacitor ratios in whole MIM units, an OTA with its switched-capacitor CMFB, and the SPICE netlist, GDS and LEF of every cell, all drawn from one typed description of each cell. The devices are nfet_01v8, pfet_01v8 and cap_mim_m3_1 from the sky130A PDK.
 
-The tool is built in parts. At present it sizes the capacitor ratios of a specification in whole units, builds gm/ID tables of both devices from its own ngspice sweeps, sizes the OTA from them, and draws the transmission gate, the MIM unit capacitor and the OTA. All three cells pass DRC, LVS, extraction and the LEF check, and the OTA's DC gain is held to the ota_gain row on its extracted netlist at every corner. Every part that is not built yet, and every specification row that no bench measures yet, is listed in `signoff/pending` with its reason.
+The tool is built in parts. At present it sizes the capacitor ratios of a specification in whole units, builds gm/ID tables of both devices from its own ngspice sweeps, sizes the OTA, its switched-capacitor CMFB and the bias cell from them, predicts the analog supply current, and draws the transmission gate, the MIM unit capacitor, the OTA, the CMFB and the bias cell. All five cells pass DRC, LVS, extraction and the LEF check. The OTA's DC gain is held to the ota_gain row on its extracted netlist at every corner, and the bias bench holds the output common mode and the bias current of the extracted bias cell, OTAs and CMFBs together. Every part that is not built yet, and every specification row that no bench measures yet, is listed in `signoff/pending` with its reason.
 
 ## Use
 
@@ -19,19 +19,19 @@ The binary can also be run on its own.
 kabquadsizer ratios SPEC [--out DIR]
 ```
 
-It prints the capacitor table of the specification file SPEC, in units and fF for one half of the differential circuit, with the exact f0, Q and gain of the whole-unit design, and writes `<design>/ratios.toml` under DIR (build by default). The design is named after the file's stem. doc/ratios.rst gives the transfer function, the search and the keys of the specification file. A bad specification gets one error line naming the key and exit status 2. A specification that no design within the unit limit meets gets one error line and exit status 1. Neither writes anything.
+It prints the capacitor table of the specification file SPEC, in units and fF for one half of the differential circuit, with the exact f0, Q and gain of the whole-unit design and the CMFB's Cs and Cr with the share of a common-mode error that they correct per period, and writes `<design>/ratios.toml` under DIR (build by default). The design is named after the file's stem. doc/ratios.rst gives the transfer function, the search and the keys of the specification file. A bad specification gets one error line naming the key and exit status 2. A specification that no design within the unit limit meets gets one error line and exit status 1. Neither writes anything.
 
 ```
 kabquadsizer size SPEC [--lut DIR] [--limits FILE] [--out DIR]
 ```
 
-It sizes the OTA for the loads of the specification's design, from the gm/ID tables in the `--lut` folder (`build/lut` by default) at every `[[corner]]` of the limits file (`signoff/biquad.limits.toml` by default). It prints the device table and the figures at each corner, and writes `<design>/ota.toml` under the `--out` folder (build by default). doc/ota.rst gives the circuit, the requirements, the search and the figures of bp1k. A bad specification or limits file gets one error line and exit status 2. Missing or broken tables, a specification with no whole-unit capacitor design, or no sizing that meets the requirements get one error line and exit status 1. Neither writes anything.
+It sizes the OTA for the loads of the specification's design, from the gm/ID tables in the `--lut` folder (`build/lut` by default) at every `[[corner]]` of the limits file (`signoff/biquad.limits.toml` by default). It prints the device table, the figures at each corner, the devices of the bias cell and the predicted analog supply current at each corner against the specification's 4 uA, and writes `<design>/ota.toml` under the `--out` folder (build by default). doc/ota.rst gives the circuit, the requirements, the search and the figures of bp1k, and doc/cmfb_bias.rst the CMFB, the bias cell and the supply current. A bad specification or limits file gets one error line and exit status 2. Missing or broken tables, a specification with no whole-unit capacitor design, or no sizing that meets the requirements get one error line and exit status 1. Neither writes anything.
 
 ```
 kabquadsizer build [--out DIR] [--set KEY=VALUE]... [--spec SPEC [--lut DIR] [--limits FILE]]
 ```
 
-It writes `spice/`, `gds/` and `lef/` under DIR (build by default). With `--spec` it also sizes the OTA as `size` does and writes its netlist, GDS and LEF. doc/ota.rst describes the OTA's layout. Every view is rendered in memory first, so a refused parameter or shape leaves nothing behind. A bad parameter gets one error line and exit status 2, and the sizing fails as `size` does.
+It writes `spice/`, `gds/` and `lef/` under DIR (build by default) for tgate, mimunit and cmfb. With `--spec` it also sizes the OTA as `size` does and writes the netlist, GDS and LEF of the ota and the bias cell. doc/ota.rst describes the OTA's layout. Every view is rendered in memory first, so a refused parameter or shape leaves nothing behind. A bad parameter gets one error line and exit status 2, and the sizing fails as `size` does.
 
 | key | meaning | default |
 |---|---|---|
@@ -40,6 +40,8 @@ It writes `spice/`, `gds/` and `lef/` under DIR (build by default). With `--spec
 | tgate.l | channel length of both, um | 0.15 |
 | tgate.nmos, tgate.pmos | device names, nfet_01v8 and pfet_01v8 only | |
 | mimunit.side | capm side, um | 5 |
+| cmfb.cs | sense capacitor Cs of the CMFB on each output, units; at least 4 Cr | 4 |
+| cmfb.cr | refresh capacitor Cr of the CMFB on each output, units | 1 |
 
 ```
 kabquadsizer lut [--limits FILE] [--out DIR] [--jobs N] [--ngspice PATH]
@@ -63,6 +65,15 @@ It sweeps nfet_01v8 and pfet_01v8 in ngspice at every `[[corner]]` of the limits
 | | vbn | met3 | gate of the tail, from the bias cell |
 | | vdda | met3 | supply |
 | | vssa | met3 | ground |
+| cmfb | outp, outn | met3 | outputs of its OTA, sensed |
+| | vcmfb | met3 | control node, to the ota's vcmfb |
+| | vcm, vbcm | met3 | common-mode reference and the bias cell's sink gate voltage |
+| | p1, p1b, p2, p2b | met3 | the two phases and their complements |
+| | vdda, vssa | met3 | wells of the switches |
+| bias | ibias | met3 | 100 nA into the pin; its voltage is vbn, the gate of both tails |
+| | vcm | met3 | common-mode reference, to the cascodes |
+| | vbcm | met3 | sink gate voltage for the CMFBs, from the replica of the output stage |
+| | vdda, vssa | met3 | supply and ground |
 
 ## Checks
 
@@ -70,7 +81,7 @@ It sweeps nfet_01v8 and pfet_01v8 in ngspice at every `[[corner]]` of the limits
 |---|---|
 | `make lut` | the gm/ID tables in `build/lut`, which the Rust tests read |
 | `make sizing` | the OTA of bp1k sized from those tables into `build/bp1k/ota.toml` |
-| `make test` | the Rust unit and command-line tests, and the Python tests of `model/` and `checks/`; among them, tests/guard_ring.rs compares the guard ring that the check reports with the one the generator drew, and tests/sizing.rs runs the ota bench and variants of it in ngspice and compares the DC gain, the gain at the swing ends, the supply current and the loop of OA2 with the sizing |
+| `make test` | the Rust unit and command-line tests, and the Python tests of `model/` and `checks/`; among them, tests/guard_ring.rs compares the guard ring that the check reports with the one the generator drew, tests/sizing.rs runs the ota bench and variants of it in ngspice and compares the DC gain, the gain at the swing ends, the supply current and the loop of OA2 with the sizing, and tests/cmfb_bias.rs runs the bias bench at tt on the committed netlists and compares every branch current and the supply current with the prediction, measures the shortfall of the replica's stack at every corner, and holds the committed cmfb and bias netlists to kit devices and the project's own cells |
 | `make acceptance` | the z-domain model in `model/`, written apart from the Rust code, agrees with `build/bp1k/ratios.toml` and with its specification on f0 and Q within 1 % and on the gain within 0.1 dB |
 | `make cases` | the same for every specification in `tests/cases/`; a case listed in `signoff/pending` as `sizer:zdomain-case:NAME` is a known miss |
 | `make guard-ring` | the KLayout script `checks/guard_ring.py` finds the input pair of `build/gds/ota.gds` from the nets labelled inp and inn, and requires one closed p+ tap ring on vssa around it; its own tests in `checks/tests/` run in `make test` |
