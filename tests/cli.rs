@@ -25,7 +25,7 @@ fn build_writes_every_view() {
     let out = scratch("views");
     let result = build(&out, &[]);
     assert!(result.status.success(), "{}", String::from_utf8_lossy(&result.stderr));
-    for cell in ["tgate", "mimunit"] {
+    for cell in ["tgate", "mimunit", "cmfb"] {
         for (folder, extension) in [("spice", "spice"), ("gds", "gds"), ("lef", "lef")] {
             let path = out.join(folder).join(format!("{cell}.{extension}"));
             assert!(path.is_file(), "{} is missing", path.display());
