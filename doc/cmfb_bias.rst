@@ -436,6 +436,15 @@ common mode is within 2.3 mV of VCM at every corner, mostly from the
 difference between vcmfb and vbcm (0.0, −1.1 and +1.8 mV), which is the
 replica's error. The switches' charge injection adds the rest.
 
+Mismatch moves the output common mode further. ``signoff sim
+signoff/biquad.toml bias --corner tt --samples 20`` ran the bench on the
+extracted netlists with 20 fixed-seed mismatch samples. cm1_offset_mv ranged
+from −10.7 to +14.2 mV (sigma 5.5 mV) and cm2_offset_mv from −7.7 to +9.4 mV
+(sigma 4.6 mV), and each OTA's current spread by a sigma of 5 to 7 %. The
+replica carries most of the offset, since vbcm_v alone spread by a sigma of
+4.6 mV against 2.5 to 2.7 mV for each control node. The rows of this bench are held at the corners
+only, and the figures above are a score, not a gate.
+
 On the extracted netlists the devices are renumbered, so the bench reads the
 currents at the supply sources. The bias cell's two branches and each OTA's
 tail and output branches then appear summed. The test above reads them one
