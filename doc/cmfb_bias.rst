@@ -103,13 +103,14 @@ startup row's 100. Every unit of Cs or Cr also loads the OTA, so the sizing
 takes the smallest capacitors that meet both rules, 4 units of Cs and 1 unit
 of Cr on each output. They correct 20 % of the error per period and need 18
 periods for the start error. ``kabquadsizer ratios`` prints both with the
-capacitor table, and the OTA is sized with all 5 units on each output in both
+capacitor table. The OTA is sized with Cs and Cr on each output in both
 phases.
 
 ``kabquadsizer build`` takes other values as ``--set cmfb.cs=N`` and
-``--set cmfb.cr=N``. It refuses a Cs below 4 Cr, a Cr of 0 and a pair that
-needs more than 50 periods, with exit status 2. The tests in tests/cli.rs
-refuse 3 and 1 and 7 and 2, and accept 4 and 1 and 8 and 2.
+``--set cmfb.cr=N``, and with ``--spec`` it sizes the OTA for them. It refuses
+a Cs below 4 Cr, a Cr of 0 and a pair that needs more than 50 periods, with
+exit status 2. The tests in tests/cli.rs refuse Cs = 3 with Cr = 1 and Cs = 7
+with Cr = 2, and accept 4 with 1 and 8 with 2.
 
 Layout
 ~~~~~~
@@ -123,7 +124,8 @@ see the same wiring.
 The capacitors are at the top. The 4 Cs units of each half sit 2 x 2 on one
 met3 plate on the output, the plates of both halves 1.3 um apart at the centre
 line, and one met4 sheet on vcmfb covers all 8 units. Each Cr unit has a plate
-of its own on rpo (rno) outside its half's Cs plate. Every other met3 keeps at least 1.3 um below the plates, clear of
+of its own on rpo (rno) outside its half's Cs plate. Every other met3 keeps at
+least 1.3 um below the plates, which is 1.44 um from the capm and clear of
 Magic's 1.34 um from capm to unrelated met3.
 
 Below the capacitors each half has one row of its four tgates, S2, S1, S3 and
@@ -134,8 +136,9 @@ met4 through via3. The clocks, vcm, vbcm, vdda and vssa run as met2 buses
 across both halves, below and above the rows, and each has a trunk on either
 side of the centre line, so that both halves carry the same wiring.
 
-Every pin is met3, 1 um of its trunk at the lower edge of the cell. The bus
-nets are pinned on their left trunk.
+Every pin is met3, 1 um of its trunk at the lower edge of the cell. The
+clocks and supplies are pinned on their trunk left of the centre line, vcm and
+vbcm on the trunks of the P half's switches.
 
 Bias
 ----
@@ -148,7 +151,7 @@ reference MB0, whose gate is the pin. The pin's voltage is therefore vbn, and
 the OTA's vbn port is wired to it. MBJ has the geometry of the input pair and
 runs at the pair's current density with its gate at vcm, so MB0's drain sits
 at the OTA's tail node, as the tails' drains do. Each tail is 4 fingers of
-MB0's device and carries exactly 4 × IBIAS, 0.4 uA, at every corner.
+MB0's device and carries 4 × IBIAS, 0.4 uA, at every corner.
 
 MB1 and its cascode MBI copy IBIAS into MB2, a diode-connected pfet with as
 many fingers as one half of the OTA's load. MB3 shares MB2's gate and has 2
@@ -160,10 +163,11 @@ One sink of the OTA carries 13 fingers' worth of M5's current. A stack of 13
 sinks in series carries 1/13 of that at the same gate voltage in the
 long-channel model, but in the kit's models it carries less. At the gate
 voltage where one sink at 0.9 V carries the output branch's current, a stack
-of 13 carries 7.2 % less at tt, 8.5 % at ss and 4.4 % at ff (the test
-``the_stack_shortfall_that_shortens_the_replica_holds_at_every_corner`` in
-tests/cmfb_bias.rs). The sizing shortens the stack by 7 %, to 12 devices.
-Without this the output common mode sits 3 to 8 mV below VCM.
+of 13 carries 7.2 % less at tt, 8.5 % at ss and 4.4 % at ff, as printed by
+the test ``the_stack_shortfall_that_shortens_the_replica_holds_at_every_corner``
+in tests/cmfb_bias.rs. At the sink's gm/ID of 15.1 /V (tt), 7 % less current
+puts vbcm, and with it the output common mode, about 5 mV off. The sizing
+therefore shortens the stack by 7 %, to 12 devices.
 
 .. list-table::
    :header-rows: 1
@@ -258,8 +262,9 @@ right, MBJ, then MB0 and MB1 back to back on one diffusion around their shared
 vssa source, then MBI, each in a p+ ring on vssa, and last MB2 and MB3 on one
 pfet diffusion in an n-well with an n+ ring on vdda. MB3's two fingers sit
 between four and three fingers of MB2, so that a gradient along the diffusion
-shifts both alike. Each cascode has a dummy finger at each end whose gate and strips are
-all on its source net, so LVS drops the four dummies and matches 27 devices.
+shifts both alike. Each cascode has a dummy finger at each end whose gate and
+strips are all on its source net, so LVS drops the four dummies and matches 27
+devices.
 
 The order puts t0, t1 and xr between neighbouring blocks. Buses run on met2
 below and above the upper row, and out to met3 trunks, vssa, ibias and vcm at
@@ -434,7 +439,8 @@ gave these figures.
 Both OTAs give the same figures, because they see the same circuit. The output
 common mode is within 2.3 mV of VCM at every corner, mostly from the
 difference between vcmfb and vbcm (0.0, −1.1 and +1.8 mV), which is the
-replica's error. The switches' charge injection adds the rest.
+replica's error. The remaining 0.1 to 0.9 mV was not traced further, and
+charge injected by the switches is its likely source.
 
 Mismatch moves the output common mode further. ``signoff sim
 signoff/biquad.toml bias --corner tt --samples 20`` ran the bench on the
@@ -442,8 +448,8 @@ extracted netlists with 20 fixed-seed mismatch samples. cm1_offset_mv ranged
 from −10.7 to +14.2 mV (sigma 5.5 mV) and cm2_offset_mv from −7.7 to +9.4 mV
 (sigma 4.6 mV), and each OTA's current spread by a sigma of 5 to 7 %. The
 replica carries most of the offset, since vbcm_v alone spread by a sigma of
-4.6 mV against 2.5 to 2.7 mV for each control node. The rows of this bench are held at the corners
-only, and the figures above are a score, not a gate.
+4.6 mV against 2.5 to 2.7 mV for each control node. The rows of this bench
+are held at the corners only, and these figures are a score, not a gate.
 
 On the extracted netlists the devices are renumbered, so the bench reads the
 currents at the supply sources. The bias cell's two branches and each OTA's

@@ -101,7 +101,7 @@ fn main() -> ExitCode {
                 }
             };
             if let Some(spec) = spec {
-                let sized = match size_design(&spec, &lut, &limits) {
+                let sized = match size_design(&spec, &lut, &limits, &params.cmfb) {
                     Ok(sized) => sized,
                     Err(code) => return code,
                 };
@@ -232,7 +232,8 @@ struct Sized {
     evaluation: sizing::Evaluation,
 }
 
-fn size_design(path: &Path, lut: &Path, limits: &Path) -> Result<Sized, ExitCode> {
+/// The OTA is sized for the loads of the design and of the CMFB that is drawn with it.
+fn size_design(path: &Path, lut: &Path, limits: &Path, cmfb: &sizing::cmfb::CmfbSizes) -> Result<Sized, ExitCode> {
     let spec = spec::read(path).map_err(|error| {
         eprintln!("error: {error}");
         ExitCode::from(2)
@@ -252,7 +253,7 @@ fn size_design(path: &Path, lut: &Path, limits: &Path) -> Result<Sized, ExitCode
         eprintln!("error: {error}");
         ExitCode::from(1)
     })?;
-    let loads = sizing::oa2_loads(&design, &spec.unit);
+    let loads = sizing::oa2_loads(&design, &spec.unit, cmfb);
     let requirements = sizing::Requirements::default();
     let evaluation = sizing::size(&library, &corners, &loads, &spec.unit, &requirements).map_err(|error| {
         eprintln!("error: {}: {error}", spec.design);
@@ -267,7 +268,7 @@ fn size_design(path: &Path, lut: &Path, limits: &Path) -> Result<Sized, ExitCode
 }
 
 fn size_command(path: &Path, lut: &Path, limits: &Path, out: &Path) -> ExitCode {
-    let sized = match size_design(path, lut, limits) {
+    let sized = match size_design(path, lut, limits, &sizing::cmfb::CmfbSizes::chosen()) {
         Ok(sized) => sized,
         Err(code) => return code,
     };

@@ -137,13 +137,13 @@ pub struct Load {
     pub feedback: f64,
 }
 
-/// The loads of OA2 in both phases, from the capacitor units of a design. The OTA's own input
-/// capacitance, bottom-plate and wiring capacitance are not included.
-pub fn oa2_loads(design: &Design, unit: &Mim) -> [Load; 2] {
+/// The loads of OA2 in both phases, from the capacitor units of a design and of its CMFB. The
+/// OTA's own input capacitance, bottom-plate and wiring capacitance are not included.
+pub fn oa2_loads(design: &Design, unit: &Mim, cmfb: &cmfb::CmfbSizes) -> [Load; 2] {
     let [c1, c2, c3, _c4, _c5, c6, c7, c8] = design.units.map(f64::from);
     let unit_ff = unit.nominal_ff();
     // both CMFB capacitors hang on the output in the sense phase, and the load counts them in both
-    let cmfb = f64::from(cmfb::CmfbSizes::chosen().load_units());
+    let cmfb = f64::from(cmfb.load_units());
     // phase 1: C6 hangs on the output, C7 and C8 sample elsewhere
     // phase 2: C7 and C8 dump into the virtual ground, C6 sits at VCM
     let series = |a: f64, b: f64| if a + b > 0.0 { a * b / (a + b) } else { 0.0 };

@@ -185,6 +185,28 @@ fn size(spec: &str, lut: &str, out: &PathBuf) -> std::process::Output {
 }
 
 #[test]
+fn build_sizes_the_ota_for_the_cmfb_that_it_draws() {
+    let root = PathBuf::from(env!("CARGO_MANIFEST_DIR"));
+    let miller = |sets: &[&str]| {
+        let out = scratch(&format!("sized-{}", sets.len()));
+        let mut command = Command::new(env!("CARGO_BIN_EXE_kabquadsizer"));
+        command
+            .current_dir(&root)
+            .args(["build", "--spec", "designs/bp1k.toml", "--lut", "build/lut", "--out"])
+            .arg(&out);
+        for set in sets {
+            command.arg("--set").arg(set);
+        }
+        let result = command.output().expect("the binary runs");
+        assert!(result.status.success(), "{}", String::from_utf8_lossy(&result.stderr));
+        let netlist = std::fs::read_to_string(out.join("spice/ota.spice")).unwrap();
+        netlist.lines().filter(|line| line.starts_with("XCC")).count()
+    };
+    // twice the CMFB's load needs a larger Miller capacitor
+    assert!(miller(&["cmfb.cs=8", "cmfb.cr=2"]) > miller(&[]));
+}
+
+#[test]
 fn size_writes_the_sizing_of_the_default_design() {
     let out = scratch("size");
     let result = size("designs/bp1k.toml", "build/lut", &out);

@@ -6,6 +6,7 @@ use std::process::Command;
 use std::sync::OnceLock;
 
 use kabquadsizer::gmid::{self, Corner, Library};
+use kabquadsizer::sizing::cmfb::CmfbSizes;
 use kabquadsizer::sizing::{self, Evaluation, Load, Requirements};
 use kabquadsizer::{ratios, spec};
 
@@ -45,7 +46,7 @@ pub fn setup() -> &'static Setup {
         let library = Library::load(&lut, &corners).unwrap_or_else(|error| panic!("{error}, run `make lut` first"));
         let spec = spec::read(&crate_path("designs/bp1k.toml")).unwrap();
         let design = ratios::search(&spec).unwrap();
-        let loads = sizing::oa2_loads(&design, &spec.unit);
+        let loads = sizing::oa2_loads(&design, &spec.unit, &CmfbSizes::chosen());
         let evaluation = sizing::size(&library, &corners, &loads, &spec.unit, &Requirements::default())
             .unwrap_or_else(|error| panic!("{error}"));
         Setup {
