@@ -1176,6 +1176,15 @@ pub fn table(evaluation: &Evaluation) -> String {
     text
 }
 
+fn device_table(text: &mut String, section: &str, device: &Device) {
+    let _ = writeln!(text);
+    let _ = writeln!(text, "[{section}]");
+    let _ = writeln!(text, "model = \"{}\"", device.kind);
+    let _ = writeln!(text, "fingers = {}", device.fingers);
+    let _ = writeln!(text, "finger_w_um = {}", WIDTH_UM);
+    let _ = writeln!(text, "l_um = {}", microns(device.length_nm));
+}
+
 /// The sizing as TOML: requirements, devices, and the figures of every corner.
 pub fn report_toml(
     spec: &crate::spec::Specification,
@@ -1222,12 +1231,7 @@ pub fn report_toml(
         ("nulling", &sizes.nulling),
     ];
     for (name, device) in devices {
-        let _ = writeln!(text);
-        let _ = writeln!(text, "[device.{name}]");
-        let _ = writeln!(text, "model = \"{}\"", device.kind);
-        let _ = writeln!(text, "fingers = {}", device.fingers);
-        let _ = writeln!(text, "finger_w_um = {}", WIDTH_UM);
-        let _ = writeln!(text, "l_um = {}", microns(device.length_nm));
+        device_table(&mut text, &format!("device.{name}"), device);
     }
     let _ = writeln!(text, "series = {}", sizes.nulling_series);
     if let Ok(bias) = &evaluation.bias {
@@ -1238,12 +1242,7 @@ pub fn report_toml(
             ("output", &bias.output),
             ("sink", &bias.sink),
         ] {
-            let _ = writeln!(text);
-            let _ = writeln!(text, "[bias.{name}]");
-            let _ = writeln!(text, "model = \"{}\"", device.kind);
-            let _ = writeln!(text, "fingers = {}", device.fingers);
-            let _ = writeln!(text, "finger_w_um = {}", WIDTH_UM);
-            let _ = writeln!(text, "l_um = {}", microns(device.length_nm));
+            device_table(&mut text, &format!("bias.{name}"), device);
         }
         let _ = writeln!(text, "series = {}", bias.stack);
     }

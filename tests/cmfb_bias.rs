@@ -2,19 +2,10 @@ use std::fs;
 
 mod common;
 
-use common::{bench, crate_path, setup, value};
+use common::{bench, corner, crate_path, setup, value};
 use kabquadsizer::gmid::Corner;
 use kabquadsizer::sizing::bias::{self, STACK_SHORTFALL};
 use kabquadsizer::sizing::Requirements;
-
-fn corner(name: &str) -> Corner {
-    setup()
-        .corners
-        .iter()
-        .find(|corner| corner.name == name)
-        .unwrap()
-        .clone()
-}
 
 /// Names of the elements of a netlist that are neither a kit device nor an instance of one of
 /// `own` cells, and any line that can't be read as an element.

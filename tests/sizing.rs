@@ -2,7 +2,7 @@ use std::path::PathBuf;
 
 mod common;
 
-use common::{crate_path, setup};
+use common::{corner, crate_path, setup};
 use kabquadsizer::gmid::{self, Corner, Library};
 use kabquadsizer::sizing::{self, Evaluation, Requirements};
 
@@ -167,15 +167,6 @@ fn missing_tables_fail_to_load() {
 /// The ota bench, or a variant of it, run by ngspice on the committed netlist at one corner.
 fn bench_run(corner: &Corner, name: &str, edit: impl Fn(String) -> String, control: &str) -> String {
     common::bench("ota", &["ota"], corner, name, edit, control)
-}
-
-fn corner(name: &str) -> Corner {
-    setup()
-        .corners
-        .iter()
-        .find(|corner| corner.name == name)
-        .unwrap()
-        .clone()
 }
 
 #[test]

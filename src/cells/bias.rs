@@ -1,12 +1,12 @@
 use crate::circuit::{Description, Port};
 use crate::layout::mos::{MosNets, TapKind};
 use crate::layout::route::{draw_row, draw_via2, Block, Bus, Ring, BLOCK_GAP, TRUNK_PITCH, TRUNK_WIDTH};
-use crate::layout::{Cell, Direction, LayoutError, Pin, PortUse, Rect};
+use crate::layout::{Cell, Direction, LayoutError, PortUse, Rect};
 use crate::sizing::bias::BiasSizes;
 use crate::tech::{self, Layer};
 
 use super::ota::{alternating, block};
-use super::{transistor, CellView};
+use super::{add_met3_pins, transistor, CellView};
 
 pub fn ports() -> Vec<Port> {
     vec![
@@ -269,16 +269,7 @@ fn draw(sizes: &BiasSizes, description: &Description) -> Result<Cell, LayoutErro
         ));
     }
 
-    for (name, rect) in pins {
-        let port = description.port(&name).expect("every lane is a port");
-        cell.add_pin(Pin {
-            name: name.clone(),
-            layer: Layer::Met3,
-            rect,
-            direction: port.direction,
-            usage: port.usage,
-        })?;
-    }
+    add_met3_pins(&mut cell, description, pins)?;
 
     cell.to_origin();
     cell.add_boundary();

@@ -1,11 +1,11 @@
 use crate::circuit::{Description, Element, Port};
 use crate::layout::mim::{draw_mim_on_plate, Mim};
 use crate::layout::route::{draw_via1, draw_via2, draw_via3, TRACK_PITCH, TRACK_WIDTH, TRUNK_PITCH, TRUNK_WIDTH};
-use crate::layout::{Cell, Direction, LayoutError, Pin, PortUse, Rect};
+use crate::layout::{Cell, Direction, LayoutError, PortUse, Rect};
 use crate::sizing::cmfb::CmfbSizes;
 use crate::tech::{self, Layer};
 
-use super::{tgate, CellParams, CellView};
+use super::{add_met3_pins, tgate, CellParams, CellView};
 
 pub fn ports() -> Vec<Port> {
     vec![
@@ -531,16 +531,7 @@ fn draw(sizes: &CmfbSizes, params: &CellParams, description: &Description) -> Re
         )?;
     }
 
-    for (name, rect) in pins {
-        let port = description.port(&name).expect("every pin is a port");
-        cell.add_pin(Pin {
-            name,
-            layer: Layer::Met3,
-            rect,
-            direction: port.direction,
-            usage: port.usage,
-        })?;
-    }
+    add_met3_pins(&mut cell, description, pins)?;
     cell.to_origin();
     cell.add_boundary();
     Ok(cell)
@@ -550,6 +541,7 @@ fn draw(sizes: &CmfbSizes, params: &CellParams, description: &Description) -> Re
 mod tests {
     use super::*;
     use crate::cells::MimunitParams;
+    use crate::layout::Pin;
 
     fn drawn(sense: u32, refresh: u32) -> Cell {
         let sizes = CmfbSizes::new(sense, refresh).unwrap();

@@ -7,9 +7,10 @@ pub mod tgate;
 use crate::circuit::{Description, Element};
 use crate::gmid::WIDTH_UM;
 use crate::layout::mos::{Mos, MosNets};
-use crate::layout::{nanometres, Cell, LayoutError};
+use crate::layout::{nanometres, Cell, LayoutError, Pin, Rect};
 use crate::sizing::cmfb::CmfbSizes;
 use crate::sizing::Device;
+use crate::tech::Layer;
 
 pub use bias::bias;
 pub use cmfb::cmfb;
@@ -25,6 +26,27 @@ pub(crate) fn transistor(name: &str, device: &Device, nets: MosNets) -> Result<E
         mos: Mos::new(device.kind, width, device.length_nm, device.fingers)?,
         nets,
     })
+}
+
+/// Labels each port of `description` on met3 at its rect, with the port's direction and use.
+pub(crate) fn add_met3_pins(
+    cell: &mut Cell,
+    description: &Description,
+    pins: Vec<(String, Rect)>,
+) -> Result<(), LayoutError> {
+    for (name, rect) in pins {
+        let port = description
+            .port(&name)
+            .ok_or_else(|| LayoutError::Parameter(format!("{}: {name} is not a port", description.name)))?;
+        cell.add_pin(Pin {
+            name,
+            layer: Layer::Met3,
+            rect,
+            direction: port.direction,
+            usage: port.usage,
+        })?;
+    }
+    Ok(())
 }
 
 /// A cell's netlist description and the layout drawn from it, where it has one yet.

@@ -3,11 +3,11 @@ use crate::gmid::WIDTH_UM;
 use crate::layout::mim::Mim;
 use crate::layout::mos::{Fingers, MosNets, TapKind};
 use crate::layout::route::{draw_row, draw_via2, draw_via3, Block, Bus, Ring, BLOCK_GAP, TRUNK_PITCH, TRUNK_WIDTH};
-use crate::layout::{nanometres, Cell, Direction, LayoutError, Pin, PortUse, Rect};
+use crate::layout::{nanometres, Cell, Direction, LayoutError, PortUse, Rect};
 use crate::sizing::{Device, Sizes, PAIR_FINGER_STEP};
 use crate::tech::{self, Layer};
 
-use super::{transistor, CellView};
+use super::{add_met3_pins, transistor, CellView};
 
 pub fn ports() -> Vec<Port> {
     vec![
@@ -434,16 +434,7 @@ fn draw(sizes: &Sizes, description: &Description) -> Result<OtaLayout, LayoutErr
         )?;
     }
 
-    for (name, rect) in pins {
-        let port = description.port(&name).expect("every pin is a port");
-        cell.add_pin(Pin {
-            name: name.clone(),
-            layer: Layer::Met3,
-            rect,
-            direction: port.direction,
-            usage: port.usage,
-        })?;
-    }
+    add_met3_pins(&mut cell, description, pins)?;
 
     let origin = cell.bbox().expect("drawn");
     cell.to_origin();

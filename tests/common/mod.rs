@@ -59,6 +59,16 @@ pub fn setup() -> &'static Setup {
     })
 }
 
+/// One corner of the limits file, by name.
+pub fn corner(name: &str) -> Corner {
+    setup()
+        .corners
+        .iter()
+        .find(|corner| corner.name == name)
+        .unwrap_or_else(|| panic!("no corner {name}"))
+        .clone()
+}
+
 /// Runs a deck in a fresh folder with one ngspice thread, and returns its log. A failed run, or a
 /// log with an error line, fails the test.
 pub fn ngspice(folder: &Path, deck: &str) -> String {
