@@ -102,7 +102,8 @@ Cr / (Cs + Cr) of a common-mode error. The correction must take an error of
 startup row's 100. Every unit of Cs or Cr also loads the OTA, so the sizing
 takes the smallest capacitors that meet both rules, 4 units of Cs and 1 unit
 of Cr on each output. They correct 20 % of the error per period and need 18
-periods for the start error. ``kabquadsizer ratios`` prints both with the
+periods for the start error, as ``kabquadsizer ratios designs/bp1k.toml``
+prints. ``kabquadsizer ratios`` prints both with the
 capacitor table. The OTA is sized with Cs and Cr on each output in both
 phases.
 
@@ -116,10 +117,10 @@ Layout
 ~~~~~~
 
 src/cells/cmfb.rs draws the cell from the same sizes, with the tgate and the
-mimunit as their own generators draw them. For bp1k it is 36.7 x 20.11 um in
-its LEF, and LVS matches 26 devices. The N half is the mirror image of the P
-half about the vertical centre line, with its nets renamed, so both outputs
-see the same wiring.
+mimunit as their own generators draw them. It is 36.7 x 20.11 um in
+lef/cmfb.lef, and the lvs check of ``signoff run signoff/biquad.toml`` matches
+26 devices. The N half is the mirror image of the P half about the vertical
+centre line, with its nets renamed, so both outputs see the same wiring.
 
 The capacitors are at the top. The 4 Cs units of each half sit 2 x 2 on one
 met3 plate on the output, the plates of both halves 1.3 um apart at the centre
@@ -165,7 +166,8 @@ long-channel model, but in the kit's models it carries less. At the gate
 voltage where one sink at 0.9 V carries the output branch's current, a stack
 of 13 carries 7.2 % less at tt, 8.5 % at ss and 4.4 % at ff, as printed by
 the test ``the_stack_shortfall_that_shortens_the_replica_holds_at_every_corner``
-in tests/cmfb_bias.rs. At the sink's gm/ID of 15.1 /V (tt), 7 % less current
+in tests/cmfb_bias.rs. At the sink's gm/ID of 15.1 /V at tt (the device table
+of ``kabquadsizer size designs/bp1k.toml``), 7 % less current
 puts vbcm, and with it the output common mode, about 5 mV off. The sizing
 therefore shortens the stack by 7 %, to 12 devices.
 
@@ -255,7 +257,7 @@ Layout
 ~~~~~~
 
 src/cells/bias.rs draws the cell from the same sizes, with the row router and
-tap rings of the OTA. For bp1k it is 101.37 x 14.3 um in its LEF. The lower
+tap rings of the OTA. For bp1k it is 101.37 x 14.3 um in lef/bias.lef. The lower
 row is the stack, one nfet diffusion of 12 gates in a p+ ring on vssa, with
 its gates tied in li to the vbcm strip. The upper row holds, from left to
 right, MBJ, then MB0 and MB1 back to back on one diffusion around their shared
@@ -263,8 +265,8 @@ vssa source, then MBI, each in a p+ ring on vssa, and last MB2 and MB3 on one
 pfet diffusion in an n-well with an n+ ring on vdda. MB3's two fingers sit
 between four and three fingers of MB2, so that a gradient along the diffusion
 shifts both alike. Each cascode has a dummy finger at each end whose gate and
-strips are all on its source net, so LVS drops the four dummies and matches 27
-devices.
+strips are all on its source net, so LVS drops the four dummies, and the lvs
+check of ``signoff run signoff/biquad.toml`` matches 27 devices.
 
 The order puts t0, t1 and xr between neighbouring blocks. Buses run on met2
 below and above the upper row, and out to met3 trunks, vssa, ibias and vcm at
@@ -277,7 +279,8 @@ Supply current
 ``kabquadsizer size`` predicts the analog supply current at each corner from
 the gm/ID tables: both OTAs (tail and both output branches), the mirror and
 replica branches of the bias cell, and IBIAS. The CMFBs draw no DC current.
-The figures of bp1k are below, held against the specification's 4 uA.
+The figures below are those that ``kabquadsizer size designs/bp1k.toml``
+printed, held against the specification's 4 uA.
 
 .. list-table::
    :header-rows: 1

@@ -1,6 +1,8 @@
 use crate::circuit::{Description, Port};
 use crate::layout::mos::{MosNets, TapKind};
-use crate::layout::route::{draw_row, draw_via2, Block, Bus, Ring, BLOCK_GAP, TRUNK_PITCH, TRUNK_WIDTH};
+use crate::layout::route::{
+    draw_row, draw_via2, terminal_counts, Block, Bus, Ring, BLOCK_GAP, TRUNK_PITCH, TRUNK_WIDTH,
+};
 use crate::layout::{Cell, Direction, LayoutError, PortUse, Rect};
 use crate::sizing::bias::BiasSizes;
 use crate::tech::{self, Layer};
@@ -191,14 +193,7 @@ fn draw(sizes: &BiasSizes, description: &Description) -> Result<Cell, LayoutErro
     let rows = [stack_row, upper_row];
 
     // nets with more than one terminal, or a port, are routed
-    let mut count: std::collections::HashMap<String, usize> = Default::default();
-    for placed in &rows {
-        for (b, _) in placed {
-            for net in b.fingers.strips.iter().chain(&b.fingers.gates).chain([&b.ring_net]) {
-                *count.entry(net.clone()).or_default() += 1;
-            }
-        }
-    }
+    let count = terminal_counts(rows.iter().flatten().map(|(b, _)| b));
     let routed = |net: &str| count.get(net).copied().unwrap_or(0) > 1 || description.port(net).is_some();
     let lane_of = |net: &str| -> Vec<i64> { lanes.iter().filter(|(n, _)| *n == net).map(|(_, x)| *x).collect() };
     let order = |net: &str| lanes.iter().position(|(n, _)| *n == net).unwrap_or(lanes.len());

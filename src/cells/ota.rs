@@ -1,8 +1,10 @@
 use crate::circuit::{Description, Element, Port};
 use crate::gmid::WIDTH_UM;
 use crate::layout::mim::Mim;
-use crate::layout::mos::{Fingers, MosNets, TapKind};
-use crate::layout::route::{draw_row, draw_via2, draw_via3, Block, Bus, Ring, BLOCK_GAP, TRUNK_PITCH, TRUNK_WIDTH};
+use crate::layout::mos::{Fingers, MosKind, MosNets, TapKind};
+use crate::layout::route::{
+    draw_row, draw_via2, draw_via3, terminal_counts, Block, Bus, Ring, BLOCK_GAP, TRUNK_PITCH, TRUNK_WIDTH,
+};
 use crate::layout::{nanometres, Cell, Direction, LayoutError, PortUse, Rect};
 use crate::sizing::{Device, Sizes, PAIR_FINGER_STEP};
 use crate::tech::{self, Layer};
@@ -164,6 +166,22 @@ pub(crate) fn alternating<'a>(source: &'a str, drain: &'a str, fingers: usize) -
     (0..=fingers).map(|i| if i % 2 == 0 { source } else { drain }).collect()
 }
 
+/// One transistor alone on its diffusion, in a ring on its source, which is the rail of its
+/// kind: p+ on vssa for an nfet, n+ on vdda for a pfet.
+fn plain(device: &Device, source: &str, drain: &str, gate: &str) -> Block {
+    let tap = match device.kind {
+        MosKind::Nfet => TapKind::Ptap,
+        MosKind::Pfet => TapKind::Ntap,
+    };
+    block(
+        device,
+        alternating(source, drain, device.fingers),
+        vec![gate; device.fingers],
+        tap,
+        source,
+    )
+}
+
 /// The input pair in two-finger units with a drain between two tail strips, in the order
 /// ABBA repeated, and one dummy finger at each end with its gate tied to the tail, so that all
 /// its terminals are on one net.
@@ -242,27 +260,9 @@ fn draw(sizes: &Sizes, description: &Description) -> Result<OtaLayout, LayoutErr
         TapKind::Ptap,
         "vssa",
     );
-    let tail = block(
-        &sizes.tail,
-        alternating("vssa", "tail", sizes.tail.fingers),
-        vec!["vbn"; sizes.tail.fingers],
-        TapKind::Ptap,
-        "vssa",
-    );
-    let sink = block(
-        &sizes.sink,
-        alternating("vssa", "outp", sizes.sink.fingers),
-        vec!["vcmfb"; sizes.sink.fingers],
-        TapKind::Ptap,
-        "vssa",
-    );
-    let output = block(
-        &sizes.output,
-        alternating("vdda", "outp", sizes.output.fingers),
-        vec!["xa"; sizes.output.fingers],
-        TapKind::Ntap,
-        "vdda",
-    );
+    let tail = plain(&sizes.tail, "vssa", "tail", "vbn");
+    let sink = plain(&sizes.sink, "vssa", "outp", "vcmfb");
+    let output = plain(&sizes.output, "vdda", "outp", "xa");
     // diode and cross-coupled loads share one diffusion, the diode nearer the middle
     let load_fingers = sizes.diode.fingers + sizes.cross.fingers;
     let mut load_gates = vec!["xb"; sizes.cross.fingers];
@@ -286,14 +286,7 @@ fn draw(sizes: &Sizes, description: &Description) -> Result<OtaLayout, LayoutErr
     ];
 
     // nets with more than one terminal, or a port, are routed
-    let mut count: std::collections::HashMap<String, usize> = Default::default();
-    for (placed, _) in &rows {
-        for (b, _) in placed {
-            for net in b.fingers.strips.iter().chain(&b.fingers.gates).chain([&b.ring_net]) {
-                *count.entry(net.clone()).or_default() += 1;
-            }
-        }
-    }
+    let mut count = terminal_counts(rows.iter().flat_map(|(placed, _)| placed.iter().map(|(b, _)| b)));
     // the nulling nodes also reach the Miller capacitors
     for net in ["za", "zb"] {
         *count.entry(net.to_string()).or_default() += 1;

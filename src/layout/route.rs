@@ -150,6 +150,19 @@ pub struct Block {
     pub ring_net: String,
 }
 
+/// How many strips, gates and rings of the blocks are on each net. A net on only one of them
+/// needs no bus unless it is a port.
+pub fn terminal_counts<'a>(blocks: impl IntoIterator<Item = &'a Block>) -> std::collections::HashMap<String, usize> {
+    let mut count = std::collections::HashMap::new();
+    for block in blocks {
+        let fingers = &block.fingers;
+        for net in fingers.strips.iter().chain(&fingers.gates).chain([&block.ring_net]) {
+            *count.entry(net.clone()).or_default() += 1;
+        }
+    }
+    count
+}
+
 /// Space from a block's drawn extent to its ring's hole: with the implants' 125 nm it keeps
 /// difftap.3 between the ring and the diffusion, and the two implants apart.
 pub const RING_CLEAR: i64 = 200;
