@@ -4,6 +4,7 @@ use std::process::ExitCode;
 use clap::{Parser, Subcommand};
 
 use kabquadsizer::ratios::{self, SearchError};
+use kabquadsizer::sizing::predictions::{self, Parasitics};
 use kabquadsizer::{cells, gmid, sizing, spec, views};
 
 #[derive(Parser)]
@@ -93,6 +94,7 @@ fn main() -> ExitCode {
                     return ExitCode::from(2);
                 }
             }
+            let mut reports = Vec::new();
             let mut drawn = match cells::all(&params) {
                 Ok(drawn) => drawn,
                 Err(error) => {
@@ -101,7 +103,7 @@ fn main() -> ExitCode {
                 }
             };
             if let Some(spec) = spec {
-                let sized = match size_design(&spec, &lut, &limits, &params.cmfb) {
+                let sized = match size_design(&spec, &lut, &limits, &params) {
                     Ok(sized) => sized,
                     Err(code) => return code,
                 };
@@ -121,14 +123,16 @@ fn main() -> ExitCode {
                         }
                     }
                 }
+                reports.push(sized.predictions_view());
             }
-            let rendered = match views::render(&drawn) {
+            let mut rendered = match views::render(&drawn) {
                 Ok(rendered) => rendered,
                 Err(error) => {
                     eprintln!("error: {error}");
                     return ExitCode::from(1);
                 }
             };
+            rendered.extend(reports);
             if let Err(error) = views::write(&out, &rendered) {
                 eprintln!("error: writing into {}: {error}", out.display());
                 return ExitCode::from(1);
@@ -224,16 +228,29 @@ fn ratios_command(path: &Path, out: &Path) -> ExitCode {
     ExitCode::SUCCESS
 }
 
-/// A specification's capacitor design and the OTA sized for its loads.
+/// A specification's capacitor design, the OTA sized for its loads, and the predictions of its loops.
 struct Sized {
     spec: spec::Specification,
     loads: [sizing::Load; 2],
     requirements: sizing::Requirements,
     evaluation: sizing::Evaluation,
+    parasitics: Parasitics,
+    predictions: Vec<predictions::CornerPredictions>,
 }
 
-/// The OTA is sized for the loads of the design and of the CMFB that is drawn with it.
-fn size_design(path: &Path, lut: &Path, limits: &Path, cmfb: &sizing::cmfb::CmfbSizes) -> Result<Sized, ExitCode> {
+impl Sized {
+    fn predictions_view(&self) -> views::View {
+        views::View {
+            path: PathBuf::from(&self.spec.design).join("predictions.toml"),
+            bytes: predictions::predictions_toml(&self.spec.design, &self.parasitics, &self.predictions).into_bytes(),
+        }
+    }
+}
+
+/// The OTA is sized for the loads of the design and of the CMFB that is drawn with it, and its loops
+/// are predicted with the wiring of the drawn ota and cmfb.
+fn size_design(path: &Path, lut: &Path, limits: &Path, params: &cells::CellParams) -> Result<Sized, ExitCode> {
+    let cmfb = &params.cmfb;
     let spec = spec::read(path).map_err(|error| {
         eprintln!("error: {error}");
         ExitCode::from(2)
@@ -259,28 +276,50 @@ fn size_design(path: &Path, lut: &Path, limits: &Path, cmfb: &sizing::cmfb::Cmfb
         eprintln!("error: {}: {error}", spec.design);
         ExitCode::from(1)
     })?;
+    let failed = |error: &dyn std::fmt::Display| {
+        eprintln!("error: {}: {error}", spec.design);
+        ExitCode::from(1)
+    };
+    let ota = cells::ota(&evaluation.sizes).map_err(|error| failed(&error))?;
+    let cmfb_view = cells::cmfb(cmfb, params).map_err(|error| failed(&error))?;
+    let (Some(ota), Some(cmfb_layout)) = (&ota.layout, &cmfb_view.layout) else {
+        return Err(failed(&"the ota or the cmfb has no layout to estimate its wiring from"));
+    };
+    let parasitics = Parasitics::from_cells(&spec.unit, ota, cmfb_layout).map_err(|error| failed(&error))?;
+    let networks = predictions::networks(&design, &evaluation.sizes, cmfb, &parasitics);
+    let predictions =
+        predictions::predict(&library, &evaluation, &networks, requirements.vcm).map_err(|error| failed(&error))?;
     Ok(Sized {
         spec,
         loads,
         requirements,
         evaluation,
+        parasitics,
+        predictions,
     })
 }
 
 fn size_command(path: &Path, lut: &Path, limits: &Path, out: &Path) -> ExitCode {
-    let sized = match size_design(path, lut, limits, &sizing::cmfb::CmfbSizes::chosen()) {
+    let sized = match size_design(path, lut, limits, &cells::CellParams::default()) {
         Ok(sized) => sized,
         Err(code) => return code,
     };
-    let view = views::View {
-        path: PathBuf::from(&sized.spec.design).join("ota.toml"),
-        bytes: sizing::report_toml(&sized.spec, &sized.evaluation, &sized.loads, &sized.requirements).into_bytes(),
-    };
-    if let Err(error) = views::write(out, std::slice::from_ref(&view)) {
+    let written = [
+        views::View {
+            path: PathBuf::from(&sized.spec.design).join("ota.toml"),
+            bytes: sizing::report_toml(&sized.spec, &sized.evaluation, &sized.loads, &sized.requirements).into_bytes(),
+        },
+        sized.predictions_view(),
+    ];
+    if let Err(error) = views::write(out, &written) {
         eprintln!("error: writing into {}: {error}", out.display());
         return ExitCode::from(1);
     }
     print!("{}", sizing::table(&sized.evaluation));
-    println!("{}", out.join(&view.path).display());
+    println!();
+    print!("{}", predictions::table(&sized.predictions));
+    for view in &written {
+        println!("{}", out.join(&view.path).display());
+    }
     ExitCode::SUCCESS
 }

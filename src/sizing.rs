@@ -9,6 +9,8 @@ use crate::ratios::{Complex, Design};
 
 pub mod bias;
 pub mod cmfb;
+pub mod predictions;
+pub mod settling;
 
 use bias::{BiasError, BiasSizes, Supply};
 
@@ -519,25 +521,59 @@ pub struct Loop {
     pub phase_margin_deg: f64,
 }
 
+/// Element values of the differential half-circuit at an operating point, in S and F.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub(crate) struct Stages {
+    pub first_conductance: f64,
+    pub first_cap: f64,
+    /// gate-drain capacitance of the output pfet, from the first stage to the output
+    pub bridge: f64,
+    /// drain capacitance of the output pfet and the sink
+    pub output_cap: f64,
+    pub output_conductance: f64,
+    pub miller: f64,
+    pub nulling: f64,
+    /// the nulling stack's channel capacitance goes to its gates at vdda, half at each end
+    pub channel: f64,
+}
+
+impl Stages {
+    pub fn new(point: &OperatingPoint, sizes: &Sizes) -> Stages {
+        Stages {
+            first_conductance: point.diode.gm - point.cross.gm + point.input.gds + point.diode.gds + point.cross.gds,
+            first_cap: point.input.cdd
+                + point.diode.cgg
+                + point.diode.cdd
+                + point.cross.cgg
+                + point.cross.cdd
+                + 2.0 * point.cross.cgd
+                + point.output.cgg
+                - point.output.cgd,
+            bridge: point.output.cgd,
+            output_cap: point.output.cdd + point.sink.cdd,
+            output_conductance: point.output.gds + point.sink.gds,
+            miller: sizes.miller_ff() * 1e-15,
+            nulling: 1.0 / point.nulling_ohm,
+            channel: 0.5 * point.nulling_cap,
+        }
+    }
+}
+
 /// Half-circuit of the two stages with the nulling resistor and the Miller capacitor, solved at
 /// one frequency for the output per unit of differential input.
 fn open_loop(point: &OperatingPoint, sizes: &Sizes, load_ff: f64, omega: f64) -> Complex {
     let j = |value: f64| Complex::new(0.0, value);
-    let first_conductance = point.diode.gm - point.cross.gm + point.input.gds + point.diode.gds + point.cross.gds;
-    let first_cap = point.input.cdd
-        + point.diode.cgg
-        + point.diode.cdd
-        + point.cross.cgg
-        + point.cross.cdd
-        + 2.0 * point.cross.cgd
-        + point.output.cgg
-        - point.output.cgd;
-    let bridge = point.output.cgd;
-    let output_cap = load_ff * 1e-15 + point.output.cdd + point.sink.cdd;
-    let miller = sizes.miller_ff() * 1e-15;
-    let nulling = 1.0 / point.nulling_ohm;
-    // the stack's channel capacitance goes to its gates at vdda, half at each end
-    let channel = 0.5 * point.nulling_cap;
+    let stages = Stages::new(point, sizes);
+    let Stages {
+        first_conductance,
+        first_cap,
+        bridge,
+        miller,
+        nulling,
+        channel,
+        ..
+    } = stages;
+    let output_cap = load_ff * 1e-15 + stages.output_cap;
 
     // nodes x (first stage), z (between the nulling resistor and Cc), o (output)
     let a = [
@@ -554,32 +590,33 @@ fn open_loop(point: &OperatingPoint, sizes: &Sizes, load_ff: f64, omega: f64) ->
         [
             Complex::real(point.output.gm) + j(-omega * bridge),
             j(-omega * miller),
-            Complex::real(point.output.gds + point.sink.gds) + j(omega * (output_cap + miller + bridge)),
+            Complex::real(stages.output_conductance) + j(omega * (output_cap + miller + bridge)),
         ],
     ];
     let b = [Complex::real(-point.input.gm), Complex::real(0.0), Complex::real(0.0)];
-    solve3(a, b)[2]
+    solve_complex(a, b)[2]
 }
 
-fn solve3(mut a: [[Complex; 3]; 3], mut b: [Complex; 3]) -> [Complex; 3] {
-    for pivot in 0..3 {
-        let best = (pivot..3)
+/// Gaussian elimination with partial pivoting on a complex system.
+pub(crate) fn solve_complex<const N: usize>(mut a: [[Complex; N]; N], mut b: [Complex; N]) -> [Complex; N] {
+    for pivot in 0..N {
+        let best = (pivot..N)
             .max_by(|&p, &q| a[p][pivot].abs().total_cmp(&a[q][pivot].abs()))
             .unwrap_or(pivot);
         a.swap(pivot, best);
         b.swap(pivot, best);
-        for row in pivot + 1..3 {
+        for row in pivot + 1..N {
             let factor = a[row][pivot] / a[pivot][pivot];
-            for column in pivot..3 {
+            for column in pivot..N {
                 a[row][column] = a[row][column] - factor * a[pivot][column];
             }
             b[row] = b[row] - factor * b[pivot];
         }
     }
-    let mut x = [Complex::real(0.0); 3];
-    for row in (0..3).rev() {
+    let mut x = [Complex::real(0.0); N];
+    for row in (0..N).rev() {
         let mut sum = b[row];
-        for column in row + 1..3 {
+        for column in row + 1..N {
             sum = sum - a[row][column] * x[column];
         }
         x[row] = sum / a[row][row];
@@ -593,7 +630,20 @@ const CROSSING_STEPS: usize = 30;
 
 pub fn loop_figures(point: &OperatingPoint, sizes: &Sizes, load: &Load) -> Loop {
     let feedback = load.feedback;
-    let gain = |hz: f64| feedback * open_loop(point, sizes, load.load_ff, 2.0 * std::f64::consts::PI * hz);
+    let (unity_hz, phase_margin_deg) =
+        unity_crossing(|hz| feedback * open_loop(point, sizes, load.load_ff, 2.0 * std::f64::consts::PI * hz));
+    Loop {
+        phase: load.phase,
+        load_ff: load.load_ff,
+        feedback,
+        unity_hz,
+        phase_margin_deg,
+    }
+}
+
+/// The first frequency from 1 Hz up to 1 GHz where a loop gain falls through unity, and the phase
+/// margin there. A loop that never crosses gives 0 Hz and 180 degrees.
+pub(crate) fn unity_crossing(gain: impl Fn(f64) -> Complex) -> (f64, f64) {
     // the phase is unwrapped step by step so that it falls continuously from 0
     let turn = |from: Complex, to: Complex| {
         let change = (to / from).arg().to_degrees();
@@ -606,13 +656,6 @@ pub fn loop_figures(point: &OperatingPoint, sizes: &Sizes, load: &Load) -> Loop 
     let mut previous_hz = 1.0;
     let mut previous = gain(previous_hz);
     let mut phase = previous.arg().to_degrees();
-    let mut result = Loop {
-        phase: load.phase,
-        load_ff: load.load_ff,
-        feedback,
-        unity_hz: 0.0,
-        phase_margin_deg: 180.0,
-    };
     for step in 1..=9 * SCAN_STEPS_PER_DECADE {
         let hz = 10f64.powf(step as f64 / SCAN_STEPS_PER_DECADE as f64);
         let value = gain(hz);
@@ -627,15 +670,13 @@ pub fn loop_figures(point: &OperatingPoint, sizes: &Sizes, load: &Load) -> Loop 
                 }
             }
             let crossing = (0.5 * (low + high)).exp();
-            result.unity_hz = crossing;
-            result.phase_margin_deg = 180.0 + phase + turn(previous, gain(crossing));
-            return result;
+            return (crossing, 180.0 + phase + turn(previous, gain(crossing)));
         }
         phase += turn(previous, value);
         previous = value;
         previous_hz = hz;
     }
-    result
+    (0.0, 180.0)
 }
 
 /// Every figure of one sizing at every corner.

@@ -2,6 +2,7 @@ pub mod gds;
 pub mod lef;
 pub mod mim;
 pub mod mos;
+pub mod parasitics;
 pub mod route;
 
 use std::collections::HashMap;
