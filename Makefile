@@ -26,8 +26,8 @@ views: $(BIN) build/lut/.done designs/$(DESIGN).toml
 
 ratios: build/$(DESIGN)/ratios.toml
 
-build/$(DESIGN)/ratios.toml: $(BIN) designs/$(DESIGN).toml
-	$(BIN) ratios designs/$(DESIGN).toml --out build
+build/$(DESIGN)/ratios.toml: $(BIN) build/lut/.done designs/$(DESIGN).toml
+	$(BIN) ratios designs/$(DESIGN).toml --lut build/lut --out build
 
 sizing: build/$(DESIGN)/ota.toml
 
@@ -36,7 +36,8 @@ build/$(DESIGN)/ota.toml: $(BIN) build/lut/.done designs/$(DESIGN).toml
 
 lut: build/lut/.done
 
-build/lut/.done: $(BIN) signoff/biquad.limits.toml
+# the tables follow the sweep code and the corners, not every change of the binary
+build/lut/.done: signoff/biquad.limits.toml src/gmid.rs src/ron.rs src/cells/tgate.rs | $(BIN)
 	$(BIN) lut --out build/lut --jobs $(JOBS)
 	touch $@
 
@@ -67,8 +68,8 @@ build/doc/%.html: doc/%.rst $(VENV)/installed
 acceptance: build/$(DESIGN)/ratios.toml $(VENV)/installed
 	$(PY) -m model.check build/$(DESIGN)/ratios.toml
 
-cases: $(BIN) $(VENV)/installed
-	$(PY) -m model.cases $(BIN) tests/cases build/cases signoff/pending
+cases: $(BIN) build/lut/.done $(VENV)/installed
+	$(PY) -m model.cases $(BIN) tests/cases build/lut build/cases signoff/pending
 
 # the input pair of every ota that the build writes sits in a closed p+ ring on vssa
 guard-ring: views $(VENV)/installed

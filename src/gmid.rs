@@ -9,6 +9,7 @@ use std::thread;
 use crate::layout::microns;
 use crate::layout::mos::MosKind;
 use crate::layout::nanometres;
+use crate::ron;
 
 /// Width of the swept device, one finger. The sizing uses fingers of 1 to 3 um, all in one width bin of the kit.
 pub const WIDTH_UM: f64 = 2.0;
@@ -116,14 +117,14 @@ pub struct LutError {
 }
 
 impl LutError {
-    fn at(source: &Path, message: impl Into<String>) -> LutError {
+    pub(crate) fn at(source: &Path, message: impl Into<String>) -> LutError {
         LutError {
             source: Some(source.to_path_buf()),
             message: message.into(),
         }
     }
 
-    fn bare(message: impl Into<String>) -> LutError {
+    pub(crate) fn bare(message: impl Into<String>) -> LutError {
         LutError {
             source: None,
             message: message.into(),
@@ -151,7 +152,7 @@ pub struct Corner {
 }
 
 impl Corner {
-    fn line(&self) -> String {
+    pub(crate) fn line(&self) -> String {
         format!(
             "# corner {} process {} vdd {} temp {}",
             self.name, self.process, self.vdd, self.temp
@@ -257,8 +258,13 @@ impl Kit {
         Ok(Kit { library, commit })
     }
 
-    fn line(&self) -> String {
+    pub(crate) fn line(&self) -> String {
         format!("# kit sky130A open_pdks {}", self.commit)
+    }
+
+    /// The kit as a table's header gives it, without the comment mark.
+    pub(crate) fn name(&self) -> String {
+        self.line().trim_start_matches("# kit ").to_string()
     }
 }
 
@@ -280,7 +286,7 @@ fn polarity(kind: MosKind) -> i64 {
     }
 }
 
-fn volts(millivolts: i64) -> String {
+pub(crate) fn volts(millivolts: i64) -> String {
     format!("{}", millivolts as f64 / 1000.0)
 }
 
@@ -594,7 +600,7 @@ impl Table {
         Table {
             kind,
             corner: corner.clone(),
-            kit: kit.line().trim_start_matches("# kit ").to_string(),
+            kit: kit.name(),
             source: source.to_path_buf(),
             points,
         }
@@ -680,11 +686,8 @@ impl Table {
             return Err(fail(number, "is not the title of a kabquadsizer gm/ID table".into()));
         }
         let (number, line) = header("kit")?;
-        let kit = line
-            .strip_prefix("# kit ")
-            .filter(|kit| kit.starts_with("sky130A open_pdks ") && kit.split_whitespace().count() == 3)
-            .ok_or_else(|| fail(number, format!("'{line}' is not '# kit sky130A open_pdks <commit>'")))?
-            .to_string();
+        let kit = parse_kit(line)
+            .ok_or_else(|| fail(number, format!("'{line}' is not '# kit sky130A open_pdks <commit>'")))?;
         let (number, line) = header("device")?;
         let kind: MosKind = line
             .strip_prefix("# device ")
@@ -915,7 +918,13 @@ impl Table {
     }
 }
 
-fn parse_corner(line: &str) -> Option<Corner> {
+pub(crate) fn parse_kit(line: &str) -> Option<String> {
+    line.strip_prefix("# kit ")
+        .filter(|kit| kit.starts_with("sky130A open_pdks ") && kit.split_whitespace().count() == 3)
+        .map(str::to_string)
+}
+
+pub(crate) fn parse_corner(line: &str) -> Option<Corner> {
     let words: Vec<&str> = line.split_whitespace().collect();
     match words.as_slice() {
         ["#", "corner", name, "process", process, "vdd", vdd, "temp", temp] => Some(Corner {
@@ -925,6 +934,33 @@ fn parse_corner(line: &str) -> Option<Corner> {
             temp: temp.parse().ok().filter(|temp: &f64| temp.is_finite())?,
         }),
         _ => None,
+    }
+}
+
+/// Holds a loaded table to the corner of the limits file, and to the kit of the first table
+/// loaded before it.
+pub(crate) fn check_origin(
+    path: &Path,
+    (swept, kit): (&Corner, &str),
+    corner: &Corner,
+    first: Option<(&Path, &str)>,
+) -> Result<(), LutError> {
+    if swept != corner {
+        return Err(LutError::at(
+            path,
+            format!(
+                "was swept at '{}', the limits give '{}'",
+                swept.line().trim_start_matches("# "),
+                corner.line().trim_start_matches("# ")
+            ),
+        ));
+    }
+    match first {
+        Some((source, first_kit)) if first_kit != kit => Err(LutError::at(
+            path,
+            format!("was swept with {kit}, {} with {first_kit}", source.display()),
+        )),
+        _ => Ok(()),
     }
 }
 
@@ -944,27 +980,8 @@ impl Library {
                 if table.kind != kind {
                     return Err(LutError::at(&path, format!("holds {}, not {kind}", table.kind)));
                 }
-                if table.corner != *corner {
-                    return Err(LutError::at(
-                        &path,
-                        format!(
-                            "was swept at '{}', the limits give '{}'",
-                            table.corner.line().trim_start_matches("# "),
-                            corner.line().trim_start_matches("# ")
-                        ),
-                    ));
-                }
-                if let Some(first) = tables.first().filter(|first| first.kit != table.kit) {
-                    return Err(LutError::at(
-                        &path,
-                        format!(
-                            "was swept with {}, {} with {}",
-                            table.kit,
-                            first.source.display(),
-                            first.kit
-                        ),
-                    ));
-                }
+                let first = tables.first().map(|first| (first.source.as_path(), first.kit.as_str()));
+                check_origin(&path, (&table.corner, &table.kit), corner, first)?;
                 tables.push(table);
             }
         }
@@ -980,14 +997,16 @@ impl Library {
     }
 }
 
-fn sweep_device(kind: MosKind, corner: &Corner, kit: &Kit, folder: &Path, ngspice: &Path) -> Result<Table, LutError> {
+/// Runs a deck with one ngspice thread in a fresh run folder, which keeps the deck and the log.
+/// Fails on an error line in the log or a failed exit.
+pub(crate) fn run_deck(folder: &Path, deck: &str, ngspice: &Path) -> Result<(), LutError> {
     let fail = |message: String| LutError::at(folder, message);
     let io = |error: std::io::Error| fail(format!("cannot be written ({error})"));
     if folder.exists() {
         fs::remove_dir_all(folder).map_err(io)?;
     }
     fs::create_dir_all(folder).map_err(io)?;
-    fs::write(folder.join(DECK), deck(kind, corner, kit)).map_err(io)?;
+    fs::write(folder.join(DECK), deck).map_err(io)?;
     // the run folder's own init keeps a user's ~/.spiceinit out, and sets the kit's compatibility mode
     fs::write(folder.join(".spiceinit"), "set ngbehavior=hsa\nset ng_nomodcheck\n").map_err(io)?;
 
@@ -1018,23 +1037,62 @@ fn sweep_device(kind: MosKind, corner: &Corner, kit: &Kit, folder: &Path, ngspic
             format!("ngspice ended with {status}, last line: {}", last.trim()),
         ));
     }
+    Ok(())
+}
 
+/// Reads a file that an ngspice run wrote into its folder.
+pub(crate) fn read_output(path: &Path) -> Result<String, LutError> {
+    fs::read_to_string(path).map_err(|error| LutError::at(path, format!("cannot be read ({error})")))
+}
+
+fn sweep_device(kind: MosKind, corner: &Corner, kit: &Kit, folder: &Path, ngspice: &Path) -> Result<Table, LutError> {
+    run_deck(folder, &deck(kind, corner, kit), ngspice)?;
     let mut sweeps = Vec::with_capacity(VSB.count);
     for index in 0..VSB.count {
         let path = folder.join(sweep_name(index));
-        let text =
-            fs::read_to_string(&path).map_err(|error| LutError::at(&path, format!("cannot be read ({error})")))?;
-        sweeps.push(read_sweep(kind, index, &path, &text)?);
+        sweeps.push(read_sweep(kind, index, &path, &read_output(&path)?)?);
     }
     // the raw sweeps are ten times the table's size, so only the deck and log stay
     for index in 0..VSB.count {
-        fs::remove_file(folder.join(sweep_name(index))).map_err(io)?;
+        let path = folder.join(sweep_name(index));
+        fs::remove_file(&path).map_err(|error| LutError::at(&path, format!("cannot be removed ({error})")))?;
     }
     Ok(Table::from_sweeps(kind, corner, kit, folder, &sweeps))
 }
 
-/// Sweeps both devices at every corner, one ngspice process each and up to `jobs` at once, and
-/// writes their tables into `out`. When any sweep fails, everything this run wrote is removed.
+/// What one run of the sweep measures: a device's gm/ID table or the unit tgate's on-resistance.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+enum Subject {
+    Device(MosKind),
+    Tgate,
+}
+
+impl Subject {
+    fn name(self) -> String {
+        match self {
+            Subject::Device(kind) => kind.to_string(),
+            Subject::Tgate => "tgate".to_string(),
+        }
+    }
+
+    fn table_name(self, corner: &str) -> String {
+        match self {
+            Subject::Device(kind) => table_name(kind, corner),
+            Subject::Tgate => ron::table_name(corner),
+        }
+    }
+
+    /// The rendered table of one corner.
+    fn sweep(self, corner: &Corner, kit: &Kit, folder: &Path, ngspice: &Path) -> Result<String, LutError> {
+        match self {
+            Subject::Device(kind) => sweep_device(kind, corner, kit, folder, ngspice).map(|table| table.render()),
+            Subject::Tgate => ron::sweep(corner, kit, folder, ngspice).map(|table| table.render()),
+        }
+    }
+}
+
+/// Sweeps both devices and the unit tgate at every corner, one ngspice process each and up to
+/// `jobs` at once, and writes their tables into `out`. When any sweep fails, everything this run wrote is removed.
 pub fn sweep_all(
     corners: &[Corner],
     kit: &Kit,
@@ -1045,13 +1103,18 @@ pub fn sweep_all(
     let runs = out.join("run");
     let out_existed = out.exists();
     let runs_existed = runs.exists();
-    let tasks: Vec<(MosKind, &Corner, PathBuf)> = corners
+    let subjects = DEVICES.map(Subject::Device).into_iter().chain([Subject::Tgate]);
+    let tasks: Vec<(Subject, &Corner, PathBuf)> = corners
         .iter()
         .flat_map(|corner| {
             let runs = &runs;
-            DEVICES
-                .iter()
-                .map(move |&kind| (kind, corner, runs.join(format!("{kind}_{}", corner.name))))
+            subjects.clone().map(move |subject| {
+                (
+                    subject,
+                    corner,
+                    runs.join(format!("{}_{}", subject.name(), corner.name)),
+                )
+            })
         })
         .collect();
 
@@ -1080,13 +1143,13 @@ pub fn sweep_all(
             scope.spawn(|| {
                 while !failed.load(Ordering::SeqCst) {
                     let index = next.fetch_add(1, Ordering::SeqCst);
-                    let Some((kind, corner, folder)) = tasks.get(index) else {
+                    let Some((subject, corner, folder)) = tasks.get(index) else {
                         break;
                     };
-                    let result = sweep_device(*kind, corner, kit, folder, ngspice).and_then(|table| {
-                        let path = out.join(table_name(*kind, &corner.name));
+                    let result = subject.sweep(corner, kit, folder, ngspice).and_then(|text| {
+                        let path = out.join(subject.table_name(&corner.name));
                         let temporary = path.with_extension(format!("tmp{}", std::process::id()));
-                        fs::write(&temporary, table.render())
+                        fs::write(&temporary, text)
                             .map_err(|error| LutError::at(&temporary, format!("cannot be written ({error})")))?;
                         Ok((temporary, path))
                     });

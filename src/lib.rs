@@ -3,6 +3,7 @@ pub mod circuit;
 pub mod gmid;
 pub mod layout;
 pub mod ratios;
+pub mod ron;
 pub mod sizing;
 pub mod spec;
 pub mod tech;

@@ -3,9 +3,12 @@ use std::process::ExitCode;
 
 use clap::{Parser, Subcommand};
 
+use kabquadsizer::layout::microns;
 use kabquadsizer::ratios::{self, SearchError};
+use kabquadsizer::sizing::cmfb::CmfbSizes;
 use kabquadsizer::sizing::predictions::{self, Parasitics};
-use kabquadsizer::{cells, gmid, sizing, spec, views};
+use kabquadsizer::sizing::switches::{self, SwitchSizing};
+use kabquadsizer::{cells, gmid, ron, sizing, spec, views};
 
 #[derive(Parser)]
 #[command(
@@ -38,10 +41,16 @@ enum Command {
         #[arg(long, default_value = "signoff/biquad.limits.toml")]
         limits: PathBuf,
     },
-    /// Size the capacitors of a specification in whole units and write <design>/ratios.toml
+    /// Size the capacitors of a specification in whole units and their switches, and write <design>/ratios.toml
     Ratios {
         /// Specification file, such as designs/bp1k.toml
         spec: PathBuf,
+        /// Folder of the tgate on-resistance tables that `lut` writes
+        #[arg(long, default_value = "build/lut")]
+        lut: PathBuf,
+        /// Limits file whose [[corner]] tables give the corners
+        #[arg(long, default_value = "signoff/biquad.limits.toml")]
+        limits: PathBuf,
         /// Folder that receives <design>/ratios.toml
         #[arg(long, default_value = "build")]
         out: PathBuf,
@@ -60,7 +69,7 @@ enum Command {
         #[arg(long, default_value = "build")]
         out: PathBuf,
     },
-    /// Sweep nfet_01v8 and pfet_01v8 in ngspice at every corner and write their gm/ID tables
+    /// Sweep nfet_01v8, pfet_01v8 and the unit tgate in ngspice at every corner and write their tables
     Lut {
         /// Limits file whose [[corner]] tables give the corners
         #[arg(long, default_value = "signoff/biquad.limits.toml")]
@@ -107,6 +116,24 @@ fn main() -> ExitCode {
                     Ok(sized) => sized,
                     Err(code) => return code,
                 };
+                let switches = match size_switches(&sized.spec, &sized.design, &params.cmfb, &lut, &sized.corners) {
+                    Ok(switches) => switches,
+                    Err(code) => return code,
+                };
+                let refresh = switches.switch("Cr").expect("Cr is always switched");
+                let tgate = &params.tgate;
+                if tgate.wn < refresh.nfet_width_nm() || tgate.wp < refresh.pfet_width_nm() {
+                    eprintln!(
+                        "error: {}: the switches of Cr need nfet {} um and pfet {} um (fingers {}), and the drawn tgate has nfet {} um and pfet {} um",
+                        sized.spec.design,
+                        microns(refresh.nfet_width_nm()),
+                        microns(refresh.pfet_width_nm()),
+                        refresh.fingers,
+                        microns(tgate.wn),
+                        microns(tgate.wp)
+                    );
+                    return ExitCode::from(1);
+                }
                 let bias = match &sized.evaluation.bias {
                     Ok(bias) => bias,
                     Err(error) => {
@@ -142,7 +169,7 @@ fn main() -> ExitCode {
             }
             ExitCode::SUCCESS
         }
-        Command::Ratios { spec, out } => ratios_command(&spec, &out),
+        Command::Ratios { spec, lut, limits, out } => ratios_command(&spec, &lut, &limits, &out),
         Command::Size { spec, lut, limits, out } => size_command(&spec, &lut, &limits, &out),
         Command::Lut {
             limits,
@@ -184,9 +211,16 @@ fn lut_command(limits: &Path, out: &Path, jobs: Option<usize>, ngspice: &Path) -
     }
 }
 
-fn ratios_command(path: &Path, out: &Path) -> ExitCode {
+fn ratios_command(path: &Path, lut: &Path, limits: &Path, out: &Path) -> ExitCode {
     let spec = match spec::read(path) {
         Ok(spec) => spec,
+        Err(error) => {
+            eprintln!("error: {error}");
+            return ExitCode::from(2);
+        }
+    };
+    let corners = match gmid::read_corners(limits) {
+        Ok(corners) => corners,
         Err(error) => {
             eprintln!("error: {error}");
             return ExitCode::from(2);
@@ -215,22 +249,54 @@ fn ratios_command(path: &Path, out: &Path) -> ExitCode {
             return ExitCode::from(1);
         }
     };
+    let switches = match size_switches(&spec, &design, &CmfbSizes::chosen(), lut, &corners) {
+        Ok(switches) => switches,
+        Err(code) => return code,
+    };
     let view = views::View {
         path: PathBuf::from(&spec.design).join("ratios.toml"),
-        bytes: ratios::ratios_toml(&spec, &design).into_bytes(),
+        bytes: ratios::ratios_toml(&spec, &design, &switches).into_bytes(),
     };
     if let Err(error) = views::write(out, std::slice::from_ref(&view)) {
         eprintln!("error: writing into {}: {error}", out.display());
         return ExitCode::from(1);
     }
-    print!("{}", ratios::table(&spec, &design));
+    print!("{}", ratios::table(&spec, &design, &switches));
     println!("{}", out.join(&view.path).display());
     ExitCode::SUCCESS
+}
+
+/// The switches of a design's switched capacitors and the CMFB's Cr, from the tgate tables.
+fn size_switches(
+    spec: &spec::Specification,
+    design: &ratios::Design,
+    cmfb: &CmfbSizes,
+    lut: &Path,
+    corners: &[gmid::Corner],
+) -> Result<SwitchSizing, ExitCode> {
+    let tables = ron::load_all(lut, corners).map_err(|error| {
+        eprintln!("error: {error}");
+        ExitCode::from(1)
+    })?;
+    let capacitors = switches::switched_capacitors(design, cmfb);
+    switches::size(
+        &capacitors,
+        &spec.unit,
+        &tables,
+        spec.clock_hz,
+        &sizing::Requirements::default(),
+    )
+    .map_err(|error| {
+        eprintln!("error: {}: {error}", spec.design);
+        ExitCode::from(1)
+    })
 }
 
 /// A specification's capacitor design, the OTA sized for its loads, and the predictions of its loops.
 struct Sized {
     spec: spec::Specification,
+    design: ratios::Design,
+    corners: Vec<gmid::Corner>,
     loads: [sizing::Load; 2],
     requirements: sizing::Requirements,
     evaluation: sizing::Evaluation,
@@ -291,6 +357,8 @@ fn size_design(path: &Path, lut: &Path, limits: &Path, params: &cells::CellParam
         predictions::predict(&library, &evaluation, &networks, requirements.vcm).map_err(|error| failed(&error))?;
     Ok(Sized {
         spec,
+        design,
+        corners,
         loads,
         requirements,
         evaluation,

@@ -577,7 +577,7 @@ fn signed_percent(value: f64, target: f64) -> String {
 }
 
 /// The table that `kabquadsizer ratios` prints.
-pub fn table(spec: &Specification, design: &Design) -> String {
+pub fn table(spec: &Specification, design: &Design, switches: &crate::sizing::switches::SwitchSizing) -> String {
     let unit_ff = spec.unit.nominal_ff();
     let mut text = String::new();
     let _ = writeln!(
@@ -631,11 +631,12 @@ pub fn table(spec: &Specification, design: &Design) -> String {
         crate::sizing::cmfb::START_ERROR_V,
         1000.0 * crate::sizing::cmfb::SETTLED_V
     );
+    text.push_str(&switches.table());
     text
 }
 
 /// build/<design>/ratios.toml
-pub fn ratios_toml(spec: &Specification, design: &Design) -> String {
+pub fn ratios_toml(spec: &Specification, design: &Design, switches: &crate::sizing::switches::SwitchSizing) -> String {
     let unit_ff = spec.unit.nominal_ff();
     let mut text = String::new();
     let _ = writeln!(
@@ -683,6 +684,7 @@ pub fn ratios_toml(spec: &Specification, design: &Design) -> String {
     if let Some(notch) = figures.notch_hz {
         let _ = writeln!(text, "notch_hz = {notch:?}");
     }
+    text.push_str(&switches.toml());
     text
 }
 
@@ -690,6 +692,7 @@ pub fn ratios_toml(spec: &Specification, design: &Design) -> String {
 mod tests {
     use super::*;
     use crate::layout::mim::Mim;
+    use crate::sizing::switches;
 
     fn spec(response: Response, f0_hz: f64, q: f64, gain_db: f64) -> Specification {
         Specification {
@@ -915,12 +918,29 @@ mod tests {
     fn ratios_file_names_every_capacitor() {
         let spec = spec(Response::Bandpass, 1000.0, 5.0, 0.0);
         let design = search(&spec).unwrap();
-        let text = ratios_toml(&spec, &design);
+        let corner = crate::gmid::Corner {
+            name: "tt".into(),
+            process: "tt".into(),
+            vdd: 1.8,
+            temp: 27.0,
+        };
+        let tables = [crate::ron::RonTable::from_fn(
+            corner,
+            "sky130A open_pdks 0123abc",
+            std::path::Path::new("x"),
+            |_| 2e4,
+        )];
+        let capacitors = switches::switched_capacitors(&design, &CmfbSizes::chosen());
+        let sized = switches::size(&capacitors, &spec.unit, &tables, spec.clock_hz, &Default::default()).unwrap();
+        let text = ratios_toml(&spec, &design, &sized);
         let parsed: toml::Value = text.parse().unwrap();
         assert_eq!(parsed["units"]["c2"].as_integer(), Some(80));
         assert_eq!(parsed["units"]["total"].as_integer(), Some(163));
         assert!((parsed["capacitance_ff"]["unit"].as_float().unwrap() - 53.045).abs() < 1e-9);
         assert_eq!(parsed["specification"]["response"].as_str(), Some("bandpass"));
         assert!(parsed["response"].get("notch_hz").is_none());
+        assert_eq!(parsed["switch"]["c6"]["units"].as_integer(), Some(11));
+        assert_eq!(parsed["switch"]["cr"]["fingers"].as_integer(), Some(1));
+        assert!(parsed["switch"].get("c5").is_none());
     }
 }

@@ -11,6 +11,7 @@ pub mod bias;
 pub mod cmfb;
 pub mod predictions;
 pub mod settling;
+pub mod switches;
 
 use bias::{BiasError, BiasSizes, Supply};
 

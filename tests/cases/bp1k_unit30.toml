@@ -1,0 +1,6 @@
+response = "bandpass"
+f0_hz = 1000
+q = 5
+gain_db = 0
+clock_hz = 100000
+unit_side_um = 30

@@ -2,7 +2,7 @@
 
 kabquadsizer sizes a fully differential, stray-insensitive switched-capacitor biquad on SKY130. It takes a biquad specification (f0, Q, centre gain and clock) and is to return the capacitor ratios in whole MIM units, an OTA with its switched-capacitor CMFB, and the SPICE netlist, GDS and LEF of every cell, all drawn from one typed description of each cell. The devices are nfet_01v8, pfet_01v8 and cap_mim_m3_1 from the sky130A PDK.
 
-The tool is built in parts. At present it sizes the capacitor ratios of a specification in whole units, builds gm/ID tables of both devices from its own ngspice sweeps, sizes the OTA, its switched-capacitor CMFB and the bias cell from them, predicts the analog supply current, and draws the transmission gate, the MIM unit capacitor, the OTA, the CMFB and the bias cell. All five cells pass DRC, LVS, extraction and the LEF check. The OTA's DC gain is held to the ota_gain row on its extracted netlist at every corner, and the bias bench holds the output common mode and the bias current of the extracted bias cell, OTAs and CMFBs together. Every part that is not built yet, and every specification row that no bench measures yet, is listed in `signoff/pending` with its reason.
+The tool is built in parts. At present it sizes the capacitor ratios of a specification in whole units, builds gm/ID tables of both devices and on-resistance tables of the unit transmission gate from its own ngspice sweeps, sizes the switches of the switched capacitors by their settling in a phase, sizes the OTA, its switched-capacitor CMFB and the bias cell from them, predicts the analog supply current, and draws the transmission gate, the MIM unit capacitor, the OTA, the CMFB and the bias cell. All five cells pass DRC, LVS, extraction and the LEF check. The OTA's DC gain is held to the ota_gain row on its extracted netlist at every corner, and the bias bench holds the output common mode and the bias current of the extracted bias cell, OTAs and CMFBs together. Every part that is not built yet, and every specification row that no bench measures yet, is listed in `signoff/pending` with its reason.
 
 ## Use
 
@@ -16,10 +16,10 @@ Both commands create `.venv` and install `requirements.txt` into it on first use
 The binary can also be run on its own.
 
 ```
-kabquadsizer ratios SPEC [--out DIR]
+kabquadsizer ratios SPEC [--lut DIR] [--limits FILE] [--out DIR]
 ```
 
-It prints the capacitor table of the specification file SPEC, in units and fF for one half of the differential circuit, with the exact f0, Q and gain of the whole-unit design and the CMFB's Cs and Cr with the share of a common-mode error that they correct per period, and writes `<design>/ratios.toml` under DIR (build by default). The design is named after the file's stem. doc/ratios.rst gives the transfer function, the search and the keys of the specification file. A bad specification gets one error line naming the key and exit status 2. A specification that no design within the unit limit meets gets one error line and exit status 1. Neither writes anything.
+It prints the capacitor table of the specification file SPEC, in units and fF for one half of the differential circuit, with the exact f0, Q and gain of the whole-unit design and the CMFB's Cs and Cr with the share of a common-mode error that they correct per period, and writes `<design>/ratios.toml` under the `--out` folder (build by default). The design is named after the file's stem. Below the capacitors it prints the switch of each switched capacitor (C5 to C8 where present, and Cr), sized from the tgate tables in the `--lut` folder (`build/lut` by default) at every `[[corner]]` of the limits file (`signoff/biquad.limits.toml` by default) so that 5·R·C of its charging path fits in a phase, and writes a `[switch.<capacitor>]` table for each into the same file. doc/ratios.rst gives the transfer function, the search, the switch rule and the keys of the specification file. A bad specification or limits file gets one error line naming the fault and exit status 2. A specification that no design within the unit limit meets, missing or broken tgate tables, and a switch that would need more than 16 unit tgates get one error line and exit status 1. Neither writes anything.
 
 ```
 kabquadsizer size SPEC [--lut DIR] [--limits FILE] [--out DIR]
@@ -31,7 +31,7 @@ It sizes the OTA for the loads of the specification's design, from the gm/ID tab
 kabquadsizer build [--out DIR] [--set KEY=VALUE]... [--spec SPEC [--lut DIR] [--limits FILE]]
 ```
 
-It writes `spice/`, `gds/` and `lef/` under DIR (build by default) for tgate, mimunit and cmfb. With `--spec` it also sizes the OTA as `size` does, for the loads of the cmfb that it draws, writes the netlist, GDS and LEF of the ota and the bias cell, and writes `<design>/predictions.toml` as `size` does. doc/ota.rst describes the OTA's layout. Every view is rendered in memory first, so a refused parameter or shape leaves nothing behind. A bad parameter gets one error line and exit status 2, and the sizing fails as `size` does.
+It writes `spice/`, `gds/` and `lef/` under DIR (build by default) for tgate, mimunit and cmfb. With `--spec` it also sizes the OTA as `size` does, for the loads of the cmfb that it draws, writes the netlist, GDS and LEF of the ota and the bias cell, and writes `<design>/predictions.toml` as `size` does. It also sizes the switches as `ratios` does, and fails with exit status 1 when the drawn tgate is narrower than the switches of Cr need. doc/ota.rst describes the OTA's layout. Every view is rendered in memory first, so a refused parameter or shape leaves nothing behind. A bad parameter gets one error line and exit status 2, and the sizing fails as `size` does.
 
 | key | meaning | default |
 |---|---|---|
@@ -47,7 +47,7 @@ It writes `spice/`, `gds/` and `lef/` under DIR (build by default) for tgate, mi
 kabquadsizer lut [--limits FILE] [--out DIR] [--jobs N] [--ngspice PATH]
 ```
 
-It sweeps nfet_01v8 and pfet_01v8 in ngspice at every `[[corner]]` of the limits file (`signoff/biquad.limits.toml` by default) and writes one gm/ID table per device and corner under DIR (`build/lut` by default). Each sweep runs in its own folder, `run/<device>_<corner>/` under DIR, which keeps the deck and the log, and up to N sweeps run at once, one per processor by default. Bad arguments or a bad limits file get one error line and exit status 2, and a missing kit or a failed sweep gets one error line and exit status 1, after which everything that the command wrote is removed again. doc/ota.rst describes the tables and their lookup.
+It sweeps nfet_01v8 and pfet_01v8 in ngspice at every `[[corner]]` of the limits file (`signoff/biquad.limits.toml` by default) and writes one gm/ID table per device and corner under DIR (`build/lut` by default). At each corner it also measures the on-resistance of the unit tgate from 0.1 V to vdd − 0.1 V and writes it to `tgate_<corner>.tsv`. Each sweep runs in its own folder, `run/<device>_<corner>/` or `run/tgate_<corner>/` under DIR, which keeps the deck and the log, and up to N sweeps run at once, one per processor by default. Bad arguments or a bad limits file get one error line and exit status 2, and a missing kit or a failed sweep gets one error line and exit status 1, after which everything that the command wrote is removed again. doc/ota.rst describes the gm/ID tables and their lookup, and doc/ratios.rst the tgate tables.
 
 ## Cells
 
@@ -79,9 +79,9 @@ It sweeps nfet_01v8 and pfet_01v8 in ngspice at every `[[corner]]` of the limits
 
 | command | what it holds |
 |---|---|
-| `make lut` | the gm/ID tables in `build/lut`, which the Rust tests read |
+| `make lut` | the gm/ID and tgate tables in `build/lut`, which the Rust tests, `ratios` and `make cases` read |
 | `make sizing` | the OTA of bp1k sized from those tables into `build/bp1k/ota.toml` |
-| `make test` | the Rust unit and command-line tests, and the Python tests of `model/` and `checks/`; among them, tests/guard_ring.rs compares the guard ring that the check reports with the one the generator drew, tests/sizing.rs runs the ota bench and variants of it in ngspice and compares the DC gain, the gain at the swing ends, the supply current and the loop of OA2 with the sizing, and tests/cmfb_bias.rs runs the bias bench at tt on the committed netlists and compares every branch current and the supply current with the prediction, measures the shortfall of the replica's stack at every corner, and holds the committed cmfb and bias netlists to kit devices and the project's own cells |
+| `make test` | the Rust unit and command-line tests, and the Python tests of `model/` and `checks/`; among them, tests/guard_ring.rs compares the guard ring that the check reports with the one the generator drew, tests/sizing.rs runs the ota bench and variants of it in ngspice and compares the DC gain, the gain at the swing ends, the supply current and the loop of OA2 with the sizing, and tests/cmfb_bias.rs runs the bias bench at tt on the committed netlists and compares every branch current and the supply current with the prediction, measures the shortfall of the replica's stack at every corner, and holds the committed cmfb and bias netlists to kit devices and the project's own cells, and tests/tgate_ron.rs charges 1 pF through the committed tgate at tt and compares its time constant with the table's Ron at 0.9 V |
 | `make acceptance` | the z-domain model in `model/`, written apart from the Rust code, agrees with `build/bp1k/ratios.toml` and with its specification on f0 and Q within 1 % and on the gain within 0.1 dB |
 | `make cases` | the same for every specification in `tests/cases/`; a case listed in `signoff/pending` as `sizer:zdomain-case:NAME` is a known miss |
 | `make guard-ring` | the KLayout script `checks/guard_ring.py` finds the input pair of `build/gds/ota.gds` from the nets labelled inp and inn, and requires one closed p+ tap ring on vssa around it; its own tests in `checks/tests/` run in `make test` |
