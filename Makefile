@@ -8,9 +8,9 @@ VENV := .venv
 PY := $(VENV)/bin/python
 DESIGN := bp1k
 
-.PHONY: all views ratios sizing lut bench-lut test docs acceptance cases guard-ring check clean
+.PHONY: all views ratios sizing decks lut bench-lut test docs acceptance cases guard-ring check clean
 
-all: views ratios sizing docs
+all: views ratios sizing decks docs
 
 $(BIN): $(SOURCES)
 	$(CARGO) build --release --locked
@@ -33,6 +33,10 @@ sizing: build/$(DESIGN)/ota.toml
 
 build/$(DESIGN)/ota.toml: $(BIN) build/lut/.done designs/$(DESIGN).toml
 	$(BIN) size designs/$(DESIGN).toml --lut build/lut --out build
+
+# the loop and settling decks hold the design's capacitors and its step; size writes the predictions
+decks: build/$(DESIGN)/ratios.toml build/$(DESIGN)/ota.toml $(VENV)/installed
+	$(PY) benches/decks.py build/$(DESIGN)/ratios.toml build/$(DESIGN)/predictions.toml --out build/benches
 
 lut: build/lut/.done
 
@@ -57,6 +61,7 @@ test: build/lut/.done $(VENV)/installed
 	$(CARGO) test --release --locked
 	$(PY) -m unittest discover -s model/tests -t .
 	$(PY) -m unittest discover -s checks/tests -t .
+	$(PY) -m unittest discover -s benches/tests -t .
 
 # docutils stops at the first warning, so a broken table fails the build
 docs: $(DOCS:doc/%.rst=build/doc/%.html)
@@ -75,7 +80,7 @@ cases: $(BIN) build/lut/.done $(VENV)/installed
 guard-ring: views $(VENV)/installed
 	$(PY) -m checks.guard_ring build/gds/ota.gds
 
-check: views ratios sizing test docs acceptance cases guard-ring
+check: views ratios sizing decks test docs acceptance cases guard-ring
 	signoff run signoff/biquad.toml -j $(JOBS)
 
 clean:

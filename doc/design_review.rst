@@ -11,8 +11,9 @@ fix any of them.
 The crate so far contains the layout primitives, the tgate, mimunit, ota, cmfb
 and bias cells with their DRC, LVS, extraction and LEF through ``signoff run``,
 the capacitor-ratio search with its z-domain model, the gm/ID tables, the OTA,
-CMFB and bias sizing, the ota bench and the bias bench. No biquad or filter
-bench exists yet. Each finding stays open in signoff/pending, under the keys given in
+CMFB, bias and switch sizing, the predictions of OA2's loops and settling, the
+ota, bias, loopgain, cmloop and settling benches. No biquad or filter bench
+exists yet. Each finding stays open in signoff/pending, under the keys given in
 its section, until the part of the work that carries its test is built.
 
 .. list-table::
@@ -63,7 +64,7 @@ its section, until the part of the work that carries its test is built.
      - phase margin is measured in phase 2 only
      - a binding row passes on the wrong phase
      - loopgain bench in both phases
-     - open, not built, not simulated
+     - fixed, the lower margin of both phases on the extracted ota
 
 1. OA1 swing at ss
 ------------------
@@ -260,8 +261,12 @@ loopgain bench measures phase 2 only, so the row passes.
 :Rule: The loopgain bench runs OA2 in both its phase 1 and its phase 2
    configuration and reports the lower phase margin as pm_deg. dc_ratio and
    ugf_ratio are still taken in phase 2.
-:Covered by: The loopgain bench in the part "CMFB and the loop-gain, CM-loop
-   and settling benches".
-:State: Found by reading and not simulated. It will be checked by the shortest
-   simulation that shows it when its part is built. biquad:spec:loop_pm and
-   sizer:pm-both-phases stay open in signoff/pending until then.
+:Covered by: The loopgain bench (benches/loopgain.sp, written by
+   benches/decks.py) runs OA2 with the loads of both phases, and its post
+   script prints pm_phase1_deg and pm_phase2_deg and reports the lower as
+   pm_deg. The tests in benches/tests/test_loopgain.py hold that the lower
+   margin is taken with either phase lower.
+:State: Fixed. On the extracted netlists of ``signoff run
+   signoff/biquad.toml`` the lower margin is in phase 1 at tt (85.6 against
+   89.2 degrees) and ff (61.8 against 64.9 degrees) and in phase 2 at ss (75.1
+   against 78.1 degrees), and loop_pm is met at every corner.

@@ -406,7 +406,8 @@ only and the gain is read at 0.1 Hz.
 
 The unity-gain frequency at ss is high because the nulling resistance there
 puts the left-half-plane zero below the crossover, which leaves a pole-zero
-doublet. The settling bench of a later part measures its effect.
+doublet. The settling bench measures its effect, and the section on
+predictions below gives it.
 
 The row ota_gain asks for at least 60 dB on the extracted netlist at every
 corner, and it is met with 9.1 dB to spare at ss.
@@ -474,6 +475,328 @@ ff about 2 degrees above, so at ff in phase 1 ngspice gives 63.3 degrees
 against the 65 degrees that the sizing aims for, which is still above the
 60 degrees required.
 
+Predictions
+-----------
+
+``kabquadsizer size SPEC`` and ``kabquadsizer build --spec SPEC`` write
+``build/<design>/predictions.toml`` from src/sizing/predictions.rs. At each
+corner it holds the DC loop gain and unity-gain frequency of OA2 in phase 2,
+the phase margin of its differential loop in phase 1 and in phase 2 and the
+lower of the two (pm_deg), the unity-gain frequency and phase margin of its
+common-mode loop with the CMFB sensing, and the 0.1 % settling time of OA2 for
+a full-scale differential step of 0.4 V in phase 2. The loopgain, cmloop and
+settling benches divide their measurements by these figures.
+
+Capacitance around OA2
+~~~~~~~~~~~~~~~~~~~~~~
+
+The predictions take the capacitors of the design with the parasitics that the
+layout generator draws. Each MIM unit gains the fringe between its plates, from
+the top plate's edge over the bottom plate's rim, and its bottom and top plates
+have their own capacitance to the substrate, all computed from the drawn
+geometry with the nominal values of the kit's Magic technology file. The
+wiring of the ota's nets outp, inp, xa, za and vcmfb and of the cmfb's nets
+outp and vcmfb is the area and outline of its drawn li and met1 to met4, each
+against the substrate (src/layout/parasitics.rs).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18
+
+   * - parasitic of bp1k
+     - estimate, fF
+     - Magic, fF
+   * - MIM unit, between the plates
+     - 2.311
+     - 2.308
+   * - MIM unit, bottom plate to the substrate
+     - 1.211
+     - 1.211
+   * - MIM unit, top plate to the substrate
+     - 0.734
+     - 0.723
+   * - ota, outp to the supplies and vbn
+     - 45.9
+     - 44.2
+   * - ota, xa to the supplies and vbn
+     - 24.5
+     - 27.5
+   * - cmfb, outp to the supplies, vcm and vbcm
+     - 4.4
+     - 3.4
+
+The Magic figures are the extracted mimunit, ota and cmfb of ``signoff extract
+signoff/biquad.toml``, summed over each net's capacitors to the named nets.
+The test ``wiring_estimates_agree_with_magic_extraction`` in
+tests/predictions.rs runs that extraction and holds the unit's figures within
+5 %, the ota's within 30 % and the cmfb's within 50 %.
+
+In each phase the output of one half carries C3, the bottom plates of C2 and
+C3, the CMFB's capacitors and the wiring of both cells. Phase 1 adds C6 and its
+bottom plate. The virtual ground carries C2 and the top plates of every
+capacitor on it, C7 and C8 in phase 2 only, the input wiring and the input
+pair's gate capacitance. Cr of the CMFB sits across the output and vcmfb in
+phase 2 only. The Miller capacitor also gains its plate fringe.
+
+Loops
+~~~~~
+
+The differential loop is the half circuit of the Loop section with a fourth
+node, the virtual ground that the output feeds through C2. That node is the
+other half's gate, so the input pair's gate-drain capacitance couples it to
+the first stage with the opposite sign. The loop gain is the return ratio of
+the input pair's transconductance, and the DC loop gain is its magnitude at
+1 mHz. The common-mode loop is broken at the sinks' transconductance. In it
+the first stage is held by the load's common-mode conductance (diode plus
+cross-coupled pfet), the gates follow the outputs through C2 with the tail
+node following them, and vcmfb is a node of its own with the CMFB's
+capacitors to the output and the sinks' gates and the wiring to ground.
+
+Settling
+~~~~~~~~
+
+The settling time comes from a large-signal model of both halves in the
+phase-2 configuration, ten nodes solved by backward Euler in steps of 5 ns
+with Newton iterations (src/sizing/settling.rs). Every transistor's current is
+read from its gm/ID table at its own terminal voltages, and the capacitances are
+those of the operating point. The nulling stack is one device of the stack's
+whole length, whose current is the difference of the saturation currents that
+either end would draw as its source, scaled to the small-signal resistance of
+the operating point. In a full-scale step the Miller current drives the upper
+end of the stack to within a few tens of millivolts of VDD, where the stack
+limits the current, and a linear resistor there gave 9.45 us at tt against the
+bench's 7.13 us. The step is made as the settling bench makes it, by the
+charge of a voltage step on the bottom plates of C7 and C8. The output is taken
+to −0.2 V differential and held for 30 us, then stepped by 0.4 V, and the
+settling time runs to the last time the output lies 0.4 mV or more from its
+value 40 us later.
+
+A full-scale step slews, because its charge first takes the virtual ground
+several hundred millivolts away while the output moves the other way through
+C2. A step of 0.4 V in one phase does not occur in the biquad, where OA2 moves
+by at most about 13 mV per period at full scale and 1 kHz, so the file also
+gives the settling of a step of 4 mV (small_step_settling_us), which stays
+linear. At tt and ff the small step settles in ln(1000) loop time constants
+within 20 % (test ``a_small_step_settles_as_a_single_pole_loop``). At ss it
+takes 13.7 us, because the nulling stack's 738 kohm puts the zero of the Miller
+capacitor near 92 kHz, well below the crossover, and the pole that pairs with
+it settles slowly. OA2 therefore misses the plan's 0.1 % within 3.5 us at
+every corner (3.9, 13.7 and 5.1 us at tt, ss and ff from ``kabquadsizer size
+designs/bp1k.toml``), and ``signoff/pending`` lists it as sizer:oa2-settling.
+
+What the model leaves out is listed in the file's ``leaves_out``: poles above
+the nulling zero other than those of the first stage, the output and the
+virtual ground; the switches' on-resistance and junction capacitance;
+coupling between nets other than across the MIM plates; the wiring of the
+capacitor arrays, which are not drawn yet; the change of the MIM capacitance
+with the corner; and, in the common-mode loop, the input pair's common-mode
+transconductance and the bias cell.
+
+Loop and settling benches
+-------------------------
+
+Three benches measure OA2 in its own circuit on the extracted ota, cmfb, bias,
+mimunit and tgate. benches/decks.py writes their decks from the capacitor units
+of build/bp1k/ratios.toml and the step of build/bp1k/predictions.toml, and
+``make decks`` writes them into build/benches, where a ``[[rebuilt]]`` entry
+of signoff/biquad.toml holds the committed copies in benches/ equal to them.
+Each deck holds OA2 with its bias cell, its CMFB and the capacitors and
+switches of both outputs, with the switches' gates held at the levels of one
+phase. OA1's virtual ground, Vin and V1 are tied to VCM. After each run a post
+script in benches/ reads what the deck wrote into its run folder and prints the
+figures, with each ratio taken against the prediction of the same corner
+(``SIGNOFF_CORNER``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 36 52
+
+   * - bench
+     - circuit
+     - figures
+   * - loopgain
+     - phase 1 and phase 2, probe at both outputs of OA2
+     - loop_gain, loop_gain_db and loop_ugf_khz of phase 2,
+       loop_ugf_phase1_khz, feedback_phase1, feedback_phase2, pm_phase1_deg,
+       pm_phase2_deg, pm_deg (the lower margin), dc_ratio, ugf_ratio
+   * - cmloop
+     - phase 2 with the CMFB sensing, probe between its vcmfb and the OTA's
+     - cm_ugf_khz, pm_deg, pm_ratio
+   * - settling
+     - phase 2, a voltage step on the bottom plates of C7 and C8
+     - output_step_v, settling_us, ratio
+
+A probe is a 0 V source from the OTA's side to the load's side and a 0 A
+source into the load's side. One AC run with 1 V on the voltage source and one
+with 1 A on the current source keep the loading of both sides. The loopgain
+probe is differential, half of each source in antiphase on each output.
+
+The extracted OTA couples each output to its own non-inverting input by 1.3 to
+1.7 fF. Against about 4.5 pF on the virtual ground this closes a positive loop
+of about unity gain inside the cell at low frequency, which no probe at its
+pins can break. Middlebrook's double injection at the outputs then reads 7,600
+(phase 2) to 23,000 (phase 1) at 1 Hz, with a resonance near 5 Hz, although
+the circuit as a whole has a loop gain near 3,000. The post script therefore
+also records the OTA's input in both runs and takes the return ratio of the
+OTA's gain, with the cell's own coupling counted as feedback. Where nothing
+couples the output back to the input this equals double injection (a test
+holds them within 1e-4), and at the crossovers of bp1k the two margins differ
+by about 0.1 degrees. The open switches at the virtual grounds leak and lower
+the feedback factor below a few hertz, so the DC loop gain is the loop gain at
+1 Hz taken with the feedback factor of the unity-gain frequency.
+
+The virtual grounds and vcmfb have no DC path in the circuit. In the AC
+benches each virtual ground reaches its output through 1e15 H, and a bench
+servo with a gain of 10 drives vcmfb through 1e15 H from the output common
+mode. At 1 Hz the inductor is 6e15 ohm against 3.8e10 ohm for C2, and at tt
+every figure is the same to five digits with 1e12 H and with 1e18 H. In the
+settling bench, switches of 1 Mohm close these paths for the operating point
+and open at 0.5 us.
+
+The settling bench steps the output to −0.2 V differential at 1 us and to
++0.2 V at 31 us, and runs to 71 us. The settling time runs from 31 us to the
+last time the differential output is more than 0.1 % of step_v from its final
+value, the mean of the last quarter of the record. The script fails if the
+output moves by more than half of that band in the last quarter before either
+step's end, or if it steps by more than 10 % more or less than step_v.
+
+A post script exits with status 1 and prints no figure when its data or the
+predictions are missing or garbled, the corner or a key is missing, a loop
+never crosses unity or its phase cannot be unwrapped, or the output has not
+settled. The tests in benches/tests hold this, hold figures just past each
+limit of the rows to their values, take the lower of two unequal margins in
+both orders, and run the probe on a behavioural loop of known gain in ngspice,
+where DC gain, unity-gain frequency and margin agree with the closed form
+within 2 % and voltage injection alone does not.
+
+Two tests compare the benches with figures found another way, at tt on the
+committed netlists (benches/tests/test_second_method.py). The loop gain of the
+loopgain bench in phase 2, 3059, is the ota bench's gain of 69.94 dB times the
+feedback factor C2 / (C1 + C2 + C7 + C8) = 80/82 of the capacitor units, 3065,
+within 0.2 %, and the test holds 10 %. The settling bench with a step of 4 mV
+settles in 3.79 us, against ln(1000) time constants of the loopgain bench's
+unity-gain frequency of 263.0 kHz, 4.18 us, and the test holds 30 %.
+
+Predictions and measurements
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The predictions are build/bp1k/predictions.toml of ``kabquadsizer size
+designs/bp1k.toml``, and the measurements are the post scripts' figures of
+``signoff run signoff/biquad.toml`` on the extracted netlists
+(build/signoff/biquad/spec/BENCH/CORNER/post.log). Every one of the six rows
+is met at every corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 11 11 11 11 11 11
+
+   * - figure
+     - tt predicted
+     - tt measured
+     - ss predicted
+     - ss measured
+     - ff predicted
+     - ff measured
+   * - DC loop gain, phase 2
+     - 3028
+     - 3009
+     - 2748
+     - 2741
+     - 3168
+     - 3140
+   * - unity gain, phase 2, kHz
+     - 247.1
+     - 233.0
+     - 465.2
+     - 413.0
+     - 221.6
+     - 245.5
+   * - feedback factor, phase 2
+     - 0.9586
+     - 0.9539
+     - 0.9586
+     - 0.9568
+     - 0.9584
+     - 0.9507
+   * - phase margin, phase 1, degrees
+     - 85.4
+     - 85.6
+     - 71.2
+     - 78.1
+     - 64.2
+     - 61.8
+   * - phase margin, phase 2, degrees
+     - 89.2
+     - 89.2
+     - 69.7
+     - 75.1
+     - 67.5
+     - 64.9
+   * - CMFB loop unity gain, kHz
+     - 93.6
+     - 85.2
+     - 149.9
+     - 131.3
+     - 83.7
+     - 85.7
+   * - CMFB loop phase margin, degrees
+     - 127.4
+     - 127.1
+     - 127.6
+     - 129.1
+     - 117.6
+     - 116.6
+   * - 0.1 % settling of 0.4 V, us
+     - 8.38
+     - 7.13
+     - 17.27
+     - 19.42
+     - 9.16
+     - 8.13
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 12 12 36
+
+   * - row
+     - tt
+     - ss
+     - ff
+     - limit
+   * - loop_gain_model (dc_ratio)
+     - 0.994
+     - 0.997
+     - 0.991
+     - 0.8 to 1.2
+   * - loop_ugf_model (ugf_ratio)
+     - 0.943
+     - 0.888
+     - 1.108
+     - 0.8 to 1.2
+   * - loop_pm (pm_deg)
+     - 85.6
+     - 75.1
+     - 61.8
+     - at least 60
+   * - cm_pm (pm_deg)
+     - 127.1
+     - 129.1
+     - 116.6
+     - at least 45
+   * - cm_pm_model (pm_ratio)
+     - 0.998
+     - 1.012
+     - 0.992
+     - 0.8 to 1.2
+   * - settling_model (ratio)
+     - 0.851
+     - 1.124
+     - 0.888
+     - 0.8 to 1.2
+
+loop_pm holds with the least room, 1.8 degrees at ff in phase 1, where the
+model reads 2.4 degrees high. The lower margin is in phase 1 at tt and ff and
+in phase 2 at ss, so both phases are needed (finding 8 of the design review).
 Layout
 ------
 

@@ -144,19 +144,11 @@ fn phase_one_carries_c6_and_phase_two_the_dump() {
 
 #[test]
 fn a_small_step_settles_as_a_single_pole_loop() {
-    // far below the slewing range the 0.1 % settling time is ln(1000) loop time constants
-    let setup = common::setup();
+    // far below the slewing range the 0.1 % settling time is ln(1000) loop time constants; at ss the
+    // nulling zero's doublet holds it back, so ss is left out
     for name in ["tt", "ff"] {
-        let (predictions, figures) = at(name);
-        let found = settling::settling_time(
-            &setup.library,
-            &figures.point,
-            &setup.evaluation.sizes,
-            &predicted().networks[1],
-            0.9,
-            0.004,
-        )
-        .unwrap();
+        let (predictions, _) = at(name);
+        let found = predictions.small_step_settling_s;
         let hand = 1000f64.ln() / (2.0 * PI * predictions.loop_ugf_hz);
         let ratio = found / hand;
         assert!((0.8..1.25).contains(&ratio), "{name}: {found} s against {hand} s");
@@ -306,6 +298,7 @@ fn the_predictions_file_holds_every_key_at_every_corner() {
             "pm_deg",
             "cm_pm_deg",
             "settling_us",
+            "small_step_settling_us",
         ] {
             let value = corner[key].as_float().unwrap_or_else(|| panic!("{name}.{key}"));
             assert!(value.is_finite() && value > 0.0, "{name}.{key} = {value}");

@@ -14,6 +14,8 @@ use crate::ratios::{Complex, Design};
 /// specification, from one end to the other.
 pub const STEP_V: f64 = 0.4;
 pub const SETTLE_FRACTION: f64 = 1e-3;
+/// A step a hundred times smaller stays linear, as the steps of OA2 in the biquad do.
+pub const SMALL_STEP_V: f64 = STEP_V / 100.0;
 /// The DC loop gain is read here, far below the OTA's first pole.
 const DC_HZ: f64 = 1e-3;
 
@@ -274,6 +276,7 @@ pub struct CornerPredictions {
     pub cm_ugf_hz: f64,
     pub cm_phase_margin_deg: f64,
     pub settling_s: f64,
+    pub small_step_settling_s: f64,
 }
 
 impl CornerPredictions {
@@ -314,6 +317,7 @@ pub fn predict(
             )));
         }
         let settling_s = settling::settling_time(library, point, sizes, &networks[1], vcm, STEP_V)?;
+        let small_step_settling_s = settling::settling_time(library, point, sizes, &networks[1], vcm, SMALL_STEP_V)?;
         found.push(CornerPredictions {
             corner: point.corner.name.clone(),
             loop_gain: loop_gain(point, sizes, &networks[1], DC_HZ).abs(),
@@ -324,6 +328,7 @@ pub fn predict(
             cm_ugf_hz,
             cm_phase_margin_deg,
             settling_s,
+            small_step_settling_s,
         });
     }
     Ok(found)
@@ -339,6 +344,7 @@ pub fn predictions_toml(design: &str, parasitics: &Parasitics, predictions: &[Co
     let _ = writeln!(text, "design = \"{design}\"");
     let _ = writeln!(text, "step_v = {STEP_V}");
     let _ = writeln!(text, "settle_fraction = {SETTLE_FRACTION}");
+    let _ = writeln!(text, "small_step_v = {SMALL_STEP_V}");
     let quoted: Vec<String> = LEAVES_OUT.iter().map(|item| format!("  \"{item}\",")).collect();
     let _ = writeln!(text, "leaves_out = [\n{}\n]", quoted.join("\n"));
     let _ = writeln!(text);
@@ -373,6 +379,11 @@ pub fn predictions_toml(design: &str, parasitics: &Parasitics, predictions: &[Co
         let _ = writeln!(text, "cm_ugf_khz = {:.2}", corner.cm_ugf_hz / 1e3);
         let _ = writeln!(text, "cm_pm_deg = {:.2}", corner.cm_phase_margin_deg);
         let _ = writeln!(text, "settling_us = {:.3}", corner.settling_s * 1e6);
+        let _ = writeln!(
+            text,
+            "small_step_settling_us = {:.3}",
+            corner.small_step_settling_s * 1e6
+        );
     }
     text
 }
@@ -383,13 +394,13 @@ pub fn table(predictions: &[CornerPredictions]) -> String {
     let _ = writeln!(text, "predictions of OA2 with the wiring of the drawn ota and cmfb");
     let _ = writeln!(
         text,
-        "{:<6} {:>10} {:>9} {:>8} {:>8} {:>9} {:>9} {:>11}",
-        "corner", "loop dB", "UGF kHz", "pm1 deg", "pm2 deg", "CM kHz", "CM deg", "settle us"
+        "{:<6} {:>10} {:>9} {:>8} {:>8} {:>9} {:>9} {:>11} {:>11}",
+        "corner", "loop dB", "UGF kHz", "pm1 deg", "pm2 deg", "CM kHz", "CM deg", "settle us", "small us"
     );
     for corner in predictions {
         let _ = writeln!(
             text,
-            "{:<6} {:>10.2} {:>9.1} {:>8.1} {:>8.1} {:>9.1} {:>9.1} {:>11.2}",
+            "{:<6} {:>10.2} {:>9.1} {:>8.1} {:>8.1} {:>9.1} {:>9.1} {:>11.2} {:>11.2}",
             corner.corner,
             20.0 * corner.loop_gain.log10(),
             corner.loop_ugf_hz / 1e3,
@@ -397,14 +408,16 @@ pub fn table(predictions: &[CornerPredictions]) -> String {
             corner.phase_margin_deg[1],
             corner.cm_ugf_hz / 1e3,
             corner.cm_phase_margin_deg,
-            corner.settling_s * 1e6
+            corner.settling_s * 1e6,
+            corner.small_step_settling_s * 1e6
         );
     }
     let _ = writeln!(
         text,
-        "loop gain and UGF in phase 2; settling to {} % of a {} V differential step in phase 2",
+        "loop gain and UGF in phase 2; settling to {} % of a {} V and of a {} V differential step in phase 2",
         SETTLE_FRACTION * 100.0,
-        STEP_V
+        STEP_V,
+        SMALL_STEP_V
     );
     text
 }

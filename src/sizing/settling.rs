@@ -2,17 +2,21 @@ use super::predictions::{Network, PredictionError, SETTLE_FRACTION};
 use super::{tables, Device, OperatingPoint, Sizes};
 use crate::gmid::{Library, LutError, Table, VDS, VGS, VSB};
 
-/// Backward-Euler steps of the large-signal model. The step is under a hundredth of the loop's
-/// time constant at every corner, and the pre-settling steps are long because only the end counts.
-pub const STEP_S: f64 = 2.5e-9;
+/// Backward-Euler steps of the large-signal model. The recorded step is under a sixtieth of the
+/// loop's time constant at every corner of bp1k. Before the full step only the end state counts, so
+/// those steps are long. The hold and the record are as long as the settling bench's, which ss needs.
+pub const STEP_S: f64 = 5e-9;
 const PRESETTLE_STEP_S: f64 = 50e-9;
 const PRESETTLE_S: f64 = 20e-6;
-const HOLD_S: f64 = 15e-6;
-const RECORD_S: f64 = 20e-6;
+const HOLD_S: f64 = 30e-6;
+const RECORD_S: f64 = 40e-6;
 const NEWTON_ITERATIONS: usize = 60;
 const NEWTON_TOLERANCE_V: f64 = 1e-9;
 const NEWTON_LIMIT_V: f64 = 0.1;
 const PERTURBATION_V: f64 = 1e-6;
+/// Drain voltage at which the nulling nfets count as saturated, and the step that scales the stack.
+const STACK_DRAIN_V: f64 = 1.0;
+const STACK_PROBE_V: f64 = 1e-3;
 
 // nodes of the large-signal model: both gates, the tail, both first-stage outputs, both nulling
 // nodes, both outputs and vcmfb
@@ -47,12 +51,17 @@ struct Model<'a> {
     sizes: &'a Sizes,
     vdd: f64,
     vbn: f64,
-    nulling: f64,
+    stack_scale: f64,
     capacitance: [[f64; NODES]; NODES],
 }
 
 impl<'a> Model<'a> {
-    fn new(library: &'a Library, point: &OperatingPoint, sizes: &'a Sizes, network: &Network) -> Model<'a> {
+    fn new(
+        library: &'a Library,
+        point: &OperatingPoint,
+        sizes: &'a Sizes,
+        network: &Network,
+    ) -> Result<Model<'a>, LutError> {
         let (nfet, pfet) = tables(library, &point.corner);
         let s = super::predictions::stages(point, sizes, network);
         let (input, cross, sink) = (&point.input, &point.cross, &point.sink);
@@ -81,15 +90,37 @@ impl<'a> Model<'a> {
         }
         c[TAIL][TAIL] += point.tail.cdd;
         c[CONTROL][CONTROL] += 2.0 * (network.control + sink.cgg - sink.cgd);
-        Model {
+        let mut model = Model {
             nfet,
             pfet,
             sizes,
             vdd: point.corner.vdd,
             vbn: point.tail.vgs,
-            nulling: s.nulling,
+            stack_scale: 1.0,
             capacitance: c,
-        }
+        };
+        let quiet = point.first_stage;
+        let unscaled = model.stack_current(quiet + STACK_PROBE_V, quiet)? / STACK_PROBE_V;
+        model.stack_scale = s.nulling / unscaled;
+        Ok(model)
+    }
+
+    /// Current through the nulling stack from one end to the other. Its nfets share one gate, at
+    /// vdda, so the stack acts as one device of the summed length, whose current is the difference of
+    /// the saturation currents that either end would draw as a source. This keeps the stack's current
+    /// limit when the slewing Miller current drives its upper end towards vdda. The result is scaled to
+    /// the small-signal conductance of the operating point.
+    fn stack_current(&self, from: f64, to: f64) -> Result<f64, LutError> {
+        let saturated = |end: f64| -> Result<f64, LutError> {
+            let point = self.nfet.at(
+                self.sizes.nulling.length_nm,
+                (self.vdd - end).clamp(VGS.first(), VGS.last()),
+                STACK_DRAIN_V,
+                end.clamp(VSB.first(), VSB.last()),
+            )?;
+            Ok(point.id_w * self.sizes.nulling.width_um())
+        };
+        Ok(self.stack_scale * (saturated(to)? - saturated(from)?))
     }
 
     /// Device currents into every node.
@@ -107,7 +138,7 @@ impl<'a> Model<'a> {
             into[FIRST[half]] += drain_current(pfet, &sizes.cross, vdd - other, vdd - x, 0.0)?;
             into[OUTPUT[half]] += drain_current(pfet, &sizes.output, vdd - x, vdd - out, 0.0)?;
             into[OUTPUT[half]] -= drain_current(nfet, &sizes.sink, v[CONTROL], out, 0.0)?;
-            let through = self.nulling * (v[NULLING[half]] - x);
+            let through = self.stack_current(v[NULLING[half]], x)?;
             into[FIRST[half]] += through;
             into[NULLING[half]] -= through;
         }
@@ -240,7 +271,7 @@ pub fn step_response(
             "the phase-2 network dumps no charge into OA2's virtual ground".into(),
         ));
     }
-    let model = Model::new(library, point, sizes, network);
+    let model = Model::new(library, point, sizes, network)?;
     let mut start = [0.0; NODES];
     for half in 0..2 {
         start[GATE[half]] = vcm;
