@@ -583,6 +583,9 @@ capacitor near 92 kHz, well below the crossover, and the pole that pairs with
 it settles slowly. OA2 therefore misses the plan's 0.1 % within 3.5 us at
 every corner (3.9, 13.7 and 5.1 us at tt, ss and ff from ``kabquadsizer size
 designs/bp1k.toml``), and ``signoff/pending`` lists it as sizer:oa2-settling.
+The extracted settling bench at ss, run in ngspice from signoff's run folder
+with the step cut to 4 mV, leaves 3.8 % of the step after 4.8 us and reaches
+0.1 % after about 24 us.
 
 What the model leaves out is listed in the file's ``leaves_out``: poles above
 the nulling zero other than those of the first stage, the output and the
