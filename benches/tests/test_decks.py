@@ -4,18 +4,7 @@ import unittest
 from pathlib import Path
 
 from benches import decks
-
-RATIOS = """\
-[units]
-c1 = 0
-c2 = 80
-c3 = 35
-c4 = 35
-c5 = 0
-c6 = 11
-c7 = 1
-c8 = 1
-"""
+from model.tests.ratios_text import BANDPASS as RATIOS
 
 
 class Decks(unittest.TestCase):
