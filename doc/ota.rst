@@ -525,8 +525,9 @@ against the substrate (src/layout/parasitics.rs).
      - 4.4
      - 3.4
 
-The Magic figures are the extracted mimunit, ota and cmfb of ``signoff extract
-signoff/biquad.toml``, summed over each net's capacitors to the named nets.
+The estimates are the ``[parasitics_ff]`` table of build/bp1k/predictions.toml
+from ``kabquadsizer size designs/bp1k.toml``. The Magic figures are the
+extracted mimunit, ota and cmfb of ``signoff extract signoff/biquad.toml``, summed over each net's capacitors to the named nets.
 The test ``wiring_estimates_agree_with_magic_extraction`` in
 tests/predictions.rs runs that extraction and holds the unit's figures within
 5 %, the ota's within 30 % and the cmfb's within 50 %.
@@ -564,8 +565,8 @@ whole length, whose current is the difference of the saturation currents that
 either end would draw as its source, scaled to the small-signal resistance of
 the operating point. In a full-scale step the Miller current drives the upper
 end of the stack to within a few tens of millivolts of VDD, where the stack
-limits the current, and a linear resistor there gave 9.45 us at tt against the
-bench's 7.13 us. The step is made as the settling bench makes it, by the
+limits the current. An earlier version of this model with a linear resistor
+there gave 9.45 us at tt against the bench's 7.13 us. The step is made as the settling bench makes it, by the
 charge of a voltage step on the bottom plates of C7 and C8. The output is taken
 to −0.2 V differential and held for 30 us, then stepped by 0.4 V, and the
 settling time runs to the last time the output lies 0.4 mV or more from its
@@ -574,7 +575,8 @@ value 40 us later.
 A full-scale step slews, because its charge first takes the virtual ground
 several hundred millivolts away while the output moves the other way through
 C2. A step of 0.4 V in one phase does not occur in the biquad, where OA2 moves
-by at most about 13 mV per period at full scale and 1 kHz, so the file also
+by at most about 13 mV per period at full scale and 1 kHz (2π · 1 kHz ·
+0.2 V / 100 kHz, by hand), so the file also
 gives the settling of a step of 4 mV (small_step_settling_us), which stays
 linear. At tt and ff the small step settles in ln(1000) loop time constants
 within 20 % (test ``a_small_step_settles_as_a_single_pole_loop``). At ss it
@@ -637,22 +639,25 @@ probe is differential, half of each source in antiphase on each output.
 The extracted OTA couples each output to its own non-inverting input by 1.3 to
 1.7 fF. Against about 4.5 pF on the virtual ground this closes a positive loop
 of about unity gain inside the cell at low frequency, which no probe at its
-pins can break. Middlebrook's double injection at the outputs then reads 7,600
-(phase 2) to 23,000 (phase 1) at 1 Hz, with a resonance near 5 Hz, although
+pins can break. Middlebrook's double injection at the outputs, applied to the
+data of the loopgain bench at tt of ``signoff sim signoff/biquad.toml loopgain
+--corner tt``, reads 7,600 (phase 2) to 23,000 (phase 1) at 1 Hz, with a
+resonance near 5 Hz, although
 the circuit as a whole has a loop gain near 3,000. The post script therefore
 also records the OTA's input in both runs and takes the return ratio of the
 OTA's gain, with the cell's own coupling counted as feedback. Where nothing
 couples the output back to the input this equals double injection (a test
-holds them within 1e-4), and at the crossovers of bp1k the two margins differ
-by about 0.1 degrees. The open switches at the virtual grounds leak and lower
+holds them within 1e-4), and at the crossovers of bp1k in the same run the two
+margins differ by about 0.1 degrees. The open switches at the virtual grounds leak and lower
 the feedback factor below a few hertz, so the DC loop gain is the loop gain at
 1 Hz taken with the feedback factor of the unity-gain frequency.
 
 The virtual grounds and vcmfb have no DC path in the circuit. In the AC
 benches each virtual ground reaches its output through 1e15 H, and a bench
 servo with a gain of 10 drives vcmfb through 1e15 H from the output common
-mode. At 1 Hz the inductor is 6e15 ohm against 3.8e10 ohm for C2, and at tt
-every figure is the same to five digits with 1e12 H and with 1e18 H. In the
+mode. At 1 Hz the inductor is 6e15 ohm against 3.8e10 ohm for C2. With the
+deck's inductors set to 1e12 H and to 1e18 H, ``signoff sim signoff/biquad.toml
+loopgain --corner tt`` printed every figure the same to five digits. In the
 settling bench, switches of 1 Mohm close these paths for the operating point
 and open at 0.5 us.
 
