@@ -35,16 +35,22 @@ def positive(value):
     return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value) and value > 0
 
 
-def predictions(path, keys, top_keys=()):
-    """The corner's figures of a predictions file, and those of its top level, all finite and positive."""
-    corner = environment("SIGNOFF_CORNER")
+def load(path):
     try:
         with open(path, "rb") as stream:
-            data = tomllib.load(stream)
+            return tomllib.load(stream)
     except OSError as error:
         raise Failure(f"{path} cannot be read ({error.strerror})")
     except tomllib.TOMLDecodeError as error:
         raise Failure(f"{path} is not TOML ({error})")
+    except UnicodeDecodeError:
+        raise Failure(f"{path} is not text")
+
+
+def predictions(path, keys, top_keys=()):
+    """The corner's figures of a predictions file, and those of its top level, all finite and positive."""
+    corner = environment("SIGNOFF_CORNER")
+    data = load(path)
     table = data.get("corner", {}).get(corner) if isinstance(data.get("corner"), dict) else None
     if not isinstance(table, dict):
         raise Failure(f"{path} has no [corner.{corner}]")
@@ -190,10 +196,10 @@ def report(figures):
         print(f"{name} = {value:.6g}")
 
 
-def main(program, measure):
-    """Run measure(predictions path), which returns [(name, value)], and print its figures or the failure."""
+def main(program, measure, argument="PREDICTIONS"):
+    """Run measure(path), which returns [(name, value)], and print its figures or the failure."""
     if len(sys.argv) != 2:
-        print(f"usage: {program} PREDICTIONS", file=sys.stderr)
+        print(f"usage: {program} {argument}", file=sys.stderr)
         return 2
     try:
         report(measure(sys.argv[1]))

@@ -3,6 +3,8 @@ use std::process::ExitCode;
 
 use clap::{Parser, Subcommand};
 
+use kabquadsizer::cells::{biquad, caparray, clkgen};
+use kabquadsizer::circuit::Description;
 use kabquadsizer::layout::microns;
 use kabquadsizer::ratios::{self, SearchError};
 use kabquadsizer::sizing::cmfb::CmfbSizes;
@@ -150,6 +152,10 @@ fn main() -> ExitCode {
                         }
                     }
                 }
+                match draw_block(&sized, &switches, &drawn, &lut) {
+                    Ok(block) => drawn.extend(block),
+                    Err(code) => return code,
+                }
                 reports.push(sized.predictions_view());
             }
             let mut rendered = match views::render(&drawn) {
@@ -292,6 +298,57 @@ fn size_switches(
     })
 }
 
+/// The arrays, the clock generator sized for the switches' gates at every corner, and the block
+/// that holds them with the cells already drawn.
+fn draw_block(
+    sized: &Sized,
+    switches: &SwitchSizing,
+    drawn: &[cells::CellView],
+    lut: &Path,
+) -> Result<Vec<cells::CellView>, ExitCode> {
+    let failed = |error: &dyn std::fmt::Display| {
+        eprintln!("error: {}: {error}", sized.spec.design);
+        ExitCode::from(1)
+    };
+    let placements = [caparray::OA1_CAPACITORS, caparray::OA2_CAPACITORS]
+        .map(|indexes| caparray::place(&caparray::members(&sized.design, &indexes)));
+    let [Ok(oa1), Ok(oa2)] = placements else {
+        let error = placements
+            .into_iter()
+            .find_map(Result::err)
+            .expect("one placement failed");
+        return Err(failed(&error));
+    };
+    let placements = [oa1, oa2];
+    let arrays = biquad::ARRAYS
+        .iter()
+        .zip(&placements)
+        .map(|(name, placement)| caparray::caparray(name, placement))
+        .collect::<Result<Vec<_>, _>>()
+        .map_err(|error| failed(&error))?;
+
+    // the switches and both cmfbs load the phase lines
+    let draft = biquad::biquad(&sized.design, switches, &placements, Vec::new()).map_err(|error| failed(&error))?;
+    let inner: Vec<&Description> = drawn.iter().map(|view| &view.description).collect();
+    let gates = biquad::tgate_gates(&draft.description, &inner);
+    let heaviest = clkgen::PHASES
+        .iter()
+        .map(|phase| gates.get(*phase).copied().unwrap_or(0))
+        .max()
+        .unwrap_or(0);
+    let tables = ron::load_all(lut, &sized.corners).map_err(|error| failed(&error))?;
+    let sizes = clkgen::size(&sized.library, &tables, heaviest).map_err(|error| failed(&error))?;
+    let clkgen = clkgen::clkgen(&sizes).map_err(|error| failed(&error))?;
+
+    let mut carries = vec![clkgen.description.clone()];
+    carries.extend(arrays.iter().map(|view| view.description.clone()));
+    let block = biquad::biquad(&sized.design, switches, &placements, carries).map_err(|error| failed(&error))?;
+    let mut views = vec![clkgen];
+    views.extend(arrays);
+    views.push(block);
+    Ok(views)
+}
+
 /// A specification's capacitor design, the OTA sized for its loads, and the predictions of its loops.
 struct Sized {
     spec: spec::Specification,
@@ -302,6 +359,7 @@ struct Sized {
     evaluation: sizing::Evaluation,
     parasitics: Parasitics,
     predictions: Vec<predictions::CornerPredictions>,
+    library: gmid::Library,
 }
 
 impl Sized {
@@ -364,6 +422,7 @@ fn size_design(path: &Path, lut: &Path, limits: &Path, params: &cells::CellParam
         evaluation,
         parasitics,
         predictions,
+        library,
     })
 }
 

@@ -12,7 +12,9 @@ pub struct View {
 }
 
 fn generator(cell: &str) -> String {
-    format!("{cell}: written by kabquadsizer build from src/cells/{cell}.rs, do not edit")
+    // both integrators' arrays come from one generator
+    let source = if cell.starts_with("caparray") { "caparray" } else { cell };
+    format!("{cell}: written by kabquadsizer build from src/cells/{source}.rs, do not edit")
 }
 
 /// Renders every view in memory, so that nothing is written unless all of them succeed.
@@ -20,9 +22,14 @@ pub fn render(cells: &[CellView]) -> Result<Vec<View>, String> {
     let mut views = Vec::new();
     for cell in cells {
         let name = &cell.description.name;
+        let mut spice = cell.description.spice(&generator(name));
+        for carried in &cell.carries {
+            spice.push('\n');
+            spice.push_str(&carried.spice(&generator(&carried.name)));
+        }
         views.push(View {
             path: PathBuf::from("spice").join(format!("{name}.spice")),
-            bytes: cell.description.spice(&generator(name)).into_bytes(),
+            bytes: spice.into_bytes(),
         });
         let Some(layout) = &cell.layout else {
             continue;

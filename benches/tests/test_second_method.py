@@ -15,7 +15,7 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "benches"))
 import post  # noqa: E402
 import settling  # noqa: E402
-CELLS = ("ota", "cmfb", "bias", "mimunit", "tgate")
+CELLS = ("ota", "cmfb", "bias", "mimunit", "tgate", "biquad")
 TT = ("tt", 1.8, 27)
 
 
@@ -30,7 +30,7 @@ def run_bench(name, folder, edit=lambda text: text):
     process, vdd, temp = TT
     text = edit((ROOT / "benches" / f"{name}.sp").read_text()).replace("{vdd}", str(vdd))
     title, body = text.split("\n", 1)
-    setup = [f".lib {library} {process}", f".temp {temp}"]
+    setup = [f".lib {library} {process}", f".temp {temp}", f".param vdd={vdd}"]
     setup += [f".include {ROOT / 'spice' / f'{cell}.spice'}" for cell in CELLS]
     body = body.replace(".control\n", ".control\nset num_threads=1\n")
     Path(folder, "run.sp").write_text("\n".join([title, *setup, body]))
@@ -41,6 +41,13 @@ def run_bench(name, folder, edit=lambda text: text):
     if done.returncode != 0 or re.search(r"^\s*error", log, re.IGNORECASE | re.MULTILINE):
         raise AssertionError(f"benches/{name}.sp failed at tt:\n{log[-3000:]}")
     return log
+
+
+def figure(log, name):
+    found = re.search(rf"^{name}\s*=\s*(\S+)", log, re.MULTILINE)
+    if found is None:
+        raise AssertionError(f"the log has no {name}:\n{log[-2000:]}")
+    return float(found.group(1))
 
 
 def units():
@@ -96,6 +103,17 @@ class SecondMethodAtTypical(unittest.TestCase):
         found = settling.settling_time(time, vout, starts[1], final, band)
         single_pole = math.log(1000) / (2 * math.pi * self.unity_hz)
         self.assertAlmostEqual(found / single_pole, 1, delta=0.3)
+
+
+class BlockSupplyAtTypical(unittest.TestCase):
+    """The supply bench on the biquad against the sum of its cells' currents from the sizing, at tt."""
+
+    def test_the_block_draws_what_its_otas_and_bias_are_sized_for(self):
+        with tempfile.TemporaryDirectory() as folder:
+            log = run_bench("supply", folder)
+        with open(ROOT / "build/bp1k/ota.toml", "rb") as stream:
+            sized = tomllib.load(stream)["corner"]["tt"]["analog_supply_ua"]
+        self.assertAlmostEqual(figure(log, "idd_ua") / sized, 1, delta=0.1)
 
 
 if __name__ == "__main__":

@@ -67,6 +67,7 @@ pub fn bias(sizes: &BiasSizes) -> Result<CellView, LayoutError> {
     Ok(CellView {
         description,
         layout: Some(layout),
+        carries: Vec::new(),
     })
 }
 

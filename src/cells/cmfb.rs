@@ -84,6 +84,7 @@ pub fn cmfb(sizes: &CmfbSizes, params: &CellParams) -> Result<CellView, LayoutEr
     Ok(CellView {
         description,
         layout: Some(layout),
+        carries: Vec::new(),
     })
 }
 

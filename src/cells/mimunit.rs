@@ -59,5 +59,6 @@ pub fn mimunit(params: &MimunitParams) -> Result<CellView, LayoutError> {
     Ok(CellView {
         description,
         layout: Some(cell),
+        carries: Vec::new(),
     })
 }

@@ -1,4 +1,7 @@
 pub mod bias;
+pub mod biquad;
+pub mod caparray;
+pub mod clkgen;
 pub mod cmfb;
 pub mod mimunit;
 pub mod ota;
@@ -54,6 +57,9 @@ pub(crate) fn add_met3_pins(
 pub struct CellView {
     pub description: Description,
     pub layout: Option<Cell>,
+    /// subcircuits written into this cell's netlist after its own, for cells that the sign-off
+    /// library does not list yet
+    pub carries: Vec<Description>,
 }
 
 /// Sizes of every cell that `build` draws. The defaults are the signed-off views.

@@ -111,6 +111,7 @@ fn description(sizes: &Sizes) -> Result<CellView, LayoutError> {
             elements,
         },
         layout: None,
+        carries: Vec::new(),
     })
 }
 

@@ -131,5 +131,6 @@ pub fn tgate(params: &TgateParams) -> Result<CellView, LayoutError> {
     Ok(CellView {
         description,
         layout: Some(cell),
+        carries: Vec::new(),
     })
 }

@@ -2,7 +2,7 @@
 
 kabquadsizer sizes a fully differential, stray-insensitive switched-capacitor biquad on SKY130. It takes a biquad specification (f0, Q, centre gain and clock) and is to return the capacitor ratios in whole MIM units, an OTA with its switched-capacitor CMFB, and the SPICE netlist, GDS and LEF of every cell, all drawn from one typed description of each cell. The devices are nfet_01v8, pfet_01v8 and cap_mim_m3_1 from the sky130A PDK.
 
-The tool is built in parts. At present it sizes the capacitor ratios of a specification in whole units, builds gm/ID tables of both devices and on-resistance tables of the unit transmission gate from its own ngspice sweeps, sizes the switches of the switched capacitors by their settling in a phase, sizes the OTA, its switched-capacitor CMFB and the bias cell from them, predicts the analog supply current, and draws the transmission gate, the MIM unit capacitor, the OTA, the CMFB and the bias cell. All five cells pass DRC, LVS, extraction and the LEF check. The tool predicts OA2's loop gain, unity-gain frequency, phase margins, CMFB loop margin and settling time from its tables and the drawn wiring, and the loopgain, cmloop and settling benches hold the extracted OTA to those predictions at every corner. The OTA's DC gain is held to the ota_gain row on its extracted netlist at every corner, and the bias bench holds the output common mode and the bias current of the extracted bias cell, OTAs and CMFBs together. Every part that is not built yet, and every specification row that no bench measures yet, is listed in `signoff/pending` with its reason.
+The tool is built in parts. At present it sizes the capacitor ratios of a specification in whole units, builds gm/ID tables of both devices and on-resistance tables of the unit transmission gate from its own ngspice sweeps, sizes the switches of the switched capacitors by their settling in a phase, sizes the OTA, its switched-capacitor CMFB and the bias cell from them, predicts the analog supply current, and draws the transmission gate, the MIM unit capacitor, the OTA, the CMFB and the bias cell. All five cells pass DRC, LVS, extraction and the LEF check. It also writes the netlist of the whole biquad, with its clock generator, its two capacitor arrays and the switch network, and the response and supply benches measure f0, Q, the gain at f0 and the supply current of that schematic at every corner. The tool predicts OA2's loop gain, unity-gain frequency, phase margins, CMFB loop margin and settling time from its tables and the drawn wiring, and the loopgain, cmloop and settling benches hold the extracted OTA to those predictions at every corner. The OTA's DC gain is held to the ota_gain row on its extracted netlist at every corner, and the bias bench holds the output common mode and the bias current of the extracted bias cell, OTAs and CMFBs together. Every part that is not built yet, and every specification row that no bench measures yet, is listed in `signoff/pending` with its reason.
 
 ## Use
 
@@ -31,7 +31,7 @@ It sizes the OTA for the loads of the specification's design, from the gm/ID tab
 kabquadsizer build [--out DIR] [--set KEY=VALUE]... [--spec SPEC [--lut DIR] [--limits FILE]]
 ```
 
-It writes `spice/`, `gds/` and `lef/` under DIR (build by default) for tgate, mimunit and cmfb. With `--spec` it also sizes the OTA as `size` does, for the loads of the cmfb that it draws, writes the netlist, GDS and LEF of the ota and the bias cell, and writes `<design>/predictions.toml` as `size` does. It also sizes the switches as `ratios` does, and fails with exit status 1 when the drawn tgate is narrower than the switches of Cr need. doc/ota.rst describes the OTA's layout. Every view is rendered in memory first, so a refused parameter or shape leaves nothing behind. A bad parameter gets one error line and exit status 2, and the sizing fails as `size` does.
+It writes `spice/`, `gds/` and `lef/` under DIR (build by default) for tgate, mimunit and cmfb. With `--spec` it also sizes the OTA as `size` does, for the loads of the cmfb that it draws, writes the netlist, GDS and LEF of the ota and the bias cell, and writes `<design>/predictions.toml` as `size` does. It also sizes the switches as `ratios` does, and fails with exit status 1 when the drawn tgate is narrower than the switches of Cr need. Then it places both capacitor arrays, sizes the clock generator's drivers for the heaviest phase line, and writes the netlists of clkgen, caparray1, caparray2 and biquad; these four have no layout yet, and spice/biquad.spice carries the other three after its own subcircuit. doc/biquad.rst describes the block. doc/ota.rst describes the OTA's layout. Every view is rendered in memory first, so a refused parameter or shape leaves nothing behind. A bad parameter gets one error line and exit status 2, and the sizing fails as `size` does.
 
 | key | meaning | default |
 |---|---|---|
@@ -81,7 +81,7 @@ It sweeps nfet_01v8 and pfet_01v8 in ngspice at every `[[corner]]` of the limits
 |---|---|
 | `make lut` | the gm/ID and tgate tables in `build/lut`, which the Rust tests, `ratios` and `make cases` read |
 | `make sizing` | the OTA of bp1k sized from those tables into `build/bp1k/ota.toml` |
-| `make test` | the Rust unit and command-line tests, and the Python tests of `model/`, `checks/` and `benches/`; among them, tests/guard_ring.rs compares the guard ring that the check reports with the one the generator drew, tests/sizing.rs runs the ota bench and variants of it in ngspice and compares the DC gain, the gain at the swing ends, the supply current and the loop of OA2 with the sizing, and tests/cmfb_bias.rs runs the bias bench at tt on the committed netlists and compares every branch current and the supply current with the prediction, measures the shortfall of the replica's stack at every corner, and holds the committed cmfb and bias netlists to kit devices and the project's own cells, tests/tgate_ron.rs charges 1 pF through the committed tgate at tt and compares its time constant with the table's Ron at 0.9 V, tests/predictions.rs holds the predictions to hand calculations and the wiring estimates to Magic's extraction, and benches/tests/test_second_method.py compares the loopgain and settling benches at tt with the ota bench's gain times the capacitive feedback factor and with a single-pole estimate |
+| `make test` | the Rust unit and command-line tests, and the Python tests of `model/`, `checks/` and `benches/`; among them, tests/guard_ring.rs compares the guard ring that the check reports with the one the generator drew, tests/sizing.rs runs the ota bench and variants of it in ngspice and compares the DC gain, the gain at the swing ends, the supply current and the loop of OA2 with the sizing, and tests/cmfb_bias.rs runs the bias bench at tt on the committed netlists and compares every branch current and the supply current with the prediction, measures the shortfall of the replica's stack at every corner, and holds the committed cmfb and bias netlists to kit devices and the project's own cells, tests/tgate_ron.rs charges 1 pF through the committed tgate at tt and compares its time constant with the table's Ron at 0.9 V, tests/predictions.rs holds the predictions to hand calculations and the wiring estimates to Magic's extraction, tests/biquad.rs holds spice/biquad.spice to kit devices and the project's own cells, the unit count of every capacitor to the design and every switch to its phase, benches/tests/test_response.py holds the fit to records made from known difference equations, and benches/tests/test_second_method.py compares the loopgain and settling benches at tt with the ota bench's gain times the capacitive feedback factor and with a single-pole estimate, and the supply bench at tt with the sizing's supply current |
 | `make acceptance` | the z-domain model in `model/`, written apart from the Rust code, agrees with `build/bp1k/ratios.toml` and with its specification on f0 and Q within 1 % and on the gain within 0.1 dB |
 | `make cases` | the same for every specification in `tests/cases/`; a case listed in `signoff/pending` as `sizer:zdomain-case:NAME` is a known miss |
 | `make guard-ring` | the KLayout script `checks/guard_ring.py` finds the input pair of `build/gds/ota.gds` from the nets labelled inp and inn, and requires one closed p+ tap ring on vssa around it; its own tests in `checks/tests/` run in `make test` |
@@ -99,6 +99,10 @@ The project is signed off by `signoff`, a tool that this machine provides and th
 ## Loop and settling benches
 
 Three benches measure OA2 in its own circuit against the predictions: loopgain (the differential loop in phase 1 and phase 2, broken by a probe at both outputs), cmloop (the common-mode loop with the CMFB sensing, broken at vcmfb) and settling (a full-scale step in phase 2). `benches/decks.py` writes their decks from `build/bp1k/ratios.toml` and `build/bp1k/predictions.toml`, `make decks` puts them in `build/benches/`, and signoff holds the committed copies in `benches/` equal to them. A post script in `benches/` reads each run's data and prints the figures and their ratios to the predictions of the corner. doc/ota.rst describes the probes and gives the predictions and the measurements side by side.
+
+## Block benches
+
+The response bench drives the biquad schematic with a short burst at its input, from the settled state, samples the differential output once per clock period at the end of phase 2, and `benches/response.py` fits the second-order difference equation to the samples and prints f0_hz, q and gain_db (at the specification's f0). The supply bench prints idd_ua, the mean of the vdda current and IBIAS over ten whole clock periods with the input at vcm, and iddd_ua, the mean vddd current. Until the block has a layout, signoff runs both on the schematic and judges each row's `/schematic` item. `benches/coherent.py` drives the same netlist at tt with held sines at f0 and f0 (1 ± 1/(2Q)) and sets the gains beside the fit; it runs outside `make check`. doc/biquad.rst gives the figures and the runs that made them.
 
 ## Tools
 
