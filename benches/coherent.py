@@ -1,10 +1,11 @@
-"""The response bench's fit against coherent sines through the same netlist at tt.
+"""The response bench's fit against held sines through the same netlist at tt.
 
 usage: benches/coherent.py RATIOS RESPONSE_DAT OUT
 
 RESPONSE_DAT is the record of a tt run of the response bench. The script drives the biquad with a
 held sine at f0 and at f0 (1 +- 1/(2 Q)) of the specification, takes the gain of each from the
-DFT of the last 200 held samples, and sets it beside the fitted difference equation.
+least-squares phasors of the last 200 held samples, and sets it beside the fitted difference
+equation.
 """
 import cmath
 import math
@@ -44,16 +45,22 @@ def deck(frequency, clock_hz, library):
     return "\n".join([title, *setup, body])
 
 
-def dft_gain(time, vout, vin, frequency):
-    """vout over vin at `frequency` over the last WINDOW samples, which hold whole cycles."""
+def phasor_gain(time, vout, vin, frequency):
+    """vout over vin at `frequency`, each the least-squares phasor of the last WINDOW samples.
+
+    A sine at a known frequency fits exactly without whole cycles in the window, which 900 and
+    1100 Hz do not have in 200 samples.
+    """
     if len(time) < WINDOW:
         raise post.Failure(f"the record has {len(time)} samples, fewer than {WINDOW}")
-    index = np.arange(WINDOW)
-    cycles = frequency * WINDOW * (time[1] - time[0])
-    if abs(cycles - round(cycles)) > 1e-6:
-        raise post.Failure(f"{frequency} Hz is not coherent in {WINDOW} samples ({cycles} cycles)")
-    kernel = np.exp(-2j * math.pi * round(cycles) * index / WINDOW)
-    return complex(np.sum(vout[-WINDOW:] * kernel) / np.sum(vin[-WINDOW:] * kernel))
+    phase = 2 * math.pi * frequency * time[-WINDOW:]
+    rows = np.column_stack((np.cos(phase), np.sin(phase), np.ones(WINDOW)))
+
+    def phasor(values):
+        (cosine, sine, _), *_ = np.linalg.lstsq(rows, values[-WINDOW:])
+        return complex(cosine, -sine)
+
+    return phasor(vout) / phasor(vin)
 
 
 def band_pass(frequencies, magnitudes):
@@ -108,7 +115,7 @@ def main():
         print("frequency_hz  sine_gain_db  sine_phase_deg  fit_gain_db  fit_phase_deg")
         magnitudes = []
         for frequency, (time, vout, vin) in zip(frequencies, runs):
-            measured = dft_gain(time, vout, vin, frequency)
+            measured = phasor_gain(time, vout, vin, frequency)
             fitted = response.transfer((c1, c2, b0, b1, b2), cmath.exp(2j * math.pi * frequency / clock_hz))
             magnitudes.append(abs(measured))
             print(f"{frequency:12.2f}  {20 * math.log10(abs(measured)):12.4f}  "

@@ -21,8 +21,8 @@ xdut inp inn outp outn vcm ibias clk vdda vssa vddd biquad
 * the settled state: both integrators at vcm and the cmfb control nodes near their operating point
 .ic v(outp)=0.9 v(outn)=0.9 v(xdut.v1p)=0.9 v(xdut.v1n)=0.9 v(xdut.vcmfb1)=0.64 v(xdut.vcmfb2)=0.64
 
-* trapezoidal steps of 100 ns ring on the otas' fast poles and take Q from 5.0 to 4.4 at ff, while gear
-* steps of 250 ns agree with trapezoidal steps of 25 ns within 0.1 %
+* trapezoidal steps of 100 ns give Q = 4.42 at ff where 25 ns give 4.96, and gear steps of 250 ns
+* agree with the latter within 0.1 %
 .options klu method=gear
 
 .control

@@ -152,9 +152,14 @@ The clkgen is a NAND latch of two sides. The side of phase 1 gates clk with
 p2db, the complement of the delayed phase 2, and the side of phase 2 gates the
 inverted clock with p1db. A phase can therefore rise only after the other
 delayed phase has fallen. Behind each NAND, a slow inverter (nfet and pfet
-0.42/6 um) gives the early phase through two drivers (p1b, then p1), and a
+0.42/4 um) gives the early phase through two drivers (p1b, then p1), and a
 second slow inverter gives the delayed phase through two more (p1d, then p1db).
-The delayed edge trails the early one by about one slow stage. Every other
+The delayed edge trails the early one by about one slow stage. The slow
+inverters' delay grows with the square of their length. With 6 um they give
+5.3 ns from the early to the delayed edge at ff, but their slow ramps made
+the response bench about a third slower (30 periods at ss in ngspice: 42 s
+with 6 um, 32 s with 4 um and 21 s with 0.15 um), and that bench runs 43
+times in every CI run. 3 um leaves only 1.2 ns at ff and 1.98 V. Every other
 device is the unit tgate's own nfet (0.42/0.15 um) or pfet (0.84/0.15 um), and
 the NAND's devices are 0.84 um wide. The cell runs from vddd.
 
@@ -202,3 +207,216 @@ follow.
      - 18 × 13
      - 164
      - 70
+
+Benches
+-------
+
+Both benches drive the block from sources on its ports, with clk a 100 kHz
+pulse of vddd swing whose rising edge, the start of phase 1, falls 20 ns after
+each multiple of the period. ibias takes 100 nA. Each run starts from the
+settled state, with .ic on both integrator outputs (0.9 V) and on the control
+nodes of both CMFBs (0.64 V, their value at tt), and the CMFBs take the control
+nodes the rest of the way within the first periods. Both decks use gear
+integration with steps of at most 250 ns. On the ff deck of the response bench
+with its 155-sample record, trapezoidal integration gives Q = 4.42 with steps
+of at most 100 ns, 4.917 with 50 ns and 4.960 with 25 ns, and gear gives 4.963
+with 100 ns and 4.964 with 250 ns (runs in ngspice with the step and method
+changed). Without a step limit, trapezoidal integration gives 4.39 at tt.
+
+Response
+~~~~~~~~
+
+benches/response.sp holds the input at vcm for four periods, then steps it to
++0.4 V differential for eight periods and back to zero. The input moves 1 us
+into phase 2 and holds through the next phase 1, where C7 samples it, which
+is the input x[n] of the z-domain model of the ratios page. ``linearize`` with a
+step of one clock period samples the differential output and input at the end
+of every phase 2, and the deck writes the 109 samples of 1.08 ms to
+response.dat. For this burst the output stays within ±45 mV differential and
+each half of V1 within about ±0.1 V of vcm, far inside the OTA's linear range.
+
+benches/response.py fits
+
+   y[n] = c1 y[n−1] + c2 y[n−2] + b0 x[n] + b1 x[n−1] + b2 x[n−2] + d
+
+by least squares to the 107 samples from two before the input first moves.
+The poles z of z² − c1 z − c2 give s = fc ln z, and f0 and Q follow from the
+pair as in the z-domain model (ω0² = s1 s2, Q = ω0 / −(s1 + s2)). gain_db is
+the magnitude of H(z) of the fitted equation at z = exp(j 2π f0 / fc), with the
+specification's f0, which is where the tool evaluates the gain of a band-pass.
+The script also prints fit_error, the rms residual over the rms output, and
+refuses a record whose samples are not one clock period apart, a window of
+fewer than 100 samples, a fit_error over 0.02 and poles that are not a complex
+pair inside the unit circle.
+
+The plan's method asks for about 150 samples. The bench uses 107, because 43
+response runs (three corners and 40 mismatch samples) at about 90 s each on
+one core must fit in a CI run on 2 cores. The fit does not need more samples on a second-order
+record, but at ss the record is not second order (see Figures), and there the
+figure depends on the record's length.
+
+Supply
+~~~~~~
+
+benches/supply.sp holds the input at vcm and gives ibias a source of its own,
+so that vdda carries the block's current alone. idd_ua is the mean of the vdda
+current over the ten whole periods from 100 to 200 us plus the 100 nA of
+ibias, and iddd_ua is the mean vddd current over the same periods. The bench
+also measures the phases of the last whole period: the early-to-delayed gap,
+both non-overlap gaps and both phase lengths. The idd row is specified at
+1.8 V, so signoff runs this bench at 1.8 V at every corner.
+
+Figures
+-------
+
+The figures below are schematic figures, from ``signoff run
+signoff/biquad.toml --only spec -j 3`` on the tree that this page was last
+committed with. signoff
+runs the response and supply benches on spice/biquad.spice because the block
+has no layout, and it judges the item ROW/schematic of each row while the row
+itself stays open for the layout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 12 12 14
+
+   * - figure
+     - tt
+     - ss
+     - ff
+     - limit
+   * - f0_hz
+     - 995.47
+     - 1019.63
+     - 1000.93
+     - 970 to 1030
+   * - q
+     - 5.009
+     - 5.558
+     - 4.964
+     - 4.5 to 5.5
+   * - gain_db
+     - +0.077
+     - +0.310
+     - −0.055
+     - −0.5 to +0.5
+   * - fit_error
+     - 7.3e-5
+     - 1.1e-3
+     - 6.3e-6
+     - at most 0.02
+   * - idd_ua (at 1.8 V)
+     - 2.515
+     - 2.517
+     - 2.513
+     - at most 4
+   * - iddd_ua (at 1.8 V)
+     - 0.040
+     - 0.045
+     - 0.034
+     -
+   * - early to delayed edge, ns (at 1.8 V)
+     - 3.8
+     - 4.9
+     - 2.8
+     -
+   * - non-overlap, phase 1 to 2, ns (at 1.8 V)
+     - 11.7
+     - 13.6
+     - 9.0
+     -
+   * - phase 1 length, us (at 1.8 V)
+     - 4.985
+     - 4.983
+     - 4.990
+     -
+
+The 40 mismatch samples at tt give f0 from 993.86 to 996.59 Hz, Q from 4.993 to
+5.024 and the gain from +0.049 to +0.108 dB.
+
+At the corners' own supplies, where the response bench runs, the clkgen gives
+5.5 ns from the early to the delayed edge, non-overlap gaps of 16.1 and 17.1 ns
+and phases of 4.978 us at ss (1.62 V), and 2.2 ns, 6.4 and 6.5 ns and 4.991 us
+at ff (1.98 V), from the ss and ff decks of the supply bench run in ngspice with
+vdd set to those values. Every phase is longer than the 4.8 us that the switch
+sizing assumes.
+
+Q misses its row at ss. The fit_error there is fifteen times that of tt, so
+the held output no longer follows a second-order difference equation, and the
+fitted Q depends on the record. Three runs of the ss deck in ngspice, made
+while the slow inverters of clkgen were 6 um long and the bench gave 5.565,
+show this: a 155-sample record gives 5.41, a lead-in of 24 periods in place of
+four gives 5.567, and an ideal two-phase clock in place of clkgen gives 5.577,
+so the clock generator is not the cause. At ss the OTAs do not settle within a
+phase: the settling bench leaves 3.8 % of a 4 mV step after 4.8 us (OTA page,
+Loop and settling benches), and the unsettled charge carries into the next
+phase as a third state. The row stays open in signoff/pending as
+biquad:spec:q/schematic until the OTA settles at ss (sizer:oa2-settling).
+
+Second methods
+--------------
+
+benches/coherent.py drives the same netlist at tt with a sine held in the same
+way as the burst, 0.1 V differential, at f0 and at f0 (1 ± 1/(2Q)) of the
+specification (900, 1000 and 1100 Hz). Each run is 1200 periods, and the gain
+is the ratio of the least-squares phasors of output and input over the last
+200 samples, where the start-up transient has decayed below 0.2 %. The run
+below was made once with
+
+::
+
+   .venv/bin/python benches/coherent.py build/bp1k/ratios.toml \
+       build/signoff/biquad/spec/response/tt/response.dat build/coherent
+
+on the tt record of the run of the Figures section.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 14 14 14 14
+
+   * - frequency, Hz
+     - sine gain, dB
+     - sine phase, deg
+     - fit gain, dB
+     - fit phase, deg
+   * - 900
+     - −3.075
+     - 44.36
+     - −2.975
+     - 44.04
+   * - 1000
+     - +0.092
+     - −3.37
+     - +0.077
+     - −4.12
+   * - 1100
+     - −2.863
+     - −46.65
+     - −2.932
+     - −46.77
+
+The three sine gains, read as a band-pass G / (1 + Q²(f/f0 − f0/f)²)^½, give
+f0 = 997.4 Hz, Q = 5.037 and +0.095 dB, against 995.5 Hz, 5.009 and +0.077 dB
+from the fit. The difference of 0.2 % in f0 and 0.6 % in Q includes the
+s-domain form of that reading, and the gains at the three frequencies agree
+within 0.10 dB and 0.8 degrees. benches/tests/test_coherent.py holds the
+band-pass reading and the phasor fit to synthetic sines. This comparison is
+recorded here and is not repeated in CI.
+
+The test ``test_the_block_draws_what_its_otas_and_bias_are_sized_for`` in
+benches/tests/test_second_method.py runs the supply bench at tt on the
+committed netlists and holds idd_ua within 10 % of analog_supply_ua in
+build/bp1k/ota.toml, the sum of both OTAs from their sizing and the bias
+branches with IBIAS (2.514 uA at tt, against 2.515 uA from the bench).
+
+Netlist checks
+--------------
+
+tests/biquad.rs reads the committed netlists and holds that every instance of
+spice/biquad.spice is a kit device (nfet_01v8, pfet_01v8, cap_mim_m3_1) or a
+subcircuit of the project with no multiplier, that the mimunits of both arrays
+give every capacitor of the design its units in each half between the nets of
+the table above, that the arrays hold dummies, and that every switched
+capacitor has its four switches on the nets and phases of the switch table. The
+nets and phases are written out in the test apart from the generator. It also
+compares the clkgen's gate-load estimate with a hand calculation.

@@ -12,8 +12,8 @@ The crate so far contains the layout primitives, the tgate, mimunit, ota, cmfb
 and bias cells with their DRC, LVS, extraction and LEF through ``signoff run``,
 the capacitor-ratio search with its z-domain model, the gm/ID tables, the OTA,
 CMFB, bias and switch sizing, the predictions of OA2's loops and settling, the
-ota, bias, loopgain, cmloop and settling benches. No biquad or filter bench
-exists yet. Each finding stays open in signoff/pending, under the keys given in
+ota, bias, loopgain, cmloop and settling benches, and the biquad schematic
+with its response and supply benches. The biquad has no layout yet. Each finding stays open in signoff/pending, under the keys given in
 its section, until the part of the work that carries its test is built.
 
 .. list-table::
@@ -49,7 +49,7 @@ its section, until the part of the work that carries its test is built.
      - one CI run does not fit in 60 minutes on 2 cores
      - blocks landing
      - wall time of each CI run
-     - open until the benches exist
+     - in part, with the response and supply benches
    * - 6
      - the capacitor search ignores the centre gain
      - the tool silently misses the specified gain
@@ -92,13 +92,15 @@ budget of the plan had been stated at 1.8 V only.
    the section Checks against ngspice of the OTA page). The ota now has a
    layout, and the ota bench on its extracted netlist gives 69.945, 69.124 and
    70.318 dB of DC gain at tt, ss and ff (spec row ota_gain of ``signoff run``,
-   section Figures of the OTA page), at the common mode only. The swing bench at
-   ss (cm_error and thd rows) belongs to the part "swing, startup and noise
-   benches".
+   section Figures of the OTA page), at the common mode only. The biquad
+   schematic now exists, and its response bench runs OA1 with each half of V1
+   within about ±0.1 V of vcm (biquad page, section Response), inside its
+   linear range, so that bench tests no swing. The swing bench at ss (cm_error
+   and thd rows) belongs to the part "swing, startup and noise benches".
 :State: In part. The swing check of the sizing and the extracted ota are
    built. biquad:spec:cm_error
    and the stretch row layout:biquad-thd stay open in signoff/pending until the
-   biquad and its swing bench are built.
+   swing bench is built.
 
 2. C3 fault and the Q row
 -------------------------
@@ -180,10 +182,17 @@ more before the build is counted, against a limit of 60 minutes.
    swing bench starts from the steady state.
 :Covered by: The wall time of each CI run, which is recorded in its log, in the
    part "CI run-time budget".
-:State: ``.ci/run`` on a fresh clone of the foundation, held to 2 cores with
-   taskset, took 51 s, which the last line of its output gives. The budget only
-   matters once the benches exist, so sizer:ci-time stays open in
-   signoff/pending until then.
+:State: In part. The response bench records 1.08 ms, 107 samples in its fit
+   window against about 150 in the plan, and the supply bench 0.2 ms, both from
+   the settled state. The response bench runs 43 times (three corners and 40
+   mismatch samples) on the biquad schematic. ``.ci/run`` on a fresh clone of
+   commit ae4d547, held to 2 cores with taskset, took 3145 s, of which the spec
+   group of ``signoff run`` took 2670 s. A response run at tt took about 116 s
+   there. The clock generator's slow inverters were then shortened from 6 to
+   4 um, which took a tt response run on one core to 87 s, and the wall time of
+   the CI run of that change is in its closing note. The swing, startup and
+   noise benches do not exist yet, so sizer:ci-time stays open in
+   signoff/pending.
 
 6. Centre gain in the capacitor search
 --------------------------------------

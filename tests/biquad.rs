@@ -240,4 +240,9 @@ fn clkgen_gate_load_against_a_hand_calculation() {
     let more = clkgen::size(&setup.library, &tables, 112).unwrap();
     assert!(more.driver_fingers > 1, "{more:?}");
     assert!(more.edge_s <= clkgen::EDGE_S);
+
+    // the worst corner is the same whichever order the corners come in
+    let reversed: Vec<_> = tables.iter().rev().cloned().collect();
+    assert_eq!(clkgen::size(&setup.library, &reversed, 112).unwrap(), more);
+    assert_eq!(more.worst_corner, "ss");
 }

@@ -258,3 +258,47 @@ pub fn tgate_gates(top: &Description, cells: &[&Description]) -> BTreeMap<String
     }
     counts
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn tgate(name: &str, gate: &str) -> Element {
+        Element::Instance {
+            name: name.into(),
+            cell: "tgate".into(),
+            nets: ["a", "b", gate, &format!("{gate}b"), "vdd", "vss"]
+                .map(String::from)
+                .to_vec(),
+        }
+    }
+
+    #[test]
+    fn gates_are_counted_through_the_hierarchy() {
+        // two tgates on ck inside the inner cell, whose ck port the top ties to p1, and one more on p2
+        let inner = Description {
+            name: "inner".into(),
+            ports: vec![Port::new("ck", Direction::Input, PortUse::Signal)],
+            elements: vec![tgate("A", "ck"), tgate("B", "ck")],
+        };
+        let top = Description {
+            name: "top".into(),
+            ports: Vec::new(),
+            elements: vec![
+                Element::Instance {
+                    name: "I".into(),
+                    cell: "inner".into(),
+                    nets: vec!["p1".into()],
+                },
+                tgate("C", "p2"),
+                tgate("D", "p1"),
+            ],
+        };
+        let counts = tgate_gates(&top, &[&inner]);
+        assert_eq!(counts.get("p1"), Some(&3));
+        assert_eq!(counts.get("p2"), Some(&1));
+        assert_eq!(counts.get("p2b"), Some(&1));
+        // the inner cell's complement has no port, so it stays inside
+        assert_eq!(counts.get("ckb"), None);
+    }
+}

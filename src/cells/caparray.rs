@@ -1,4 +1,4 @@
-use crate::circuit::{Description, Element, Port};
+use crate::circuit::{Element, Port};
 use crate::layout::{Direction, LayoutError, PortUse};
 use crate::ratios::Design;
 
@@ -57,17 +57,6 @@ pub struct Placement {
     pub units: Vec<Unit>,
 }
 
-#[derive(Clone, Debug, PartialEq)]
-pub struct PlacementError(pub String);
-
-impl std::fmt::Display for PlacementError {
-    fn fmt(&self, formatter: &mut std::fmt::Formatter<'_>) -> std::fmt::Result {
-        formatter.write_str(&self.0)
-    }
-}
-
-impl std::error::Error for PlacementError {}
-
 /// The used grid: the smallest area that holds every unit, with no side over MAX_ASPECT times
 /// the other, and the squarer of two equal areas.
 fn grid(capacitors: &[Member]) -> Option<(usize, usize)> {
@@ -102,13 +91,14 @@ fn grid(capacitors: &[Member]) -> Option<(usize, usize)> {
 
 /// Places the units of `capacitors` (units in each half). The smaller capacitors take the places
 /// nearest the centre, and the odd unit of each odd half takes a middle-row pair in the same order.
-pub fn place(capacitors: &[Member]) -> Result<Placement, PlacementError> {
+pub fn place(capacitors: &[Member]) -> Result<Placement, LayoutError> {
     let present: Vec<Member> = capacitors.iter().filter(|member| member.units > 0).cloned().collect();
     if present.is_empty() {
-        return Err(PlacementError("caparray: no capacitor has units".into()));
+        return Err(LayoutError::Parameter("caparray: no capacitor has units".into()));
     }
-    let (columns, rows) = grid(&present)
-        .ok_or_else(|| PlacementError("caparray: no grid of at most 64 by 63 units holds the capacitors".into()))?;
+    let (columns, rows) = grid(&present).ok_or_else(|| {
+        LayoutError::Parameter("caparray: no grid of at most 64 by 63 units holds the capacitors".into())
+    })?;
     let total_columns = columns + 2;
     let total_rows = rows + 2;
     let mut units = vec![Unit::Dummy; total_columns * total_rows];
@@ -144,7 +134,7 @@ pub fn place(capacitors: &[Member]) -> Result<Placement, PlacementError> {
         if present[index].units % 2 == 1 {
             let column = pairs
                 .next()
-                .ok_or_else(|| PlacementError("caparray: the middle row has no pair left".into()))?;
+                .ok_or_else(|| LayoutError::Parameter("caparray: the middle row has no pair left".into()))?;
             set(column, middle_row, Unit::Capacitor { index, half: Half::P });
             set(mirror(column), middle_row, Unit::Capacitor { index, half: Half::N });
         }
@@ -161,7 +151,7 @@ pub fn place(capacitors: &[Member]) -> Result<Placement, PlacementError> {
             } else {
                 // two middle-row pairs make a quadruple of their own
                 let (Some(first), Some(second)) = (pairs.next(), pairs.next()) else {
-                    return Err(PlacementError("caparray: the grid has no place left".into()));
+                    return Err(LayoutError::Parameter("caparray: the grid has no place left".into()));
                 };
                 for column in [first, second] {
                     set(column, middle_row, p);
@@ -273,15 +263,7 @@ pub fn caparray(name: &str, placement: &Placement) -> Result<CellView, LayoutErr
             )));
         }
     }
-    Ok(CellView {
-        description: Description {
-            name: name.into(),
-            ports,
-            elements,
-        },
-        layout: None,
-        carries: Vec::new(),
-    })
+    Ok(CellView::netlist_only(name, ports, elements))
 }
 
 #[cfg(test)]

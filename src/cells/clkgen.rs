@@ -1,4 +1,4 @@
-use crate::circuit::{Description, Element, Port};
+use crate::circuit::{Element, Port};
 use crate::gmid::{Library, LutError};
 use crate::layout::mos::{Mos, MosKind, MosNets};
 use crate::layout::{Direction, LayoutError, PortUse};
@@ -7,8 +7,10 @@ use crate::ron::RonTable;
 use super::tgate::TgateParams;
 use super::CellView;
 
-/// Length of the two slow inverters on each side, whose delay grows with L squared.
-pub const DELAY_LENGTH_NM: i64 = 6000;
+/// Length of the two slow inverters on each side, whose delay grows with L squared. 4 um gives
+/// 2.2 ns from the early to the delayed edge at ff and 1.98 V. 6 um gives more, but its slow
+/// ramps make the response bench a third slower, and that bench runs 43 times in CI.
+pub const DELAY_LENGTH_NM: i64 = 4000;
 
 /// Longest 10 to 90 % edge of a phase line at its worst corner.
 pub const EDGE_S: f64 = 2e-9;
@@ -38,17 +40,6 @@ pub struct ClkgenSizes {
     pub worst_corner: String,
 }
 
-#[derive(Clone, Debug, PartialEq)]
-pub struct ClkgenError(pub String);
-
-impl std::fmt::Display for ClkgenError {
-    fn fmt(&self, formatter: &mut std::fmt::Formatter<'_>) -> std::fmt::Result {
-        formatter.write_str(&self.0)
-    }
-}
-
-impl std::error::Error for ClkgenError {}
-
 /// Gate capacitance of an on transistor of width `width_um` and length `length_um`, from the
 /// table's cgg at L = 0.5 and 1 um carried down to `length_um`: the area part falls with L and
 /// the overlap part does not.
@@ -69,11 +60,11 @@ pub fn gate_capacitance_f(
 
 /// The fewest unit inverters that drive `load_f` through an edge of at most EDGE_S, with the
 /// pull-down and pull-up resistance of the unit tgate's own devices at the rails.
-pub fn driver_fingers(load_f: f64, pull_down_ohms: f64, pull_up_ohms: f64) -> Result<(usize, f64), ClkgenError> {
+pub fn driver_fingers(load_f: f64, pull_down_ohms: f64, pull_up_ohms: f64) -> Result<(usize, f64), LayoutError> {
     let ohms = pull_down_ohms.max(pull_up_ohms);
     let usable = |value: f64| value.is_finite() && value > 0.0;
     if !(usable(pull_down_ohms) && usable(pull_up_ohms) && usable(load_f)) {
-        return Err(ClkgenError(format!(
+        return Err(LayoutError::Parameter(format!(
             "clkgen: cannot size drivers for {load_f} F through {ohms} ohm"
         )));
     }
@@ -82,7 +73,7 @@ pub fn driver_fingers(load_f: f64, pull_down_ohms: f64, pull_up_ohms: f64) -> Re
         .find(|&fingers| edge(fingers) <= EDGE_S)
         .map(|fingers| (fingers, edge(fingers)))
         .ok_or_else(|| {
-            ClkgenError(format!(
+            LayoutError::Parameter(format!(
                 "clkgen: {} unit drivers give a {:.2} ns edge on {:.1} fF, over the {:.1} ns allowed",
                 MAX_DRIVER_FINGERS,
                 edge(MAX_DRIVER_FINGERS) * 1e9,
@@ -95,37 +86,31 @@ pub fn driver_fingers(load_f: f64, pull_down_ohms: f64, pull_up_ohms: f64) -> Re
 /// Sizes the drivers for `load_tgates` unit tgates on the heaviest line, at every corner of the
 /// tables. A line carries the nfet gates or the pfet gates of its tgates, and the pfet line is
 /// the heavier one.
-pub fn size(library: &Library, tables: &[RonTable], load_tgates: usize) -> Result<ClkgenSizes, ClkgenError> {
+pub fn size(library: &Library, tables: &[RonTable], load_tgates: usize) -> Result<ClkgenSizes, LayoutError> {
     let unit = TgateParams::default();
     let mut worst: Option<ClkgenSizes> = None;
     for table in tables {
         let corner = table.corner();
-        let lookup = |error: LutError| ClkgenError(format!("clkgen: {error}"));
+        let lookup = |error: LutError| LayoutError::Parameter(format!("clkgen: {error}"));
         let length_um = unit.length as f64 / 1000.0;
-        let nfet = gate_capacitance_f(
-            library,
-            MosKind::Nfet,
-            &corner.name,
-            unit.wn as f64 / 1000.0,
-            length_um,
-            corner.vdd,
-        )
-        .map_err(lookup)?;
-        let pfet = gate_capacitance_f(
-            library,
-            MosKind::Pfet,
-            &corner.name,
-            unit.wp as f64 / 1000.0,
-            length_um,
-            corner.vdd,
-        )
-        .map_err(lookup)?;
+        let gate = |kind, width_nm: i64| {
+            gate_capacitance_f(
+                library,
+                kind,
+                &corner.name,
+                width_nm as f64 / 1000.0,
+                length_um,
+                corner.vdd,
+            )
+            .map_err(lookup)
+        };
+        let (nfet, pfet) = (gate(MosKind::Nfet, unit.wn)?, gate(MosKind::Pfet, unit.wp)?);
         let load_f = load_tgates as f64 * nfet.max(pfet) + LINE_WIRING_F;
         let (first, last) = table
             .points()
             .fold((None, None), |(first, _), point| (first.or(Some(point)), Some(point)));
         let (Some((_, pull_down)), Some((_, pull_up))) = (first, last) else {
-            return Err(ClkgenError(format!(
+            return Err(LayoutError::Parameter(format!(
                 "clkgen: the tgate table of {} is empty",
                 corner.name
             )));
@@ -144,7 +129,7 @@ pub fn size(library: &Library, tables: &[RonTable], load_tgates: usize) -> Resul
             });
         }
     }
-    worst.ok_or_else(|| ClkgenError("clkgen: no tgate tables to size the drivers from".into()))
+    worst.ok_or_else(|| LayoutError::Parameter("clkgen: no tgate tables to size the drivers from".into()))
 }
 
 /// One CMOS inverter of `fingers` unit devices.
@@ -269,15 +254,7 @@ pub fn clkgen(sizes: &ClkgenSizes) -> Result<CellView, LayoutError> {
     );
     ports.push(Port::new("vddd", Direction::Inout, PortUse::Power));
     ports.push(Port::new("vssa", Direction::Inout, PortUse::Ground));
-    Ok(CellView {
-        description: Description {
-            name: "clkgen".into(),
-            ports,
-            elements,
-        },
-        layout: None,
-        carries: Vec::new(),
-    })
+    Ok(CellView::netlist_only("clkgen", ports, elements))
 }
 
 #[cfg(test)]

@@ -7,7 +7,7 @@ pub mod mimunit;
 pub mod ota;
 pub mod tgate;
 
-use crate::circuit::{Description, Element};
+use crate::circuit::{Description, Element, Port};
 use crate::gmid::WIDTH_UM;
 use crate::layout::mos::{Mos, MosNets};
 use crate::layout::{nanometres, Cell, LayoutError, Pin, Rect};
@@ -60,6 +60,21 @@ pub struct CellView {
     /// subcircuits written into this cell's netlist after its own, for cells that the sign-off
     /// library does not list yet
     pub carries: Vec<Description>,
+}
+
+impl CellView {
+    /// A cell that has a netlist and no layout yet.
+    pub fn netlist_only(name: &str, ports: Vec<Port>, elements: Vec<Element>) -> CellView {
+        CellView {
+            description: Description {
+                name: name.into(),
+                ports,
+                elements,
+            },
+            layout: None,
+            carries: Vec::new(),
+        }
+    }
 }
 
 /// Sizes of every cell that `build` draws. The defaults are the signed-off views.

@@ -75,6 +75,8 @@ It sweeps nfet_01v8 and pfet_01v8 in ngspice at every `[[corner]]` of the limits
 | | vbcm | met3 | sink gate voltage for the CMFBs, from the replica of the output stage |
 | | vdda, vssa | met3 | supply and ground |
 
+clkgen, caparray1, caparray2 and biquad have netlists only. clkgen has clk, the phases p1, p1d, p2 and p2d with their complements (p1b, p1db, p2b, p2db), vddd and vssa. Each array has the top and bottom plate of every capacitor in each half (c2p_top, c2p_bot, c2n_top and so on) and vssa, which takes the dummies. The ports of biquad are inp, inn, outp, outn, vcm, ibias, clk, vdda, vssa and vddd, as doc/biquad.rst gives them.
+
 ## Checks
 
 | command | what it holds |
