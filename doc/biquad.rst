@@ -232,8 +232,9 @@ into phase 2 and holds through the next phase 1, where C7 samples it, which
 is the input x[n] of the z-domain model of the ratios page. ``linearize`` with a
 step of one clock period samples the differential output and input at the end
 of every phase 2, and the deck writes the 109 samples of 1.08 ms to
-response.dat. For this burst the output stays within ±45 mV differential and
-each half of V1 within about ±0.1 V of vcm, far inside the OTA's linear range.
+response.dat. In a tt run of an earlier form of this deck, with a ten-period
+burst of the same size, the output stayed within ±41 mV differential and each
+half of V1 within 0.11 V of vcm, far inside the OTA's linear range.
 
 benches/response.py fits
 
@@ -270,8 +271,7 @@ Figures
 -------
 
 The figures below are schematic figures, from ``signoff run
-signoff/biquad.toml --only spec -j 3`` on the tree that this page was last
-committed with. signoff
+signoff/biquad.toml --only spec -j 3`` on the tree of commit 9970a0b. signoff
 runs the response and supply benches on spice/biquad.spice because the block
 has no layout, and it judges the item ROW/schematic of each row while the row
 itself stays open for the layout.

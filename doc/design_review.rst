@@ -189,8 +189,8 @@ more before the build is counted, against a limit of 60 minutes.
    commit ae4d547, held to 2 cores with taskset, took 3145 s, of which the spec
    group of ``signoff run`` took 2670 s. A response run at tt took about 116 s
    there. The clock generator's slow inverters were then shortened from 6 to
-   4 um, which took a tt response run on one core to 87 s, and the wall time of
-   the CI run of that change is in its closing note. The swing, startup and
+   4 um, which took a tt response run on one core to 87 s, and ``.ci/run`` on
+   a fresh clone of that commit (9970a0b), held to 2 cores, took 2718 s. The swing, startup and
    noise benches do not exist yet, so sizer:ci-time stays open in
    signoff/pending.
 

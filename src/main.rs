@@ -328,9 +328,9 @@ fn draw_block(
         .map_err(|error| failed(&error))?;
 
     // the switches and both cmfbs load the phase lines
-    let draft = biquad::biquad(&sized.design, switches, &placements, Vec::new()).map_err(|error| failed(&error))?;
+    let mut block = biquad::biquad(&sized.design, switches, &placements, Vec::new()).map_err(|error| failed(&error))?;
     let inner: Vec<&Description> = drawn.iter().map(|view| &view.description).collect();
-    let gates = biquad::tgate_gates(&draft.description, &inner);
+    let gates = biquad::tgate_gates(&block.description, &inner);
     let heaviest = clkgen::PHASES
         .iter()
         .map(|phase| gates.get(*phase).copied().unwrap_or(0))
@@ -340,9 +340,8 @@ fn draw_block(
     let sizes = clkgen::size(&sized.library, &tables, heaviest).map_err(|error| failed(&error))?;
     let clkgen = clkgen::clkgen(&sizes).map_err(|error| failed(&error))?;
 
-    let mut carries = vec![clkgen.description.clone()];
-    carries.extend(arrays.iter().map(|view| view.description.clone()));
-    let block = biquad::biquad(&sized.design, switches, &placements, carries).map_err(|error| failed(&error))?;
+    block.carries.push(clkgen.description.clone());
+    block.carries.extend(arrays.iter().map(|view| view.description.clone()));
     let mut views = vec![clkgen];
     views.extend(arrays);
     views.push(block);
