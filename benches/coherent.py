@@ -1,11 +1,14 @@
-"""The response bench's fit against held sines through the same netlist at tt.
+"""The response bench's fit against held sines through the same netlist at one corner.
 
-usage: benches/coherent.py RATIOS RESPONSE_DAT OUT
+usage: benches/coherent.py LIMITS CORNER RATIOS RESPONSE_DAT OUT
 
-RESPONSE_DAT is the record of a tt run of the response bench. The script drives the biquad with a
-held sine at f0 and at f0 (1 +- 1/(2 Q)) of the specification, takes the gain of each from the
-least-squares phasors of the last 200 held samples, and sets it beside the fitted difference
-equation.
+CORNER names a [[corner]] table of LIMITS. Its process, res and cap choose the kit's model files
+and its temp and vdd the temperature and the supply, in the lines that signoff writes at the head
+of a deck. RESPONSE_DAT is the record of a run of the response bench at that corner, and the
+run.sp beside it must hold the same lines. The script drives the biquad with a held sine at f0
+and at f0 (1 +- 1/(2 Q)) of the specification, takes the gain of each from the least-squares
+phasors of the last 200 held samples, and sets it beside the fitted difference equation. The runs
+go to OUT/CORNER.
 """
 import cmath
 import math
@@ -27,12 +30,90 @@ CELLS = ("ota", "cmfb", "bias", "mimunit", "tgate", "biquad")
 WINDOW = 200
 SETTLE_PERIODS = 1000
 AMPLITUDE_V = 0.1
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+SPREADS = ("high", "low")
+CORNER_KEYS = ("name", "process", "vdd", "temp", "res", "cap")
+MODEL_GROUPS = ("global", "fet", "bjt", "diodes", "resistors", "capacitors")
+SWITCHES = ("MC_MM_SWITCH=0", "MC_PR_SWITCH=0", "corner_factor=1", "process_mc_factor=1", "mismatch_factor=1")
 
 
-def deck(frequency, clock_hz, library):
+def number(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
+def corner(limits, name):
+    """The [[corner]] table called `name` in a limits file."""
+    tables = post.load(limits).get("corner")
+    if not isinstance(tables, list) or not tables or not all(isinstance(table, dict) for table in tables):
+        raise post.Failure(f"{limits} has no [[corner]] tables")
+    names = [table.get("name") for table in tables]
+    if name not in names:
+        raise post.Failure(f"{limits} has no corner {name} (it has {', '.join(str(known) for known in names)})")
+    if names.count(name) > 1:
+        raise post.Failure(f"{limits} has corner {name} more than once")
+    table = tables[names.index(name)]
+
+    where = f"{limits}: corner {name}"
+    unknown = sorted(set(table) - set(CORNER_KEYS))
+    if unknown:
+        raise post.Failure(f"{where} sets {', '.join(unknown)}, which this script cannot set")
+    if table.get("process") not in PROCESSES:
+        raise post.Failure(f"{where}: process is not one of {', '.join(PROCESSES)}")
+    if not (number(table.get("vdd")) and table["vdd"] > 0):
+        raise post.Failure(f"{where}: vdd is not a finite positive number")
+    if not number(table.get("temp")):
+        raise post.Failure(f"{where}: temp is not a finite number")
+    if ("res" in table) != ("cap" in table):
+        raise post.Failure(f"{where}: res and cap must be given together")
+    for key in ("res", "cap"):
+        if key in table and table[key] not in SPREADS:
+            raise post.Failure(f"{where}: {key} is not one of {', '.join(SPREADS)}")
+    return table
+
+
+def setup(kit, corner):
+    """The lines that signoff puts at the head of a deck for this corner, in its order."""
+    process = corner["process"]
+    res, cap = corner.get("res"), corner.get("cap")
+    rescap = f"res_{res or 'typical'}__cap_{cap or 'typical'}"
+    files = [f"continuous/parameters_fet_{process}.spice",
+             f"continuous/parameters_res_{res or 'nom'}.spice",
+             f"continuous/parameters_cap_{cap or 'nom'}.spice",
+             *(f"continuous/models_{group}.spice" for group in MODEL_GROUPS),
+             f"corners/{process}.spice",
+             f"corners/{process}/specialized_cells.spice",
+             f"rescap/{rescap}.spice",
+             f"rescap/{rescap}__lin.spice"]
+    combined = Path(kit, "sky130A/libs.tech/combined")
+    return ([f".param {switch}" for switch in SWITCHES]
+            + [f".include {combined / file}" for file in files]
+            + [f".temp {corner['temp']:g}", f".param vdd={corner['vdd']:g}"])
+
+
+def check_kit(lines):
+    for line in lines:
+        if line.startswith(".include ") and not Path(line.split(None, 1)[1]).is_file():
+            raise post.Failure(f"{line.split(None, 1)[1]} is missing from the kit")
+
+
+def same_corner(record, name, lines):
+    """The record's own deck must hold every line of the corner's setup."""
+    deck = record.parent / "run.sp"
+    try:
+        held = {line.strip() for line in deck.read_text().splitlines()}
+    except OSError as error:
+        raise post.Failure(f"{deck} cannot be read ({error.strerror}), so the corner of {record} is not known")
+    except UnicodeDecodeError:
+        raise post.Failure(f"{deck} is not text")
+    for line in lines:
+        if line not in held:
+            raise post.Failure(f"{record} is not of corner {name}: {deck} lacks '{line}'")
+
+
+def deck(frequency, clock_hz, lines):
     """The response bench with its burst replaced by a sine held from 1 us into each phase 2."""
     period = 1 / clock_hz
-    text = (ROOT / "benches/response.sp").read_text().replace("{vdd}", "1.8")
+    text = (ROOT / "benches/response.sp").read_text()
     title, body = text.split("\n", 1)
     body = re.sub(r"^vinp .*$", f"binp inp 0 v = vcm + {AMPLITUDE_V / 2} * sin(2*pi*{frequency!r}*{period!r}"
                   f"*floor((time + {period / 2!r} - 1u)/{period!r}))", body, flags=re.MULTILINE)
@@ -40,9 +121,8 @@ def deck(frequency, clock_hz, library):
     body = re.sub(r"^tran .*$", f"tran {period!r} {(SETTLE_PERIODS + WINDOW) * period!r} 0 250n", body,
                   flags=re.MULTILINE)
     body = body.replace(".control\n", ".control\nset num_threads=1\nsave outp outn inp inn\n")
-    setup = [f".lib {library} tt", ".temp 27"]
-    setup += [f".include {ROOT / 'spice' / f'{cell}.spice'}" for cell in CELLS]
-    return "\n".join([title, *setup, body])
+    cells = [f".include {ROOT / 'spice' / f'{cell}.spice'}" for cell in CELLS]
+    return "\n".join([title, *lines, *cells, body])
 
 
 def phasor_gain(time, vout, vin, frequency):
@@ -95,23 +175,27 @@ def simulate(folder, text):
 
 
 def main():
-    if len(sys.argv) != 4:
+    if len(sys.argv) != 6:
         print(__doc__.strip().splitlines()[2], file=sys.stderr)
         return 2
-    ratios, record, out = sys.argv[1], Path(sys.argv[2]), Path(sys.argv[3])
+    limits, name, ratios, record = sys.argv[1], sys.argv[2], sys.argv[3], Path(sys.argv[4])
+    out = Path(sys.argv[5], name)
     try:
+        table = corner(limits, name)
+        lines = setup(post.environment("PDK_ROOT"), table)
+        check_kit(lines)
+        time, columns = post.table(record, ("vout", "vin"))
+        same_corner(record, name, lines)
         clock_hz, f0_spec, kind = response.specification(ratios)
         spec = post.load(ratios)["specification"]
-        time, columns = post.table(record, ("vout", "vin"))
         y, x = response.window(time, columns["vout"], columns["vin"], clock_hz)
         (c1, c2, b0, b1, b2, _), _ = response.fit(y, x)
         fitted_f0, fitted_q = response.pole_figures(c1, c2, clock_hz)
         fitted_gain = 20 * math.log10(abs(response.transfer((c1, c2, b0, b1, b2),
                                                             response.gain_point(kind, f0_spec, clock_hz))))
         frequencies = [f0_spec * (1 - 0.5 / spec["q"]), f0_spec, f0_spec * (1 + 0.5 / spec["q"])]
-        library = Path(os.environ["PDK_ROOT"], "sky130A/libs.tech/combined/sky130.lib.spice")
         with ThreadPoolExecutor(3) as pool:
-            runs = list(pool.map(lambda f: simulate(out / f"{f:g}", deck(f, clock_hz, library)), frequencies))
+            runs = list(pool.map(lambda f: simulate(out / f"{f:g}", deck(f, clock_hz, lines)), frequencies))
         print("frequency_hz  sine_gain_db  sine_phase_deg  fit_gain_db  fit_phase_deg")
         magnitudes = []
         for frequency, (time, vout, vin) in zip(frequencies, runs):

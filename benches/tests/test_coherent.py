@@ -1,12 +1,17 @@
 import cmath
 import math
+import subprocess
 import sys
+import tempfile
 import unittest
 from pathlib import Path
 
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[2]
+LIMITS = ROOT / "signoff/biquad.limits.toml"
+KIT = Path("/pdk")
+MODELS = KIT / "sky130A/libs.tech/combined"
 sys.path.insert(0, str(ROOT / "benches"))
 import coherent  # noqa: E402
 import post  # noqa: E402
@@ -14,6 +19,15 @@ import post  # noqa: E402
 
 def band_pass_gain(f, f0, q, gain):
     return gain / math.sqrt(1 + q ** 2 * (f / f0 - f0 / f) ** 2)
+
+
+def corner_deck(name):
+    return coherent.deck(1000.0, 100e3, coherent.setup(KIT, coherent.corner(LIMITS, name)))
+
+
+def run_script(*arguments):
+    return subprocess.run([sys.executable, str(ROOT / "benches/coherent.py"), *map(str, arguments)],
+                          capture_output=True, text=True, cwd=ROOT)
 
 
 class Coherent(unittest.TestCase):
@@ -42,6 +56,93 @@ class Coherent(unittest.TestCase):
         time = np.arange(coherent.WINDOW - 1) * 1e-5
         with self.assertRaisesRegex(post.Failure, "fewer than"):
             coherent.phasor_gain(time, time, time + 1, 1000.0)
+
+
+
+class Corners(unittest.TestCase):
+    def test_the_deck_takes_models_temperature_and_supply_from_the_corner(self):
+        expected = {"tt": ("tt", "typical", "nom", "27", "1.8"),
+                    "ss": ("ss", "high", "high", "85", "1.62"),
+                    "ff": ("ff", "low", "low", "-40", "1.98")}
+        for name, (process, spread, parameters, temp, vdd) in expected.items():
+            with self.subTest(corner=name):
+                lines = corner_deck(name).splitlines()
+                for line in (f".include {MODELS}/continuous/parameters_fet_{process}.spice",
+                             f".include {MODELS}/continuous/parameters_res_{parameters}.spice",
+                             f".include {MODELS}/continuous/parameters_cap_{parameters}.spice",
+                             f".include {MODELS}/corners/{process}.spice",
+                             f".include {MODELS}/corners/{process}/specialized_cells.spice",
+                             f".include {MODELS}/rescap/res_{spread}__cap_{spread}.spice",
+                             f".include {MODELS}/rescap/res_{spread}__cap_{spread}__lin.spice",
+                             ".param MC_MM_SWITCH=0",
+                             f".temp {temp}",
+                             f".param vdd={vdd}"):
+                    self.assertIn(line, lines)
+                self.assertEqual(len([line for line in lines if line.startswith(".temp")]), 1)
+                self.assertEqual(len([line for line in lines if line.startswith(".param vdd")]), 1)
+                self.assertFalse([line for line in lines if line.lower().startswith(".lib")])
+
+    def test_every_control_block_runs_one_thread(self):
+        lines = corner_deck("ss").splitlines()
+        starts = [index for index, line in enumerate(lines) if line.strip().lower() == ".control"]
+        self.assertTrue(starts)
+        for index in starts:
+            self.assertEqual(lines[index + 1], "set num_threads=1")
+
+    def test_an_unknown_corner_fails(self):
+        with self.assertRaisesRegex(post.Failure, "has no corner xx"):
+            coherent.corner(LIMITS, "xx")
+
+    def test_a_missing_limits_file_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaisesRegex(post.Failure, "cannot be read"):
+                coherent.corner(Path(folder, "missing.toml"), "ss")
+
+    def test_a_garbled_corner_table_fails(self):
+        slow = '[[corner]]\nname = "ss"\n'
+        cases = {"[[corner]\nname = ": "is not TOML",
+                 'kind = "analog"\n': r"has no \[\[corner\]\] tables",
+                 slow + 'process = "xx"\nvdd = 1.62\ntemp = 85\n': "process is not one of",
+                 slow + 'process = "ss"\nvdd = "1.62"\ntemp = 85\n': "vdd is not",
+                 slow + 'process = "ss"\nvdd = 1.62\n': "temp is not",
+                 slow + 'process = "ss"\nvdd = 1.62\ntemp = 85\nres = "high"\n': "res and cap must be given together",
+                 slow + 'process = "ss"\nvdd = 1.62\ntemp = 85\nparams = {vddio = 3.3}\n': "sets params",
+                 slow * 2 + 'process = "ss"\nvdd = 1.62\ntemp = 85\n': "corner ss more than once"}
+        with tempfile.TemporaryDirectory() as folder:
+            limits = Path(folder, "limits.toml")
+            for text, message in cases.items():
+                with self.subTest(message=message):
+                    limits.write_text(text)
+                    with self.assertRaisesRegex(post.Failure, message):
+                        coherent.corner(limits, "ss")
+
+    def test_a_record_of_another_corner_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            record = Path(folder, "response.dat")
+            typical = coherent.setup(KIT, coherent.corner(LIMITS, "tt"))
+            Path(folder, "run.sp").write_text("\n".join(["response", *typical, ".end"]))
+            coherent.same_corner(record, "tt", typical)
+            with self.assertRaisesRegex(post.Failure, "is not of corner ss"):
+                coherent.same_corner(record, "ss", coherent.setup(KIT, coherent.corner(LIMITS, "ss")))
+
+    def test_a_record_without_its_deck_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaisesRegex(post.Failure, "corner of .* is not known"):
+                coherent.same_corner(Path(folder, "response.dat"), "ss", [".temp 85"])
+
+    def test_the_script_refuses_in_one_line(self):
+        with tempfile.TemporaryDirectory() as folder:
+            cases = [((Path(folder, "missing.toml"), "ss"), "missing.toml cannot be read"),
+                     ((LIMITS, "xx"), "has no corner xx"),
+                     ((LIMITS, "ss"), "response.dat cannot be read")]
+            for (limits, name), message in cases:
+                with self.subTest(message=message):
+                    done = run_script(limits, name, ROOT / "build/bp1k/ratios.toml", Path(folder, "response.dat"),
+                                      Path(folder, "out"))
+                    self.assertEqual(done.returncode, 1, done.stderr)
+                    self.assertEqual(len(done.stderr.splitlines()), 1, done.stderr)
+                    self.assertIn(message, done.stderr)
+            self.assertFalse(Path(folder, "out").exists())
 
 
 if __name__ == "__main__":
