@@ -12,6 +12,8 @@ const KIT_DEVICES: [&str; 3] = [
     "sky130_fd_pr__cap_mim_m3_1",
 ];
 
+const CELLS: [&str; 6] = ["tgate", "mimunit", "ota", "cmfb", "bias", "biquad"];
+
 /// Each subcircuit of a netlist: its ports and its instance lines split into words.
 struct Subcircuit {
     ports: Vec<String>,
@@ -52,7 +54,7 @@ fn read_netlist(text: &str) -> BTreeMap<String, Subcircuit> {
 
 fn committed() -> BTreeMap<String, Subcircuit> {
     let mut all = BTreeMap::new();
-    for cell in ["tgate", "mimunit", "ota", "cmfb", "bias", "biquad"] {
+    for cell in CELLS {
         let text = fs::read_to_string(crate_path(&format!("spice/{cell}.spice"))).unwrap();
         all.extend(read_netlist(&text));
     }
@@ -245,4 +247,29 @@ fn clkgen_gate_load_against_a_hand_calculation() {
     let reversed: Vec<_> = tables.iter().rev().cloned().collect();
     assert_eq!(clkgen::size(&setup.library, &reversed, 112).unwrap(), more);
     assert_eq!(more.worst_corner, "ss");
+}
+
+#[test]
+fn clkgen_gaps_are_two_edges_at_the_fastest_corner() {
+    use kabquadsizer::cells::clkgen::EDGE_S;
+
+    // the bench measures the early-to-delayed gap of phase 1 only
+    let fast = common::corner("ff");
+    let edit = |deck: String| {
+        let (title, body) = deck.split_once('\n').unwrap();
+        let body = body.replace(
+            "\n.end\n",
+            "\n.meas tran p2_to_p2d_ns param='(p2d_fall - p2_fall)*1e9'\n.end\n",
+        );
+        format!("{title}\n.param vdd={}\n{body}", fast.vdd)
+    };
+    let log = common::bench("supply", &CELLS, &fast, "clkgen-gaps", edit, "");
+    for name in ["early_to_delayed_ns", "p2_to_p2d_ns", "gap12_ns", "gap21_ns"] {
+        let gap = common::value(&log, name);
+        eprintln!("ff at {} V: {name} = {gap:.2}", fast.vdd);
+        assert!(
+            gap * 1e-9 >= 2.0 * EDGE_S,
+            "{name}: {gap:.2} ns at ff, under twice EDGE_S"
+        );
+    }
 }

@@ -7,10 +7,12 @@ use crate::ron::RonTable;
 use super::tgate::TgateParams;
 use super::CellView;
 
-/// Length of the two slow inverters on each side, whose delay grows with L squared. 4 um gives
-/// 2.2 ns from the early to the delayed edge at ff and 1.98 V. 6 um gives more, but its slow
-/// ramps make the response bench a third slower, and that bench runs 43 times in CI.
-pub const DELAY_LENGTH_NM: i64 = 4000;
+/// Length of the two slow inverters on each side, whose delay grows with L squared. At the
+/// fastest corner the delayed edge must trail the early one by twice EDGE_S, so that a top-plate
+/// switch is off before its bottom-plate switch starts to open, and the gaps between the phases
+/// must be as long. 6 um gives 4.4 ns from early to delayed edge at ff and 1.98 V, and 5.5 um
+/// gives 3.7 ns. The biquad tests hold the rule with the supply bench at ff.
+pub const DELAY_LENGTH_NM: i64 = 6000;
 
 /// Longest 10 to 90 % edge of a phase line at its worst corner.
 pub const EDGE_S: f64 = 2e-9;
