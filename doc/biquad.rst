@@ -152,16 +152,12 @@ The clkgen is a NAND latch of two sides. The side of phase 1 gates clk with
 p2db, the complement of the delayed phase 2, and the side of phase 2 gates the
 inverted clock with p1db. A phase can therefore rise only after the other
 delayed phase has fallen. Behind each NAND, a slow inverter (nfet and pfet
-0.42/4 um) gives the early phase through two drivers (p1b, then p1), and a
+0.42/6 um) gives the early phase through two drivers (p1b, then p1), and a
 second slow inverter gives the delayed phase through two more (p1d, then p1db).
-The delayed edge trails the early one by about one slow stage. The slow
-inverters' delay grows with the square of their length. With 6 um they give
-5.3 ns from the early to the delayed edge at ff, but their slow ramps made
-the response bench about a third slower (30 periods at ss in ngspice: 42 s
-with 6 um, 32 s with 4 um and 21 s with 0.15 um), and that bench runs 43
-times in every CI run. 3 um leaves only 1.2 ns at ff and 1.98 V. Every other
-device is the unit tgate's own nfet (0.42/0.15 um) or pfet (0.84/0.15 um), and
-the NAND's devices are 0.84 um wide. The cell runs from vddd.
+The delayed edge trails the early one by about one slow stage, whose delay
+grows with the square of its length. Every other device is the unit tgate's
+own nfet (0.42/0.15 um) or pfet (0.84/0.15 um), and the NAND's devices are
+0.84 um wide. The cell runs from vddd.
 
 The drivers are sized for the heaviest phase line, counted through every tgate
 of the switch network and of both CMFBs (14 unit tgates on p1 and p1b for
@@ -172,6 +168,63 @@ plus 10 fF of wiring. A driver of k unit inverters gives a 10 to 90 % edge of
 the rails (the first and last point of its tgate table) and the factor 2 for a
 driver in saturation. The fewest k that keeps the edge within 2 ns at every
 corner is used, which is one for bp1k.
+
+At the fastest corner (ff, 1.98 V, −40 °C) the delayed edge must trail the
+early one by at least twice the 2 ns edge that the drivers are sized for, so
+that a top-plate switch is off before its bottom-plate switch starts to open.
+Both non-overlap gaps must be as long. The slow inverters are 6 um long, the
+shortest whole or half micron that meets this. The table gives the gaps at ff
+and 1.98 V for the lengths that were tried. For each length the netlists were
+built again, and each figure comes from the ff deck that ``signoff sim
+signoff/biquad.toml supply --corner ff --schematic`` then left in
+build/signoff, run in ngspice on one thread with vdd set to 1.98 V and a
+measurement of the early-to-delayed gap of phase 2 added.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 14 14 14 14 14
+
+   * - length
+     - early to delayed, phase 1, ns
+     - early to delayed, phase 2, ns
+     - non-overlap, 1 to 2, ns
+     - non-overlap, 2 to 1, ns
+     - phase 1 length, us
+   * - 4 um
+     - 2.21
+     - 2.08
+     - 6.3
+     - 5.9
+     - 4.992
+   * - 5 um
+     - 3.22
+     - 3.40
+     - 9.3
+     - 9.3
+     - 4.988
+   * - 5.5 um
+     - 3.70
+     - 3.91
+     - 11.3
+     - 10.9
+     - 4.986
+   * - 5.75 um
+     - 4.21
+     - 4.32
+     - 11.4
+     - 11.1
+     - 4.985
+   * - 6 um
+     - 4.37
+     - 4.71
+     - 12.5
+     - 11.5
+     - 4.983
+
+The length does not set the time of the response bench. Its tt and ss decks
+from ``signoff sim signoff/biquad.toml response --corner tt --schematic`` (ss
+with ``--samples 0``), run in ngspice on one core with each length, took 72
+and 50 s with 4 um and 71 and 51 s with 6 um.
 
 Capacitor arrays
 ~~~~~~~~~~~~~~~~
@@ -263,18 +316,19 @@ benches/supply.sp holds the input at vcm and gives ibias a source of its own,
 so that vdda carries the block's current alone. idd_ua is the mean of the vdda
 current over the ten whole periods from 100 to 200 us plus the 100 nA of
 ibias, and iddd_ua is the mean vddd current over the same periods. The bench
-also measures the phases of the last whole period: the early-to-delayed gap,
-both non-overlap gaps and both phase lengths. The idd row is specified at
-1.8 V, so signoff runs this bench at 1.8 V at every corner.
+also measures the phases of the last whole period: the early-to-delayed gap of
+phase 1, both non-overlap gaps and both phase lengths. The idd row is specified
+at 1.8 V, so signoff runs this bench at 1.8 V at every corner.
 
 Figures
 -------
 
 The figures below are schematic figures, from ``signoff run
-signoff/biquad.toml --only spec -j 3`` on the tree of commit 9970a0b. signoff
-runs the response and supply benches on spice/biquad.spice because the block
-has no layout, and it judges the item ROW/schematic of each row while the row
-itself stays open for the layout.
+signoff/biquad.toml`` in ``make check`` on the tree of the change that gave
+the OTA its tracking nulling pfet (OTA page, Circuit). signoff runs the
+response and supply benches on spice/biquad.spice because the block has no
+layout, and it judges the item ROW/schematic of each row while the row itself
+stays open for the layout.
 
 .. list-table::
    :header-rows: 1
@@ -286,89 +340,110 @@ itself stays open for the layout.
      - ff
      - limit
    * - f0_hz
-     - 995.47
-     - 1019.63
-     - 1000.93
+     - 1000.68
+     - 998.80
+     - 1000.53
      - 970 to 1030
    * - q
-     - 5.009
-     - 5.558
+     - 4.959
+     - 4.946
      - 4.964
      - 4.5 to 5.5
    * - gain_db
-     - +0.077
-     - +0.310
-     - −0.055
+     - −0.065
+     - −0.065
+     - −0.051
      - −0.5 to +0.5
    * - fit_error
-     - 7.3e-5
-     - 1.1e-3
-     - 6.3e-6
+     - 2.7e-6
+     - 4.7e-5
+     - 5.0e-6
      - at most 0.02
    * - idd_ua (at 1.8 V)
-     - 2.515
-     - 2.517
-     - 2.513
+     - 2.711
+     - 2.718
+     - 2.584
      - at most 4
    * - iddd_ua (at 1.8 V)
-     - 0.040
-     - 0.045
-     - 0.034
+     - 0.058
+     - 0.070
+     - 0.054
      -
    * - early to delayed edge, ns (at 1.8 V)
-     - 3.8
-     - 4.9
-     - 2.8
+     - 7.8
+     - 9.8
+     - 5.4
      -
    * - non-overlap, phase 1 to 2, ns (at 1.8 V)
-     - 11.7
-     - 13.6
-     - 9.0
+     - 25.3
+     - 26.8
+     - 16.1
      -
    * - phase 1 length, us (at 1.8 V)
-     - 4.985
-     - 4.983
-     - 4.990
+     - 4.971
+     - 4.964
+     - 4.978
      -
 
-The 40 mismatch samples at tt give f0 from 993.86 to 996.59 Hz, Q from 4.993 to
-5.024 and the gain from +0.049 to +0.108 dB.
+The 40 mismatch samples at tt give f0 from 999.3 to 1001.0 Hz, Q from 4.949 to
+4.968 and the gain from −0.084 to −0.047 dB.
+
+With the earlier OTA, whose nulling resistor was a stack of nfets with their
+gates at vdda, the same bench on commit da42a22 gave 1019.54 Hz, Q 5.565 and
++0.317 dB at ss with a fit_error of 1.1e-3, and Q missed its row there. OA2
+did not settle within a phase at ss, and the unsettled charge carried into the
+next phase as a third state. With the tracking nulling pfet the three corners
+lie within 1.9 Hz, 0.018 and 0.014 dB of each other, and the fit_error at ss
+is 4.7e-5.
+
+idd_ua is lower at ff because the bench holds every corner at 1.8 V, where
+the replica stacks of both OTAs leave saturation at −40 C (OTA page, Supply
+below the corners): each carries about 0.04 uA there instead of 0.095 uA.
 
 At the corners' own supplies, where the response bench runs, the clkgen gives
-5.5 ns from the early to the delayed edge, non-overlap gaps of 16.1 and 17.1 ns
-and phases of 4.978 us at ss (1.62 V), and 2.2 ns, 6.4 and 6.5 ns and 4.991 us
-at ff (1.98 V), from the ss and ff decks of the supply bench run in ngspice with
-vdd set to those values. Every phase is longer than the 4.8 us that the switch
-sizing assumes.
-
-Q misses its row at ss. The fit_error there is fifteen times that of tt, so
-the held output no longer follows a second-order difference equation, and the
-fitted Q depends on the record. Three runs of the ss deck in ngspice, made
-while the slow inverters of clkgen were 6 um long and the bench gave 5.565,
-show this: a 155-sample record gives 5.41, a lead-in of 24 periods in place of
-four gives 5.567, and an ideal two-phase clock in place of clkgen gives 5.577,
-so the clock generator is not the cause. At ss the OTAs do not settle within a
-phase: the settling bench leaves 3.8 % of a 4 mV step after 4.8 us (OTA page,
-Loop and settling benches), and the unsettled charge carries into the next
-phase as a third state. The row stays open in signoff/pending as
-biquad:spec:q/schematic until the OTA settles at ss (sizer:oa2-settling).
+12.4 ns from the early to the delayed edge of phase 1 (12.9 ns in phase 2),
+non-overlap gaps of 35.7 and 34.1 ns and phases of 4.951 us or more at ss
+(1.62 V), and 4.37 ns (4.71 ns), 12.5 and 11.5 ns and 4.983 us at ff
+(1.98 V). These come from the decks of ``signoff sim signoff/biquad.toml
+supply --corner ss --schematic`` and of the same with ``--corner ff``, on the
+netlists with 6 um slow inverters, run in ngspice as in the Clock generator
+section with vdd set to those values. Every phase is longer than the 4.8 us
+that the switch sizing assumes.
 
 Second methods
 --------------
 
-benches/coherent.py drives the same netlist at tt with a sine held in the same
-way as the burst, 0.1 V differential, at f0 and at f0 (1 ± 1/(2Q)) of the
+benches/coherent.py drives the same netlist with a sine held in the same way
+as the burst, 0.1 V differential, at f0 and at f0 (1 ± 1/(2Q)) of the
 specification (900, 1000 and 1100 Hz). Each run is 1200 periods, and the gain
 is the ratio of the least-squares phasors of output and input over the last
-200 samples, where the start-up transient has decayed below 0.2 %. The run
-below was made once with
+200 samples, where the start-up transient has decayed below 0.2 %.
+
+The script runs at one corner, named on its command line. It reads the
+corner's table from signoff/biquad.limits.toml and writes the same lines at the
+head of the deck as signoff does for the response bench: the kit's model files
+for the process and for res and cap, then .temp and .param vdd. The response
+record must come from a run at the same corner, and the script stops when the
+run.sp beside the record lacks any of those lines. At ss, for example, it is
+run with
+
+::
+
+   .venv/bin/python benches/coherent.py signoff/biquad.limits.toml ss \
+       build/bp1k/ratios.toml \
+       build/signoff/biquad/spec/response/ss/response.dat build/coherent
+
+and leaves its runs in build/coherent/ss. The table below comes from one run
+at tt, made before the script took a corner, with
 
 ::
 
    .venv/bin/python benches/coherent.py build/bp1k/ratios.toml \
        build/signoff/biquad/spec/response/tt/response.dat build/coherent
 
-on the tt record of the run of the Figures section.
+on the tt record of the run of the Figures section. That run took the kit's
+tt library section, 27 C and 1.8 V, which hold the same models as the lines
+that the script now writes for tt.
 
 .. list-table::
    :header-rows: 1
@@ -381,26 +456,28 @@ on the tt record of the run of the Figures section.
      - fit phase, deg
    * - 900
      - −3.075
-     - 44.36
-     - −2.975
-     - 44.04
+     - 44.39
+     - −2.983
+     - 44.09
    * - 1000
-     - +0.092
-     - −3.37
-     - +0.077
-     - −4.12
+     - +0.097
+     - −3.33
+     - +0.078
+     - −4.01
    * - 1100
-     - −2.863
-     - −46.65
-     - −2.932
-     - −46.77
+     - −2.855
+     - −46.62
+     - −2.924
+     - −46.72
 
 The three sine gains, read as a band-pass G / (1 + Q²(f/f0 − f0/f)²)^½, give
-f0 = 997.4 Hz, Q = 5.037 and +0.095 dB, against 995.5 Hz, 5.009 and +0.077 dB
+f0 = 997.5 Hz, Q = 5.037 and +0.100 dB, against 995.6 Hz, 5.009 and +0.078 dB
 from the fit. The difference of 0.2 % in f0 and 0.6 % in Q includes the
 s-domain form of that reading, and the gains at the three frequencies agree
 within 0.10 dB and 0.8 degrees. benches/tests/test_coherent.py holds the
-band-pass reading and the phasor fit to synthetic sines. This comparison is
+band-pass reading and the phasor fit to synthetic sines, the setup of the deck
+at each corner, and the refusal of an unknown corner, a missing or garbled
+limits file and a record of another corner. This comparison is
 recorded here and is not repeated in CI.
 
 The test ``test_the_block_draws_what_its_otas_and_bias_are_sized_for`` in
@@ -419,4 +496,7 @@ give every capacitor of the design its units in each half between the nets of
 the table above, that the arrays hold dummies, and that every switched
 capacitor has its four switches on the nets and phases of the switch table. The
 nets and phases are written out in the test apart from the generator. It also
-compares the clkgen's gate-load estimate with a hand calculation.
+compares the clkgen's gate-load estimate with a hand calculation, and runs the
+supply bench at ff (1.98 V, −40 °C) with the early-to-delayed gap of phase 2
+added, holding both early-to-delayed gaps and both non-overlap gaps at no less
+than twice the 2 ns edge of the phase lines.

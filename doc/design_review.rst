@@ -5,8 +5,12 @@ The architecture plan was checked for faults before any circuit was designed.
 The check covered ordinary operation, limits and mode changes, and the budgets,
 and it worked by reading and analysis only, with no circuit simulation. Findings
 1 to 6 come from the design review of the plan. Findings 7 and 8 come from a
-second reading of the plan, also without simulation. No requirement was eased to
-fix any of them.
+second reading of the plan, also without simulation. Findings 9 to 16 come from
+simulations of the biquad schematic at tt, ss and ff and from a review of the
+change that the plan made for them, by reading and hand calculation. This page
+carries findings 9, 11, 12, 14, 15 and 16, which the OTA's tracking
+compensation answers. Findings 10 and 13 concern the response bench's fit and
+are not yet entered. No requirement was eased to fix any of them.
 
 The crate so far contains the layout primitives, the tgate, mimunit, ota, cmfb
 and bias cells with their DRC, LVS, extraction and LEF through ``signoff run``,
@@ -65,6 +69,36 @@ its section, until the part of the work that carries its test is built.
      - a binding row passes on the wrong phase
      - loopgain bench in both phases
      - fixed, the lower margin of both phases on the extracted ota
+   * - 9
+     - the nulling resistor does not track the output stage at ss
+     - the gain row at ss has 0.1 dB left before parasitics
+     - settling bench at every corner, response bench at ss
+     - fixed, a nulling pfet biased from a replica stack
+   * - 11
+     - every sign-off ngspice run takes two cores
+     - CI time
+     - CI wall time
+     - fixed, one ngspice thread in the sign-off configuration
+   * - 12
+     - one diode cannot bias the nulling device
+     - misses binding rows
+     - tracking test, loop rows at every corner
+     - fixed, a stack of two diodes with the nulling pfet's body on its source
+   * - 14
+     - the settling budget relied on the old zero
+     - breaks a budget
+     - settling bench and its prediction at every corner
+     - in part, a small step settles within 3.5 us and a full step does not
+   * - 15
+     - the replica current was not in the supply budget
+     - breaks a budget
+     - supply bench, idd row
+     - fixed, 0.1 uA for each OTA in the sizing and the prediction
+   * - 16
+     - the CI budget packed perfectly and left the faults short
+     - breaks a budget
+     - CI wall time
+     - in part, the Miller capacitors are a few large devices
 
 1. OA1 swing at ss
 ------------------
@@ -279,3 +313,116 @@ loopgain bench measures phase 2 only, so the row passes.
    signoff/biquad.toml`` the lower margin is in phase 1 at tt (85.6 against
    89.2 degrees) and ff (61.8 against 64.9 degrees) and in phase 2 at ss (75.1
    against 78.1 degrees), and loop_pm is met at every corner.
+
+9. Nulling resistance at ss
+---------------------------
+
+The nulling stack's gates sat at vdda, so its resistance spanned 160 to
+738 kohm over tt, ss and ff while 1/gm of the output stage hardly moved. At ss
+the zero fell to about 92 kHz, below the crossover of 413 to 465 kHz, and OA2
+needed 19.4 us to settle a full step. Held sines through the biquad schematic
+gave f0 990.3 Hz, Q 5.21 and +0.40 dB at 1 kHz at ss, against 997.4 Hz, 5.04
+and +0.09 dB at tt.
+
+:Severity: The gain row at ss had 0.1 dB left before any layout parasitics.
+:Fix: A pfet nulling device in each half, its body on the first-stage output,
+   with its gate biased from a replica stack (finding 12). The OTA page gives
+   the circuit and its analysis.
+:Covered by: The settling and loopgain benches at every corner, tests/tracking.rs,
+   and the response bench and held sines at ss (biquad page, Figures and Second
+   methods).
+:State: Fixed. Rz gm6 is 2.38, 2.41 and 2.63 at tt, ss and ff, and the
+   response bench on the schematic gives f0 998.8 Hz, Q 4.946 and −0.065 dB at
+   ss against 1000.7 Hz, 4.959 and −0.065 dB at tt.
+
+11. One ngspice thread
+----------------------
+
+signoff sets OMP_NUM_THREADS=1, but ngspice starts a second OpenMP thread of
+its own that only spins. Two response runs held to 2 cores took 352 s each,
+against 42 and 45 s with ``set num_threads=1``, and the spec group took
+2323 s on 2 cores without the line and 1190 s with it.
+
+:Severity: CI time.
+:Fix: ``[spice] init = ["set num_threads=1"]`` in signoff/biquad.toml.
+:Covered by: The wall time of a CI run on 2 cores, with and without the line.
+:State: Fixed. The line is in the configuration.
+
+12. Biasing the nulling device
+------------------------------
+
+The output pfet's gate, which is the nulling device's source, sits at
+VDDA − VSG6. A single diode that copies the output pfet puts the nulling
+device's gate at the same voltage, so its VSG is zero and its resistance is
+tens of megohms. A diode referred to VSSA moves with the 0.36 V supply
+difference between ss and ff.
+
+:Severity: Misses binding rows.
+:Fix: A diode copy of the output pfet from vdda above a diode copy of the
+   nulling pfet, with its body on its own source as the nulling pfet's is on
+   the first stage, both carrying 0.1 uA from one finger of the tail's nfet.
+   The sizing holds that finger to 95 % of its current at every corner.
+:Covered by: tests/tracking.rs, which holds Rz gm6 from ngspice on the
+   committed ota within 10 % of the sizing at tt, ss and ff and shows that a
+   replica with twice its current fails, and the loop rows.
+:State: Fixed at the limits' corners, where the sink carries 98.1, 98.4 and
+   95.4 % of its current. Below about 1.9 V at ff and −40 C, and at ss and
+   −40 C, the stack leaves saturation and the loop loses its margin (21.4
+   degrees at ff and 1.8 V, 13.9 degrees at ss, −40 C and 1.62 V), because two
+   pfet thresholds do not fit under vdda at the cold end. signoff/pending
+   lists it as sizer:nulling-headroom.
+
+14. Settling with the new zero
+------------------------------
+
+The crossover of 413 to 465 kHz owed its height to the zero below it. With
+the zero at or above the crossover, the crossover falls to about
+β gm1 / (2π Cc), and linear settling to 0.1 % took 3.7 us at tt and 4.4 us at
+ss by hand, past the budget of 3.5 us.
+
+:Severity: Breaks a budget.
+:Fix: The sizing picks Cc, the nulling pfet and its replica together, keeps
+   the zero at or above the crossover at every corner and phase, and among
+   those picks the fastest small-step settling. The first stage may take
+   0.6 uA, which bp1k does not need.
+:Covered by: The settling bench and its prediction at every corner.
+:State: In part. A 4 mV step settles in 3.37, 3.47 and 2.46 us at tt, ss and
+   ff on the extracted cells. The full-scale step of the settling bench takes
+   9.07, 10.89 and 7.25 us, because it slews on the output sink's 0.371 uA for
+   3.6 us at tt alone, and no compensation within the 0.4 uA branch meets
+   3.5 us. signoff/pending keeps sizer:oa2-settling open with three recorded
+   attempts.
+
+15. Replica current in the supply budget
+----------------------------------------
+
+A replica of each output branch at 1:1 adds 0.74 uA for one per OTA and
+1.48 uA for one per half, which would bring the block to 3.26 or 4.00 uA.
+
+:Severity: Breaks a budget.
+:Fix: One stack per OTA at about a quarter of the output branch in current
+   and width, 0.1 uA for each OTA, counted in the OTA's current, its budget of
+   1.5 uA and the supply prediction.
+:Covered by: The supply bench and the idd row.
+:State: Fixed. The sizing predicts 2.710, 2.709 and 2.706 uA at tt, ss and ff,
+   and the supply bench on the schematic gives 2.711, 2.718 and 2.584 uA, each
+   at 1.8 V.
+
+16. CI budget and the MIM count
+-------------------------------
+
+100 CPU minutes take 50 minutes on 2 cores only with perfect packing, while
+Magic and netgen run on one core, and the fault row's benches left under 3 of
+its 12 CPU minutes for the extractions and LVS runs of two faulted whole-block
+layouts.
+
+:Severity: Breaks a budget.
+:Fix: The CI row is 60 minutes on 2 cores with 90 CPU minutes and a serial
+   path of Magic and netgen under 20 minutes, rebased on the first extracted
+   block, and each Miller capacitor is a few large MIM devices.
+:Covered by: The wall time of each CI run.
+:State: In part. Each Miller capacitor is two cap_mim_m3_1 devices of
+   19 x 19 um in place of 58 units, which takes 232 units out of the whole
+   block's extraction. The ota alone extracts in about 2 s either way (OTA
+   page, Extraction). The rebase waits for the first extracted block.
+

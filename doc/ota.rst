@@ -37,14 +37,46 @@ one keeps its gain above 60 dB to within about 0.17 V of VDD at ss (from
 ``kabquadsizer size designs/bp1k.toml``, build/bp1k/ota.toml).
 
 Each half is compensated by a Miller capacitor (CCA, CCB) in series with a
-nulling resistor, from the first-stage output to the output. The capacitor is
-58 units of cap_mim_m3_1, 5 x 5 um each (3077 fF nominal). The top plates are
-on the resistor's side and the bottom plates (met3) on the output, which is
-the low-impedance node. The resistor is a stack of 4 nfets, W 2 um and L 8 um,
-in series with their gates at vdda and their bodies at vssa, so they operate
-in triode. Their on-resistance moves the right-half-plane zero of the Miller
-capacitor into the left half plane. The cell contains no resistor and no ideal
-element.
+nulling pfet (MZA, MZB), from the first-stage output to the output. The
+capacitor is two cap_mim_m3_1 devices of 19 x 19 um (1467 fF nominal). The
+top plates are on the nulling side and the bottom plates (met3) on the output,
+which is the low-impedance node. The nulling pfet works in triode at zero
+drain voltage, and its resistance moves the right-half-plane zero of the
+Miller capacitor into the left half plane. Its body is on its source, the
+first-stage output, in an n-well of its own. The cell contains no resistor and
+no ideal element.
+
+The gate of both nulling pfets, zg, comes from a replica stack, one for the
+OTA. A diode-connected copy of the output pfet (MRO, 4 fingers) hangs from
+vdda to zr, a diode-connected copy of the nulling pfet (MRZ, 15 fingers, body
+on zr) sits below it from zr to zg, and one finger of the tail's nfet (MRS,
+gate on vbn) sinks the reference current of 0.1 uA from zg. MRO runs at about
+the output pfet's current density, so zr lies at the first stage's common mode,
+and the nulling pfet sees the VSG of MRZ. In weak inversion a pfet at zero
+drain voltage conducts its saturated current over U_T, and gm6 is I6 / (n U_T),
+so
+
+.. math::
+
+   R_z \, g_{m6} = \frac{W_{MRZ}}{W_{MZ}} \, \frac{I_6}{I_{rep}} \, \frac{1}{n}
+
+is a ratio of widths and currents, and the zero of the Miller branch,
+1 / (2π Cc (Rz − 1/gm6)), follows the output pole over process, supply and
+temperature. The tables give Rz gm6 = 2.38, 2.41 and 2.63 at tt, ss and ff.
+What spread is left comes from the pfet's conductance at zero drain voltage
+over its saturated current times U_T, which the tables give as 0.59, 0.69 and
+0.46 at tt, ss and ff for L 0.5 um. The earlier compensation, a stack of
+nfets with their gates at vdda, spread from 160 to 738 kohm against a nearly
+constant 1/gm6 (finding 9 of the design review). A single diode cannot bias
+the nulling pfet (finding 12), because a copy of the output pfet alone puts
+its gate at its own source voltage.
+
+zg sits two VSG below vdda, at 0.194, 0.227 and 0.100 V at tt, ss and ff. ff
+leaves the least room, because the pfet's threshold is highest at −40 C. Both
+copies are therefore 0.5 um long and MRZ runs at a low current density, and
+the sizing holds MRS to at least 95 % of the current that it carries with its
+drain at the tail node (98.1, 98.4 and 95.4 %), at 1.62 V and 85 C as at
+every other corner.
 
 outp rises with inp.
 
@@ -156,31 +188,63 @@ VSG.
      - 371.3
      - 0.641
    * - nulling
-     - MZA0 to MZA3, MZB0 to MZB3
+     - MZA, MZB
+     - pfet_01v8
+     - 15
+     - 30
+     - 0.5
+     -
+     -
+     - 0.692
+   * - replica output
+     - MRO
+     - pfet_01v8
+     - 4
+     - 8
+     - 2
+     -
+     - 98.1
+     - 0.905
+   * - replica nulling
+     - MRZ
+     - pfet_01v8
+     - 15
+     - 30
+     - 0.5
+     -
+     - 98.1
+     - 0.701
+   * - replica sink
+     - MRS
      - nfet_01v8
      - 1
      - 2
-     - 8
+     - 4
      -
-     -
-     -
+     - 98.1
+     - 0.547
 
-The sink's VGS is vcmfb at tt. The netlist has one instance per finger, such
-as XM5A_0 to XM5A_12 with drain and source swapped on every other finger, and
-one per Miller unit (XCCA0 to XCCA57).
+The sink's VGS is vcmfb at tt. The nulling pfet's VSG is that of MRZ less the
+small difference between zr and the first stage, and it carries no current.
+The replica's VSG are the tables' diode voltages at 98.1 nA, zr at 0.895 V and
+zg at 0.194 V. The netlist has one instance per finger, such as XM5A_0 to
+XM5A_12 with drain and source swapped on every other finger, and one per
+Miller capacitor device (XCCA0 and XCCA1).
 
 Current budget
 --------------
 
-The plan allows 0.4 uA for the first stage and 0.4 uA for each output branch,
-1.2 uA per OTA. The tail carries 0.4 uA. The output pfet gets the largest
+The plan allows 0.4 to 0.6 uA for the first stage, 0.4 uA for each output
+branch and 0.1 uA for the replica stack, so the sizing holds the whole OTA to
+1.5 uA. The search tries a tail of 0.4 uA first and 0.6 uA only where 0.4 uA
+meets no requirement, and bp1k keeps 0.4 uA. The output pfet gets the largest
 finger count, at most twice the load's 7, whose branch current stays within
 0.4 uA at every corner. The mirror runs a little high where the output's
 source-drain voltage exceeds the load's. With 14 fingers the branch would
-carry about 0.4003 uA at ff (the 13-finger current of the run below scaled by
-14/13), so 13 are used. Each branch then carries 0.371 uA, and
-the OTA draws 1.143 uA at tt, 1.142 uA at ss and 1.143 uA at ff (from
-``kabquadsizer size designs/bp1k.toml``).
+carry about 0.4003 uA at ff (the 13-finger current scaled by 14/13), so 13 are
+used. Each branch then carries 0.371 uA and the replica 0.098 uA, and the OTA
+draws 1.241 uA at tt, 1.240 uA at ss and 1.239 uA at ff (from ``kabquadsizer
+size designs/bp1k.toml``).
 
 Sizing
 ------
@@ -207,23 +271,37 @@ defaults are ``Requirements::default`` in src/sizing.rs.
      - at least 60 dB
      - 60 dB
    * - tail current
-     - 0.4 uA
+     - 0.4 or 0.6 uA
      -
    * - current of each output branch
      - at most 0.4 uA
      -
-   * - current of the OTA
-     - at most 1.2 uA
+   * - current of the OTA with its replica stack
+     - at most 1.5 uA
      -
    * - gm/ID of the input pair
      - at least 20 /V
      -
    * - predicted phase margin of OA2, in phase 1 and in phase 2
      - at least 60 degrees
-     - 65 degrees
+     - 70 degrees
+   * - zero of the Miller branch, against the crossover of either phase
+     - at or above it
+     -
+   * - current of the replica's sink, against its current with its drain at
+       the tail node
+     - at least 95 %
+     -
 
 The gain over the swing gets no margin because the model reads it low at ss
 (60.19 dB predicted against 60.94 dB from ngspice, see Checks against ngspice).
+The phase margin gets 10 degrees, because the model reads it 3 to 4 degrees
+high against ngspice on the schematic and the layout's coupling between the
+first stage, the nulling node and the output takes up to 4 degrees more (see
+Loop and settling benches). The plan's budget of 3.5 us for the settling of
+OA2 is not a requirement of the search, which picks the compensation that
+settles fastest instead. ``size`` prints a line for each corner where the
+small-step settling of the sizing's model misses it.
 The swing of ±0.55 V covers the ±0.52 V that OA1 needs at full scale in the
 Q = 5 design (finding 1 of the design review). The swing is fixed for every
 specification, and the check of each specification's own peak of V1 is still
@@ -289,36 +367,52 @@ Loop
 ~~~~
 
 The loop of OA2 is predicted on a half circuit of three nodes (first-stage
-output, the node between the nulling stack and the Miller capacitor, output).
+output, the node between the nulling pfet and the Miller capacitor, output).
 The device capacitances (cgg, cgd and cdd) are read from the tables at each
 device's bias, and the cgd of the output pfet bridges the first stage and the
-output. The nulling stack is its on-resistance near zero drain voltage,
-extrapolated from the first two drain points of the table, with half its
-channel capacitance at each end. The loop gain is the feedback factor times
-the open-loop gain. Its unity-gain frequency is found by a scan from 1 Hz to
-1 GHz at 50 points per decade and bisection on the crossing. The phase margin
-is 180 degrees plus the phase at the crossing, unwrapped from DC.
+output. The nulling pfet is its conductance at zero drain voltage, the
+tables' g0_w at its VSG, with half its channel capacitance at each end. The
+loop gain is the feedback factor times the open-loop gain. Its unity-gain
+frequency is found by a scan from 1 Hz to 1 GHz at 50 points per decade and
+bisection on the crossing. The phase margin is 180 degrees plus the phase at
+the crossing, unwrapped from DC. The capacitors, the Miller capacitor and the
+loads alike, take the corner's spread of the kit's MIM model (the limits'
+``cap`` key): 2.23 fF/um² with 0.245 um added to each side at ss, 1.78 fF/um²
+with 0.055 um at ff, against 2 fF/um² with 0.15 um at tt, from the kit's
+parameters_cap_high, _low and _nom files. A 5 um unit is then 15.7 % larger at
+ss and 14.3 % smaller at ff.
+
+The small-step settling of the search is the same half circuit in its
+feedback loop, stepped at its input and solved by backward Euler in steps of
+5 ns over 40 us, to 0.1 % of its final value.
 
 Search
 ~~~~~~
 
 The candidates cover these devices:
 
-* input pair of L 0.5, 1 or 2 um and 4 or 8 fingers, because the layout
+* input pair of L 0.5, 1 or 2 um and 4, 8 or 12 fingers, because the layout
   draws the pair in two-finger units in the order ABBA
 * load of L 1, 2 or 4 um with 7 or 14 fingers (diode and cross-coupled in the
   ratio 4 to 3)
 * sink of L 2, 4 or 8 um
 * tail of L 4 or 8 um, with one finger for each 0.1 uA reference
 
-The output pfet takes the length of the load and the finger count of the
-current budget. Among the candidates that meet every requirement but the
-phase margin, each at its sized value, the smallest total gate area wins, and
-on a tie the higher worst gain. The Miller capacitor is then the fewest units,
-from 1 to 200, for which some nulling stack gives the sized phase margin in
-both phases at every corner. The stacks tried are 1 to 8 nfets of W 2 um in
-series at each table length, and the one with the best worst phase margin is
-kept.
+The input pair also takes 12 fingers, which a tail of 0.6 uA needs for its
+bias cell. The output pfet takes the length of the load and the finger count
+of the current budget. Among the candidates that meet every requirement but
+those of the compensation, each at its sized value, the smallest total gate
+area wins, and on a tie the higher worst gain.
+
+The compensation is searched next. For each length of the nulling pfet, 0.5
+and 1 um, the replica's MRO takes the output pfet's fingers scaled by the
+reference over the branch current, and MRZ the fewest fingers, up to 64, that
+keep MRS above 95 % at every corner. Then every nulling pfet of 1 to 32
+fingers is tried with every Miller capacitor of one to four square devices of
+8 to 30 um sides in 0.5 um steps. Among those that keep the zero at or above
+the crossover and give the sized phase margin in both phases at every corner,
+the one whose slowest small-step settling is shortest wins, and on a tie the
+smaller capacitor. The search takes about 20 s.
 
 When no candidate meets the requirements, the command prints one error line
 that names each requirement the closest candidate misses, with its corner, the
@@ -354,7 +448,7 @@ only and the gain is read at 0.1 Hz.
      - 69.945
      - 67.7
      - 0.699
-     - 1.143
+     - 1.241
      - 0.641
    * - ss
      - 1.62
@@ -363,7 +457,7 @@ only and the gain is read at 0.1 Hz.
      - 69.124
      - 60.2
      - 0.552
-     - 1.142
+     - 1.240
      - 0.632
    * - ff
      - 1.98
@@ -372,7 +466,7 @@ only and the gain is read at 0.1 Hz.
      - 70.318
      - 69.2
      - 0.736
-     - 1.143
+     - 1.239
      - 0.660
 
 .. list-table::
@@ -386,28 +480,29 @@ only and the gain is read at 0.1 Hz.
      - phase 2 unity gain, kHz
      - phase 2 margin, degrees
    * - tt
-     - 356
-     - 259.1
-     - 86.9
-     - 278.4
-     - 91.2
+     - 370
+     - 375.3
+     - 70.0
+     - 406.5
+     - 74.4
    * - ss
-     - 738
-     - 472.1
-     - 69.5
-     - 534.4
-     - 67.5
+     - 418
+     - 287.5
+     - 72.1
+     - 310.9
+     - 76.5
    * - ff
-     - 160
-     - 234.8
-     - 65.3
-     - 240.4
-     - 69.1
+     - 326
+     - 549.8
+     - 70.9
+     - 601.8
+     - 74.9
 
-The unity-gain frequency at ss is high because the nulling resistance there
-puts the left-half-plane zero below the crossover, which leaves a pole-zero
-doublet. The settling bench measures its effect, and the section on
-predictions below gives it.
+The unity-gain frequency spreads by a factor of 1.9 from ss to ff. The input
+pair's gm/ID follows 1/T in weak inversion (85 C against −40 C), and the
+capacitors are 12 to 16 % larger at ss and smaller at ff. The nulling
+resistance, at 2.4 to 2.6 times 1/gm6, keeps the zero at or above the
+crossover at every corner.
 
 The row ota_gain asks for at least 60 dB on the extracted netlist at every
 corner, and it is met with 9.1 dB to spare at ss.
@@ -417,7 +512,7 @@ Checks against ngspice
 
 The tests in tests/sizing.rs run the ota bench, or a variant of it, in ngspice
 on spice/ota.spice and compare the result with the sizing of the same run. The
-figures below come from ``cargo test --release --test sizing -- --nocapture``.
+figures below come from ``cargo test --release --test sizing --test tracking -- --nocapture``.
 
 .. list-table::
    :header-rows: 1
@@ -436,44 +531,58 @@ figures below come from ``cargo test --release --test sizing -- --nocapture``.
      - 60.19 dB
      - 1.5 dB
    * - OTA supply current at ss
-     - 1.1208 uA
-     - 1.1417 uA
+     - 1.2178 uA
+     - 1.2401 uA
      - 5 %
    * - loop of OA2 at tt, phase 1
-     - 240.8 kHz, 87.2 deg
-     - 259.1 kHz, 86.9 deg
+     - 374.9 kHz, 67.4 deg
+     - 375.3 kHz, 70.0 deg
      - 15 %, 6 deg
    * - loop of OA2 at tt, phase 2
-     - 256.8 kHz, 91.9 deg
-     - 278.4 kHz, 91.2 deg
+     - 408.2 kHz, 71.3 deg
+     - 406.5 kHz, 74.4 deg
      - 15 %, 6 deg
    * - loop of OA2 at ss, phase 1
-     - 466.3 kHz, 73.9 deg
-     - 472.1 kHz, 69.5 deg
+     - 325.8 kHz, 69.0 deg
+     - 326.4 kHz, 71.4 deg
      - 15 %, 6 deg
    * - loop of OA2 at ss, phase 2
-     - 533.0 kHz, 72.0 deg
-     - 534.4 kHz, 67.5 deg
+     - 353.5 kHz, 73.2 deg
+     - 353.0 kHz, 75.8 deg
      - 15 %, 6 deg
    * - loop of OA2 at ff, phase 1
-     - 223.3 kHz, 63.3 deg
-     - 234.8 kHz, 65.3 deg
+     - 465.9 kHz, 69.3 deg
+     - 481.4 kHz, 72.1 deg
      - 15 %, 6 deg
    * - loop of OA2 at ff, phase 2
-     - 228.6 kHz, 67.1 deg
-     - 240.4 kHz, 69.1 deg
+     - 510.5 kHz, 73.2 deg
+     - 526.8 kHz, 76.2 deg
      - 15 %, 6 deg
+   * - Rz gm6 at tt, ss and ff
+     - 2.372, 2.413, 2.615
+     - 2.379, 2.411, 2.628
+     - 10 %
 
 The supply current from ngspice is the bench's vdda current less the 0.1 uA of
 its tail reference, and it is lower than predicted because the tail, whose
 drain sits at the tail node, carries a little less than its diode-connected
 reference. The loop runs use the ota bench with each output loaded by the
 phase's capacitance to ground and the loop gain taken as the feedback factor
-times the differential gain. The model reads the unity-gain frequency 0.3 to
-8.4 % high. At ss its phase margin reads about 4.5 degrees below ngspice, but at
-ff about 2 degrees above, so at ff in phase 1 ngspice gives 63.3 degrees
-against the 65 degrees that the sizing aims for, which is still above the
-60 degrees required.
+times the differential gain. The kit's plain sections hold the capacitors
+nominal, so the model is taken at the nominal spread for this comparison. The
+model reads the unity-gain frequency within 3.3 % and the phase margin 2.4 to
+3.1 degrees high.
+
+tests/tracking.rs runs the ota bench's operating point on spice/ota.spice at
+each corner and sums the conductance at zero drain voltage of half a's
+nulling pfet and the gm of its output pfet. Their product agrees with the
+sizing's within 0.6 % (test
+``the_nulling_resistance_follows_the_output_stage_at_every_corner``, held
+within 10 %). The same bench with a second finger beside MRS, which doubles the
+replica's current, gives a product far outside 10 % and must fail the
+comparison. At tt the weak-inversion estimate of the Circuit section, with the
+bench's branch and replica currents, the widths and n = 1.3, gives 2.911
+against 2.372, and the test holds it within 30 %.
 
 Predictions
 -----------
@@ -516,18 +625,21 @@ against the substrate (src/layout/parasitics.rs).
      - 0.734
      - 0.723
    * - ota, outp to the supplies and vbn
-     - 45.9
-     - 44.2
+     - 35.3
+     - 30.9
    * - ota, xa to the supplies and vbn
-     - 24.5
-     - 27.5
+     - 35.7
+     - 33.7
    * - cmfb, outp to the supplies, vcm and vbcm
      - 4.4
      - 3.4
 
 The estimates are the ``[parasitics_ff]`` table of build/bp1k/predictions.toml
 from ``kabquadsizer size designs/bp1k.toml``. The Magic figures are the
-extracted mimunit, ota and cmfb of ``signoff extract signoff/biquad.toml``, summed over each net's capacitors to the named nets.
+extracted mimunit, ota and cmfb of ``signoff extract signoff/biquad.toml``
+(the ota's from the netlist of the ``make check`` run of the Loop and settling
+benches section), summed over each net's capacitors to the named nets. The
+wiring of the nulling pfet's well, on xa, is not in the estimate.
 The test ``wiring_estimates_agree_with_magic_extraction`` in
 tests/predictions.rs runs that extraction and holds the unit's figures within
 5 %, the ota's within 30 % and the cmfb's within 50 %.
@@ -551,7 +663,61 @@ the input pair's transconductance, and the DC loop gain is its magnitude at
 the first stage is held by the load's common-mode conductance (diode plus
 cross-coupled pfet), the gates follow the outputs through C2 with the tail
 node following them, and vcmfb is a node of its own with the CMFB's
-capacitors to the output and the sinks' gates and the wiring to ground.
+capacitors to the output and the sinks' gates and the wiring to ground. At
+each corner the capacitors take the corner's spread of the MIM model, as in
+the sizing.
+
+Zero and crossover
+~~~~~~~~~~~~~~~~~~
+
+The predictions give the zero of the Miller branch, 1 / (2π Cc (Rz − 1/gm6))
+with the plate fringe in Cc, the output pole gm6 Cc / (2π (C1 C2 + Cc (C1 +
+C2))) with C1 the first stage and C2 the output's whole load in each phase,
+and the crossover of each phase. ``kabquadsizer size designs/bp1k.toml``
+prints them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 12 12 14 14 14 14
+
+   * - corner
+     - Rz, kohm
+     - zero, kHz
+     - pole phase 1, kHz
+     - pole phase 2, kHz
+     - crossover phase 1, kHz
+     - crossover phase 2, kHz
+   * - tt
+     - 370
+     - 500.0
+     - 253.0
+     - 294.0
+     - 343.6
+     - 366.5
+   * - ss
+     - 418
+     - 389.5
+     - 207.0
+     - 241.2
+     - 266.7
+     - 284.3
+   * - ff
+     - 326
+     - 601.8
+     - 343.0
+     - 397.1
+     - 492.4
+     - 528.5
+
+The zero lies 1.4, 1.4 and 1.1 times above the crossover of phase 2 and 1.5
+to 1.7 times above the output pole, at every corner. The tracking holds the
+zero to the output pole, but the crossover moves with gm1 / Cc, which spreads
+by a factor of 1.9 from ss to ff, so ff sets how low the zero may go. A zero
+that cancelled the output pole would leave it under the crossover at ff, and
+the sizing of this page without the requirement of the zero at or above the
+crossover picked such a compensation (4 devices of 13 x 13 um, 13 fingers):
+its model settled a small step faster at tt and ss (3.14 and 4.22 us) and
+slower at ff (2.58 us), and it was not kept.
 
 Settling
 ~~~~~~~~
@@ -559,43 +725,50 @@ Settling
 The settling time comes from a large-signal model of both halves in the
 phase-2 configuration, ten nodes solved by backward Euler in steps of 5 ns
 with Newton iterations (src/sizing/settling.rs). Every transistor's current is
-read from its gm/ID table at its own terminal voltages, and the capacitances are
-those of the operating point. The nulling stack is one device of the stack's
-whole length, whose current is the difference of the saturation currents that
-either end would draw as its source, scaled to the small-signal resistance of
-the operating point. In a full-scale step the Miller current drives the upper
-end of the stack to within a few tens of millivolts of VDD, where the stack
-limits the current. An earlier version of this model with a linear resistor
-there gave 9.45 us at tt against the bench's 7.13 us. The step is made as the settling bench makes it, by the
-charge of a voltage step on the bottom plates of C7 and C8. The output is taken
-to −0.2 V differential and held for 30 us, then stepped by 0.4 V, and the
-settling time runs to the last time the output lies 0.4 mV or more from its
-value 40 us later.
+read from its gm/ID table at its own terminal voltages, and the capacitances
+are those of the operating point. The nulling pfet's gate is held at zg, and
+its higher end is its source. Below the tables' lowest drain voltage of 50 mV
+its current follows a parabola with the measured conductance at zero and the
+table's current at 50 mV. The step is made as the settling bench makes it, by
+the charge of a voltage step on the bottom plates of C7 and C8. The output is
+taken to −0.2 V differential and held for 30 us, then stepped by 0.4 V, and
+the settling time runs to the last time the output lies 0.4 mV or more from
+its value 40 us later.
 
-A full-scale step slews, because its charge first takes the virtual ground
-several hundred millivolts away while the output moves the other way through
-C2. A step of 0.4 V in one phase does not occur in the biquad, where OA2 moves
-by at most about 13 mV per period at full scale and 1 kHz (2π · 1 kHz ·
-0.2 V / 100 kHz, by hand), so the file also
-gives the settling of a step of 4 mV (small_step_settling_us), which stays
-linear. At tt and ff the small step settles in ln(1000) loop time constants
-within 20 % (test ``a_small_step_settles_as_a_single_pole_loop``). At ss it
-takes 13.7 us, because the nulling stack's 738 kohm puts the zero of the Miller
-capacitor near 92 kHz, well below the crossover, and the pole that pairs with
-it settles slowly. OA2 therefore misses the plan's 0.1 % within 3.5 us at
-every corner (3.9, 13.7 and 5.1 us at tt, ss and ff from ``kabquadsizer size
-designs/bp1k.toml``), and ``signoff/pending`` lists it as sizer:oa2-settling.
-The extracted settling bench at ss, run in ngspice from signoff's run folder
-with the step cut to 4 mV, leaves 3.8 % of the step after 4.8 us and reaches
-0.1 % after about 24 us.
+A full-scale step slews. Its charge first takes the virtual ground several
+hundred millivolts away, and the output with it through C2, the wrong way: in
+the settling bench at tt the differential output falls from −0.2 V to
+−0.83 V before it turns, so it travels 1.03 V. The falling output can only be
+pulled down by its sink, 0.371 uA into about 2.6 pF, which gives 0.29 V/us of
+differential slew at tt and 0.25 V/us at ss (the extracted settling bench of
+``signoff sim signoff/biquad.toml settling``). The slewing alone therefore
+takes 3.6 us at tt, past the plan's 3.5 us before any linear settling, and no
+compensation changes it within the branch budget of 0.4 uA. The full step
+settles in 9.07, 10.89 and 7.25 us at tt, ss and ff on that bench, and
+``signoff/pending`` keeps sizer:oa2-settling open with these figures and this
+analysis.
+
+A step of 0.4 V in one phase does not occur in the biquad, where OA2 moves by
+at most about 13 mV per period at full scale and 1 kHz (2π · 1 kHz · 0.2 V /
+100 kHz, by hand), so the file also gives the settling of a step of 4 mV
+(small_step_settling_us), which stays linear. The model gives 3.65, 4.46 and
+2.10 us at tt, ss and ff. The extracted settling bench with the step cut to
+4 mV, run in ngspice from the run folders of the same ``signoff sim`` run,
+settles in 3.37, 3.47 and 2.46 us, within the plan's 3.5 us at every corner.
+The model reads ss slow because the last part of the step is a small doublet
+of the zero and the output pole that lingers near the 0.1 % band, so that the
+band's crossing moves with a few microvolts. With the nfet stack the same bench
+left 3.8 % of the step after 4.8 us at ss and reached 0.1 % after about 24 us.
+The test ``a_small_step_settles_near_a_single_pole_loop`` holds the model's
+small-step settling between 0.9 and 1.5 times ln(1000) time constants of its
+crossover at every corner.
 
 What the model leaves out is listed in the file's ``leaves_out``: poles above
 the nulling zero other than those of the first stage, the output and the
 virtual ground; the switches' on-resistance and junction capacitance;
 coupling between nets other than across the MIM plates; the wiring of the
-capacitor arrays, which are not drawn yet; the change of the MIM capacitance
-with the corner; and, in the common-mode loop, the input pair's common-mode
-transconductance and the bias cell.
+capacitor arrays, which are not drawn yet; and, in the common-mode loop, the
+input pair's common-mode transconductance and the bias cell.
 
 Loop and settling benches
 -------------------------
@@ -690,9 +863,12 @@ Predictions and measurements
 
 The predictions are build/bp1k/predictions.toml of ``kabquadsizer size
 designs/bp1k.toml``, and the measurements are the post scripts' figures of
-``signoff run signoff/biquad.toml`` on the extracted netlists
-(build/signoff/biquad/spec/BENCH/CORNER/post.log). Every one of the six rows
-is met at every corner.
+``signoff run signoff/biquad.toml`` in ``make check`` on the extracted
+netlists (build/signoff/biquad/spec/BENCH/CORNER/post.log). The settling of a
+4 mV step is the settling bench of ``signoff sim signoff/biquad.toml
+settling`` on the same netlists, rerun in ngspice from its run folders with
+the step source cut to a hundredth. Every one of the six rows is met at every
+corner.
 
 .. list-table::
    :header-rows: 1
@@ -706,61 +882,68 @@ is met at every corner.
      - ff predicted
      - ff measured
    * - DC loop gain, phase 2
-     - 3028
-     - 3009
-     - 2748
-     - 2741
-     - 3168
-     - 3140
+     - 3027
+     - 3008
+     - 2754
+     - 2740
+     - 3158
+     - 3137
    * - unity gain, phase 2, kHz
-     - 247.1
-     - 233.0
-     - 465.2
-     - 413.0
-     - 221.6
-     - 245.5
+     - 366.5
+     - 362.9
+     - 284.3
+     - 282.5
+     - 528.5
+     - 523.9
    * - feedback factor, phase 2
-     - 0.9586
-     - 0.9539
-     - 0.9586
-     - 0.9568
-     - 0.9584
-     - 0.9507
+     - 0.9583
+     - 0.9534
+     - 0.9606
+     - 0.9563
+     - 0.9555
+     - 0.9499
    * - phase margin, phase 1, degrees
-     - 85.4
-     - 85.6
-     - 71.2
-     - 78.1
-     - 64.2
-     - 61.8
+     - 67.0
+     - 64.4
+     - 69.3
+     - 67.4
+     - 67.6
+     - 63.8
    * - phase margin, phase 2, degrees
-     - 89.2
-     - 89.2
-     - 69.7
-     - 75.1
-     - 67.5
-     - 64.9
+     - 70.6
+     - 67.0
+     - 73.0
+     - 70.0
+     - 70.9
+     - 66.4
    * - CMFB loop unity gain, kHz
-     - 93.6
-     - 85.2
-     - 149.9
-     - 131.3
-     - 83.7
-     - 85.7
+     - 126.3
+     - 116.5
+     - 103.4
+     - 96.5
+     - 157.4
+     - 145.0
    * - CMFB loop phase margin, degrees
-     - 127.4
-     - 127.1
-     - 127.6
-     - 129.1
-     - 117.6
-     - 116.6
+     - 113.5
+     - 113.4
+     - 113.7
+     - 113.7
+     - 112.8
+     - 112.9
    * - 0.1 % settling of 0.4 V, us
-     - 8.38
-     - 7.13
-     - 17.27
-     - 19.42
-     - 9.16
-     - 8.13
+     - 8.80
+     - 9.07
+     - 10.53
+     - 10.89
+     - 7.03
+     - 7.25
+   * - 0.1 % settling of 4 mV, us
+     - 3.65
+     - 3.37
+     - 4.46
+     - 3.47
+     - 2.10
+     - 2.46
 
 .. list-table::
    :header-rows: 1
@@ -773,47 +956,120 @@ is met at every corner.
      - limit
    * - loop_gain_model (dc_ratio)
      - 0.994
-     - 0.997
-     - 0.991
+     - 0.995
+     - 0.993
      - 0.8 to 1.2
    * - loop_ugf_model (ugf_ratio)
-     - 0.943
-     - 0.888
-     - 1.108
+     - 0.990
+     - 0.994
+     - 0.991
      - 0.8 to 1.2
    * - loop_pm (pm_deg)
-     - 85.6
-     - 75.1
-     - 61.8
+     - 64.4
+     - 67.4
+     - 63.8
      - at least 60
    * - cm_pm (pm_deg)
-     - 127.1
-     - 129.1
-     - 116.6
+     - 113.4
+     - 113.7
+     - 112.9
      - at least 45
    * - cm_pm_model (pm_ratio)
-     - 0.998
-     - 1.012
-     - 0.992
+     - 1.000
+     - 1.000
+     - 1.001
      - 0.8 to 1.2
    * - settling_model (ratio)
-     - 0.851
-     - 1.124
-     - 0.888
+     - 1.031
+     - 1.035
+     - 1.032
      - 0.8 to 1.2
 
-loop_pm holds with the least room, 1.8 degrees at ff in phase 1, where the
-model reads 2.4 degrees high. The lower margin is in phase 1 at tt and ff and
-in phase 2 at ss, so both phases are needed (finding 8 of the design review).
+The model reads the phase margins 2 to 4 degrees high, in both phases and at
+every corner, and the sized margin of 70 degrees leaves 3.8 degrees over the
+row at ff in phase 1, the lowest. The lower margin is in phase 1 at every
+corner, so both phases are needed (finding 8 of the design review). The
+earlier nfet stack, with its gates at vdda, had the unity-gain frequency
+spread from 221.6 to 465.2 kHz with the zero below it at ss, settled the full
+step in 7.13, 19.42 and 8.13 us and held loop_pm at ff with 1.8 degrees to
+spare.
+
+Supply below the corners
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+zg sits VSG6 plus the VSG of MRZ below vdda, and both are largest at −40 C,
+where the pfet's threshold is highest. Below about 1.9 V at ff, and at ss at
+−40 C, MRS leaves saturation, the replica's current falls, the nulling pfet's
+VSG drops with zg stuck near ground, and its resistance rises far above
+2.6/gm6. The zero then falls under the output pole and the loop loses its
+margin. ``signoff sim signoff/biquad.toml loopgain --corner C --at ...`` on
+the extracted netlists gave these lower margins.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 12 18 18
+
+   * - process
+     - temp, C
+     - vdd, V
+     - unity gain, kHz
+     - lower margin, degrees
+   * - ff
+     - −40
+     - 1.98
+     - 523.9
+     - 63.8
+   * - ff
+     - −40
+     - 1.9
+     - 697.1
+     - 63.5
+   * - ff
+     - −40
+     - 1.85
+     - 951.1
+     - 38.4
+   * - ff
+     - −40
+     - 1.8
+     - 1036.6
+     - 21.4
+   * - ss
+     - −40
+     - 1.62
+     - 939.5
+     - 13.9
+   * - tt
+     - 27
+     - 1.62
+     - 558.1
+     - 63.7
+   * - ss
+     - 85
+     - 1.8
+     - 277.4
+     - 66.1
+
+The limits' corners all hold the row, but the supply floor of about 1.9 V at
+ff and −40 C, and the failure at ss and −40 C, one of the plan's crossings,
+are a weakness of a pfet nulling device on this process: a pfet at the first
+stage's output needs its gate about one VSG lower, and two pfet thresholds
+stacked from vdda do not fit at the cold end. No width of the replica fixes
+this, because each 60 mV of VSG at −40 C costs ten times the width at the
+same current. ``signoff/pending`` lists it as sizer:nulling-headroom. An nfet
+nulling device with its gate one VGS above the first stage would need only
+VSG6 above VGS plus a current source's saturation voltage, at any supply, and
+is the candidate for a later change.
+
 Layout
 ------
 
 The layout is drawn by src/cells/ota.rs from the sizes of the description, and
 every shape passes the generator's own width, spacing and short checks as it
 is added (src/layout). It is built of blocks, each one diffusion of fingers in
-its own closed tap ring, placed in three rows that are mirror images about the
+its own closed tap ring, placed in four rows that are mirror images about the
 vertical centre line, with the Miller capacitors above them. For bp1k the cell
-is 119.04 x 63.155 um in its LEF, and LVS reports 7518 um² (ota.area_um2 of
+is 134.92 x 56.39 um in its LEF, and LVS reports 7608 um² (ota.area_um2 of
 ``signoff run``).
 
 .. list-table::
@@ -824,23 +1080,28 @@ is 119.04 x 63.155 um in its LEF, and LVS reports 7518 um² (ota.area_um2 of
      - middle
      - each side, from the middle out
    * - 1 (bottom)
-     - tail M0 in a p+ ring
-     - nulling stack, 4 nfets on one diffusion, in a p+ ring
+     - replica nulling diode MRZ in an n+ ring and an n-well on zr
+     -
    * - 2
+     - replica sink MRS and tail M0 on one diffusion, in a p+ ring
+     - nulling pfet MZA in an n+ ring and an n-well on xa
+   * - 3
      - input pair with dummies in the guard ring
      - sink M6 in a p+ ring
-   * - 3 (top)
-     -
+   * - 4 (top)
+     - replica output diode MRO in an n+ ring
      - loads M3 and M4 on one diffusion, then output M5, each in an n+ ring
 
 The input pair is one diffusion of two-finger units, each a drain between two
 tail strips, in the order A B B A (A is M1A), with one dummy finger at each
 end. The dummy's gate is tied in li to its outer strip, so all its terminals
 are on the tail, and LVS drops it. A closed p+ tap ring on vssa encloses the
-pair alone. Its hole is 8.74 x 2.99 um for bp1k (``make guard-ring``). The p+ rings of the other
-nfet blocks are on vssa as well. The pfet blocks sit in one n-well on vdda,
-and each has its own n+ ring. The diode and cross-coupled loads of one half
-share a diffusion, the diode's fingers nearer the middle.
+pair alone. Its hole is 8.74 x 2.99 um for bp1k (``make guard-ring``). The
+p+ rings of the other nfet blocks are on vssa as well. The pfet blocks of the
+top row sit in one n-well on vdda, and each has its own n+ ring. Each nulling
+pfet and MRZ have an n-well of their own, tied by their n+ ring to their body
+net, xa, xb or zr. The diode and cross-coupled loads of one half share a
+diffusion, the diode's fingers nearer the middle.
 
 Every ring is 0.41 um of tap with licons every micron or so and li over its
 centre line. It keeps 0.2 um from the block's implant and poly, which gives
@@ -852,15 +1113,17 @@ The lower corners of each ring reach their net's track the same way. A net
 and its image in the other half have buses of the same length, mirrored, and
 share a track where they do not overlap. Each bus runs out to a met3 trunk at
 the side, nets of half a on the left and of half b on the right, with vias at
-every crossing. vssa, vdda, vbn and vcmfb have a trunk on both sides, and the
-tail a trunk on the centre line.
+every crossing. vssa, vdda, vbn, vcmfb, zg and zr have a trunk on both sides,
+and the tail a trunk on the centre line.
 
-Each Miller capacitor is a grid of units on one met3 bottom plate tied to the
-output trunk, 10 columns and 6 rows for 58 units, the last row filled from the
-outer edge. The top plates are joined by one met4 sheet over the array, which
-drops to a via3 on the trunk of the nulling node below the plate. A sheet is
-used because straps across the 0.84 um gaps between plates leave met4 slivers
-that break Magic's met4.5a. The bottom plates keep 2.5 um from every other
+Each Miller capacitor is a row of its cap_mim_m3_1 devices (two of
+19 x 19 um for bp1k) on one met3 bottom plate tied to the output trunk, filled
+from the outer edge. The top plates are joined by one met4 sheet over them,
+which drops to a via3 on the trunk of the nulling node below the plate. A
+sheet is used because straps across the 0.84 um gaps between plates leave met4
+slivers that break Magic's met4.5a. Until this change each Miller capacitor
+was 58 units of 5 x 5 um, and 116 of the ota's devices were MIM units; now 4
+are. The bottom plates keep 2.5 um from every other
 met3 (capm.2b_a and Magic's 1.34 um to unrelated met3).
 
 .. list-table::
@@ -887,12 +1150,13 @@ Extraction
 ~~~~~~~~~~
 
 ``signoff run signoff/biquad.toml`` passes drc (the kit's KLayout deck and
-Magic's full rules), lvs with 178 devices and 8 ports, pex and lef on the
-cell. The extracted wiring capacitance is 677.9 fF (ota.wiring_fF). The
-extraction has capacitance only, so the DC gain is the schematic's. The table
-gives the extracted capacitance of each net of one half against its image,
-summed over every coupling capacitor of the net in
-build/signoff/biquad/netlists/ota.spice.
+Magic's full rules), lvs (netgen matches 26 devices, after it merges parallel
+fingers, and 8 ports), pex and lef on the cell. The extracted wiring
+capacitance is 589.7 fF (ota.wiring_fF). The extraction has capacitance only,
+so the DC gain is the schematic's. The table gives the extracted capacitance of
+each net of one half against its image, summed over every coupling capacitor
+of the net in build/signoff/biquad/netlists/ota.spice of the ``make check``
+run behind the figures of the Loop and settling benches section.
 
 .. list-table::
    :header-rows: 1
@@ -903,27 +1167,38 @@ build/signoff/biquad/netlists/ota.spice.
      - image
      - fF
    * - inp
-     - 13.0
+     - 14.7
      - inn
-     - 9.7
+     - 11.8
    * - xa
-     - 46.8
+     - 70.0
      - xb
-     - 50.7
+     - 77.3
    * - za
-     - 180.4
+     - 88.3
      - zb
-     - 180.5
+     - 88.4
    * - outp
-     - 220.9
+     - 113.3
      - outn
-     - 218.5
+     - 110.5
 
 The remaining differences come from the pair and the cross-coupled loads. In
 ABBA the drains and gates of M1A sit at both ends of the pair, so the buses of
 inp, inn, xa and xb cross the centre line, and a net and its image then lie
 on neighbouring tracks with different neighbours. The largest difference is
-3.9 fF, on xa and xb.
+7.3 fF, on xa and xb. Of xa's 70.0 fF, 11.0 fF couple it to za across the
+nulling pfet and 9.8 fF to outp, in parallel with the output pfet's cgd. The
+models of this page leave both out, and they cost the loop part of the 3 to
+5 degrees by which the extracted margins lie under the predictions.
+
+``signoff extract signoff/biquad.toml ota`` took 1.96, 1.97 and 2.00 s on the
+earlier ota, whose Miller capacitors were 116 units of 5 x 5 um, and 2.00,
+1.76 and 1.88 s on this one with 4 devices, each run held to two cores with
+taskset. The cell alone extracts in about 2 s either way. The saving matters
+for the whole biquad, where the two OTAs' Miller units were 232 of its about
+720 MIM units (finding 16 of the design review), and it is measured there
+once the block is laid out.
 
 Guard-ring check
 ~~~~~~~~~~~~~~~~
@@ -1004,16 +1279,27 @@ the pfet.
    * - cgg_w, cgs_w, cgd_w, cdd_w
      - F/um
      - capacitances over width, cgs and cgd as positive values
+   * - g0_w
+     - S/um
+     - drain conductance over width at zero vds
 
 The vsb axis reaches 1.2 V because the nulling nfets sit at the first-stage
 output with their bodies at vssa.
+
+g0_w is the conductance of a device used as a resistor with no voltage across
+it. The vds axis starts at 50 mV, and an extrapolation from its first rows
+misses this conductance in weak inversion, so it is measured directly. At
+each vsb the sweep deck runs a second sweep of vgs alone with the drain held
+at 0 V and records the BSIM4 gds of each length. g0_w depends on the length,
+vgs and vsb only, and every vds row of a point repeats the same value.
 
 The kit is found through ``$PDK_ROOT``. The process of each corner of the
 limits file must be one of the kit's sections tt, ss, ff, sf or fs, and its
 ``res`` and ``cap`` keys are ignored. Each sweep is one single-threaded ngspice
 process. ngspice carries on after most errors, so a sweep counts as failed when
 its log holds an error line or its output has a missing row, an off-grid bias,
-a number that is not finite, or a drain current that is not positive. The
+a number that is not finite, or a drain current or zero-drain gds that is not
+positive. A table whose id_w or g0_w is not positive is refused as well. The
 error line names the file and its first offending line. The sweeps of all six
 tables take about 8 s wall on 8 cores (``make lut``).
 
@@ -1021,11 +1307,17 @@ tables take about 8 s wall on 8 cores (``make lut``).
 lengths exactly, because the kit's models are binned in length. It is
 interpolated trilinearly in vgs, vds and vsb, with ln(id_w) in place of id_w
 across vgs and vsb, where the current is exponential in weak inversion, and
-id_w itself across vds, where it is close to linear in triode. A point outside
-any axis is refused. At five test points halfway between grid values, in weak
-and strong inversion, in triode and at the saturation edge, the interpolated
-id_w and gm_id agree with a fresh ngspice operating point within 1 % (the test
+id_w itself across vds, where it is close to linear in triode. g0_w is
+interpolated the same way. A point outside any axis is refused. At five test
+points halfway between grid values, in weak and strong inversion, in triode
+and at the saturation edge, the interpolated id_w and gm_id agree with a fresh
+ngspice operating point within 1 % (the test
 ``interpolation_agrees_with_ngspice_within_one_percent`` in tests/lut.rs).
+At three points halfway between vgs grid values, in weak and moderate
+inversion, g0_w times the width agrees with the gds of a fresh ngspice
+operating point at zero vds within 2 % (the test
+``zero_drain_conductance_agrees_with_ngspice_within_two_percent`` in
+tests/lut.rs).
 
 The pfet's gm/ID is not monotonic in moderate inversion at tt and ff, where it
 rises again by up to 0.2 /V at tt (near 18 /V) and 1.2 /V at ff (between 20
@@ -1040,14 +1332,15 @@ The predictions rest on a model with these simplifications:
 * Device capacitances come from the tables at each bias (cgg, cgd and cdd).
   The drains have no junction capacitance, because the sweeps have no drain
   area.
-* The nulling stack is one resistor with half its channel capacitance at each
-  end.
+* The nulling pfet is its conductance at zero drain voltage with half its
+  channel capacitance at each end. Its well and its junction on the first
+  stage, and the layout's coupling of the first stage to the nulling node and
+  the output, are left out.
 * The input pair has no gmb at the tail node.
 * The first stage keeps its common-mode figures when the gain is computed at a
   swing.
-* The MIM capacitors are nominal at every corner, and bottom-plate and wiring
-  capacitance are not included in the predictions, though the layout and its
-  extraction now exist.
+* The sizing's loads have no bottom-plate or wiring capacitance, which the
+  predictions add from the drawn cells.
 * The feedback factor leaves out the OTA's own input capacitance.
 * The CMFB load is its capacitors only, without its switches.
 * There is no mismatch.

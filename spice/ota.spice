@@ -29,68 +29,23 @@ XM5A_10 outp xa vdda vdda sky130_fd_pr__pfet_01v8 W=2 L=2
 XM5A_11 vdda xa outp vdda sky130_fd_pr__pfet_01v8 W=2 L=2
 XM5A_12 outp xa vdda vdda sky130_fd_pr__pfet_01v8 W=2 L=2
 XM6A outp vcmfb vssa vssa sky130_fd_pr__nfet_01v8 W=2 L=8
-XMZA0 za1 vdda xa vssa sky130_fd_pr__nfet_01v8 W=2 L=8
-XMZA1 za2 vdda za1 vssa sky130_fd_pr__nfet_01v8 W=2 L=8
-XMZA2 za3 vdda za2 vssa sky130_fd_pr__nfet_01v8 W=2 L=8
-XMZA3 za vdda za3 vssa sky130_fd_pr__nfet_01v8 W=2 L=8
-XCCA0 za outp sky130_fd_pr__cap_mim_m3_1 W=5 L=5
-XCCA1 za outp sky130_fd_pr__cap_mim_m3_1 W=5 L=5
-XCCA2 za outp sky130_fd_pr__cap_mim_m3_1 W=5 L=5
-XCCA3 za outp sky130_fd_pr__cap_mim_m3_1 W=5 L=5
-XCCA4 za outp sky130_fd_pr__cap_mim_m3_1 W=5 L=5
-XCCA5 za outp sky130_fd_pr__cap_mim_m3_1 W=5 L=5
-XCCA6 za outp sky130_fd_pr__cap_mim_m3_1 W=5 L=5
-XCCA7 za outp sky130_fd_pr__cap_mim_m3_1 W=5 L=5
-XCCA8 za outp sky130_fd_pr__cap_mim_m3_1 W=5 L=5
-XCCA9 za outp sky130_fd_pr__cap_mim_m3_1 W=5 L=5
-XCCA10 za outp sky130_fd_pr__cap_mim_m3_1 W=5 L=5
-XCCA11 za outp sky130_fd_pr__cap_mim_m3_1 W=5 L=5
-XCCA12 za outp sky130_fd_pr__cap_mim_m3_1 W=5 L=5
-XCCA13 za outp sky130_fd_pr__cap_mim_m3_1 W=5 L=5
-XCCA14 za outp sky130_fd_pr__cap_mim_m3_1 W=5 L=5
-XCCA15 za outp sky130_fd_pr__cap_mim_m3_1 W=5 L=5
-XCCA16 za outp sky130_fd_pr__cap_mim_m3_1 W=5 L=5
-XCCA17 za outp sky130_fd_pr__cap_mim_m3_1 W=5 L=5
-XCCA18 za outp sky130_fd_pr__cap_mim_m3_1 W=5 L=5
-XCCA19 za outp sky130_fd_pr__cap_mim_m3_1 W=5 L=5
-XCCA20 za outp sky130_fd_pr__cap_mim_m3_1 W=5 L=5
-XCCA21 za outp sky130_fd_pr__cap_mim_m3_1 W=5 L=5
-XCCA22 za outp sky130_fd_pr__cap_mim_m3_1 W=5 L=5
-XCCA23 za outp sky130_fd_pr__cap_mim_m3_1 W=5 L=5
-XCCA24 za outp sky130_fd_pr__cap_mim_m3_1 W=5 L=5
-XCCA25 za outp sky130_fd_pr__cap_mim_m3_1 W=5 L=5
-XCCA26 za outp sky130_fd_pr__cap_mim_m3_1 W=5 L=5
-XCCA27 za outp sky130_fd_pr__cap_mim_m3_1 W=5 L=5
-XCCA28 za outp sky130_fd_pr__cap_mim_m3_1 W=5 L=5
-XCCA29 za outp sky130_fd_pr__cap_mim_m3_1 W=5 L=5
-XCCA30 za outp sky130_fd_pr__cap_mim_m3_1 W=5 L=5
-XCCA31 za outp sky130_fd_pr__cap_mim_m3_1 W=5 L=5
-XCCA32 za outp sky130_fd_pr__cap_mim_m3_1 W=5 L=5
-XCCA33 za outp sky130_fd_pr__cap_mim_m3_1 W=5 L=5
-XCCA34 za outp sky130_fd_pr__cap_mim_m3_1 W=5 L=5
-XCCA35 za outp sky130_fd_pr__cap_mim_m3_1 W=5 L=5
-XCCA36 za outp sky130_fd_pr__cap_mim_m3_1 W=5 L=5
-XCCA37 za outp sky130_fd_pr__cap_mim_m3_1 W=5 L=5
-XCCA38 za outp sky130_fd_pr__cap_mim_m3_1 W=5 L=5
-XCCA39 za outp sky130_fd_pr__cap_mim_m3_1 W=5 L=5
-XCCA40 za outp sky130_fd_pr__cap_mim_m3_1 W=5 L=5
-XCCA41 za outp sky130_fd_pr__cap_mim_m3_1 W=5 L=5
-XCCA42 za outp sky130_fd_pr__cap_mim_m3_1 W=5 L=5
-XCCA43 za outp sky130_fd_pr__cap_mim_m3_1 W=5 L=5
-XCCA44 za outp sky130_fd_pr__cap_mim_m3_1 W=5 L=5
-XCCA45 za outp sky130_fd_pr__cap_mim_m3_1 W=5 L=5
-XCCA46 za outp sky130_fd_pr__cap_mim_m3_1 W=5 L=5
-XCCA47 za outp sky130_fd_pr__cap_mim_m3_1 W=5 L=5
-XCCA48 za outp sky130_fd_pr__cap_mim_m3_1 W=5 L=5
-XCCA49 za outp sky130_fd_pr__cap_mim_m3_1 W=5 L=5
-XCCA50 za outp sky130_fd_pr__cap_mim_m3_1 W=5 L=5
-XCCA51 za outp sky130_fd_pr__cap_mim_m3_1 W=5 L=5
-XCCA52 za outp sky130_fd_pr__cap_mim_m3_1 W=5 L=5
-XCCA53 za outp sky130_fd_pr__cap_mim_m3_1 W=5 L=5
-XCCA54 za outp sky130_fd_pr__cap_mim_m3_1 W=5 L=5
-XCCA55 za outp sky130_fd_pr__cap_mim_m3_1 W=5 L=5
-XCCA56 za outp sky130_fd_pr__cap_mim_m3_1 W=5 L=5
-XCCA57 za outp sky130_fd_pr__cap_mim_m3_1 W=5 L=5
+XMZA_0 za zg xa xa sky130_fd_pr__pfet_01v8 W=2 L=0.5
+XMZA_1 xa zg za xa sky130_fd_pr__pfet_01v8 W=2 L=0.5
+XMZA_2 za zg xa xa sky130_fd_pr__pfet_01v8 W=2 L=0.5
+XMZA_3 xa zg za xa sky130_fd_pr__pfet_01v8 W=2 L=0.5
+XMZA_4 za zg xa xa sky130_fd_pr__pfet_01v8 W=2 L=0.5
+XMZA_5 xa zg za xa sky130_fd_pr__pfet_01v8 W=2 L=0.5
+XMZA_6 za zg xa xa sky130_fd_pr__pfet_01v8 W=2 L=0.5
+XMZA_7 xa zg za xa sky130_fd_pr__pfet_01v8 W=2 L=0.5
+XMZA_8 za zg xa xa sky130_fd_pr__pfet_01v8 W=2 L=0.5
+XMZA_9 xa zg za xa sky130_fd_pr__pfet_01v8 W=2 L=0.5
+XMZA_10 za zg xa xa sky130_fd_pr__pfet_01v8 W=2 L=0.5
+XMZA_11 xa zg za xa sky130_fd_pr__pfet_01v8 W=2 L=0.5
+XMZA_12 za zg xa xa sky130_fd_pr__pfet_01v8 W=2 L=0.5
+XMZA_13 xa zg za xa sky130_fd_pr__pfet_01v8 W=2 L=0.5
+XMZA_14 za zg xa xa sky130_fd_pr__pfet_01v8 W=2 L=0.5
+XCCA0 za outp sky130_fd_pr__cap_mim_m3_1 W=19 L=19
+XCCA1 za outp sky130_fd_pr__cap_mim_m3_1 W=19 L=19
 XM1B_0 xb inn tail vssa sky130_fd_pr__nfet_01v8 W=2 L=0.5
 XM1B_1 tail inn xb vssa sky130_fd_pr__nfet_01v8 W=2 L=0.5
 XM1B_2 xb inn tail vssa sky130_fd_pr__nfet_01v8 W=2 L=0.5
@@ -116,66 +71,41 @@ XM5B_10 outn xb vdda vdda sky130_fd_pr__pfet_01v8 W=2 L=2
 XM5B_11 vdda xb outn vdda sky130_fd_pr__pfet_01v8 W=2 L=2
 XM5B_12 outn xb vdda vdda sky130_fd_pr__pfet_01v8 W=2 L=2
 XM6B outn vcmfb vssa vssa sky130_fd_pr__nfet_01v8 W=2 L=8
-XMZB0 zb1 vdda xb vssa sky130_fd_pr__nfet_01v8 W=2 L=8
-XMZB1 zb2 vdda zb1 vssa sky130_fd_pr__nfet_01v8 W=2 L=8
-XMZB2 zb3 vdda zb2 vssa sky130_fd_pr__nfet_01v8 W=2 L=8
-XMZB3 zb vdda zb3 vssa sky130_fd_pr__nfet_01v8 W=2 L=8
-XCCB0 zb outn sky130_fd_pr__cap_mim_m3_1 W=5 L=5
-XCCB1 zb outn sky130_fd_pr__cap_mim_m3_1 W=5 L=5
-XCCB2 zb outn sky130_fd_pr__cap_mim_m3_1 W=5 L=5
-XCCB3 zb outn sky130_fd_pr__cap_mim_m3_1 W=5 L=5
-XCCB4 zb outn sky130_fd_pr__cap_mim_m3_1 W=5 L=5
-XCCB5 zb outn sky130_fd_pr__cap_mim_m3_1 W=5 L=5
-XCCB6 zb outn sky130_fd_pr__cap_mim_m3_1 W=5 L=5
-XCCB7 zb outn sky130_fd_pr__cap_mim_m3_1 W=5 L=5
-XCCB8 zb outn sky130_fd_pr__cap_mim_m3_1 W=5 L=5
-XCCB9 zb outn sky130_fd_pr__cap_mim_m3_1 W=5 L=5
-XCCB10 zb outn sky130_fd_pr__cap_mim_m3_1 W=5 L=5
-XCCB11 zb outn sky130_fd_pr__cap_mim_m3_1 W=5 L=5
-XCCB12 zb outn sky130_fd_pr__cap_mim_m3_1 W=5 L=5
-XCCB13 zb outn sky130_fd_pr__cap_mim_m3_1 W=5 L=5
-XCCB14 zb outn sky130_fd_pr__cap_mim_m3_1 W=5 L=5
-XCCB15 zb outn sky130_fd_pr__cap_mim_m3_1 W=5 L=5
-XCCB16 zb outn sky130_fd_pr__cap_mim_m3_1 W=5 L=5
-XCCB17 zb outn sky130_fd_pr__cap_mim_m3_1 W=5 L=5
-XCCB18 zb outn sky130_fd_pr__cap_mim_m3_1 W=5 L=5
-XCCB19 zb outn sky130_fd_pr__cap_mim_m3_1 W=5 L=5
-XCCB20 zb outn sky130_fd_pr__cap_mim_m3_1 W=5 L=5
-XCCB21 zb outn sky130_fd_pr__cap_mim_m3_1 W=5 L=5
-XCCB22 zb outn sky130_fd_pr__cap_mim_m3_1 W=5 L=5
-XCCB23 zb outn sky130_fd_pr__cap_mim_m3_1 W=5 L=5
-XCCB24 zb outn sky130_fd_pr__cap_mim_m3_1 W=5 L=5
-XCCB25 zb outn sky130_fd_pr__cap_mim_m3_1 W=5 L=5
-XCCB26 zb outn sky130_fd_pr__cap_mim_m3_1 W=5 L=5
-XCCB27 zb outn sky130_fd_pr__cap_mim_m3_1 W=5 L=5
-XCCB28 zb outn sky130_fd_pr__cap_mim_m3_1 W=5 L=5
-XCCB29 zb outn sky130_fd_pr__cap_mim_m3_1 W=5 L=5
-XCCB30 zb outn sky130_fd_pr__cap_mim_m3_1 W=5 L=5
-XCCB31 zb outn sky130_fd_pr__cap_mim_m3_1 W=5 L=5
-XCCB32 zb outn sky130_fd_pr__cap_mim_m3_1 W=5 L=5
-XCCB33 zb outn sky130_fd_pr__cap_mim_m3_1 W=5 L=5
-XCCB34 zb outn sky130_fd_pr__cap_mim_m3_1 W=5 L=5
-XCCB35 zb outn sky130_fd_pr__cap_mim_m3_1 W=5 L=5
-XCCB36 zb outn sky130_fd_pr__cap_mim_m3_1 W=5 L=5
-XCCB37 zb outn sky130_fd_pr__cap_mim_m3_1 W=5 L=5
-XCCB38 zb outn sky130_fd_pr__cap_mim_m3_1 W=5 L=5
-XCCB39 zb outn sky130_fd_pr__cap_mim_m3_1 W=5 L=5
-XCCB40 zb outn sky130_fd_pr__cap_mim_m3_1 W=5 L=5
-XCCB41 zb outn sky130_fd_pr__cap_mim_m3_1 W=5 L=5
-XCCB42 zb outn sky130_fd_pr__cap_mim_m3_1 W=5 L=5
-XCCB43 zb outn sky130_fd_pr__cap_mim_m3_1 W=5 L=5
-XCCB44 zb outn sky130_fd_pr__cap_mim_m3_1 W=5 L=5
-XCCB45 zb outn sky130_fd_pr__cap_mim_m3_1 W=5 L=5
-XCCB46 zb outn sky130_fd_pr__cap_mim_m3_1 W=5 L=5
-XCCB47 zb outn sky130_fd_pr__cap_mim_m3_1 W=5 L=5
-XCCB48 zb outn sky130_fd_pr__cap_mim_m3_1 W=5 L=5
-XCCB49 zb outn sky130_fd_pr__cap_mim_m3_1 W=5 L=5
-XCCB50 zb outn sky130_fd_pr__cap_mim_m3_1 W=5 L=5
-XCCB51 zb outn sky130_fd_pr__cap_mim_m3_1 W=5 L=5
-XCCB52 zb outn sky130_fd_pr__cap_mim_m3_1 W=5 L=5
-XCCB53 zb outn sky130_fd_pr__cap_mim_m3_1 W=5 L=5
-XCCB54 zb outn sky130_fd_pr__cap_mim_m3_1 W=5 L=5
-XCCB55 zb outn sky130_fd_pr__cap_mim_m3_1 W=5 L=5
-XCCB56 zb outn sky130_fd_pr__cap_mim_m3_1 W=5 L=5
-XCCB57 zb outn sky130_fd_pr__cap_mim_m3_1 W=5 L=5
+XMZB_0 zb zg xb xb sky130_fd_pr__pfet_01v8 W=2 L=0.5
+XMZB_1 xb zg zb xb sky130_fd_pr__pfet_01v8 W=2 L=0.5
+XMZB_2 zb zg xb xb sky130_fd_pr__pfet_01v8 W=2 L=0.5
+XMZB_3 xb zg zb xb sky130_fd_pr__pfet_01v8 W=2 L=0.5
+XMZB_4 zb zg xb xb sky130_fd_pr__pfet_01v8 W=2 L=0.5
+XMZB_5 xb zg zb xb sky130_fd_pr__pfet_01v8 W=2 L=0.5
+XMZB_6 zb zg xb xb sky130_fd_pr__pfet_01v8 W=2 L=0.5
+XMZB_7 xb zg zb xb sky130_fd_pr__pfet_01v8 W=2 L=0.5
+XMZB_8 zb zg xb xb sky130_fd_pr__pfet_01v8 W=2 L=0.5
+XMZB_9 xb zg zb xb sky130_fd_pr__pfet_01v8 W=2 L=0.5
+XMZB_10 zb zg xb xb sky130_fd_pr__pfet_01v8 W=2 L=0.5
+XMZB_11 xb zg zb xb sky130_fd_pr__pfet_01v8 W=2 L=0.5
+XMZB_12 zb zg xb xb sky130_fd_pr__pfet_01v8 W=2 L=0.5
+XMZB_13 xb zg zb xb sky130_fd_pr__pfet_01v8 W=2 L=0.5
+XMZB_14 zb zg xb xb sky130_fd_pr__pfet_01v8 W=2 L=0.5
+XCCB0 zb outn sky130_fd_pr__cap_mim_m3_1 W=19 L=19
+XCCB1 zb outn sky130_fd_pr__cap_mim_m3_1 W=19 L=19
+XMRO_0 zr zr vdda vdda sky130_fd_pr__pfet_01v8 W=2 L=2
+XMRO_1 vdda zr zr vdda sky130_fd_pr__pfet_01v8 W=2 L=2
+XMRO_2 zr zr vdda vdda sky130_fd_pr__pfet_01v8 W=2 L=2
+XMRO_3 vdda zr zr vdda sky130_fd_pr__pfet_01v8 W=2 L=2
+XMRZ_0 zg zg zr zr sky130_fd_pr__pfet_01v8 W=2 L=0.5
+XMRZ_1 zr zg zg zr sky130_fd_pr__pfet_01v8 W=2 L=0.5
+XMRZ_2 zg zg zr zr sky130_fd_pr__pfet_01v8 W=2 L=0.5
+XMRZ_3 zr zg zg zr sky130_fd_pr__pfet_01v8 W=2 L=0.5
+XMRZ_4 zg zg zr zr sky130_fd_pr__pfet_01v8 W=2 L=0.5
+XMRZ_5 zr zg zg zr sky130_fd_pr__pfet_01v8 W=2 L=0.5
+XMRZ_6 zg zg zr zr sky130_fd_pr__pfet_01v8 W=2 L=0.5
+XMRZ_7 zr zg zg zr sky130_fd_pr__pfet_01v8 W=2 L=0.5
+XMRZ_8 zg zg zr zr sky130_fd_pr__pfet_01v8 W=2 L=0.5
+XMRZ_9 zr zg zg zr sky130_fd_pr__pfet_01v8 W=2 L=0.5
+XMRZ_10 zg zg zr zr sky130_fd_pr__pfet_01v8 W=2 L=0.5
+XMRZ_11 zr zg zg zr sky130_fd_pr__pfet_01v8 W=2 L=0.5
+XMRZ_12 zg zg zr zr sky130_fd_pr__pfet_01v8 W=2 L=0.5
+XMRZ_13 zr zg zg zr sky130_fd_pr__pfet_01v8 W=2 L=0.5
+XMRZ_14 zg zg zr zr sky130_fd_pr__pfet_01v8 W=2 L=0.5
+XMRS zg vbn vssa vssa sky130_fd_pr__nfet_01v8 W=2 L=4
 .ends ota

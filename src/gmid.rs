@@ -38,8 +38,8 @@ pub const DEVICES: [MosKind; 2] = [MosKind::Nfet, MosKind::Pfet];
 /// The .lib sections of the kit that hold MOS corners.
 pub const PROCESSES: [&str; 5] = ["tt", "ss", "ff", "sf", "fs"];
 
-pub const COLUMNS: [&str; 12] = [
-    "l_um", "vgs", "vds", "vsb", "id_w", "gm_id", "gds_id", "vt", "cgg_w", "cgs_w", "cgd_w", "cdd_w",
+pub const COLUMNS: [&str; 13] = [
+    "l_um", "vgs", "vds", "vsb", "id_w", "gm_id", "gds_id", "vt", "cgg_w", "cgs_w", "cgd_w", "cdd_w", "g0_w",
 ];
 
 const TITLE: &str = "# kabquadsizer gm/ID table, written by kabquadsizer lut from src/gmid.rs, do not edit";
@@ -149,6 +149,17 @@ pub struct Corner {
     pub process: String,
     pub vdd: f64,
     pub temp: f64,
+    /// the capacitors' spread, the limits' cap key; the MOS sweeps do not depend on it
+    pub cap: CapSpread,
+}
+
+/// The kit's corner of its capacitor models.
+#[derive(Clone, Copy, Debug, Default, PartialEq, Eq)]
+pub enum CapSpread {
+    #[default]
+    Nominal,
+    High,
+    Low,
 }
 
 impl Corner {
@@ -157,6 +168,11 @@ impl Corner {
             "# corner {} process {} vdd {} temp {}",
             self.name, self.process, self.vdd, self.temp
         )
+    }
+
+    /// The same sweep: everything but the capacitors' spread.
+    pub(crate) fn same_sweep(&self, other: &Corner) -> bool {
+        self.name == other.name && self.process == other.process && self.vdd == other.vdd && self.temp == other.temp
     }
 }
 
@@ -210,11 +226,18 @@ pub fn read_corners(path: &Path) -> Result<Vec<Corner>, LutError> {
             return Err(fail(format!("vdd {vdd} is not positive")));
         }
         let temp = number("temp")?;
+        let cap = match table.get("cap") {
+            None => CapSpread::Nominal,
+            Some(toml::Value::String(spread)) if spread == "high" => CapSpread::High,
+            Some(toml::Value::String(spread)) if spread == "low" => CapSpread::Low,
+            Some(other) => return Err(fail(format!("cap '{other}' is not \"high\" or \"low\""))),
+        };
         corners.push(Corner {
             name,
             process,
             vdd,
             temp,
+            cap,
         });
     }
     Ok(corners)
@@ -298,6 +321,10 @@ fn sweep_name(vsb_index: usize) -> String {
     format!("vsb{vsb_index}.txt")
 }
 
+fn zero_drain_name(vsb_index: usize) -> String {
+    format!("vsb{vsb_index}_g0.txt")
+}
+
 /// The vectors that each sweep writes, after ngspice's own scale column.
 pub fn vectors(kind: MosKind) -> Vec<String> {
     let mut vectors = vec!["v(g)".to_string(), "v(d)".to_string(), "v(b)".to_string()];
@@ -305,6 +332,15 @@ pub fn vectors(kind: MosKind) -> Vec<String> {
         for quantity in QUANTITIES {
             vectors.push(format!("@m.xm{index}.m{}[{quantity}]", kind.model()));
         }
+    }
+    vectors
+}
+
+/// The vectors of each sweep at zero drain voltage, after ngspice's own scale column.
+pub fn zero_drain_vectors(kind: MosKind) -> Vec<String> {
+    let mut vectors = vec!["v(g)".to_string(), "v(b)".to_string()];
+    for index in 0..LENGTHS_NM.len() {
+        vectors.push(format!("@m.xm{index}.m{}[gds]", kind.model()));
     }
     vectors
 }
@@ -351,10 +387,21 @@ pub fn deck(kind: MosKind, corner: &Corner, kit: &Kit) -> String {
         volts(sign * VDS.millivolts(VDS.count - 1)),
         volts(sign * VDS.step_mv)
     );
+    let zero_drain = format!(
+        "dc vg {} {} {}",
+        volts(sign * VGS.millivolts(0)),
+        volts(sign * VGS.millivolts(VGS.count - 1)),
+        volts(sign * VGS.step_mv)
+    );
+    let zero_drain_saved = zero_drain_vectors(kind).join(" ");
     for index in 0..VSB.count {
         deck.push(format!("alter vb dc = {}", volts(-sign * VSB.millivolts(index))));
         deck.push(sweep.clone());
         deck.push(format!("wrdata {} {saved}", sweep_name(index)));
+        deck.push("destroy all".to_string());
+        deck.push("alter vd dc = 0".to_string());
+        deck.push(zero_drain.clone());
+        deck.push(format!("wrdata {} {zero_drain_saved}", zero_drain_name(index)));
         deck.push("destroy all".to_string());
     }
     deck.push(".endc".to_string());
@@ -389,16 +436,31 @@ impl Sweep {
     }
 }
 
-/// Reads one wrdata file and checks its grid, its numbers and the sign of every drain current.
-pub fn read_sweep(kind: MosKind, vsb_index: usize, path: &Path, text: &str) -> Result<Sweep, LutError> {
-    let fail = |number: usize, message: String| LutError::at(path, format!("line {number}: {message}"));
-    let mut columns = vec!["v-sweep".to_string()];
-    columns.extend(vectors(kind));
-    let rows_expected = VGS.count * VDS.count;
-    let sign = polarity(kind) as f64;
+/// The drain conductance of each length at zero drain voltage, in the order VGS, length.
+#[derive(Clone, Debug)]
+pub struct ZeroDrain {
+    gds: Vec<f64>,
+}
 
-    let mut lines = text.lines().enumerate().filter(|(_, line)| !line.trim().is_empty());
-    let Some((header_index, header)) = lines.next() else {
+impl ZeroDrain {
+    fn at(&self, length: usize, vgs: usize) -> f64 {
+        self.gds[vgs * LENGTHS_NM.len() + length]
+    }
+}
+
+/// The numbered lines of a wrdata file after its header, which must name `columns` in order.
+fn wrdata_rows<'a>(
+    path: &Path,
+    text: &'a str,
+    columns: &[String],
+) -> Result<impl Iterator<Item = (usize, &'a str)>, LutError> {
+    let fail = |number: usize, message: String| LutError::at(path, format!("line {number}: {message}"));
+    let mut lines = text
+        .lines()
+        .enumerate()
+        .map(|(index, line)| (index + 1, line))
+        .filter(|(_, line)| !line.trim().is_empty());
+    let Some((number, header)) = lines.next() else {
         return Err(LutError::at(path, "is empty"));
     };
     let names: Vec<&str> = header.split_whitespace().collect();
@@ -406,7 +468,7 @@ pub fn read_sweep(kind: MosKind, vsb_index: usize, path: &Path, text: &str) -> R
         (0..columns.len()).find(|&position| names.get(position) != Some(&columns[position].as_str()))
     {
         return Err(fail(
-            header_index + 1,
+            number,
             format!(
                 "column {} is '{}', expected '{}'",
                 position + 1,
@@ -417,47 +479,75 @@ pub fn read_sweep(kind: MosKind, vsb_index: usize, path: &Path, text: &str) -> R
     }
     if names.len() != columns.len() {
         return Err(fail(
-            header_index + 1,
+            number,
             format!("has {} columns, expected {}", names.len(), columns.len()),
         ));
     }
+    Ok(lines)
+}
+
+/// The finite numbers of one wrdata row, one for each of `columns`.
+fn wrdata_values(path: &Path, number: usize, line: &str, columns: &[String]) -> Result<Vec<f64>, LutError> {
+    let fail = |message: String| LutError::at(path, format!("line {number}: {message}"));
+    let mut values = Vec::with_capacity(columns.len());
+    for (column, field) in columns.iter().zip(line.split_whitespace()) {
+        let value: f64 = field
+            .parse()
+            .map_err(|_| fail(format!("{column} '{field}' is not a number")))?;
+        if !value.is_finite() {
+            return Err(fail(format!("{column} is {field}, not a finite number")));
+        }
+        values.push(value);
+    }
+    let fields = line.split_whitespace().count();
+    if fields != columns.len() {
+        return Err(fail(format!("has {fields} values, expected {}", columns.len())));
+    }
+    Ok(values)
+}
+
+/// Holds the bias columns of a row to the grid, given as (column, expected volts).
+fn check_bias(path: &Path, number: usize, values: &[f64], expected: &[(&str, f64)]) -> Result<(), LutError> {
+    for (offset, (name, volts)) in expected.iter().enumerate() {
+        let found = values[1 + offset];
+        if (found - volts).abs() > GRID_TOLERANCE_V {
+            return Err(LutError::at(
+                path,
+                format!("line {number}: {name} is {found} V, expected {volts} V"),
+            ));
+        }
+    }
+    Ok(())
+}
+
+fn device_name(length: usize) -> String {
+    format!("xm{length} (L {} um)", microns(LENGTHS_NM[length]))
+}
+
+/// Reads one wrdata file and checks its grid, its numbers and the sign of every drain current.
+pub fn read_sweep(kind: MosKind, vsb_index: usize, path: &Path, text: &str) -> Result<Sweep, LutError> {
+    let fail = |number: usize, message: String| LutError::at(path, format!("line {number}: {message}"));
+    let mut columns = vec!["v-sweep".to_string()];
+    columns.extend(vectors(kind));
+    let rows_expected = VGS.count * VDS.count;
+    let sign = polarity(kind) as f64;
 
     let mut quantities = Vec::with_capacity(rows_expected * LENGTHS_NM.len());
     let mut rows = 0;
-    for (index, line) in lines {
-        let number = index + 1;
+    for (number, line) in wrdata_rows(path, text, &columns)? {
         if rows == rows_expected {
             return Err(fail(number, format!("is beyond the {rows_expected} rows of the sweep")));
         }
-        let mut values = Vec::with_capacity(columns.len());
-        for (column, field) in columns.iter().zip(line.split_whitespace()) {
-            let value: f64 = field
-                .parse()
-                .map_err(|_| fail(number, format!("{column} '{field}' is not a number")))?;
-            if !value.is_finite() {
-                return Err(fail(number, format!("{column} is {field}, not a finite number")));
-            }
-            values.push(value);
-        }
-        let fields = line.split_whitespace().count();
-        if fields != columns.len() {
-            return Err(fail(number, format!("has {fields} values, expected {}", columns.len())));
-        }
-
+        let values = wrdata_values(path, number, line, &columns)?;
         let expected = [
             ("v(g)", sign * VGS.value(rows % VGS.count)),
             ("v(d)", sign * VDS.value(rows / VGS.count)),
             ("v(b)", -sign * VSB.value(vsb_index)),
         ];
-        for (offset, (name, volts)) in expected.iter().enumerate() {
-            let found = values[1 + offset];
-            if (found - volts).abs() > GRID_TOLERANCE_V {
-                return Err(fail(number, format!("{name} is {found} V, expected {volts} V")));
-            }
-        }
+        check_bias(path, number, &values, &expected)?;
 
         for (length, chunk) in values[4..].chunks_exact(QUANTITIES.len()).enumerate() {
-            let device = format!("xm{length} (L {} um)", microns(LENGTHS_NM[length]));
+            let device = device_name(length);
             // ngspice 45 gives id as the conducting current of either device, so it is positive for both
             if chunk[0] <= 0.0 {
                 let fault = if chunk[0] == 0.0 { "zero" } else { "of the wrong sign" };
@@ -483,7 +573,45 @@ pub fn read_sweep(kind: MosKind, vsb_index: usize, path: &Path, text: &str) -> R
     Ok(Sweep { quantities })
 }
 
-/// One table point in source-referenced magnitudes: A/um, 1/V, 1/V, V and F/um.
+/// Reads one wrdata file of the sweep at zero drain voltage and checks its grid, its numbers
+/// and that every gds is positive.
+pub fn read_zero_drain(kind: MosKind, vsb_index: usize, path: &Path, text: &str) -> Result<ZeroDrain, LutError> {
+    let fail = |number: usize, message: String| LutError::at(path, format!("line {number}: {message}"));
+    let mut columns = vec!["v-sweep".to_string()];
+    columns.extend(zero_drain_vectors(kind));
+    let sign = polarity(kind) as f64;
+
+    let mut gds = Vec::with_capacity(VGS.count * LENGTHS_NM.len());
+    let mut rows = 0;
+    for (number, line) in wrdata_rows(path, text, &columns)? {
+        if rows == VGS.count {
+            return Err(fail(number, format!("is beyond the {} rows of the sweep", VGS.count)));
+        }
+        let values = wrdata_values(path, number, line, &columns)?;
+        let expected = [("v(g)", sign * VGS.value(rows)), ("v(b)", -sign * VSB.value(vsb_index))];
+        check_bias(path, number, &values, &expected)?;
+        for (length, &value) in values[3..].iter().enumerate() {
+            if value <= 0.0 {
+                return Err(fail(
+                    number,
+                    format!("gds of {} is {value} S, not positive", device_name(length)),
+                ));
+            }
+            gds.push(value);
+        }
+        rows += 1;
+    }
+    if rows != VGS.count {
+        return Err(LutError::at(
+            path,
+            format!("has {rows} rows, expected {} VGS", VGS.count),
+        ));
+    }
+    Ok(ZeroDrain { gds })
+}
+
+/// One table point in source-referenced magnitudes: A/um, 1/V, 1/V, V, F/um and S/um.
+/// g0_w is the drain conductance at zero drain voltage, the same at every VDS.
 #[derive(Clone, Copy, Debug, Default, PartialEq)]
 pub struct Point {
     pub id_w: f64,
@@ -494,10 +622,14 @@ pub struct Point {
     pub cgs_w: f64,
     pub cgd_w: f64,
     pub cdd_w: f64,
+    pub g0_w: f64,
 }
 
+/// The positions in `Point::values` of the quantities that are exponential in VGS and VSB.
+const EXPONENTIAL: [usize; 2] = [0, 8];
+
 impl Point {
-    fn values(&self) -> [f64; 8] {
+    fn values(&self) -> [f64; 9] {
         [
             self.id_w,
             self.gm_id,
@@ -507,11 +639,12 @@ impl Point {
             self.cgs_w,
             self.cgd_w,
             self.cdd_w,
+            self.g0_w,
         ]
     }
 
-    fn from_values(values: [f64; 8]) -> Point {
-        let [id_w, gm_id, gds_id, vt, cgg_w, cgs_w, cgd_w, cdd_w] = values;
+    fn from_values(values: [f64; 9]) -> Point {
+        let [id_w, gm_id, gds_id, vt, cgg_w, cgs_w, cgd_w, cdd_w, g0_w] = values;
         Point {
             id_w,
             gm_id,
@@ -521,10 +654,11 @@ impl Point {
             cgs_w,
             cgd_w,
             cdd_w,
+            g0_w,
         }
     }
 
-    fn from_raw(raw: &[f64; 8]) -> Point {
+    fn from_raw(raw: &[f64; 8], zero_drain_gds: f64) -> Point {
         let [id, gm, gds, vth, cgg, cgs, cgd, cdd] = *raw;
         // BSIM4 reports cgs and cgd as negative transcapacitances
         Point {
@@ -536,6 +670,7 @@ impl Point {
             cgs_w: -cgs / WIDTH_UM,
             cgd_w: -cgd / WIDTH_UM,
             cdd_w: cdd / WIDTH_UM,
+            g0_w: zero_drain_gds / WIDTH_UM,
         }
     }
 }
@@ -586,13 +721,14 @@ impl Table {
         }
     }
 
-    fn from_sweeps(kind: MosKind, corner: &Corner, kit: &Kit, source: &Path, sweeps: &[Sweep]) -> Table {
+    /// Builds a table from the sweeps of every VSB, each with its sweep at zero drain voltage.
+    fn from_sweeps(kind: MosKind, corner: &Corner, kit: &Kit, source: &Path, sweeps: &[(Sweep, ZeroDrain)]) -> Table {
         let mut points = Vec::with_capacity(point_count());
         for length in 0..LENGTHS_NM.len() {
-            for sweep in sweeps {
+            for (sweep, zero_drain) in sweeps {
                 for vds in 0..VDS.count {
                     for vgs in 0..VGS.count {
-                        points.push(Point::from_raw(sweep.at(length, vds, vgs)));
+                        points.push(Point::from_raw(sweep.at(length, vds, vgs), zero_drain.at(length, vgs)));
                     }
                 }
             }
@@ -639,7 +775,7 @@ impl Table {
         ]
         .join("\n");
         text.push('\n');
-        text.reserve(self.points.len() * 120);
+        text.reserve(self.points.len() * 135);
         for (length_index, length) in LENGTHS_NM.iter().enumerate() {
             let length = microns(*length);
             for vsb in 0..VSB.count {
@@ -742,7 +878,7 @@ impl Table {
                     format!("has {} fields, expected {}", fields.len(), names.len()),
                 ));
             }
-            let mut values = [0.0; 12];
+            let mut values = [0.0; COLUMNS.len()];
             for (slot, column) in COLUMNS.iter().enumerate() {
                 let field = fields[position[slot]];
                 let value: f64 = field
@@ -781,12 +917,17 @@ impl Table {
                     ),
                 ));
             }
-            if values[4] <= 0.0 {
-                return Err(fail(number, format!("id_w {} is not positive", values[4])));
+            for slot in EXPONENTIAL.map(|position| 4 + position) {
+                if values[slot] <= 0.0 {
+                    return Err(fail(
+                        number,
+                        format!("{} {} is not positive", COLUMNS[slot], values[slot]),
+                    ));
+                }
             }
             seen[index] = true;
             found += 1;
-            points[index] = Point::from_values(values[4..].try_into().expect("eight values"));
+            points[index] = Point::from_values(values[4..].try_into().expect("nine values"));
         }
         if found != point_count() {
             return Err(LutError::at(
@@ -828,8 +969,9 @@ impl Table {
     }
 
     /// Interpolates trilinearly in VGS, VDS and VSB at one table length. Across VGS and VSB the
-    /// drain current is interpolated as ln(id_w), because it is exponential in both in weak
-    /// inversion. Across VDS it is interpolated linearly, because in triode it is close to linear.
+    /// drain current and the zero-drain conductance are interpolated as ln(id_w) and ln(g0_w),
+    /// because both are exponential in weak inversion. Across VDS they are interpolated linearly,
+    /// because in triode the current is close to linear and g0_w does not change.
     pub fn at(&self, length_nm: i64, vgs: f64, vds: f64, vsb: f64) -> Result<Point, LutError> {
         let length = self.length_index(length_nm)?;
         let (gate, gate_fraction) = VGS.locate(vgs).map_err(|message| self.error(message))?;
@@ -837,13 +979,13 @@ impl Table {
         let (body, body_fraction) = VSB.locate(vsb).map_err(|message| self.error(message))?;
         let weights = |step: usize, fraction: f64| if step == 1 { fraction } else { 1.0 - fraction };
 
-        let mut sum = [0.0; 8];
+        let mut sum = [0.0; 9];
         for drain_step in 0..2 {
             let drain_weight = weights(drain_step, drain_fraction);
             if drain_weight == 0.0 {
                 continue;
             }
-            let mut plane = [0.0; 8];
+            let mut plane = [0.0; 9];
             for (gate_step, body_step) in [(0, 0), (1, 0), (0, 1), (1, 1)] {
                 let weight = weights(gate_step, gate_fraction) * weights(body_step, body_fraction);
                 if weight == 0.0 {
@@ -852,12 +994,16 @@ impl Table {
                 let mut values = self
                     .grid(length, body + body_step, drain + drain_step, gate + gate_step)
                     .values();
-                values[0] = values[0].ln();
+                for position in EXPONENTIAL {
+                    values[position] = values[position].ln();
+                }
                 for (total, value) in plane.iter_mut().zip(values) {
                     *total += weight * value;
                 }
             }
-            plane[0] = plane[0].exp();
+            for position in EXPONENTIAL {
+                plane[position] = plane[position].exp();
+            }
             for (total, value) in sum.iter_mut().zip(plane) {
                 *total += drain_weight * value;
             }
@@ -932,6 +1078,7 @@ pub(crate) fn parse_corner(line: &str) -> Option<Corner> {
             process: process.to_string(),
             vdd: vdd.parse().ok().filter(|vdd: &f64| vdd.is_finite())?,
             temp: temp.parse().ok().filter(|temp: &f64| temp.is_finite())?,
+            cap: CapSpread::Nominal,
         }),
         _ => None,
     }
@@ -945,7 +1092,7 @@ pub(crate) fn check_origin(
     corner: &Corner,
     first: Option<(&Path, &str)>,
 ) -> Result<(), LutError> {
-    if swept != corner {
+    if !swept.same_sweep(corner) {
         return Err(LutError::at(
             path,
             format!(
@@ -1050,12 +1197,16 @@ fn sweep_device(kind: MosKind, corner: &Corner, kit: &Kit, folder: &Path, ngspic
     let mut sweeps = Vec::with_capacity(VSB.count);
     for index in 0..VSB.count {
         let path = folder.join(sweep_name(index));
-        sweeps.push(read_sweep(kind, index, &path, &read_output(&path)?)?);
+        let sweep = read_sweep(kind, index, &path, &read_output(&path)?)?;
+        let path = folder.join(zero_drain_name(index));
+        let zero_drain = read_zero_drain(kind, index, &path, &read_output(&path)?)?;
+        sweeps.push((sweep, zero_drain));
     }
     // the raw sweeps are ten times the table's size, so only the deck and log stay
     for index in 0..VSB.count {
-        let path = folder.join(sweep_name(index));
-        fs::remove_file(&path).map_err(|error| LutError::at(&path, format!("cannot be removed ({error})")))?;
+        for path in [folder.join(sweep_name(index)), folder.join(zero_drain_name(index))] {
+            fs::remove_file(&path).map_err(|error| LutError::at(&path, format!("cannot be removed ({error})")))?;
+        }
     }
     Ok(Table::from_sweeps(kind, corner, kit, folder, &sweeps))
 }
@@ -1199,6 +1350,7 @@ mod tests {
             process: "tt".into(),
             vdd: 1.8,
             temp: 27.0,
+            cap: CapSpread::Nominal,
         }
     }
 
@@ -1208,6 +1360,10 @@ mod tests {
 
     fn gm_id_of(vgs: f64, vds: f64, vsb: f64) -> f64 {
         30.0 - 10.0 * vgs + 2.0 * vds + 4.0 * vsb
+    }
+
+    fn g0_of(vgs: f64, vsb: f64) -> f64 {
+        2e-8 * (25.0 * vgs - 2.0 * vsb).exp()
     }
 
     fn synthetic() -> Table {
@@ -1225,6 +1381,7 @@ mod tests {
                 cgs_w: 1e-15 * vgs,
                 cgd_w: 1e-16 * vds,
                 cdd_w: 1e-16 * (1.0 + vsb),
+                g0_w: g0_of(vgs, vsb) * 1000.0 / length as f64,
             },
         )
     }
@@ -1243,6 +1400,7 @@ mod tests {
             assert!(close(point.gds_id, 0.1 + vds), "{point:?}");
             assert!(close(point.vt, 0.5 + 0.2 * vsb), "{point:?}");
             assert!(close(point.cgs_w, 1e-15 * vgs), "{point:?}");
+            assert!(close(point.g0_w, g0_of(vgs, vsb)), "{point:?}");
         }
         let between = table.at(1000, 0.41, 0.6, 0.0).unwrap().id_w;
         let linear = 0.5 * (id_of(0.40, 0.6, 0.0) + id_of(0.42, 0.6, 0.0));
@@ -1290,6 +1448,7 @@ mod tests {
             |_, vgs, _, _| Point {
                 id_w: 1e-6,
                 gm_id: hump(vgs),
+                g0_w: 1e-6,
                 ..Point::default()
             },
         );
@@ -1327,9 +1486,14 @@ mod tests {
         assert!(deck.contains("alter vb dc = 0\n"));
         assert!(deck.contains("alter vb dc = 1.2\n"));
         assert!(deck.contains("wrdata vsb8.txt v(g) v(d) v(b) @m.xm0.msky130_fd_pr__pfet_01v8[id]"));
+        assert!(deck.contains(
+            "destroy all\nalter vd dc = 0\ndc vg 0 -2 -0.02\nwrdata vsb8_g0.txt v(g) v(b) @m.xm0.msky130_fd_pr__pfet_01v8[gds] @m.xm1."
+        ));
+        assert!(deck.contains("@m.xm4.msky130_fd_pr__pfet_01v8[gds]\ndestroy all\nalter vb dc = 0.9\n"));
         assert!(!deck.contains('$'));
         let nfet = super::deck(MosKind::Nfet, &typical(), &kit);
         assert!(nfet.contains("alter vb dc = -0.3\n") && nfet.contains("dc vg 0 2 0.02 vd 0.05 2 0.05\n"));
+        assert!(nfet.contains("\ndc vg 0 2 0.02\nwrdata vsb0_g0.txt "));
     }
 
     #[test]

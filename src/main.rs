@@ -394,11 +394,13 @@ fn size_design(path: &Path, lut: &Path, limits: &Path, params: &cells::CellParam
         ExitCode::from(1)
     })?;
     let loads = sizing::oa2_loads(&design, &spec.unit, cmfb);
-    let requirements = sizing::Requirements::default();
-    let evaluation = sizing::size(&library, &corners, &loads, &spec.unit, &requirements).map_err(|error| {
-        eprintln!("error: {}: {error}", spec.design);
-        ExitCode::from(1)
-    })?;
+    let evaluation =
+        sizing::size(&library, &corners, &loads, &spec.unit, &sizing::Requirements::default()).map_err(|error| {
+            eprintln!("error: {}: {error}", spec.design);
+            ExitCode::from(1)
+        })?;
+    // the search picks the first stage's current among the options
+    let requirements = evaluation.requirements;
     let failed = |error: &dyn std::fmt::Display| {
         eprintln!("error: {}: {error}", spec.design);
         ExitCode::from(1)
@@ -409,9 +411,9 @@ fn size_design(path: &Path, lut: &Path, limits: &Path, params: &cells::CellParam
         return Err(failed(&"the ota or the cmfb has no layout to estimate its wiring from"));
     };
     let parasitics = Parasitics::from_cells(&spec.unit, ota, cmfb_layout).map_err(|error| failed(&error))?;
-    let networks = predictions::networks(&design, &evaluation.sizes, cmfb, &parasitics);
+    let networks = |spread| predictions::networks(&design, &evaluation.sizes, cmfb, &parasitics, spread);
     let predictions =
-        predictions::predict(&library, &evaluation, &networks, requirements.vcm).map_err(|error| failed(&error))?;
+        predictions::predict(&library, &evaluation, networks, requirements.vcm).map_err(|error| failed(&error))?;
     Ok(Sized {
         spec,
         design,

@@ -923,6 +923,7 @@ mod tests {
             process: "tt".into(),
             vdd: 1.8,
             temp: 27.0,
+            cap: crate::gmid::CapSpread::Nominal,
         };
         let tables = [crate::ron::RonTable::from_fn(
             corner,

@@ -1,7 +1,7 @@
 use std::fmt;
 use std::fmt::Write;
 
-use crate::gmid::{Corner, Library, LutError, Point, Table, LENGTHS_NM, WIDTH_UM};
+use crate::gmid::{Corner, Library, LutError, Point, Table, LENGTHS_NM, VDS, WIDTH_UM};
 use crate::layout::microns;
 use crate::layout::mim::Mim;
 use crate::layout::mos::MosKind;
@@ -28,7 +28,7 @@ pub struct Requirements {
     pub tail_a: f64,
     /// current of one output branch, A
     pub branch_a: f64,
-    /// whole OTA, A
+    /// whole OTA with its replica stack, A
     pub budget_a: f64,
     /// lowest gm/ID of the input pair, which must stay in weak inversion
     pub input_gm_id: f64,
@@ -40,6 +40,11 @@ pub struct Requirements {
     pub bias_budget_a: f64,
     /// the whole analog supply, both OTAs, CMFBs, bias and IBIAS, A: the specification's limit
     pub supply_limit_a: f64,
+    /// the plan's budget for the 0.1 % settling of OA2, s; the compensation is chosen to settle
+    /// fastest, and a sizing that misses the budget is reported, not refused
+    pub settling_s: f64,
+    /// first-stage currents that the search tries, lowest first
+    pub tail_options_a: [f64; 2],
 }
 
 impl Default for Requirements {
@@ -51,12 +56,14 @@ impl Default for Requirements {
             swing: 0.55,
             tail_a: 0.4e-6,
             branch_a: 0.4e-6,
-            budget_a: 1.2e-6,
+            budget_a: 1.5e-6,
             input_gm_id: 20.0,
             phase_margin_deg: 60.0,
             ibias_a: 0.1e-6,
             bias_budget_a: 0.5e-6,
             supply_limit_a: SUPPLY_LIMIT_A,
+            settling_s: 3.5e-6,
+            tail_options_a: [0.4e-6, 0.6e-6],
         }
     }
 }
@@ -68,7 +75,7 @@ pub const SUPPLY_LIMIT_A: f64 = 4.0e-6;
 /// requirements do, for what the model leaves out (mismatch, wiring, the CMFB's own devices). The
 /// gain at the ends of the swing gets no margin, because there the model reads about 0.75 dB low at ss.
 pub const GAIN_MARGIN_DB: f64 = 3.0;
-pub const PHASE_MARGIN_MARGIN_DEG: f64 = 5.0;
+pub const PHASE_MARGIN_MARGIN_DEG: f64 = 10.0;
 
 /// Diode and cross-coupled fingers of each first-stage load. At equal current density the load's
 /// differential conductance is a quarter of the diode's gm, and its common-mode one the sum of both.
@@ -78,8 +85,24 @@ pub const LOAD_CROSS_FINGERS: usize = 3;
 /// The input pair is drawn as two-finger units in the order ABBA, so each side has a multiple
 /// of four fingers.
 pub const PAIR_FINGER_STEP: usize = 4;
-const MAX_MILLER_UNITS: u32 = 200;
-const MAX_NULLING_SERIES: usize = 8;
+/// Lengths of the nulling pfet and its replica, short so that the stack keeps its sink in
+/// saturation at ff, where the pfets' threshold is highest.
+pub const NULLING_LENGTHS_NM: [i64; 2] = [500, 1000];
+const MAX_NULLING_FINGERS: usize = 32;
+const MAX_REPLICA_FINGERS: usize = 64;
+/// The replica's sink must carry this share of what it carries with its drain at the tail node.
+pub const REPLICA_SINK_RATIO: f64 = 0.95;
+/// Miller capacitors of one to four cap_mim_m3_1 devices, square, with sides in 0.5 um steps.
+const MILLER_COUNTS: std::ops::RangeInclusive<u32> = 1..=4;
+const MILLER_SIDE_MIN_NM: i64 = 8000;
+const MILLER_SIDE_STEP_NM: i64 = 500;
+/// What the compensation sets, and the static search leaves for it.
+const COMPENSATION_REQUIREMENTS: [&str; 4] = [
+    "phase margin in phase 1",
+    "phase margin in phase 2",
+    "zero at the crossover",
+    "replica headroom",
+];
 const BISECTION_STEPS: usize = 40;
 const OPERATING_POINT_PASSES: usize = 12;
 
@@ -101,7 +124,7 @@ impl Device {
     }
 }
 
-/// Sizes of one OTA. Every device but the tail exists once in each half.
+/// Sizes of one OTA. Every device but the tail and the replica exists once in each half.
 #[derive(Clone, Copy, Debug, PartialEq)]
 pub struct Sizes {
     pub tail: Device,
@@ -110,25 +133,41 @@ pub struct Sizes {
     pub cross: Device,
     pub output: Device,
     pub sink: Device,
-    /// series nfets of the nulling resistor, gate at vdda
+    /// pfet from the first-stage output to the Miller capacitor, body on the first-stage output
     pub nulling: Device,
-    pub nulling_series: usize,
-    pub miller_units: u32,
+    pub replica: Replica,
+    /// each half's Miller capacitor is `miller_count` cap_mim_m3_1 devices of this size
+    pub miller: Mim,
+    pub miller_count: u32,
+    /// the unit capacitor of the filter
     pub unit: Mim,
+}
+
+/// The stack that biases the nulling pfets' gates, one per OTA: a diode copy of the output pfet
+/// from vdda, a diode copy of the nulling pfet with its body on its own source, and one finger of
+/// the tail's nfet on vbn that sinks a reference current through both.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Replica {
+    pub output: Device,
+    pub nulling: Device,
+    pub sink: Device,
 }
 
 impl Sizes {
     pub fn gate_area_um2(&self) -> f64 {
-        let halves = [self.input, self.diode, self.cross, self.output, self.sink]
+        let halves = [self.input, self.diode, self.cross, self.output, self.sink, self.nulling]
             .iter()
             .map(Device::gate_area_um2)
-            .sum::<f64>()
-            + self.nulling.gate_area_um2() * self.nulling_series as f64;
-        self.tail.gate_area_um2() + 2.0 * halves
+            .sum::<f64>();
+        let replica = [self.replica.output, self.replica.nulling, self.replica.sink]
+            .iter()
+            .map(Device::gate_area_um2)
+            .sum::<f64>();
+        self.tail.gate_area_um2() + 2.0 * halves + replica
     }
 
     pub fn miller_ff(&self) -> f64 {
-        self.miller_units as f64 * self.unit.nominal_ff()
+        f64::from(self.miller_count) * self.miller.nominal_ff()
     }
 }
 
@@ -281,10 +320,24 @@ pub struct OperatingPoint {
     pub sink: Bias,
     pub first_gain: f64,
     pub second_gain: f64,
+    /// tail, both output branches and the replica stack
     pub supply_a: f64,
-    /// on-resistance of the whole nulling stack, ohm, and its channel capacitance to the gates, F
+    pub replica: ReplicaPoint,
+    /// the nulling pfet at zero drain voltage: its resistance, ohm, and channel capacitance, F
     pub nulling_ohm: f64,
     pub nulling_cap: f64,
+}
+
+/// Operating point of the replica stack.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct ReplicaPoint {
+    pub current_a: f64,
+    /// between the two diodes, near the first stage's common mode
+    pub upper_v: f64,
+    /// the nulling pfets' gates
+    pub gate_v: f64,
+    /// the sink's current over what it carries with its drain at the tail node
+    pub sink_ratio: f64,
 }
 
 impl OperatingPoint {
@@ -351,7 +404,8 @@ pub fn operating_point(
 
     let first_gain = input.gm / (diode.gm - cross.gm + input.gds + diode.gds + cross.gds);
     let second_gain = output.gm / (output.gds + sink.gds);
-    let (nulling_ohm, nulling_cap) = nulling_resistance(nfet, sizes, vdd - first_stage, first_stage)?;
+    let replica = replica_point(library, corner, sizes, tail.vgs, tail_node)?;
+    let (nulling_ohm, nulling_cap) = nulling_resistance(pfet, &sizes.nulling, first_stage - replica.gate_v)?;
     Ok(OperatingPoint {
         corner: corner.clone(),
         tail_node,
@@ -365,20 +419,68 @@ pub fn operating_point(
         sink,
         first_gain,
         second_gain,
-        supply_a: requirements.tail_a + 2.0 * output.id,
+        supply_a: requirements.tail_a + 2.0 * output.id + replica.current_a,
+        replica,
         nulling_ohm,
         nulling_cap,
     })
 }
 
-/// On-resistance near zero drain voltage, from the first two drain points of the table,
-/// extrapolated to zero because the current bends over in triode.
-fn nulling_resistance(nfet: &Table, sizes: &Sizes, vgs: f64, vsb: f64) -> Result<(f64, f64), LutError> {
-    let first = nfet.at(sizes.nulling.length_nm, vgs, 0.05, vsb)?;
-    let second = nfet.at(sizes.nulling.length_nm, vgs, 0.10, vsb)?;
-    let conductance = (2.0 * first.id_w / 0.05 - second.id_w / 0.10) * sizes.nulling.width_um();
-    let series = sizes.nulling_series as f64;
-    Ok((series / conductance, series * first.cgg_w * sizes.nulling.width_um()))
+/// Resistance of the nulling pfet at zero drain voltage and its channel capacitance. Its body is
+/// on its source, the first-stage output.
+pub(crate) fn nulling_resistance(pfet: &Table, nulling: &Device, vsg: f64) -> Result<(f64, f64), LutError> {
+    let conductance = triode_conductance(pfet, nulling, vsg)?;
+    let first = pfet.at(nulling.length_nm, vsg, VDS.first(), 0.0)?;
+    Ok((1.0 / conductance, first.cgg_w * nulling.width_um()))
+}
+
+/// Drain conductance at zero drain voltage, S, with the body on the source.
+pub(crate) fn triode_conductance(table: &Table, device: &Device, vgs: f64) -> Result<f64, LutError> {
+    Ok(table.at(device.length_nm, vgs, VDS.first(), 0.0)?.g0_w * device.width_um())
+}
+
+/// Gate voltage of a diode-connected device that carries `current` with its source at 0 V and its
+/// body on its source.
+fn diode_vgs(table: &Table, device: &Device, current: f64) -> Result<f64, LutError> {
+    let density = current / device.width_um();
+    bisect(0.0, 2.0, density, |vgs| {
+        Ok(table.at(device.length_nm, vgs, vgs.max(VDS.first()), 0.0)?.id_w)
+    })
+}
+
+/// The replica stack's current and node voltages. The sink's drain is the nulling gate, so the
+/// two are found together: the gate voltage is the one at which the sink's current puts the
+/// stack's lower end there.
+pub fn replica_point(
+    library: &Library,
+    corner: &Corner,
+    sizes: &Sizes,
+    vbn: f64,
+    tail_node: f64,
+) -> Result<ReplicaPoint, LutError> {
+    let (nfet, pfet) = tables(library, corner);
+    let vdd = corner.vdd;
+    let replica = &sizes.replica;
+    let sink_current = |drain: f64| -> Result<f64, LutError> {
+        Ok(nfet
+            .at(replica.sink.length_nm, vbn, drain.clamp(VDS.first(), VDS.last()), 0.0)?
+            .id_w
+            * replica.sink.width_um())
+    };
+    let lower_end = |gate: f64| -> Result<f64, LutError> {
+        let current = sink_current(gate)?;
+        let upper = vdd - diode_vgs(pfet, &replica.output, current)?;
+        Ok(upper - diode_vgs(pfet, &replica.nulling, current)?)
+    };
+    // the stack's lower end falls as the gate rises, so their difference rises
+    let gate_v = bisect(VDS.first(), vdd, 0.0, |gate| Ok(gate - lower_end(gate)?))?;
+    let current_a = sink_current(gate_v)?;
+    Ok(ReplicaPoint {
+        current_a,
+        upper_v: vdd - diode_vgs(pfet, &replica.output, current_a)?,
+        gate_v,
+        sink_ratio: current_a / sink_current(tail_node)?,
+    })
 }
 
 /// Gain of the common-mode loop that holds the output common mode, as in the ota bench.
@@ -520,6 +622,8 @@ pub struct Loop {
     pub feedback: f64,
     pub unity_hz: f64,
     pub phase_margin_deg: f64,
+    /// 0.1 % settling after a small step, s
+    pub settling_s: f64,
 }
 
 /// Element values of the differential half-circuit at an operating point, in S and F.
@@ -534,7 +638,8 @@ pub(crate) struct Stages {
     pub output_conductance: f64,
     pub miller: f64,
     pub nulling: f64,
-    /// the nulling stack's channel capacitance goes to its gates at vdda, half at each end
+    /// the nulling pfet's channel capacitance goes to its gate, half at each end; both halves'
+    /// gates share the replica's node, which the differential signal leaves still
     pub channel: f64,
 }
 
@@ -553,7 +658,7 @@ impl Stages {
             bridge: point.output.cgd,
             output_cap: point.output.cdd + point.sink.cdd,
             output_conductance: point.output.gds + point.sink.gds,
-            miller: sizes.miller_ff() * 1e-15,
+            miller: f64::from(sizes.miller_count) * sizes.miller.ff_at(point.corner.cap) * 1e-15,
             nulling: 1.0 / point.nulling_ohm,
             channel: 0.5 * point.nulling_cap,
         }
@@ -630,16 +735,91 @@ const SCAN_STEPS_PER_DECADE: usize = 50;
 const CROSSING_STEPS: usize = 30;
 
 pub fn loop_figures(point: &OperatingPoint, sizes: &Sizes, load: &Load) -> Loop {
-    let feedback = load.feedback;
-    let (unity_hz, phase_margin_deg) =
-        unity_crossing(|hz| feedback * open_loop(point, sizes, load.load_ff, 2.0 * std::f64::consts::PI * hz));
+    let (unity_hz, phase_margin_deg) = loop_margin(point, sizes, load);
     Loop {
         phase: load.phase,
         load_ff: load.load_ff,
-        feedback,
+        feedback: load.feedback,
         unity_hz,
         phase_margin_deg,
+        settling_s: small_step_settling(point, sizes, load),
     }
+}
+
+/// The left-half-plane zero of the Miller capacitor and the nulling pfet, 1 / (2 pi Cc (Rz - 1/gm6)),
+/// at the corner's spread of the capacitor models. A nulling resistance under 1/gm6 puts the zero
+/// in the right half plane, which gives a negative frequency.
+pub fn miller_zero_hz(point: &OperatingPoint, sizes: &Sizes) -> f64 {
+    let stages = Stages::new(point, sizes);
+    1.0 / (2.0 * std::f64::consts::PI * stages.miller * (point.nulling_ohm - 1.0 / point.output.gm))
+}
+
+/// A load of unit capacitors at the corner's spread of the capacitor models, fF.
+fn load_at(load: &Load, sizes: &Sizes, point: &OperatingPoint) -> f64 {
+    load.load_ff * sizes.unit.spread_ratio(point.corner.cap)
+}
+
+fn loop_margin(point: &OperatingPoint, sizes: &Sizes, load: &Load) -> (f64, f64) {
+    let feedback = load.feedback;
+    let load_ff = load_at(load, sizes, point);
+    unity_crossing(|hz| feedback * open_loop(point, sizes, load_ff, 2.0 * std::f64::consts::PI * hz))
+}
+
+/// Steps of the small-step response and the length of its record.
+const RESPONSE_STEP_S: f64 = 5e-9;
+const RESPONSE_S: f64 = 40e-6;
+
+/// 0.1 % settling of the half circuit in its feedback loop after a small step at the input, by
+/// backward Euler on the elements of the operating point. A loop that does not settle within the
+/// record gives infinity.
+pub fn small_step_settling(point: &OperatingPoint, sizes: &Sizes, load: &Load) -> f64 {
+    let s = Stages::new(point, sizes);
+    let output_cap = load_at(load, sizes, point) * 1e-15 + s.output_cap;
+    let transconductance = point.input.gm;
+    // nodes x, z and o, with the input less the fed-back output on the pair
+    let conductance = [
+        [
+            s.first_conductance + s.nulling,
+            -s.nulling,
+            -transconductance * load.feedback,
+        ],
+        [-s.nulling, s.nulling, 0.0],
+        [point.output.gm, 0.0, s.output_conductance],
+    ];
+    let capacitance = [
+        [s.first_cap + s.bridge + s.channel, 0.0, -s.bridge],
+        [0.0, s.miller + s.channel, -s.miller],
+        [-s.bridge, -s.miller, output_cap + s.miller + s.bridge],
+    ];
+    let drive = [-transconductance, 0.0, 0.0];
+    let final_value = solve(conductance, drive)[2];
+    let mut matrix = conductance;
+    for row in 0..3 {
+        for column in 0..3 {
+            matrix[row][column] += capacitance[row][column] / RESPONSE_STEP_S;
+        }
+    }
+    let mut state = [0.0; 3];
+    let mut samples = vec![0.0];
+    for _ in 0..(RESPONSE_S / RESPONSE_STEP_S).round() as usize {
+        let mut right = drive;
+        for row in 0..3 {
+            right[row] += (0..3)
+                .map(|column| capacitance[row][column] * state[column] / RESPONSE_STEP_S)
+                .sum::<f64>();
+        }
+        state = solve(matrix, right);
+        samples.push(state[2]);
+    }
+    if !final_value.is_finite() || !((samples[samples.len() - 1] - final_value).abs() <= 1e-4 * final_value.abs()) {
+        return f64::INFINITY;
+    }
+    settling::settling_from(
+        &samples,
+        RESPONSE_STEP_S,
+        predictions::SETTLE_FRACTION * final_value.abs(),
+    )
+    .unwrap_or(f64::INFINITY)
 }
 
 /// The first frequency from 1 Hz up to 1 GHz where a loop gain falls through unity, and the phase
@@ -684,6 +864,8 @@ pub(crate) fn unity_crossing(gain: impl Fn(f64) -> Complex) -> (f64, f64) {
 #[derive(Clone, Debug)]
 pub struct Evaluation {
     pub sizes: Sizes,
+    /// what it was sized for, with the first-stage current that the search chose
+    pub requirements: Requirements,
     /// the bias cell that serves this OTA, or why it can't
     pub bias: Result<BiasSizes, BiasError>,
     pub corners: Vec<CornerFigures>,
@@ -724,6 +906,7 @@ fn evaluate_corners(
         feedback: 0.0,
         unity_hz: 0.0,
         phase_margin_deg: 0.0,
+        settling_s: 0.0,
     };
     let bias = bias::bias_sizes(sizes, requirements);
     let mut figures = Vec::new();
@@ -754,6 +937,7 @@ fn evaluate_corners(
     }
     Ok(Evaluation {
         sizes: *sizes,
+        requirements: *requirements,
         bias,
         corners: figures,
     })
@@ -864,6 +1048,34 @@ pub fn check(evaluation: &Evaluation, requirements: &Requirements) -> Vec<Miss> 
                 );
             }
         }
+        let crossover = figures.loops.iter().map(|figures| figures.unity_hz).fold(0.0, f64::max);
+        if crossover > 0.0 {
+            let zero = miller_zero_hz(point, &evaluation.sizes);
+            if !(zero >= crossover) {
+                miss(
+                    "zero at the crossover",
+                    corner,
+                    format!(
+                        "the zero at {:.1} kHz, the crossover at {:.1} kHz",
+                        zero / 1e3,
+                        crossover / 1e3
+                    ),
+                    "the zero at or above the crossover".into(),
+                );
+            }
+        }
+        if !(point.replica.sink_ratio >= REPLICA_SINK_RATIO) {
+            miss(
+                "replica headroom",
+                corner,
+                format!(
+                    "the sink carries {:.1} % with its drain at {:.3} V",
+                    point.replica.sink_ratio * 100.0,
+                    point.replica.gate_v
+                ),
+                format!("at least {:.0} %", REPLICA_SINK_RATIO * 100.0),
+            );
+        }
     }
     misses
 }
@@ -886,7 +1098,7 @@ fn candidates(unit: &Mim, tail_units: usize) -> Vec<Sizes> {
     };
     let mut found = Vec::new();
     for &input_length in &LENGTHS_NM[..3] {
-        for input_fingers in (PAIR_FINGER_STEP..=2 * PAIR_FINGER_STEP).step_by(PAIR_FINGER_STEP) {
+        for input_fingers in (PAIR_FINGER_STEP..=3 * PAIR_FINGER_STEP).step_by(PAIR_FINGER_STEP) {
             for &load_length in &LENGTHS_NM[1..4] {
                 for scale in 1..=2 {
                     for &sink_length in &LENGTHS_NM[2..] {
@@ -896,16 +1108,23 @@ fn candidates(unit: &Mim, tail_units: usize) -> Vec<Sizes> {
                             let load_fingers = diode.fingers + cross.fingers;
                             // each output branch carries up to twice half the tail current
                             let output = device(MosKind::Pfet, 2 * load_fingers, load_length);
+                            let tail = device(MosKind::Nfet, tail_units, tail_length);
+                            let nulling = device(MosKind::Pfet, 1, NULLING_LENGTHS_NM[0]);
                             found.push(Sizes {
-                                tail: device(MosKind::Nfet, tail_units, tail_length),
+                                tail,
                                 input: device(MosKind::Nfet, input_fingers, input_length),
                                 diode,
                                 cross,
                                 output,
                                 sink: device(MosKind::Nfet, 1, sink_length),
-                                nulling: device(MosKind::Nfet, 1, LENGTHS_NM[4]),
-                                nulling_series: 1,
-                                miller_units: 1,
+                                nulling,
+                                replica: Replica {
+                                    output: Device { fingers: 1, ..output },
+                                    nulling,
+                                    sink: Device { fingers: 1, ..tail },
+                                },
+                                miller: *unit,
+                                miller_count: 1,
                                 unit: *unit,
                             });
                         }
@@ -917,11 +1136,11 @@ fn candidates(unit: &Mim, tail_units: usize) -> Vec<Sizes> {
     found
 }
 
-/// Static checks, everything but the loop, at every corner.
+/// Static checks at every corner, everything but what the compensation sets.
 fn static_misses(evaluation: &Evaluation, requirements: &Requirements) -> Vec<Miss> {
     check(evaluation, requirements)
         .into_iter()
-        .filter(|miss| !miss.requirement.starts_with("phase margin"))
+        .filter(|miss| !COMPENSATION_REQUIREMENTS.contains(&miss.requirement))
         .collect()
 }
 
@@ -964,9 +1183,9 @@ pub fn least(values: impl IntoIterator<Item = f64>) -> f64 {
     lowest
 }
 
-/// Sizes the OTA for the loads of a design: the smallest gate area that meets every static
-/// requirement with its margin, then the smallest Miller capacitor, with the nulling stack that
-/// gives it the best worst phase margin, that meets the phase margin with its margin.
+/// Sizes the OTA for the loads of a design. Each first-stage current is tried in turn, lowest
+/// first: the smallest gate area that meets every static requirement with its margin, then the
+/// compensation. The first current whose sizing meets every requirement is kept.
 pub fn size(
     library: &Library,
     corners: &[Corner],
@@ -974,6 +1193,41 @@ pub fn size(
     unit: &Mim,
     requirements: &Requirements,
 ) -> Result<Evaluation, SizingError> {
+    let mut closest: Option<Vec<Miss>> = None;
+    let mut static_misses_found = Vec::new();
+    for tail_a in requirements.tail_options_a {
+        let requirements = Requirements {
+            tail_a,
+            ..*requirements
+        };
+        let statics = match static_sizing(library, corners, unit, &requirements)? {
+            Ok(statics) => statics,
+            Err(misses) => {
+                static_misses_found = misses;
+                continue;
+            }
+        };
+        let sizes = compensate(library, &statics, loads, &requirements)?;
+        let evaluation = evaluate(library, corners, &sizes, loads, &requirements)?;
+        let misses = check(&evaluation, &with_margins(&requirements));
+        if misses.is_empty() {
+            return Ok(evaluation);
+        }
+        if closest.as_ref().map_or(true, |best| misses.len() < best.len()) {
+            closest = Some(misses);
+        }
+    }
+    Err(SizingError::Unmet(closest.unwrap_or(static_misses_found)))
+}
+
+/// The first-stage and output-stage devices of the smallest gate area that meet every static
+/// requirement with its margin, or the misses of the closest candidate.
+fn static_sizing(
+    library: &Library,
+    corners: &[Corner],
+    unit: &Mim,
+    requirements: &Requirements,
+) -> Result<Result<Evaluation, Vec<Miss>>, SizingError> {
     let target = with_margins(requirements);
     let tail_units = bias::tail_units(requirements).map_err(SizingError::Bias)?;
     let mut best: Option<Evaluation> = None;
@@ -1004,67 +1258,154 @@ pub fn size(
             best = Some(evaluation);
         }
     }
-    let Some(statics) = best else {
-        return Err(SizingError::Unmet(
-            closest.map(|(_, misses)| misses).unwrap_or_default(),
-        ));
-    };
+    Ok(best.ok_or_else(|| closest.map(|(_, misses)| misses).unwrap_or_default()))
+}
 
-    let mut closest: Option<(f64, Sizes)> = None;
-    let mut found: Option<Sizes> = None;
-    'miller: for miller_units in 1..=MAX_MILLER_UNITS {
-        let mut chosen: Option<(f64, Sizes)> = None;
-        for &length_nm in &LENGTHS_NM {
-            for series in 1..=MAX_NULLING_SERIES {
-                let sizes = Sizes {
-                    nulling: Device {
-                        kind: MosKind::Nfet,
-                        fingers: 1,
-                        length_nm,
-                    },
-                    nulling_series: series,
-                    miller_units,
-                    ..statics.sizes
-                };
+/// The Miller capacitors that the search tries, each a count of square devices, by total
+/// capacitance and without repeats within a percent.
+fn miller_choices() -> Vec<(u32, Mim)> {
+    let mut found: Vec<(u32, Mim)> = Vec::new();
+    for count in MILLER_COUNTS {
+        let mut side = MILLER_SIDE_MIN_NM;
+        while side <= crate::layout::mim::SIDE_MAX_NM {
+            if let Ok(mim) = Mim::new(side, side) {
+                found.push((count, mim));
+            }
+            side += MILLER_SIDE_STEP_NM;
+        }
+    }
+    let total = |(count, mim): &(u32, Mim)| f64::from(*count) * mim.nominal_ff();
+    // fewer devices first among equal totals
+    found.sort_by(|a, b| total(a).total_cmp(&total(b)).then(a.0.cmp(&b.0)));
+    let mut kept: Vec<(u32, Mim)> = Vec::new();
+    for choice in found {
+        if kept.last().map_or(true, |last| total(&choice) > 1.01 * total(last)) {
+            kept.push(choice);
+        }
+    }
+    kept
+}
+
+/// The compensation of a static sizing: the replica's nulling diode, the nulling pfet and the
+/// Miller capacitor. For each length the replica diode takes the fewest fingers that keep its
+/// sink in saturation at every corner. Among the nulling pfets and Miller capacitors that keep the
+/// zero at or above the crossover and give the sized phase margin in both phases at every corner,
+/// the one whose slowest small-step settling is shortest is kept, and on a tie the smaller capacitor.
+fn compensate(
+    library: &Library,
+    statics: &Evaluation,
+    loads: &[Load; 2],
+    requirements: &Requirements,
+) -> Result<Sizes, SizingError> {
+    let target = with_margins(requirements);
+    let base = statics.sizes;
+    let typical = &statics.corners[0].point;
+    // the upper diode carries the reference at about the output pfet's current density
+    let upper = ((base.output.fingers as f64) * requirements.ibias_a / typical.output.id)
+        .round()
+        .max(1.0) as usize;
+    let millers = miller_choices();
+    let mut best: Option<(f64, f64, Sizes)> = None;
+    let mut fallback: Option<(f64, Sizes)> = None;
+    for length_nm in NULLING_LENGTHS_NM {
+        let mut sizes = base;
+        sizes.replica.output.fingers = upper;
+        let nulling = Device {
+            kind: MosKind::Pfet,
+            fingers: 1,
+            length_nm,
+        };
+        let mut points = Vec::new();
+        for fingers in 1..=MAX_REPLICA_FINGERS {
+            sizes.replica.nulling = Device { fingers, ..nulling };
+            points.clear();
+            for figures in &statics.corners {
+                let point = &figures.point;
+                let replica = replica_point(library, &point.corner, &sizes, point.tail.vgs, point.tail_node)?;
+                points.push((point.clone(), replica));
+            }
+            if points
+                .iter()
+                .all(|(_, replica)| replica.sink_ratio >= REPLICA_SINK_RATIO)
+            {
+                break;
+            }
+        }
+        if !points
+            .iter()
+            .all(|(_, replica)| replica.sink_ratio >= REPLICA_SINK_RATIO)
+        {
+            continue;
+        }
+        for fingers in 1..=MAX_NULLING_FINGERS {
+            sizes.nulling = Device { fingers, ..nulling };
+            let mut corner_points = Vec::new();
+            for (point, replica) in &points {
+                let (_, pfet) = tables(library, &point.corner);
+                let mut point = point.clone();
+                point.replica = *replica;
+                (point.nulling_ohm, point.nulling_cap) =
+                    nulling_resistance(pfet, &sizes.nulling, point.first_stage - replica.gate_v)?;
+                corner_points.push(point);
+            }
+            for &(count, mim) in &millers {
+                sizes.miller = mim;
+                sizes.miller_count = count;
                 let mut margin = f64::INFINITY;
-                for figures in &statics.corners {
-                    let mut point = figures.point.clone();
-                    let nfet = library.table(MosKind::Nfet, &point.corner.name);
-                    let vdd = point.corner.vdd;
-                    (point.nulling_ohm, point.nulling_cap) =
-                        nulling_resistance(nfet, &sizes, vdd - point.first_stage, point.first_stage)?;
+                let mut zero_under_crossover = false;
+                for point in &corner_points {
+                    let zero = miller_zero_hz(point, &sizes);
                     for load in loads {
-                        let figures = loop_figures(&point, &sizes, load);
-                        let found = if figures.unity_hz > 0.0 {
-                            figures.phase_margin_deg
-                        } else {
-                            f64::NEG_INFINITY
-                        };
-                        margin = least([margin, found]);
+                        let (unity_hz, found) = loop_margin(point, &sizes, load);
+                        margin = least([margin, if unity_hz > 0.0 { found } else { f64::NEG_INFINITY }]);
+                        zero_under_crossover |= !(zero >= unity_hz);
                     }
                 }
-                if chosen.as_ref().map_or(true, |(best, _)| margin > *best) {
-                    chosen = Some((margin, sizes));
+                if zero_under_crossover {
+                    continue;
+                }
+                if !(margin >= target.phase_margin_deg) {
+                    if fallback.as_ref().map_or(true, |(best, _)| margin > *best) {
+                        fallback = Some((margin, sizes));
+                    }
+                    continue;
+                }
+                let mut slowest = 0.0f64;
+                for point in &corner_points {
+                    for load in loads {
+                        slowest = slowest.max(small_step_settling(point, &sizes, load));
+                    }
+                }
+                let capacitance = sizes.miller_ff();
+                let better = best.as_ref().map_or(true, |(time, area, _)| {
+                    slowest < *time - 1e-9 || (slowest < *time + 1e-9 && capacitance < *area)
+                });
+                if better {
+                    best = Some((slowest, capacitance, sizes));
                 }
             }
         }
-        let (margin, sizes) = chosen.expect("at least one nulling stack");
-        if margin >= target.phase_margin_deg {
-            found = Some(sizes);
-            break 'miller;
-        }
-        if closest.as_ref().map_or(true, |(best, _)| margin > *best) {
-            closest = Some((margin, sizes));
-        }
     }
-    match found {
-        Some(sizes) => Ok(evaluate(library, corners, &sizes, loads, requirements)?),
-        None => {
-            let (_, sizes) = closest.expect("at least one Miller capacitor");
-            let evaluation = evaluate(library, corners, &sizes, loads, requirements)?;
-            Err(SizingError::Unmet(check(&evaluation, &target)))
-        }
+    match (best, fallback) {
+        (Some((_, _, sizes)), _) => Ok(sizes),
+        (None, Some((_, sizes))) => Ok(sizes),
+        (None, None) => Err(SizingError::Unmet(vec![Miss {
+            requirement: "replica headroom",
+            corner: "every corner".into(),
+            found: format!("no replica of up to {MAX_REPLICA_FINGERS} fingers keeps its sink in saturation"),
+            needed: format!("at least {:.0} % of the sink's current", REPLICA_SINK_RATIO * 100.0),
+        }])),
     }
+}
+
+/// The slowest small-step settling of an evaluation, over corners and phases.
+pub fn worst_settling(evaluation: &Evaluation) -> f64 {
+    evaluation
+        .corners
+        .iter()
+        .flat_map(|figures| figures.loops.iter())
+        .map(|figures| figures.settling_s)
+        .fold(0.0, f64::max)
 }
 
 pub fn worst_gain(evaluation: &Evaluation) -> f64 {
@@ -1128,42 +1469,84 @@ pub fn table(evaluation: &Evaluation) -> String {
     device_row(&mut text, "cross", &sizes.cross, &point.cross);
     device_row(&mut text, "output", &sizes.output, &point.output);
     device_row(&mut text, "sink", &sizes.sink, &point.sink);
+    let width = |device: &Device| microns((device.width_um() * 1000.0).round() as i64);
     let _ = writeln!(
         text,
-        "nulling    {} x nfet_01v8 W {} um L {} um in series, gate at vdda",
-        sizes.nulling_series,
-        microns((sizes.nulling.width_um() * 1000.0).round() as i64),
+        "nulling    pfet_01v8 {} fingers W {} um L {} um, body on the first stage",
+        sizes.nulling.fingers,
+        width(&sizes.nulling),
         microns(sizes.nulling.length_nm)
+    );
+    let replica = &sizes.replica;
+    let _ = writeln!(
+        text,
+        "replica    output copy {} fingers, nulling copy {} fingers W {} um, sink {} finger L {} um on vbn",
+        replica.output.fingers,
+        replica.nulling.fingers,
+        width(&replica.nulling),
+        replica.sink.fingers,
+        microns(replica.sink.length_nm)
     );
     let _ = writeln!(
         text,
-        "miller     {} units of cap_mim_m3_1 {} x {} um, {:.0} fF",
-        sizes.miller_units,
-        microns(sizes.unit.width),
-        microns(sizes.unit.length),
+        "miller     {} x cap_mim_m3_1 {} x {} um, {:.0} fF",
+        sizes.miller_count,
+        microns(sizes.miller.width),
+        microns(sizes.miller.length),
         sizes.miller_ff()
     );
     let _ = writeln!(text);
     let _ = writeln!(
         text,
-        "{:<6} {:>8} {:>9} {:>9} {:>9} {:>8} {:>8} {:>9} {:>9}",
-        "corner", "gain dB", "swing dB", "swing V", "IDD uA", "vcmfb V", "Rz kohm", "pm1 deg", "pm2 deg"
+        "{:<6} {:>8} {:>9} {:>9} {:>9} {:>8} {:>8} {:>8} {:>8} {:>8} {:>8} {:>8}",
+        "corner",
+        "gain dB",
+        "swing dB",
+        "swing V",
+        "IDD uA",
+        "vcmfb V",
+        "gate V",
+        "sink %",
+        "Rz kohm",
+        "Rz gm6",
+        "pm1 deg",
+        "pm2 deg"
     );
     for figures in &evaluation.corners {
         let point = &figures.point;
         let _ = writeln!(
             text,
-            "{:<6} {:>8.1} {:>9.1} {:>9.3} {:>9.3} {:>8.3} {:>8.0} {:>9.1} {:>9.1}",
+            "{:<6} {:>8.1} {:>9.1} {:>9.3} {:>9.3} {:>8.3} {:>8.3} {:>8.1} {:>8.0} {:>8.2} {:>8.1} {:>8.1}",
             point.corner.name,
             decibels(point.gain()),
             decibels(figures.swing_gain),
             figures.largest_swing,
             point.supply_a * 1e6,
             point.vcmfb,
+            point.replica.gate_v,
+            point.replica.sink_ratio * 100.0,
             point.nulling_ohm / 1e3,
+            point.nulling_ohm * point.output.gm,
             figures.loops[0].phase_margin_deg,
             figures.loops[1].phase_margin_deg,
         );
+    }
+    let budget = evaluation.requirements.settling_s;
+    for figures in &evaluation.corners {
+        let slowest = figures
+            .loops
+            .iter()
+            .map(|figures| figures.settling_s)
+            .fold(0.0, f64::max);
+        if !(slowest <= budget) {
+            let _ = writeln!(
+                text,
+                "{}: a small step settles to 0.1 % in {:.2} us, past the budget of {:.2} us",
+                figures.point.corner.name,
+                slowest * 1e6,
+                budget * 1e6
+            );
+        }
     }
     match &evaluation.bias {
         Ok(bias) => {
@@ -1247,6 +1630,7 @@ pub fn report_toml(
     let _ = writeln!(text, "tail_ua = {:.3}", requirements.tail_a * 1e6);
     let _ = writeln!(text, "branch_ua = {:.3}", requirements.branch_a * 1e6);
     let _ = writeln!(text, "budget_ua = {:.3}", requirements.budget_a * 1e6);
+    let _ = writeln!(text, "settling_us = {:.2}", requirements.settling_s * 1e6);
     let _ = writeln!(text, "ibias_ua = {:.3}", requirements.ibias_a * 1e6);
     let _ = writeln!(text, "bias_budget_ua = {:.3}", requirements.bias_budget_a * 1e6);
     let _ = writeln!(text, "supply_limit_ua = {:.3}", requirements.supply_limit_a * 1e6);
@@ -1271,11 +1655,13 @@ pub fn report_toml(
         ("output", &sizes.output),
         ("sink", &sizes.sink),
         ("nulling", &sizes.nulling),
+        ("replica_output", &sizes.replica.output),
+        ("replica_nulling", &sizes.replica.nulling),
+        ("replica_sink", &sizes.replica.sink),
     ];
     for (name, device) in devices {
         device_table(&mut text, &format!("device.{name}"), device);
     }
-    let _ = writeln!(text, "series = {}", sizes.nulling_series);
     if let Ok(bias) = &evaluation.bias {
         for (name, device) in [
             ("unit", &bias.unit),
@@ -1290,8 +1676,9 @@ pub fn report_toml(
     }
     let _ = writeln!(text);
     let _ = writeln!(text, "[miller]");
-    let _ = writeln!(text, "units = {}", sizes.miller_units);
-    let _ = writeln!(text, "unit_side_um = {}", microns(sizes.unit.width));
+    let _ = writeln!(text, "count = {}", sizes.miller_count);
+    let _ = writeln!(text, "w_um = {}", microns(sizes.miller.width));
+    let _ = writeln!(text, "l_um = {}", microns(sizes.miller.length));
     let _ = writeln!(text, "ff = {:.1}", sizes.miller_ff());
     for figures in &evaluation.corners {
         let point = &figures.point;
@@ -1311,6 +1698,11 @@ pub fn report_toml(
         let _ = writeln!(text, "vcmfb_v = {:.4}", point.vcmfb);
         let _ = writeln!(text, "input_gm_id = {:.2}", point.input.gm_id);
         let _ = writeln!(text, "nulling_kohm = {:.1}", point.nulling_ohm / 1e3);
+        let _ = writeln!(text, "nulling_times_gm6 = {:.3}", point.nulling_ohm * point.output.gm);
+        let _ = writeln!(text, "replica_ua = {:.4}", point.replica.current_a * 1e6);
+        let _ = writeln!(text, "replica_upper_v = {:.4}", point.replica.upper_v);
+        let _ = writeln!(text, "nulling_gate_v = {:.4}", point.replica.gate_v);
+        let _ = writeln!(text, "replica_sink_ratio = {:.4}", point.replica.sink_ratio);
         if let Some(supply) = &figures.supply {
             let _ = writeln!(text, "ibias_ua = {:.4}", supply.reference_a * 1e6);
             let _ = writeln!(text, "bias_mirror_ua = {:.4}", supply.mirror_a * 1e6);
@@ -1324,6 +1716,12 @@ pub fn report_toml(
                 text,
                 "phase_margin_deg_phase{} = {:.1}",
                 figures.phase, figures.phase_margin_deg
+            );
+            let _ = writeln!(
+                text,
+                "small_step_settling_us_phase{} = {:.3}",
+                figures.phase,
+                figures.settling_s * 1e6
             );
         }
     }

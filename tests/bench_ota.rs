@@ -4,6 +4,7 @@ use std::path::{Path, PathBuf};
 use kabquadsizer::sizing::Requirements;
 
 const BIAS_NET: &str = "vbn";
+const TAIL_NET: &str = "tail";
 
 #[derive(Debug)]
 struct Mos {
@@ -11,6 +12,7 @@ struct Mos {
     line: usize,
     drain: String,
     gate: String,
+    source: String,
     model: String,
     w: f64,
     l: f64,
@@ -118,6 +120,7 @@ fn transistors(path: &Path, titled: bool, scope: Option<&str>) -> Result<Vec<Mos
             line,
             drain: positional[1].to_ascii_lowercase(),
             gate: positional[2].to_ascii_lowercase(),
+            source: positional[3].to_ascii_lowercase(),
             model,
             w,
             l,
@@ -147,8 +150,9 @@ fn same(a: f64, b: f64) -> bool {
     (a - b).abs() <= 1e-9 * a.abs().max(b.abs())
 }
 
-// The tail is found by its gate net and its fingers are summed, because the
-// generator splits wide devices into W=2 fingers and one finger alone would pass.
+// The tail is found by its gate net and the tail node, because the replica's sink shares the
+// gate, and its fingers are summed, because the generator splits wide devices into W=2 fingers
+// and one finger alone would pass.
 fn compare(bench: &Path, netlist: &Path) -> Result<(), String> {
     let reference: Vec<Mos> = transistors(bench, true, None)?
         .into_iter()
@@ -156,7 +160,7 @@ fn compare(bench: &Path, netlist: &Path) -> Result<(), String> {
         .collect();
     let tail: Vec<Mos> = transistors(netlist, false, Some("ota"))?
         .into_iter()
-        .filter(|mos| mos.gate == BIAS_NET)
+        .filter(|mos| mos.gate == BIAS_NET && (mos.drain == TAIL_NET || mos.source == TAIL_NET))
         .collect();
 
     let (bench_model, bench_w, bench_l) = total(bench, "diode-connected reference", &reference)?;

@@ -225,7 +225,7 @@ fn size(spec: &str, lut: &str, out: &PathBuf) -> std::process::Output {
 #[test]
 fn build_sizes_the_ota_for_the_cmfb_that_it_draws() {
     let root = PathBuf::from(env!("CARGO_MANIFEST_DIR"));
-    let miller = |sets: &[&str]| {
+    let compensation = |sets: &[&str]| {
         let out = scratch(&format!("sized-{}", sets.len()));
         let mut command = Command::new(env!("CARGO_BIN_EXE_kabquadsizer"));
         command
@@ -237,11 +237,20 @@ fn build_sizes_the_ota_for_the_cmfb_that_it_draws() {
         }
         let result = command.output().expect("the binary runs");
         assert!(result.status.success(), "{}", String::from_utf8_lossy(&result.stderr));
+        // the compensation of half a: the Miller capacitors' lines and the nulling pfet's fingers
         let netlist = std::fs::read_to_string(out.join("spice/ota.spice")).unwrap();
-        netlist.lines().filter(|line| line.starts_with("XCC")).count()
+        let miller: Vec<String> = netlist
+            .lines()
+            .filter(|line| line.starts_with("XCCA"))
+            .map(|line| line.split_whitespace().skip(1).collect::<Vec<_>>().join(" "))
+            .collect();
+        let nulling = netlist.lines().filter(|line| line.starts_with("XMZA")).count();
+        assert!(!miller.is_empty() && nulling > 0, "{netlist}");
+        (miller, nulling)
     };
-    // twice the CMFB's load needs a larger Miller capacitor
-    assert!(miller(&["cmfb.cs=8", "cmfb.cr=2"]) > miller(&[]));
+    // twice the CMFB's capacitors on the outputs change the loop, and the compensation follows
+    let (default, doubled) = (compensation(&[]), compensation(&["cmfb.cs=8", "cmfb.cr=2"]));
+    assert_ne!(doubled, default);
 }
 
 #[test]

@@ -81,13 +81,17 @@ fn other_sizes_are_drawn_with_the_pair_in_its_ring() {
     short.diode.length_nm = 1000;
     short.cross.length_nm = 1000;
     short.output.length_nm = 1000;
-    short.nulling_series = 2;
-    short.miller_units = 7;
+    short.replica.output.length_nm = 1000;
+    short.nulling.length_nm = 1000;
+    short.replica.nulling.length_nm = 1000;
+    short.miller_count = 1;
     variants.push(("short", short));
     let mut small = default;
-    small.miller_units = 3;
+    small.miller_count = 2;
+    small.miller = kabquadsizer::layout::mim::Mim::new(6000, 6000).unwrap();
     small.sink.fingers = 2;
-    small.nulling_series = 1;
+    small.nulling.fingers = 1;
+    small.replica.nulling.fingers = 3;
     variants.push(("small", small));
     for (name, sizes) in variants {
         let (_, text, passed) = check(name, &sizes);

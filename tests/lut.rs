@@ -4,7 +4,7 @@ use std::process::Command;
 
 mod common;
 
-use kabquadsizer::gmid::{self, Corner, Library, Table};
+use kabquadsizer::gmid::{self, CapSpread, Corner, Library, Table};
 use kabquadsizer::layout::mos::MosKind;
 
 fn crate_path(relative: &str) -> PathBuf {
@@ -57,8 +57,9 @@ fn points_just_outside_the_table_are_refused() {
     }
 }
 
-/// One device per bias point, so that a single ngspice run measures all of them.
-fn ngspice_points(points: &[(MosKind, i64, f64, f64, f64)], corner: &Corner) -> Vec<(f64, f64)> {
+/// One device per bias point, so that a single ngspice run in `folder` measures all of them.
+/// Gives id, gm and gds of each.
+fn ngspice_points(folder: &str, points: &[(MosKind, i64, f64, f64, f64)], corner: &Corner) -> Vec<[f64; 3]> {
     let root = std::env::var("PDK_ROOT").expect("PDK_ROOT must point at the kit");
     let library = Path::new(&root).join("sky130A/libs.tech/combined/sky130.lib.spice");
     assert!(library.is_file(), "{} is missing", library.display());
@@ -80,7 +81,7 @@ fn ngspice_points(points: &[(MosKind, i64, f64, f64, f64)], corner: &Corner) -> 
             kind.model(),
             *length_nm as f64 / 1000.0
         ));
-        for quantity in ["id", "gm"] {
+        for quantity in ["id", "gm", "gds"] {
             prints.push(format!("print @m.xm{index}.m{}[{quantity}]", kind.model()));
         }
     }
@@ -92,7 +93,7 @@ fn ngspice_points(points: &[(MosKind, i64, f64, f64, f64)], corner: &Corner) -> 
     deck.extend(prints.iter().cloned());
     deck.extend([".endc".to_string(), ".end".to_string()]);
 
-    let log = common::ngspice(&scratch("lut-points"), &(deck.join("\n") + "\n"));
+    let log = common::ngspice(&scratch(folder), &(deck.join("\n") + "\n"));
 
     let value = |name: &str| -> f64 {
         let prefix = format!("{name} = ");
@@ -106,9 +107,7 @@ fn ngspice_points(points: &[(MosKind, i64, f64, f64, f64)], corner: &Corner) -> 
         .iter()
         .enumerate()
         .map(|(index, (kind, ..))| {
-            let id = value(&format!("@m.xm{index}.m{}[id]", kind.model()));
-            let gm = value(&format!("@m.xm{index}.m{}[gm]", kind.model()));
-            (id, gm)
+            ["id", "gm", "gds"].map(|quantity| value(&format!("@m.xm{index}.m{}[{quantity}]", kind.model())))
         })
         .collect()
 }
@@ -126,8 +125,8 @@ fn interpolation_agrees_with_ngspice_within_one_percent() {
         (MosKind::Nfet, 1000, 1.21, 0.075, 0.05),
         (MosKind::Pfet, 2000, 0.93, 0.175, 0.05),
     ];
-    let measured = ngspice_points(&points, nfet.corner());
-    for ((kind, length, vgs, vds, vsb), (id, gm)) in points.iter().zip(measured) {
+    let measured = ngspice_points("lut-points", &points, nfet.corner());
+    for ((kind, length, vgs, vds, vsb), [id, gm, _]) in points.iter().zip(measured) {
         let table = if *kind == MosKind::Nfet { &nfet } else { &pfet };
         let point = table.at(*length, *vgs, *vds, *vsb).unwrap();
         let id_error = point.id_w / (id / gmid::WIDTH_UM) - 1.0;
@@ -142,30 +141,81 @@ fn interpolation_agrees_with_ngspice_within_one_percent() {
 }
 
 #[test]
+fn zero_drain_conductance_agrees_with_ngspice_within_two_percent() {
+    // halfway between grid values of vgs, in weak and moderate inversion
+    let cases = [
+        ("tt", MosKind::Pfet, vec![(500, 0.69, 0.0), (500, 0.81, 0.0)]),
+        ("ss", MosKind::Nfet, vec![(1000, 0.45, 0.2)]),
+    ];
+    for (corner, kind, biases) in cases {
+        let table = load(&gmid::table_name(kind, corner));
+        let points: Vec<_> = biases
+            .iter()
+            .map(|&(length, vgs, vsb)| (kind, length, vgs, 0.0, vsb))
+            .collect();
+        let measured = ngspice_points(&format!("lut-g0-{corner}"), &points, table.corner());
+        for ((length, vgs, vsb), [_, _, gds]) in biases.into_iter().zip(measured) {
+            let g0 = table.at(length, vgs, gmid::VDS.first(), vsb).unwrap().g0_w * gmid::WIDTH_UM;
+            let error = g0 / gds - 1.0;
+            assert!(
+                error.abs() <= 0.02,
+                "{kind} L {length} nm at {corner}, {vgs} V, vsb {vsb} V: g0 {g0:.4e} S against {gds:.4e} S, off by {:.3} %",
+                100.0 * error
+            );
+        }
+    }
+}
+
+/// The table text with one column taken out of its column line and its rows.
+fn without_column(lines: &[&str], column: &str) -> String {
+    let position = lines
+        .iter()
+        .find(|line| !line.starts_with('#'))
+        .and_then(|names| names.split('\t').position(|name| name == column))
+        .unwrap();
+    let kept: Vec<String> = lines
+        .iter()
+        .map(|line| match line.starts_with('#') {
+            true => line.to_string(),
+            false => {
+                let mut fields: Vec<&str> = line.split('\t').collect();
+                fields.remove(position);
+                fields.join("\t")
+            }
+        })
+        .collect();
+    kept.join("\n")
+}
+
+/// The table text with one field of one line replaced.
+fn with_field(lines: &[&str], line: usize, position: usize, value: &str) -> String {
+    let mut changed: Vec<String> = lines.iter().map(|line| line.to_string()).collect();
+    let mut fields: Vec<&str> = lines[line].split('\t').collect();
+    fields[position] = value;
+    changed[line] = fields.join("\t");
+    changed.join("\n")
+}
+
+#[test]
 fn damaged_tables_fail_to_load_naming_the_fault() {
     let text = fs::read_to_string(built("nfet_01v8_tt.tsv")).unwrap();
     let lines: Vec<&str> = text.lines().collect();
     let folder = scratch("lut-damaged");
     fs::create_dir_all(&folder).unwrap();
 
-    let without_cdd: Vec<String> = lines
-        .iter()
-        .map(|line| match line.starts_with('#') {
-            true => line.to_string(),
-            false => line.rsplit_once('\t').unwrap().0.to_string(),
-        })
-        .collect();
     let truncated = &lines[..lines.len() - 10];
-    let mut garbled: Vec<String> = lines.iter().map(|line| line.to_string()).collect();
-    let mut fields: Vec<&str> = lines[1000].split('\t').collect();
-    fields[5] = "2.6e1.5";
-    garbled[1000] = fields.join("\t");
+    let g0_w = gmid::COLUMNS.iter().position(|&column| column == "g0_w").unwrap();
 
     let cases = [
         (
             "missing-column",
-            without_cdd.join("\n"),
-            "column 'cdd_w' is missing".to_string(),
+            without_column(&lines, "cdd_w"),
+            "line 6: column 'cdd_w' is missing".to_string(),
+        ),
+        (
+            "missing-g0",
+            without_column(&lines, "g0_w"),
+            "line 6: column 'g0_w' is missing".to_string(),
         ),
         (
             "truncated",
@@ -174,8 +224,28 @@ fn damaged_tables_fail_to_load_naming_the_fault() {
         ),
         (
             "garbled",
-            garbled.join("\n"),
+            with_field(&lines, 1000, 5, "2.6e1.5"),
             "line 1001: gm_id '2.6e1.5' is not a number".to_string(),
+        ),
+        (
+            "garbled-g0",
+            with_field(&lines, 2000, g0_w, "1.8e-0.7"),
+            "line 2001: g0_w '1.8e-0.7' is not a number".to_string(),
+        ),
+        (
+            "zero-g0",
+            with_field(&lines, 3000, g0_w, "0.000000e0"),
+            "line 3001: g0_w 0 is not positive".to_string(),
+        ),
+        (
+            "negative-g0",
+            with_field(&lines, 3001, g0_w, "-1.8e-7"),
+            "line 3002: g0_w -0.00000018 is not positive".to_string(),
+        ),
+        (
+            "infinite-g0",
+            with_field(&lines, 3002, g0_w, "inf"),
+            "line 3003: g0_w is inf, not a finite number".to_string(),
         ),
         ("empty", String::new(), "is empty".to_string()),
     ];
@@ -237,6 +307,69 @@ fn the_run_checker_refuses_a_garbled_ngspice_run() {
         error.contains("line 8: id of xm2 (L 2 um)") && error.contains("wrong sign"),
         "{error}"
     );
+
+    let path = folder.join("vsb3_g0.txt");
+    let text = fs::read_to_string(&path).unwrap();
+    gmid::read_zero_drain(MosKind::Nfet, 3, &path, &text).unwrap();
+    let lines: Vec<&str> = text.lines().collect();
+    let gds_column = lines[0]
+        .split_whitespace()
+        .position(|name| name == "@m.xm3.msky130_fd_pr__nfet_01v8[gds]")
+        .unwrap();
+    let with_value = |line: usize, column: usize, value: &str| {
+        let mut changed: Vec<String> = lines.iter().map(|line| line.to_string()).collect();
+        let mut fields: Vec<&str> = lines[line].split_whitespace().collect();
+        fields[column] = value;
+        changed[line] = fields.join(" ");
+        changed.join("\n")
+    };
+    let cases = [
+        (
+            "wrong header",
+            with_value(0, 2, "v(d)"),
+            "vsb3_g0.txt: line 1: column 3 is 'v(d)', expected 'v(b)'",
+        ),
+        (
+            "missing row",
+            [&lines[..40], &lines[41..]].concat().join("\n"),
+            "vsb3_g0.txt: line 41: v(g) is 0.8 V, expected 0.78 V",
+        ),
+        (
+            "short",
+            lines[..lines.len() - 1].join("\n"),
+            "vsb3_g0.txt: has 100 rows, expected 101 VGS",
+        ),
+        (
+            "off-grid gate",
+            with_value(12, 1, "0.2215"),
+            "vsb3_g0.txt: line 13: v(g) is 0.2215 V, expected 0.22 V",
+        ),
+        (
+            "non-finite gds",
+            with_value(30, gds_column, "nan"),
+            "vsb3_g0.txt: line 31: @m.xm3.msky130_fd_pr__nfet_01v8[gds] is nan, not a finite number",
+        ),
+        (
+            "zero gds",
+            with_value(50, gds_column, "0.0000000e+00"),
+            "vsb3_g0.txt: line 51: gds of xm3 (L 4 um) is 0 S, not positive",
+        ),
+        (
+            "negative gds",
+            with_value(51, gds_column, "-2.5e-09"),
+            "vsb3_g0.txt: line 52: gds of xm3 (L 4 um) is -0.0000000025 S, not positive",
+        ),
+    ];
+    for (name, content, says) in cases {
+        let error = gmid::read_zero_drain(MosKind::Nfet, 3, &path, &content)
+            .unwrap_err()
+            .to_string();
+        assert!(error.ends_with(says), "{name}: {error}");
+    }
+    let error = gmid::read_zero_drain(MosKind::Nfet, 2, &path, &text)
+        .unwrap_err()
+        .to_string();
+    assert!(error.ends_with("line 2: v(b) is -0.3 V, expected -0.2 V"), "{error}");
 }
 
 #[test]
@@ -254,6 +387,8 @@ fn corners_come_from_the_limits_file() {
             ("ff", "ff", 1.98, -40.0)
         ]
     );
+    let spreads: Vec<CapSpread> = corners.iter().map(|corner| corner.cap).collect();
+    assert_eq!(spreads, [CapSpread::Nominal, CapSpread::High, CapSpread::Low]);
 
     let folder = scratch("lut-corners");
     fs::create_dir_all(&folder).unwrap();
@@ -267,6 +402,11 @@ fn corners_come_from_the_limits_file() {
             "nokit",
             "[[corner]]\nname = \"tt\"\nprocess = \"nokit\"\nvdd = 1.8\ntemp = 27\n",
             "process 'nokit' is not one of the kit's sections",
+        ),
+        (
+            "cap",
+            "[[corner]]\nname = \"ss\"\nprocess = \"ss\"\nvdd = 1.62\ntemp = 85\ncap = \"hgih\"\n",
+            "corner ss: cap '\"hgih\"' is not \"high\" or \"low\"",
         ),
     ];
     for (name, text, says) in cases {

@@ -7,6 +7,7 @@ use std::process::Command;
 use std::sync::OnceLock;
 
 use kabquadsizer::cells::{self, CellParams};
+use kabquadsizer::gmid::CapSpread;
 use kabquadsizer::layout::Cell;
 use kabquadsizer::ratios::{self, Design};
 use kabquadsizer::sizing::cmfb::CmfbSizes;
@@ -35,8 +36,17 @@ fn predicted() -> &'static Predicted {
             .layout
             .unwrap();
         let parasitics = Parasitics::from_cells(&spec.unit, &ota, &cmfb).unwrap();
-        let networks = predictions::networks(&design, &setup.evaluation.sizes, &CmfbSizes::chosen(), &parasitics);
-        let corners = predictions::predict(&setup.library, &setup.evaluation, &networks, 0.9).unwrap();
+        let networks_at = |spread| {
+            predictions::networks(
+                &design,
+                &setup.evaluation.sizes,
+                &CmfbSizes::chosen(),
+                &parasitics,
+                spread,
+            )
+        };
+        let networks = networks_at(CapSpread::Nominal);
+        let corners = predictions::predict(&setup.library, &setup.evaluation, networks_at, 0.9).unwrap();
         Predicted {
             design,
             ota,
@@ -143,15 +153,21 @@ fn phase_one_carries_c6_and_phase_two_the_dump() {
 }
 
 #[test]
-fn a_small_step_settles_as_a_single_pole_loop() {
-    // far below the slewing range the 0.1 % settling time is ln(1000) loop time constants; at ss the
-    // nulling zero's doublet holds it back, so ss is left out
-    for name in ["tt", "ff"] {
+fn a_small_step_settles_near_a_single_pole_loop() {
+    // far below the slewing range a single-pole loop settles to 0.1 % in ln(1000) time constants of
+    // its crossover; the doublet of the nulling zero and the output pole they cancel only in part
+    // adds to that, by a fifth at the corners of bp1k (3.65 against 3.00 us at tt)
+    for name in ["tt", "ss", "ff"] {
         let (predictions, _) = at(name);
         let found = predictions.small_step_settling_s;
         let hand = 1000f64.ln() / (2.0 * PI * predictions.loop_ugf_hz);
         let ratio = found / hand;
-        assert!((0.8..1.25).contains(&ratio), "{name}: {found} s against {hand} s");
+        eprintln!(
+            "{name}: small step {:.2} us, single pole {:.2} us",
+            found * 1e6,
+            hand * 1e6
+        );
+        assert!((0.9..1.5).contains(&ratio), "{name}: {found} s against {hand} s");
         // the full step slews first, so it takes longer
         assert!(predictions.settling_s > 1.2 * found, "{name}");
     }

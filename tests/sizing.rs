@@ -3,7 +3,7 @@ use std::path::PathBuf;
 mod common;
 
 use common::{corner, crate_path, setup};
-use kabquadsizer::gmid::{self, Corner, Library};
+use kabquadsizer::gmid::{self, CapSpread, Corner, Library};
 use kabquadsizer::sizing::{self, Evaluation, Requirements};
 
 fn figures<'a>(evaluation: &'a Evaluation, corner: &str) -> &'a sizing::CornerFigures {
@@ -234,8 +234,12 @@ fn swing_gain_and_supply_agree_with_ngspice_at_ss() {
 fn loop_figures_agree_with_ngspice_at_every_corner() {
     for name in ["tt", "ss", "ff"] {
         let at = corner(name);
-        let figures = figures(&setup().evaluation, name);
-        for (load, predicted) in setup().loads.iter().zip(&figures.loops) {
+        // the kit's plain sections hold the capacitors nominal, so the model is taken there too
+        let mut point = figures(&setup().evaluation, name).point.clone();
+        point.corner.cap = CapSpread::Nominal;
+        let sizes = &setup().evaluation.sizes;
+        for load in setup().loads.iter() {
+            let predicted = &sizing::loop_figures(&point, sizes, load);
             let log = bench_run(
             &at,
             &format!("loop{}", load.phase),

@@ -74,35 +74,41 @@ fn description(sizes: &Sizes) -> Result<CellView, LayoutError> {
             MosNets::new(output, "vcmfb", "vssa", "vssa"),
         )?);
 
-        // nulling resistor: nfets in series from the first-stage output to the Miller capacitor
-        for index in 0..sizes.nulling_series {
-            let from = if index == 0 {
-                first.to_string()
-            } else {
-                format!("{node}{index}")
-            };
-            let to = if index + 1 == sizes.nulling_series {
-                node.to_string()
-            } else {
-                format!("{node}{}", index + 1)
-            };
-            elements.push(transistor(
-                &format!("MZ{half}{index}"),
-                &sizes.nulling,
-                MosNets::new(&to, "vdda", &from, "vssa"),
-            )?);
-        }
+        // the nulling pfet's body rides on the first stage, as its replica's does on its source
+        elements.push(transistor(
+            &format!("MZ{half}"),
+            &sizes.nulling,
+            MosNets::new(node, "zg", first, first),
+        )?);
 
         // the bottom plate faces the output, which is the low-impedance side
-        for index in 0..sizes.miller_units {
+        for index in 0..sizes.miller_count {
             elements.push(Element::Mim {
                 name: format!("CC{half}{index}"),
-                mim: sizes.unit,
+                mim: sizes.miller,
                 top: node.into(),
                 bottom: output.into(),
             });
         }
     }
+
+    // replica stack of the nulling gate, zg
+    let replica = &sizes.replica;
+    elements.push(transistor(
+        "MRO",
+        &replica.output,
+        MosNets::new("zr", "zr", "vdda", "vdda"),
+    )?);
+    elements.push(transistor(
+        "MRZ",
+        &replica.nulling,
+        MosNets::new("zg", "zg", "zr", "zr"),
+    )?);
+    elements.push(transistor(
+        "MRS",
+        &replica.sink,
+        MosNets::new("zg", "vbn", "vssa", "vssa"),
+    )?);
 
     Ok(CellView {
         description: Description {
@@ -143,6 +149,7 @@ fn mirrored(block: &Block) -> Block {
     fingers.gates = fingers.gates.iter().rev().map(|n| other_half(n)).collect();
     Block {
         fingers,
+        ring_net: other_half(&block.ring_net),
         ..block.clone()
     }
 }
@@ -235,7 +242,7 @@ fn place(middle: Option<Block>, half: &[Block]) -> (Vec<(Block, i64)>, i64) {
 
 /// Lanes of the met3 trunks, from the middle outwards on each side. Nets of half a run on the
 /// left, their images on the right, and the shared nets on both.
-const LANES: [&str; 8] = ["xa", "za", "outp", "inp", "vcmfb", "vbn", "vdda", "vssa"];
+const LANES: [&str; 10] = ["xa", "za", "outp", "inp", "zg", "zr", "vcmfb", "vbn", "vdda", "vssa"];
 const PINNED: [&str; 8] = ["inp", "inn", "outp", "outn", "vcmfb", "vbn", "vdda", "vssa"];
 /// Space from the widest row to the first lane.
 const LANE_CLEAR: i64 = 1500;
@@ -249,19 +256,33 @@ const ARRAY_GAP: i64 = 2000;
 const STRAP: i64 = 1000;
 
 fn draw(sizes: &Sizes, description: &Description) -> Result<OtaLayout, LayoutError> {
-    // rows, bottom to top: nulling stacks and tail, sinks and input pair, pfet loads and outputs
-    let stack_strips: Vec<String> = std::iter::once("xa".to_string())
-        .chain((1..sizes.nulling_series).map(|i| format!("za{i}")))
-        .chain(std::iter::once("za".to_string()))
-        .collect();
-    let stack = block(
-        &sizes.nulling,
-        stack_strips.iter().map(String::as_str).collect(),
-        vec!["vdda"; sizes.nulling_series],
+    // rows, bottom to top: the replica's nulling diode; the tail with the replica's sink and the
+    // nulling pfets; the sinks and the input pair; the replica's output diode, loads and outputs
+    let replica = &sizes.replica;
+    if replica.sink.kind != sizes.tail.kind || replica.sink.length_nm != sizes.tail.length_nm {
+        return Err(LayoutError::Parameter(
+            "ota: the replica's sink shares the tail's diffusion and needs its device and length".into(),
+        ));
+    }
+    if replica.sink.fingers != 1 {
+        return Err(LayoutError::Parameter(format!(
+            "ota: the replica's sink is drawn as one finger beside the tail, not {}",
+            replica.sink.fingers
+        )));
+    }
+    let mut tail_strips = vec!["zg"];
+    tail_strips.extend(alternating("vssa", "tail", sizes.tail.fingers));
+    let tail = block(
+        &sizes.tail,
+        tail_strips,
+        vec!["vbn"; sizes.tail.fingers + 1],
         TapKind::Ptap,
         "vssa",
     );
-    let tail = plain(&sizes.tail, "vssa", "tail", "vbn");
+    let replica_nulling = plain(&replica.nulling, "zr", "zg", "zg");
+    let replica_output = plain(&replica.output, "vdda", "zr", "zr");
+    // each nulling pfet sits in a well of its own on its body, the first stage
+    let nulling = plain(&sizes.nulling, "xa", "za", "zg");
     let sink = plain(&sizes.sink, "vssa", "outp", "vcmfb");
     let output = plain(&sizes.output, "vdda", "outp", "xa");
     // diode and cross-coupled loads share one diffusion, the diode nearer the middle
@@ -281,9 +302,10 @@ fn draw(sizes: &Sizes, description: &Description) -> Result<OtaLayout, LayoutErr
         "vdda",
     );
     let rows = [
-        place(Some(tail), &[stack]),
+        place(Some(replica_nulling), &[]),
+        place(Some(tail), &[nulling]),
         place(Some(pair(&sizes.input)?), &[sink]),
-        place(None, &[load, output]),
+        place(Some(replica_output), &[load, output]),
     ];
 
     // nets with more than one terminal, or a port, are routed
@@ -319,7 +341,7 @@ fn draw(sizes: &Sizes, description: &Description) -> Result<OtaLayout, LayoutErr
     let mut cell = Cell::new("ota");
     let mut buses: Vec<Bus> = Vec::new();
     let mut guard_ring: Option<Ring> = None;
-    let mut pfet_rings: Vec<Ring> = Vec::new();
+    let mut supply_wells: Vec<Rect> = Vec::new();
     let mut y = 0;
     for (index, (placed, _)) in rows.iter().enumerate() {
         let mut row = Cell::new("row");
@@ -340,22 +362,27 @@ fn draw(sizes: &Sizes, description: &Description) -> Result<OtaLayout, LayoutErr
                 outer: r.outer.shift(0, dy),
             })
             .collect();
-        if index == 1 {
-            // the pair is the middle block of the second row
+        if index == 2 {
+            // the pair is the middle block of the third row
             guard_ring = rings.first().copied();
         }
-        if index == 2 {
-            pfet_rings = rings;
+        // pfets on vdda share one well, and every other pfet has a well of its own on its ring's net
+        for ((block, _), ring) in placed.iter().zip(&rings) {
+            if block.tap != TapKind::Ntap {
+                continue;
+            }
+            let well = ring.outer.grow(tech::NWELL_ENCLOSE_NTAP.value);
+            if block.ring_net == "vdda" {
+                supply_wells.push(well);
+            } else {
+                cell.add(Layer::Nwell, well, Some(&block.ring_net))?;
+            }
         }
     }
-
-    // one nwell over every pfet block and its n+ ring
-    let well = pfet_rings
-        .iter()
-        .map(|r| r.outer)
+    let well = supply_wells
+        .into_iter()
         .reduce(|a, b| a.union(&b))
-        .expect("the loads have rings")
-        .grow(tech::NWELL_ENCLOSE_NTAP.value);
+        .expect("the loads have rings");
     cell.add(Layer::Nwell, well, Some("vdda"))?;
 
     // met3 trunks join the buses of each net, and the ports reach down to the lowest edge
@@ -417,8 +444,8 @@ fn draw(sizes: &Sizes, description: &Description) -> Result<OtaLayout, LayoutErr
         let side = if bottom_net == "outp" { -1 } else { 1 };
         draw_miller(
             &mut cell,
-            &sizes.unit,
-            sizes.miller_units as usize,
+            &sizes.miller,
+            sizes.miller_count as usize,
             side,
             outer,
             plate_y,

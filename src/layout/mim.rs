@@ -1,4 +1,5 @@
 use super::{microns, Cell, LayoutError, Rect};
+use crate::gmid::CapSpread;
 use crate::tech::{self, Layer};
 
 pub const MODEL: &str = "sky130_fd_pr__cap_mim_m3_1";
@@ -6,9 +7,14 @@ pub const MODEL: &str = "sky130_fd_pr__cap_mim_m3_1";
 /// Longest side of a single capm rectangle that the generator draws.
 pub const SIDE_MAX_NM: i64 = 30_000;
 
-// nominal model values of cap_mim_m3_1 (sw_cap_mim_ca and sw_cap_mim_dw)
+// model values of cap_mim_m3_1 (sw_cap_mim_ca and sw_cap_mim_dw) in the kit's parameters_cap_nom,
+// _high and _low files
 const AREA_FF_PER_UM2: f64 = 2.0;
 const SIDE_GROWTH_UM: f64 = 0.15;
+const HIGH_AREA_FF_PER_UM2: f64 = 2.23;
+const HIGH_SIDE_GROWTH_UM: f64 = 0.245;
+const LOW_AREA_FF_PER_UM2: f64 = 1.78;
+const LOW_SIDE_GROWTH_UM: f64 = 0.055;
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub struct Mim {
@@ -47,9 +53,24 @@ impl Mim {
     /// Capacitance at the kit's nominal corner, in fF. The model grows each side by
     /// sw_cap_mim_dw before it applies the area capacitance.
     pub fn nominal_ff(&self) -> f64 {
-        let width = self.width as f64 / 1000.0 + SIDE_GROWTH_UM;
-        let length = self.length as f64 / 1000.0 + SIDE_GROWTH_UM;
-        AREA_FF_PER_UM2 * width * length
+        self.ff_at(CapSpread::Nominal)
+    }
+
+    /// Capacitance at one spread of the kit's capacitor models, in fF.
+    pub fn ff_at(&self, spread: CapSpread) -> f64 {
+        let (area, growth) = match spread {
+            CapSpread::Nominal => (AREA_FF_PER_UM2, SIDE_GROWTH_UM),
+            CapSpread::High => (HIGH_AREA_FF_PER_UM2, HIGH_SIDE_GROWTH_UM),
+            CapSpread::Low => (LOW_AREA_FF_PER_UM2, LOW_SIDE_GROWTH_UM),
+        };
+        let width = self.width as f64 / 1000.0 + growth;
+        let length = self.length as f64 / 1000.0 + growth;
+        area * width * length
+    }
+
+    /// The spread's capacitance over the nominal one.
+    pub fn spread_ratio(&self, spread: CapSpread) -> f64 {
+        self.ff_at(spread) / self.nominal_ff()
     }
 }
 
@@ -105,4 +126,22 @@ pub fn draw_mim_on_plate(cell: &mut Cell, mim: &Mim, top_net: &str, x: i64, y: i
         }
     }
     Ok(())
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn each_spread_grows_the_sides_and_scales_the_area_by_hand() {
+        let unit = Mim::new(5000, 5000).unwrap();
+        // 2 fF/um2 over 5.15 um squared, 2.23 over 5.245 and 1.78 over 5.055
+        assert!((unit.nominal_ff() - 53.045).abs() < 1e-9);
+        assert!((unit.ff_at(CapSpread::High) - 61.3473).abs() < 1e-3);
+        assert!((unit.ff_at(CapSpread::Low) - 45.4847).abs() < 1e-3);
+        // the growth counts for more on a small side
+        let large = Mim::new(20000, 20000).unwrap();
+        assert!(unit.spread_ratio(CapSpread::High) > large.spread_ratio(CapSpread::High));
+        assert!(unit.spread_ratio(CapSpread::Low) < large.spread_ratio(CapSpread::Low));
+    }
 }

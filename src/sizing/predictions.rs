@@ -4,7 +4,7 @@ use std::fmt::{self, Write};
 use super::cmfb::CmfbSizes;
 use super::settling;
 use super::{solve_complex, unity_crossing, Evaluation, OperatingPoint, Sizes, Stages};
-use crate::gmid::{Library, LutError};
+use crate::gmid::{CapSpread, Library, LutError};
 use crate::layout::mim::Mim;
 use crate::layout::parasitics::{mim_parasitics, net_capacitance_ff, MimParasitics};
 use crate::layout::Cell;
@@ -20,12 +20,11 @@ pub const SMALL_STEP_V: f64 = STEP_V / 100.0;
 const DC_HZ: f64 = 1e-3;
 
 /// What the model of the predictions leaves out.
-pub const LEAVES_OUT: [&str; 6] = [
+pub const LEAVES_OUT: [&str; 5] = [
     "poles above the nulling zero other than those of the first stage, the output and the virtual ground",
     "the switches' on-resistance and junction capacitance",
     "coupling capacitance between nets, other than across the MIM plates",
     "the wiring of the capacitor arrays, which are not drawn yet",
-    "the MIM capacitance's change with the corner",
     "the input pair's common-mode transconductance and the bias cell, in the common-mode loop",
 ];
 
@@ -104,13 +103,19 @@ pub struct Network {
     pub miller_plate: f64,
 }
 
-/// The loads of OA2 in phase 1 and phase 2 from the units of a design, with their plate
-/// capacitance and the wiring of the ota and the cmfb.
-pub fn networks(design: &Design, sizes: &Sizes, cmfb: &CmfbSizes, parasitics: &Parasitics) -> [Network; 2] {
+/// The loads of OA2 in phase 1 and phase 2 from the units of a design at one spread of the
+/// capacitor models, with their plate capacitance and the wiring of the ota and the cmfb.
+pub fn networks(
+    design: &Design,
+    sizes: &Sizes,
+    cmfb: &CmfbSizes,
+    parasitics: &Parasitics,
+    spread: CapSpread,
+) -> [Network; 2] {
     let unit = &sizes.unit;
     let [c1, c2, c3, _c4, _c5, c6, c7, c8] = design.units.map(f64::from);
     let plate = parasitics.unit;
-    let unit_ff = unit.nominal_ff() + plate.plate_ff;
+    let unit_ff = unit.ff_at(spread) + plate.plate_ff;
     let sense_units = f64::from(cmfb.sense_units);
     let refresh_units = f64::from(cmfb.refresh_units);
     let femto = 1e-15;
@@ -127,7 +132,7 @@ pub fn networks(design: &Design, sizes: &Sizes, cmfb: &CmfbSizes, parasitics: &P
         first: parasitics.ota_first_ff * femto,
         nulling: parasitics.ota_nulling_ff * femto,
         dump: unit_ff * dump_units * femto,
-        miller_plate: plate.plate_ff * f64::from(sizes.miller_units) * femto,
+        miller_plate: mim_parasitics(&sizes.miller).plate_ff * f64::from(sizes.miller_count) * femto,
     };
     // phase 1: C6 hangs on the output and Cr is away being charged; phase 2: C7 and C8 dump into
     // the virtual ground and Cr sits across the output and vcmfb
@@ -264,6 +269,21 @@ pub fn output_load(point: &OperatingPoint, network: &Network) -> f64 {
     network.output + network.sense + network.feedback * rest / (network.feedback + rest)
 }
 
+/// Zero of the Miller branch, 1 / (2 pi Cc (Rz - 1/gm6)); a nulling resistance under 1/gm6 leaves
+/// the zero in the right half plane, which is given as a negative frequency.
+pub(crate) fn miller_zero(point: &OperatingPoint, stages: &Stages) -> f64 {
+    1.0 / (2.0 * PI * stages.miller * (point.nulling_ohm - 1.0 / point.output.gm))
+}
+
+/// The non-dominant pole of the two-stage loop with the Miller capacitor, gm6 Cc / (C1 C2 + Cc (C1 + C2)),
+/// with C1 the first stage and C2 the output's whole load in the phase.
+pub(crate) fn output_pole(point: &OperatingPoint, stages: &Stages, network: &Network) -> f64 {
+    let first = stages.first_cap + network.first + stages.bridge + stages.channel;
+    let output = stages.output_cap + output_load(point, network);
+    let miller = stages.miller;
+    point.output.gm * miller / (2.0 * PI * (first * output + miller * (first + output)))
+}
+
 /// The predictions at one corner.
 #[derive(Clone, Debug, PartialEq)]
 pub struct CornerPredictions {
@@ -277,6 +297,13 @@ pub struct CornerPredictions {
     pub cm_phase_margin_deg: f64,
     pub settling_s: f64,
     pub small_step_settling_s: f64,
+    pub nulling_ohm: f64,
+    /// the left-half-plane zero of the Miller capacitor and its nulling pfet
+    pub zero_hz: f64,
+    /// the output pole in each phase, which the zero is meant to cancel
+    pub output_pole_hz: [f64; 2],
+    /// the loop's unity-gain frequency in each phase
+    pub crossover_hz: [f64; 2],
 }
 
 impl CornerPredictions {
@@ -285,16 +312,19 @@ impl CornerPredictions {
     }
 }
 
+/// The predictions at every corner of an evaluation, with the networks of each corner's spread of
+/// the capacitor models.
 pub fn predict(
     library: &Library,
     evaluation: &Evaluation,
-    networks: &[Network; 2],
+    networks_at: impl Fn(CapSpread) -> [Network; 2],
     vcm: f64,
 ) -> Result<Vec<CornerPredictions>, PredictionError> {
     let sizes = &evaluation.sizes;
     let mut found = Vec::new();
     for figures in &evaluation.corners {
         let point = &figures.point;
+        let networks = &networks_at(point.corner.cap);
         let mut phase_margin_deg = [0.0; 2];
         let mut ugf = [0.0; 2];
         for (index, network) in networks.iter().enumerate() {
@@ -318,7 +348,12 @@ pub fn predict(
         }
         let settling_s = settling::settling_time(library, point, sizes, &networks[1], vcm, STEP_V)?;
         let small_step_settling_s = settling::settling_time(library, point, sizes, &networks[1], vcm, SMALL_STEP_V)?;
+        let s = stages(point, sizes, &networks[1]);
         found.push(CornerPredictions {
+            nulling_ohm: point.nulling_ohm,
+            zero_hz: miller_zero(point, &s),
+            output_pole_hz: networks.map(|network| output_pole(point, &s, &network)),
+            crossover_hz: ugf,
             corner: point.corner.name.clone(),
             loop_gain: loop_gain(point, sizes, &networks[1], DC_HZ).abs(),
             loop_ugf_hz: ugf[1],
@@ -378,6 +413,22 @@ pub fn predictions_toml(design: &str, parasitics: &Parasitics, predictions: &[Co
         let _ = writeln!(text, "pm_deg = {:.2}", corner.lower_phase_margin());
         let _ = writeln!(text, "cm_ugf_khz = {:.2}", corner.cm_ugf_hz / 1e3);
         let _ = writeln!(text, "cm_pm_deg = {:.2}", corner.cm_phase_margin_deg);
+        let _ = writeln!(text, "nulling_kohm = {:.1}", corner.nulling_ohm / 1e3);
+        let _ = writeln!(text, "zero_khz = {:.1}", corner.zero_hz / 1e3);
+        for phase in 0..2 {
+            let _ = writeln!(
+                text,
+                "output_pole_phase{}_khz = {:.1}",
+                phase + 1,
+                corner.output_pole_hz[phase] / 1e3
+            );
+            let _ = writeln!(
+                text,
+                "crossover_phase{}_khz = {:.1}",
+                phase + 1,
+                corner.crossover_hz[phase] / 1e3
+            );
+        }
         let _ = writeln!(text, "settling_us = {:.3}", corner.settling_s * 1e6);
         let _ = writeln!(
             text,
@@ -418,6 +469,29 @@ pub fn table(predictions: &[CornerPredictions]) -> String {
         SETTLE_FRACTION * 100.0,
         STEP_V,
         SMALL_STEP_V
+    );
+    let _ = writeln!(text);
+    let _ = writeln!(
+        text,
+        "{:<6} {:>9} {:>9} {:>9} {:>9} {:>9} {:>9}",
+        "corner", "Rz kohm", "zero kHz", "pole1 kHz", "pole2 kHz", "UGF1 kHz", "UGF2 kHz"
+    );
+    for corner in predictions {
+        let _ = writeln!(
+            text,
+            "{:<6} {:>9.0} {:>9.1} {:>9.1} {:>9.1} {:>9.1} {:>9.1}",
+            corner.corner,
+            corner.nulling_ohm / 1e3,
+            corner.zero_hz / 1e3,
+            corner.output_pole_hz[0] / 1e3,
+            corner.output_pole_hz[1] / 1e3,
+            corner.crossover_hz[0] / 1e3,
+            corner.crossover_hz[1] / 1e3
+        );
+    }
+    let _ = writeln!(
+        text,
+        "the zero of the Miller capacitor and its nulling pfet against the output pole and the crossover of each phase"
     );
     text
 }

@@ -14,10 +14,6 @@ const NEWTON_ITERATIONS: usize = 60;
 const NEWTON_TOLERANCE_V: f64 = 1e-9;
 const NEWTON_LIMIT_V: f64 = 0.1;
 const PERTURBATION_V: f64 = 1e-6;
-/// Drain voltage at which the nulling nfets count as saturated, and the step that scales the stack.
-const STACK_DRAIN_V: f64 = 1.0;
-const STACK_PROBE_V: f64 = 1e-3;
-
 // nodes of the large-signal model: both gates, the tail, both first-stage outputs, both nulling
 // nodes, both outputs and vcmfb
 const NODES: usize = 10;
@@ -51,7 +47,8 @@ struct Model<'a> {
     sizes: &'a Sizes,
     vdd: f64,
     vbn: f64,
-    stack_scale: f64,
+    /// the nulling pfets' gates, held by the replica stack
+    nulling_gate: f64,
     capacitance: [[f64; NODES]; NODES],
 }
 
@@ -90,37 +87,36 @@ impl<'a> Model<'a> {
         }
         c[TAIL][TAIL] += point.tail.cdd;
         c[CONTROL][CONTROL] += 2.0 * (network.control + sink.cgg - sink.cgd);
-        let mut model = Model {
+        Ok(Model {
             nfet,
             pfet,
             sizes,
             vdd: point.corner.vdd,
             vbn: point.tail.vgs,
-            stack_scale: 1.0,
+            nulling_gate: point.replica.gate_v,
             capacitance: c,
-        };
-        let quiet = point.first_stage;
-        let unscaled = model.stack_current(quiet + STACK_PROBE_V, quiet)? / STACK_PROBE_V;
-        model.stack_scale = s.nulling / unscaled;
-        Ok(model)
+        })
     }
 
-    /// Current through the nulling stack from one end to the other. Its nfets share one gate, at
-    /// vdda, so the stack acts as one device of the summed length, whose current is the difference of
-    /// the saturation currents that either end would draw as a source. This keeps the stack's current
-    /// limit when the slewing Miller current drives its upper end towards vdda. The result is scaled to
-    /// the small-signal conductance of the operating point.
-    fn stack_current(&self, from: f64, to: f64) -> Result<f64, LutError> {
-        let saturated = |end: f64| -> Result<f64, LutError> {
-            let point = self.nfet.at(
-                self.sizes.nulling.length_nm,
-                (self.vdd - end).clamp(VGS.first(), VGS.last()),
-                STACK_DRAIN_V,
-                end.clamp(VSB.first(), VSB.last()),
-            )?;
-            Ok(point.id_w * self.sizes.nulling.width_um())
+    /// Current through the nulling pfet from its Miller side to the first stage. The higher end
+    /// is its source. Below the tables' lowest drain voltage the current follows a parabola with
+    /// the extrapolated conductance at zero and the table's current at that voltage, so that the
+    /// small-signal resistance is the operating point's.
+    fn nulling_current(&self, miller_side: f64, first: f64) -> Result<f64, LutError> {
+        let device = &self.sizes.nulling;
+        let source = miller_side.max(first);
+        let vsg = (source - self.nulling_gate).clamp(VGS.first(), VGS.last());
+        let vsd = (miller_side - first).abs();
+        let lowest = VDS.first();
+        let current = if vsd >= lowest {
+            self.pfet.at(device.length_nm, vsg, vsd.min(VDS.last()), 0.0)?.id_w * device.width_um()
+        } else {
+            let conductance = super::triode_conductance(self.pfet, device, vsg)?;
+            let edge = self.pfet.at(device.length_nm, vsg, lowest, 0.0)?.id_w * device.width_um();
+            let fraction = vsd / lowest;
+            conductance * vsd + (edge - conductance * lowest) * fraction * fraction
         };
-        Ok(self.stack_scale * (saturated(to)? - saturated(from)?))
+        Ok(current.copysign(miller_side - first))
     }
 
     /// Device currents into every node.
@@ -138,7 +134,7 @@ impl<'a> Model<'a> {
             into[FIRST[half]] += drain_current(pfet, &sizes.cross, vdd - other, vdd - x, 0.0)?;
             into[OUTPUT[half]] += drain_current(pfet, &sizes.output, vdd - x, vdd - out, 0.0)?;
             into[OUTPUT[half]] -= drain_current(nfet, &sizes.sink, v[CONTROL], out, 0.0)?;
-            let through = self.stack_current(v[NULLING[half]], x)?;
+            let through = self.nulling_current(v[NULLING[half]], x)?;
             into[FIRST[half]] += through;
             into[NULLING[half]] -= through;
         }

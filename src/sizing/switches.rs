@@ -266,6 +266,7 @@ mod tests {
             process: name.into(),
             vdd,
             temp: 27.0,
+            cap: crate::gmid::CapSpread::Nominal,
         }
     }
 

@@ -25,7 +25,7 @@ It prints the capacitor table of the specification file SPEC, in units and fF fo
 kabquadsizer size SPEC [--lut DIR] [--limits FILE] [--out DIR]
 ```
 
-It sizes the OTA for the loads of the specification's design, from the gm/ID tables in the `--lut` folder (`build/lut` by default) at every `[[corner]]` of the limits file (`signoff/biquad.limits.toml` by default). It prints the device table, the figures at each corner, the devices of the bias cell and the predicted analog supply current at each corner against the specification's 4 uA, and then the predictions of OA2's loops: the DC loop gain, unity-gain frequency and phase margins in both phases, the CMFB loop's phase margin and the 0.1 % settling time of a full-scale step, with the wiring of the drawn ota and cmfb. It writes `<design>/ota.toml` and `<design>/predictions.toml` under the `--out` folder (build by default). doc/ota.rst gives the circuit, the requirements, the search and the figures of bp1k, and doc/cmfb_bias.rst the CMFB, the bias cell and the supply current. A bad specification or limits file gets one error line and exit status 2. Missing or broken tables, a specification with no whole-unit capacitor design, or no sizing that meets the requirements get one error line and exit status 1. Neither writes anything.
+It sizes the OTA for the loads of the specification's design, from the gm/ID tables in the `--lut` folder (`build/lut` by default) at every `[[corner]]` of the limits file (`signoff/biquad.limits.toml` by default). It prints the device table, the figures at each corner, the devices of the bias cell and the predicted analog supply current at each corner against the specification's 4 uA, and then the predictions of OA2's loops: the DC loop gain, unity-gain frequency and phase margins in both phases, the CMFB loop's phase margin and the 0.1 % settling time of a full-scale step and of a small one, with the wiring of the drawn ota and cmfb, and the zero of the Miller branch against the output pole and the crossover of each phase. A corner where a small step misses the plan's 3.5 us gets a line of its own; it is reported, not refused. It writes `<design>/ota.toml` and `<design>/predictions.toml` under the `--out` folder (build by default). doc/ota.rst gives the circuit, the requirements, the search and the figures of bp1k, and doc/cmfb_bias.rst the CMFB, the bias cell and the supply current. A bad specification or limits file gets one error line and exit status 2. Missing or broken tables, a specification with no whole-unit capacitor design, or no sizing that meets the requirements get one error line and exit status 1. Neither writes anything.
 
 ```
 kabquadsizer build [--out DIR] [--set KEY=VALUE]... [--spec SPEC [--lut DIR] [--limits FILE]]
@@ -83,7 +83,7 @@ clkgen, caparray1, caparray2 and biquad have netlists only. clkgen has clk, the 
 |---|---|
 | `make lut` | the gm/ID and tgate tables in `build/lut`, which the Rust tests, `ratios` and `make cases` read |
 | `make sizing` | the OTA of bp1k sized from those tables into `build/bp1k/ota.toml` |
-| `make test` | the Rust unit and command-line tests, and the Python tests of `model/`, `checks/` and `benches/`; among them, tests/guard_ring.rs compares the guard ring that the check reports with the one the generator drew, tests/sizing.rs runs the ota bench and variants of it in ngspice and compares the DC gain, the gain at the swing ends, the supply current and the loop of OA2 with the sizing, and tests/cmfb_bias.rs runs the bias bench at tt on the committed netlists and compares every branch current and the supply current with the prediction, measures the shortfall of the replica's stack at every corner, and holds the committed cmfb and bias netlists to kit devices and the project's own cells, tests/tgate_ron.rs charges 1 pF through the committed tgate at tt and compares its time constant with the table's Ron at 0.9 V, tests/predictions.rs holds the predictions to hand calculations and the wiring estimates to Magic's extraction, tests/biquad.rs holds spice/biquad.spice to kit devices and the project's own cells, the unit count of every capacitor to the design and every switch to its phase, benches/tests/test_response.py holds the fit to records made from known difference equations, and benches/tests/test_second_method.py compares the loopgain and settling benches at tt with the ota bench's gain times the capacitive feedback factor and with a single-pole estimate, and the supply bench at tt with the sizing's supply current |
+| `make test` | the Rust unit and command-line tests, and the Python tests of `model/`, `checks/` and `benches/`; among them, tests/guard_ring.rs compares the guard ring that the check reports with the one the generator drew, tests/sizing.rs runs the ota bench and variants of it in ngspice and compares the DC gain, the gain at the swing ends, the supply current and the loop of OA2 with the sizing, and tests/cmfb_bias.rs runs the bias bench at tt on the committed netlists and compares every branch current and the supply current with the prediction, measures the shortfall of the replica's stack at every corner, and holds the committed cmfb and bias netlists to kit devices and the project's own cells, tests/tracking.rs runs the ota bench's operating point at every corner and holds the nulling pfet's resistance times gm of the output pfet to the sizing, and shows that a replica with twice its current fails that comparison, tests/tgate_ron.rs charges 1 pF through the committed tgate at tt and compares its time constant with the table's Ron at 0.9 V, tests/predictions.rs holds the predictions to hand calculations and the wiring estimates to Magic's extraction, tests/biquad.rs holds spice/biquad.spice to kit devices and the project's own cells, the unit count of every capacitor to the design and every switch to its phase, benches/tests/test_response.py holds the fit to records made from known difference equations, and benches/tests/test_second_method.py compares the loopgain and settling benches at tt with the ota bench's gain times the capacitive feedback factor and with a single-pole estimate, and the supply bench at tt with the sizing's supply current |
 | `make acceptance` | the z-domain model in `model/`, written apart from the Rust code, agrees with `build/bp1k/ratios.toml` and with its specification on f0 and Q within 1 % and on the gain within 0.1 dB |
 | `make cases` | the same for every specification in `tests/cases/`; a case listed in `signoff/pending` as `sizer:zdomain-case:NAME` is a known miss |
 | `make guard-ring` | the KLayout script `checks/guard_ring.py` finds the input pair of `build/gds/ota.gds` from the nets labelled inp and inn, and requires one closed p+ tap ring on vssa around it; its own tests in `checks/tests/` run in `make test` |
@@ -96,7 +96,7 @@ The committed netlists in `spice/` and abstracts in `lef/` are written by `kabqu
 
 ## Sign-off
 
-The project is signed off by `signoff`, a tool that this machine provides and the project does not contain. `signoff run signoff/biquad.toml` runs DRC (the kit's KLayout deck and Magic's full rules), LVS (Magic and netgen), extraction, the LEF check, the rebuilt-view check and the specification rows, and compares the limits with the locked copy. Only a last line of SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which is not signed off, and no release is made while that list holds a row.
+The project is signed off by `signoff`, a tool that this machine provides and the project does not contain. `signoff run signoff/biquad.toml` runs DRC (the kit's KLayout deck and Magic's full rules), LVS (Magic and netgen), extraction, the LEF check, the rebuilt-view check and the specification rows, and compares the limits with the locked copy. Its configuration starts every ngspice run with `set num_threads=1`, because ngspice otherwise starts a second OpenMP thread that only spins. Only a last line of SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which is not signed off, and no release is made while that list holds a row.
 
 ## Loop and settling benches
 
@@ -104,7 +104,7 @@ Three benches measure OA2 in its own circuit against the predictions: loopgain (
 
 ## Block benches
 
-The response bench drives the biquad schematic with a short burst at its input, from the settled state, samples the differential output once per clock period at the end of phase 2, and `benches/response.py` fits the second-order difference equation to the samples and prints f0_hz, q and gain_db (at the specification's f0). The supply bench prints idd_ua, the mean of the vdda current and IBIAS over ten whole clock periods with the input at vcm, and iddd_ua, the mean vddd current. Until the block has a layout, signoff runs both on the schematic and judges each row's `/schematic` item. `benches/coherent.py` drives the same netlist at tt with held sines at f0 and f0 (1 ± 1/(2Q)) and sets the gains beside the fit; it runs outside `make check`. doc/biquad.rst gives the figures and the runs that made them.
+The response bench drives the biquad schematic with a short burst at its input, from the settled state, samples the differential output once per clock period at the end of phase 2, and `benches/response.py` fits the second-order difference equation to the samples and prints f0_hz, q and gain_db (at the specification's f0). The supply bench prints idd_ua, the mean of the vdda current and IBIAS over ten whole clock periods with the input at vcm, and iddd_ua, the mean vddd current. Until the block has a layout, signoff runs both on the schematic and judges each row's `/schematic` item. `benches/coherent.py` drives the same netlist with held sines at f0 and f0 (1 ± 1/(2Q)) and sets the gains beside the fit. It takes the corner on its command line, reads that corner's models, temperature and supply from `signoff/biquad.limits.toml`, and compares with a response record of the same corner. It runs outside `make check`. doc/biquad.rst gives the figures and the runs that made them.
 
 ## Tools
 
