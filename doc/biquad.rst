@@ -305,9 +305,10 @@ pair inside the unit circle.
 
 The plan's method asks for about 150 samples. The bench uses 107, because 43
 response runs (three corners and 40 mismatch samples) at about 90 s each on
-one core must fit in a CI run on 2 cores. The fit does not need more samples on a second-order
-record, but at ss the record is not second order (see Figures), and there the
-figure depends on the record's length.
+one core must fit in a CI run on 2 cores. The fit does not need more samples
+on a second-order record. With the earlier OTA the record at ss was not second
+order, and the fitted Q there depended on the record's length (see Figures).
+The response bench's fit is not yet held to the drift rule of the plan.
 
 Supply
 ~~~~~~
@@ -433,58 +434,107 @@ run with
        build/bp1k/ratios.toml \
        build/signoff/biquad/spec/response/ss/response.dat build/coherent
 
-and leaves its runs in build/coherent/ss. The table below comes from one run
-at tt, made before the script took a corner, with
-
-::
-
-   .venv/bin/python benches/coherent.py build/bp1k/ratios.toml \
-       build/signoff/biquad/spec/response/tt/response.dat build/coherent
-
-on the tt record of the run of the Figures section. That run took the kit's
-tt library section, 27 C and 1.8 V, which hold the same models as the lines
-that the script now writes for tt.
+and leaves its runs in build/coherent/ss. The tables below come from one run
+at tt and one at ss, each on the record of its corner from the run of the
+Figures section, held to four cores with taskset (1084 and 987 s).
 
 .. list-table::
    :header-rows: 1
-   :widths: 12 14 14 14 14
+   :widths: 10 12 14 14 14 14
 
-   * - frequency, Hz
+   * - corner
+     - frequency, Hz
      - sine gain, dB
      - sine phase, deg
      - fit gain, dB
      - fit phase, deg
-   * - 900
-     - −3.075
-     - 44.39
-     - −2.983
-     - 44.09
-   * - 1000
-     - +0.097
-     - −3.33
-     - +0.078
-     - −4.01
-   * - 1100
-     - −2.855
-     - −46.62
-     - −2.924
-     - −46.72
+   * - tt
+     - 900
+     - −3.308
+     - 44.74
+     - −3.309
+     - 44.78
+   * - tt
+     - 1000
+     - −0.068
+     - −1.56
+     - −0.065
+     - −1.50
+   * - tt
+     - 1100
+     - −2.818
+     - −45.28
+     - −2.815
+     - −45.29
+   * - ss
+     - 900
+     - −3.296
+     - 44.66
+     - −3.215
+     - 44.44
+   * - ss
+     - 1000
+     - −0.073
+     - −1.73
+     - −0.065
+     - −2.35
+   * - ss
+     - 1100
+     - −2.846
+     - −45.44
+     - −2.884
+     - −45.58
 
-The three sine gains, read as a band-pass G / (1 + Q²(f/f0 − f0/f)²)^½, give
-f0 = 997.5 Hz, Q = 5.037 and +0.100 dB, against 995.6 Hz, 5.009 and +0.078 dB
-from the fit. The difference of 0.2 % in f0 and 0.6 % in Q includes the
-s-domain form of that reading, and the gains at the three frequencies agree
-within 0.10 dB and 0.8 degrees. benches/tests/test_coherent.py holds the
-band-pass reading and the phasor fit to synthetic sines, the setup of the deck
-at each corner, and the refusal of an unknown corner, a missing or garbled
-limits file and a record of another corner. This comparison is
+The three sine gains of each corner, read as a band-pass G / (1 + Q²(f/f0 −
+f0/f)²)^½, give these figures beside those of the fit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 14 14 14
+
+   * - corner
+     - method
+     - f0, Hz
+     - Q
+     - gain at 1 kHz, dB
+   * - tt
+     - held sines
+     - 1000.64
+     - 4.958
+     - −0.067
+   * - tt
+     - response fit
+     - 1000.68
+     - 4.959
+     - −0.065
+   * - ss
+     - held sines
+     - 1000.18
+     - 4.960
+     - −0.073
+   * - ss
+     - response fit
+     - 998.80
+     - 4.946
+     - −0.065
+
+The held sines at ss now lie within 0.05 % of tt in f0 and Q and 0.006 dB in
+gain. With the nfet stack they gave 990.3 Hz, Q 5.209 and +0.404 dB at ss
+against 997.4 Hz, 5.037 and +0.092 dB at tt. The fit agrees with the sines
+within 0.004 % and 0.02 % at tt, and within 0.14 % in f0, 0.28 % in Q and
+0.008 dB at ss, where the sines' gains differ from the fitted H(z) by up to
+0.08 dB at 900 Hz. benches/tests/test_coherent.py holds the band-pass reading
+and the phasor fit to synthetic sines, the setup of the deck at each corner,
+and the refusal of an unknown corner, a missing or garbled limits file and a
+record of another corner. This comparison is
 recorded here and is not repeated in CI.
 
 The test ``test_the_block_draws_what_its_otas_and_bias_are_sized_for`` in
 benches/tests/test_second_method.py runs the supply bench at tt on the
 committed netlists and holds idd_ua within 10 % of analog_supply_ua in
 build/bp1k/ota.toml, the sum of both OTAs from their sizing and the bias
-branches with IBIAS (2.514 uA at tt, against 2.515 uA from the bench).
+branches with IBIAS (2.710 uA at tt, against 2.711 uA from the supply bench
+of the Figures section).
 
 Netlist checks
 --------------

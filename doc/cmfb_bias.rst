@@ -277,8 +277,9 @@ Supply current
 --------------
 
 ``kabquadsizer size`` predicts the analog supply current at each corner from
-the gm/ID tables: both OTAs (tail and both output branches), the mirror and
-replica branches of the bias cell, and IBIAS. The CMFBs draw no DC current.
+the gm/ID tables: both OTAs (tail, both output branches and the replica stack
+of the nulling pfets), the mirror and replica branches of the bias cell, and
+IBIAS. The CMFBs draw no DC current.
 The figures below are those that ``kabquadsizer size designs/bp1k.toml``
 printed, held against the specification's 4 uA.
 
@@ -292,20 +293,20 @@ printed, held against the specification's 4 uA.
      - IBIAS, uA
      - supply, uA
    * - tt
-     - 1.143
+     - 1.241
      - 0.129
      - 0.100
-     - 2.514
+     - 2.710
    * - ss
-     - 1.142
+     - 1.240
      - 0.129
      - 0.100
-     - 2.512
+     - 2.709
    * - ff
-     - 1.143
+     - 1.239
      - 0.129
      - 0.100
-     - 2.515
+     - 2.706
 
 The bias branches and IBIAS come to 0.229 uA, within the plan's 0.5 uA. The
 sizing reports a miss where the bias branches and IBIAS exceed 0.5 uA or the
@@ -331,7 +332,7 @@ of it. It printed these figures.
      - 400.11
    * - one output branch
      - 371.35
-     - 371.54
+     - 371.49
    * - mirror MB1
      - 100.00
      - 100.03
@@ -339,14 +340,14 @@ of it. It printed these figures.
      - 28.70
      - 28.71
    * - one OTA
-     - 1142.69
-     - 1143.22
+     - 1240.78
+     - 1241.24
    * - bias branches and IBIAS
      - 228.70
      - 228.74
    * - analog supply
-     - 2514.08
-     - 2515.22
+     - 2710.26
+     - 2711.26
 
 Bias bench
 ----------
@@ -387,8 +388,8 @@ state.
      - the larger magnitude of the two
 
 ``signoff run signoff/biquad.toml`` runs the bench on the extracted netlists of
-all three cells at every corner. Its logs (build/signoff/biquad/spec/bias/)
-gave these figures.
+all three cells at every corner. Its logs in a ``make check`` run of the
+tracking nulling pfet (build/signoff/biquad/spec/bias/) gave these figures.
 
 .. list-table::
    :header-rows: 1
@@ -407,13 +408,13 @@ gave these figures.
      - 128.7
      - 128.8
    * - ota1_na, ota2_na
-     - 1143.1
-     - 1142.0
-     - 1143.9
+     - 1241.2
+     - 1240.5
+     - 1239.3
    * - idd_ua
-     - 2.515
-     - 2.513
-     - 2.517
+     - 2.711
+     - 2.710
+     - 2.707
    * - bias_ua
      - 0.229
      - 0.229

@@ -224,9 +224,13 @@ more before the build is counted, against a limit of 60 minutes.
    group of ``signoff run`` took 2670 s. A response run at tt took about 116 s
    there. The clock generator's slow inverters were then shortened from 6 to
    4 um, which took a tt response run on one core to 87 s, and ``.ci/run`` on
-   a fresh clone of that commit (9970a0b), held to 2 cores, took 2718 s. The swing, startup and
-   noise benches do not exist yet, so sizer:ci-time stays open in
-   signoff/pending.
+   a fresh clone of that commit (9970a0b), held to 2 cores, took 2718 s. The
+   slow inverters are 6 um again, chosen for their timing at ff (biquad page,
+   Clock generator), and a response run took about 71 s at tt on one core
+   with either length. With the tracking nulling pfet, ``.ci/run`` on a fresh
+   clone of 6a9f4e8 held to 2 cores took 2194 s, of which the spec group took
+   1672 s. The swing, startup and noise benches do not exist yet, so
+   sizer:ci-time stays open in signoff/pending.
 
 6. Centre gain in the capacitor search
 --------------------------------------
@@ -346,7 +350,14 @@ against 42 and 45 s with ``set num_threads=1``, and the spec group took
 :Severity: CI time.
 :Fix: ``[spice] init = ["set num_threads=1"]`` in signoff/biquad.toml.
 :Covered by: The wall time of a CI run on 2 cores, with and without the line.
-:State: Fixed. The line is in the configuration.
+:State: The line is in the configuration, but the fault does not show with
+   signoff 1.6c on this machine. ``.ci/run`` on fresh clones of commit
+   6a9f4e8, each with an empty HOME and held to 2 cores with taskset, took
+   2194 s with the line and 2216 s without it (spec group 1672 and 1700 s).
+   Under signoff each ngspice run had one thread either way, while the same
+   response deck run by hand in ngspice, even with OMP_NUM_THREADS=1, had two
+   threads at 180 % of a core unless its control block held
+   ``set num_threads=1``.
 
 12. Biasing the nulling device
 ------------------------------
