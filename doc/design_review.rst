@@ -354,10 +354,10 @@ against 42 and 45 s with ``set num_threads=1``, and the spec group took
    signoff 1.6c on this machine. ``.ci/run`` on fresh clones of commit
    6a9f4e8, each with an empty HOME and held to 2 cores with taskset, took
    2194 s with the line and 2216 s without it (spec group 1672 and 1700 s).
-   Under signoff each ngspice run had one thread either way, while the same
-   response deck run by hand in ngspice, even with OMP_NUM_THREADS=1, had two
-   threads at 180 % of a core unless its control block held
-   ``set num_threads=1``.
+   A response run of ``signoff sim`` without the line had one ngspice thread,
+   while the same response deck run in ngspice outside signoff, even with
+   OMP_NUM_THREADS=1, had two threads at 180 % of a core unless its control
+   block held ``set num_threads=1``.
 
 12. Biasing the nulling device
 ------------------------------

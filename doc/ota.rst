@@ -64,8 +64,9 @@ is a ratio of widths and currents, and the zero of the Miller branch,
 1 / (2π Cc (Rz − 1/gm6)), follows the output pole over process, supply and
 temperature. The tables give Rz gm6 = 2.38, 2.41 and 2.63 at tt, ss and ff.
 What spread is left comes from the pfet's conductance at zero drain voltage
-over its saturated current times U_T, which the tables give as 0.59, 0.69 and
-0.46 at tt, ss and ff for L 0.5 um. The earlier compensation, a stack of
+over its saturated current times U_T, which the tables' g0_w gives as 0.85,
+0.90 and 0.77 at tt, ss and ff for L 0.5 um at 3 nA/um (read off build/lut of
+``kabquadsizer lut``). The earlier compensation, a stack of
 nfets with their gates at vdda, spread from 160 to 738 kohm against a nearly
 constant 1/gm6 (finding 9 of the design review). A single diode cannot bias
 the nulling pfet (finding 12), because a copy of the output pfet alone puts
@@ -423,10 +424,8 @@ Figures
 
 The predicted figures come from ``kabquadsizer size designs/bp1k.toml``
 (build/bp1k/ota.toml). The measured DC gain is the ota bench of ``signoff run
-signoff/biquad.toml`` on the extracted netlist (spec row ota_gain). ``signoff
-sim signoff/biquad.toml ota --corner C --schematic`` gives the same figures to
-three decimals on spice/ota.spice, because the extraction adds capacitance
-only and the gain is read at 0.1 Hz.
+signoff/biquad.toml`` in the ``make check`` run of the Loop and settling
+benches section, on the extracted netlist (spec row ota_gain).
 
 .. list-table::
    :header-rows: 1
@@ -445,7 +444,7 @@ only and the gain is read at 0.1 Hz.
      - 1.8
      - 27
      - 70.0
-     - 69.945
+     - 69.943
      - 67.7
      - 0.699
      - 1.241
@@ -454,7 +453,7 @@ only and the gain is read at 0.1 Hz.
      - 1.62
      - 85
      - 69.2
-     - 69.124
+     - 69.127
      - 60.2
      - 0.552
      - 1.240
@@ -463,7 +462,7 @@ only and the gain is read at 0.1 Hz.
      - 1.98
      - −40
      - 70.4
-     - 70.318
+     - 70.324
      - 69.2
      - 0.736
      - 1.239
@@ -715,7 +714,8 @@ zero to the output pole, but the crossover moves with gm1 / Cc, which spreads
 by a factor of 1.9 from ss to ff, so ff sets how low the zero may go. A zero
 that cancelled the output pole would leave it under the crossover at ff, and
 the sizing of this page without the requirement of the zero at or above the
-crossover picked such a compensation (4 devices of 13 x 13 um, 13 fingers):
+crossover picked such a compensation (4 devices of 13 x 13 um, 13 fingers, from
+``kabquadsizer size designs/bp1k.toml`` on the tree before that requirement):
 its model settled a small step faster at tt and ss (3.14 and 4.22 us) and
 slower at ff (2.58 us), and it was not kept.
 

@@ -355,10 +355,11 @@ pub(crate) fn tables<'a>(library: &'a Library, corner: &Corner) -> (&'a Table, &
 
 /// Source-gate voltage of the first-stage load, a diode at its share of half the tail current.
 fn load_vsg(pfet: &Table, sizes: &Sizes, half_a: f64) -> Result<f64, LutError> {
-    let density = half_a / (sizes.diode.width_um() + sizes.cross.width_um());
-    bisect(0.0, 2.0, density, |vsg| {
-        Ok(pfet.at(sizes.diode.length_nm, vsg, vsg.max(0.05), 0.0)?.id_w)
-    })
+    let load = Device {
+        fingers: sizes.diode.fingers + sizes.cross.fingers,
+        ..sizes.diode
+    };
+    diode_vgs(pfet, &load, half_a)
 }
 
 pub fn operating_point(
@@ -750,7 +751,12 @@ pub fn loop_figures(point: &OperatingPoint, sizes: &Sizes, load: &Load) -> Loop 
 /// at the corner's spread of the capacitor models. A nulling resistance under 1/gm6 puts the zero
 /// in the right half plane, which gives a negative frequency.
 pub fn miller_zero_hz(point: &OperatingPoint, sizes: &Sizes) -> f64 {
-    let stages = Stages::new(point, sizes);
+    miller_zero(point, &Stages::new(point, sizes))
+}
+
+/// The same zero with the Miller capacitance of `stages`, which the predictions give its plate
+/// fringe.
+pub(crate) fn miller_zero(point: &OperatingPoint, stages: &Stages) -> f64 {
     1.0 / (2.0 * std::f64::consts::PI * stages.miller * (point.nulling_ohm - 1.0 / point.output.gm))
 }
 

@@ -3,7 +3,7 @@ use std::fmt::{self, Write};
 
 use super::cmfb::CmfbSizes;
 use super::settling;
-use super::{solve_complex, unity_crossing, Evaluation, OperatingPoint, Sizes, Stages};
+use super::{miller_zero, solve_complex, unity_crossing, Evaluation, OperatingPoint, Sizes, Stages};
 use crate::gmid::{CapSpread, Library, LutError};
 use crate::layout::mim::Mim;
 use crate::layout::parasitics::{mim_parasitics, net_capacitance_ff, MimParasitics};
@@ -267,12 +267,6 @@ pub fn feedback_factor(point: &OperatingPoint, network: &Network) -> f64 {
 pub fn output_load(point: &OperatingPoint, network: &Network) -> f64 {
     let rest = network.gate + point.input.cgg;
     network.output + network.sense + network.feedback * rest / (network.feedback + rest)
-}
-
-/// Zero of the Miller branch, 1 / (2 pi Cc (Rz - 1/gm6)); a nulling resistance under 1/gm6 leaves
-/// the zero in the right half plane, which is given as a negative frequency.
-pub(crate) fn miller_zero(point: &OperatingPoint, stages: &Stages) -> f64 {
-    1.0 / (2.0 * PI * stages.miller * (point.nulling_ohm - 1.0 / point.output.gm))
 }
 
 /// The non-dominant pole of the two-stage loop with the Miller capacitor, gm6 Cc / (C1 C2 + Cc (C1 + C2)),

@@ -100,7 +100,7 @@ impl<'a> Model<'a> {
 
     /// Current through the nulling pfet from its Miller side to the first stage. The higher end
     /// is its source. Below the tables' lowest drain voltage the current follows a parabola with
-    /// the extrapolated conductance at zero and the table's current at that voltage, so that the
+    /// the tables' measured conductance at zero and their current at that voltage, so that the
     /// small-signal resistance is the operating point's.
     fn nulling_current(&self, miller_side: f64, first: f64) -> Result<f64, LutError> {
         let device = &self.sizes.nulling;
