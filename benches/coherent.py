@@ -1,14 +1,17 @@
 """The response bench's fit against held sines through the same netlist at one corner.
 
-usage: benches/coherent.py LIMITS CORNER RATIOS RESPONSE_DAT OUT
+usage: benches/coherent.py LIMITS CORNER RATIOS RESPONSE_DAT OUT [SEED]
 
 CORNER names a [[corner]] table of LIMITS. Its process, res and cap choose the kit's model files
 and its temp and vdd the temperature and the supply, in the lines that signoff writes at the head
-of a deck. RESPONSE_DAT is the record of a run of the response bench at that corner, and the
-run.sp beside it must hold the same lines. The script drives the biquad with a held sine at f0
-and at f0 (1 +- 1/(2 Q)) of the specification, takes the gain of each from the least-squares
-phasors of the last 200 held samples, and sets it beside the fitted difference equation. The runs
-go to OUT/CORNER.
+of a deck. A SEED of 1 or more turns the kit's mismatch on and draws that sample, as signoff's
+--samples does. RESPONSE_DAT is the record of a run of the response bench at that corner and
+seed, and the run.sp beside it must hold the same lines. The script drives the biquad with a
+held sine at f0 and at f0 (1 +- 1/(2 Q)) of the specification, after a lead-in of at least six
+time constants of the filter (2 Q / w0), takes the gain of each from the least-squares phasors
+of the last 200 held samples, and sets f0, Q and the gain at f0 through the three beside the
+response bench's fit of the record. It exits 1 where they differ by more than 0.5 % in f0, 2 %
+in Q or 0.05 dB in the gain. The runs go to OUT/CORNER, or OUT/CORNER_sample_SEED.
 """
 import cmath
 import math
@@ -28,13 +31,19 @@ import response
 ROOT = Path(__file__).resolve().parents[1]
 CELLS = ("ota", "cmfb", "bias", "mimunit", "tgate", "biquad")
 WINDOW = 200
+
+# the shortest lead-in, in clock periods, and the time constants of the filter that it must hold
 SETTLE_PERIODS = 1000
+SETTLE_TIME_CONSTANTS = 6
+
+# the most that the fit may differ from the sines: f0 and Q in percent, the gain in dB
+AGREEMENT = {"f0_hz": 0.5, "q": 2.0, "gain_db": 0.05}
 AMPLITUDE_V = 0.1
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 SPREADS = ("high", "low")
 CORNER_KEYS = ("name", "process", "vdd", "temp", "res", "cap")
 MODEL_GROUPS = ("global", "fet", "bjt", "diodes", "resistors", "capacitors")
-SWITCHES = ("MC_MM_SWITCH=0", "MC_PR_SWITCH=0", "corner_factor=1", "process_mc_factor=1", "mismatch_factor=1")
+SWITCHES = ("MC_PR_SWITCH=0", "corner_factor=1", "process_mc_factor=1", "mismatch_factor=1")
 
 
 def number(value):
@@ -71,8 +80,8 @@ def corner(limits, name):
     return table
 
 
-def setup(kit, corner):
-    """The lines that signoff puts at the head of a deck for this corner, in its order."""
+def setup(kit, corner, seed=None):
+    """The lines that signoff puts at the head of a deck for this corner and mismatch sample, in its order."""
     process = corner["process"]
     res, cap = corner.get("res"), corner.get("cap")
     rescap = f"res_{res or 'typical'}__cap_{cap or 'typical'}"
@@ -85,9 +94,23 @@ def setup(kit, corner):
              f"rescap/{rescap}.spice",
              f"rescap/{rescap}__lin.spice"]
     combined = Path(kit, "sky130A/libs.tech/combined")
-    return ([f".param {switch}" for switch in SWITCHES]
+    sample = [f".option seed={seed}"] if seed is not None else []
+    return ([f".param MC_MM_SWITCH={0 if seed is None else 1}"]
+            + [f".param {switch}" for switch in SWITCHES]
             + [f".include {combined / file}" for file in files]
-            + [f".temp {corner['temp']:g}", f".param vdd={corner['vdd']:g}"])
+            + sample + [f".temp {corner['temp']:g}", f".param vdd={corner['vdd']:g}"])
+
+
+def seed_number(word):
+    """The mismatch sample of the command line, 1 or more."""
+    if not re.fullmatch(r"[1-9][0-9]*", word):
+        raise post.Failure(f"the seed {word!r} is not a whole number of 1 or more")
+    return int(word)
+
+
+def lead_in(f0_hz, q, clock_hz):
+    """The clock periods before the window: SETTLE_PERIODS, or six time constants 2 Q / w0 if longer."""
+    return max(SETTLE_PERIODS, math.ceil(SETTLE_TIME_CONSTANTS * 2 * q / (2 * math.pi * f0_hz) * clock_hz))
 
 
 def check_kit(lines):
@@ -110,7 +133,7 @@ def same_corner(record, name, lines):
             raise post.Failure(f"{record} is not of corner {name}: {deck} lacks '{line}'")
 
 
-def deck(frequency, clock_hz, lines):
+def deck(frequency, clock_hz, lines, settle=SETTLE_PERIODS):
     """The response bench with its burst replaced by a sine held from 1 us into each phase 2."""
     period = 1 / clock_hz
     text = (ROOT / "benches/response.sp").read_text()
@@ -118,7 +141,7 @@ def deck(frequency, clock_hz, lines):
     body = re.sub(r"^vinp .*$", f"binp inp 0 v = vcm + {AMPLITUDE_V / 2} * sin(2*pi*{frequency!r}*{period!r}"
                   f"*floor((time + {period / 2!r} - 1u)/{period!r}))", body, flags=re.MULTILINE)
     body = re.sub(r"^vinn .*$", "binn inn 0 v = 2*vcm - v(inp)", body, flags=re.MULTILINE)
-    body = re.sub(r"^tran .*$", f"tran {period!r} {(SETTLE_PERIODS + WINDOW) * period!r} 0 250n", body,
+    body = re.sub(r"^tran .*$", f"tran {period!r} {(settle + WINDOW) * period!r} 0 250n", body,
                   flags=re.MULTILINE)
     body = body.replace(".control\n", ".control\nset num_threads=1\nsave outp outn inp inn\n")
     cells = [f".include {ROOT / 'spice' / f'{cell}.spice'}" for cell in CELLS]
@@ -174,40 +197,58 @@ def simulate(folder, text):
     return time, columns["vout"], columns["vin"]
 
 
+def compare(fit, sines):
+    """The differences of the fit from the sines, and the names of those past AGREEMENT."""
+    differences = {"f0_hz": 100 * (fit["f0_hz"] / sines["f0_hz"] - 1),
+                   "q": 100 * (fit["q"] / sines["q"] - 1),
+                   "gain_db": fit["gain_db"] - sines["gain_db"]}
+    return differences, [name for name, limit in AGREEMENT.items() if not abs(differences[name]) <= limit]
+
+
 def main():
-    if len(sys.argv) != 6:
+    if len(sys.argv) not in (6, 7):
         print(__doc__.strip().splitlines()[2], file=sys.stderr)
         return 2
     limits, name, ratios, record = sys.argv[1], sys.argv[2], sys.argv[3], Path(sys.argv[4])
-    out = Path(sys.argv[5], name)
     try:
+        seed = seed_number(sys.argv[6]) if len(sys.argv) == 7 else None
+        out = Path(sys.argv[5], name if seed is None else f"{name}_sample_{seed}")
         table = corner(limits, name)
-        lines = setup(post.environment("PDK_ROOT"), table)
+        lines = setup(post.environment("PDK_ROOT"), table, seed)
         check_kit(lines)
         time, columns = post.table(record, ("vout", "vin"))
         same_corner(record, name, lines)
         clock_hz, f0_spec, kind = response.specification(ratios)
         spec = post.load(ratios)["specification"]
+        if not post.positive(spec.get("q")):
+            raise post.Failure(f"{ratios}: specification.q is not a finite positive number")
         y, x = response.window(time, columns["vout"], columns["vin"], clock_hz)
-        (c1, c2, b0, b1, b2, _), _ = response.fit(y, x)
-        fitted_f0, fitted_q = response.pole_figures(c1, c2, clock_hz)
-        fitted_gain = 20 * math.log10(abs(response.transfer((c1, c2, b0, b1, b2),
-                                                            response.gain_point(kind, f0_spec, clock_hz))))
+        point = response.gain_point(kind, f0_spec, clock_hz)
+        fitted, fit, moved = response.measure_window(y, x, clock_hz, point)
+        settle = lead_in(f0_spec, spec["q"], clock_hz)
         frequencies = [f0_spec * (1 - 0.5 / spec["q"]), f0_spec, f0_spec * (1 + 0.5 / spec["q"])]
         with ThreadPoolExecutor(3) as pool:
-            runs = list(pool.map(lambda f: simulate(out / f"{f:g}", deck(f, clock_hz, lines)), frequencies))
+            runs = list(pool.map(lambda f: simulate(out / f"{f:g}", deck(f, clock_hz, lines, settle)), frequencies))
+        print(f"lead-in {settle} clock periods, window {WINDOW}")
         print("frequency_hz  sine_gain_db  sine_phase_deg  fit_gain_db  fit_phase_deg")
         magnitudes = []
         for frequency, (time, vout, vin) in zip(frequencies, runs):
             measured = phasor_gain(time, vout, vin, frequency)
-            fitted = response.transfer((c1, c2, b0, b1, b2), cmath.exp(2j * math.pi * frequency / clock_hz))
+            fitted_here = fit.transfer(cmath.exp(2j * math.pi * frequency / clock_hz))
             magnitudes.append(abs(measured))
             print(f"{frequency:12.2f}  {20 * math.log10(abs(measured)):12.4f}  "
-                  f"{math.degrees(cmath.phase(measured)):14.3f}  {20 * math.log10(abs(fitted)):11.4f}  "
-                  f"{math.degrees(cmath.phase(fitted)):13.3f}")
+                  f"{math.degrees(cmath.phase(measured)):14.3f}  {20 * math.log10(abs(fitted_here)):11.4f}  "
+                  f"{math.degrees(cmath.phase(fitted_here)):13.3f}")
         f0, q, gain_db = band_pass(frequencies, magnitudes)
-        print(f"fit:   f0_hz = {fitted_f0:.2f}  q = {fitted_q:.4f}  gain_db = {fitted_gain:.4f}")
+        sines = {"f0_hz": f0, "q": q, "gain_db": gain_db}
+        differences, misses = compare(fitted, sines)
+        print(f"fit:   f0_hz = {fitted['f0_hz']:.2f}  q = {fitted['q']:.4f}  gain_db = {fitted['gain_db']:.4f}"
+              f"  (drift {moved['f0_hz']:+.3f} %, {moved['q']:+.3f} %, {moved['gain_db']:+.4f} dB)")
         print(f"sines: f0_hz = {f0:.2f}  q = {q:.4f}  gain_db = {gain_db:.4f}")
+        print(f"fit - sines: {differences['f0_hz']:+.3f} %  {differences['q']:+.3f} %  {differences['gain_db']:+.4f} dB")
+        if misses:
+            raise post.Failure(f"the fit and the sines differ by more than {', '.join(misses)} allow "
+                               f"({', '.join(f'{key} {AGREEMENT[key]:g}' for key in misses)})")
     except post.Failure as failure:
         print(f"benches/coherent.py: {failure}", file=sys.stderr)
         return 1

@@ -58,6 +58,32 @@ class Coherent(unittest.TestCase):
             coherent.phasor_gain(time, time, time + 1, 1000.0)
 
 
+    def test_the_lead_in_holds_six_time_constants(self):
+        # 2 Q / w0 is 1.59 ms at Q = 5 and 1 kHz, so six take 955 periods of 10 us, under the floor of 1000
+        self.assertEqual(coherent.lead_in(1000.0, 5.0, 100e3), 1000)
+        # at Q = 10 six take 1909.9 periods, and at Q = 20 at 2 kHz 1909.9 again
+        self.assertEqual(coherent.lead_in(1000.0, 10.0, 100e3), 1910)
+        self.assertEqual(coherent.lead_in(2000.0, 20.0, 100e3), 1910)
+        deck = coherent.deck(1000.0, 100e3, [], coherent.lead_in(1000.0, 10.0, 100e3))
+        self.assertIn("tran 1e-05 0.0211 0 250n", deck)
+
+    def test_the_fit_and_the_sines_agree_just_inside_each_bar_and_not_past_it(self):
+        sines = {"f0_hz": 1000.0, "q": 5.0, "gain_db": -0.1}
+        steps = {"f0_hz": lambda share: 1000.0 * (1 + share / 100), "q": lambda share: 5.0 * (1 + share / 100),
+                 "gain_db": lambda step: -0.1 + step}
+        for name, bar in coherent.AGREEMENT.items():
+            for sense in (1, -1):
+                with self.subTest(figure=name, sense=sense):
+                    differences, misses = coherent.compare(dict(sines, **{name: steps[name](sense * 0.99 * bar)}), sines)
+                    self.assertEqual(misses, [])
+                    self.assertAlmostEqual(differences[name], sense * 0.99 * bar, delta=1e-9)
+                    _, misses = coherent.compare(dict(sines, **{name: steps[name](sense * 1.01 * bar)}), sines)
+                    self.assertEqual(misses, [name])
+
+    def test_a_miss_of_two_figures_names_both(self):
+        _, misses = coherent.compare({"f0_hz": 1010.0, "q": 5.0, "gain_db": 0.0}, {"f0_hz": 1000.0, "q": 5.0, "gain_db": -0.1})
+        self.assertEqual(misses, ["f0_hz", "gain_db"])
+
 
 class Corners(unittest.TestCase):
     def test_the_deck_takes_models_temperature_and_supply_from_the_corner(self):
@@ -81,6 +107,23 @@ class Corners(unittest.TestCase):
                 self.assertEqual(len([line for line in lines if line.startswith(".temp")]), 1)
                 self.assertEqual(len([line for line in lines if line.startswith(".param vdd")]), 1)
                 self.assertFalse([line for line in lines if line.lower().startswith(".lib")])
+
+    def test_a_seed_draws_a_mismatch_sample_as_signoff_does(self):
+        typical = coherent.setup(KIT, coherent.corner(LIMITS, "tt"))
+        sample = coherent.setup(KIT, coherent.corner(LIMITS, "tt"), 13)
+        self.assertEqual(typical[0], ".param MC_MM_SWITCH=0")
+        self.assertEqual(sample[0], ".param MC_MM_SWITCH=1")
+        self.assertNotIn(".option seed=13", typical)
+        # the seed stands after the models and before the temperature, where signoff puts it
+        self.assertEqual(sample[sample.index(".option seed=13") + 1], ".temp 27")
+        self.assertEqual(sample[1:sample.index(".option seed=13")], typical[1:typical.index(".temp 27")])
+
+    def test_a_bad_seed_fails(self):
+        for word in ("0", "-3", "x", "1.5", ""):
+            with self.subTest(seed=word):
+                with self.assertRaisesRegex(post.Failure, "is not a whole number of 1 or more"):
+                    coherent.seed_number(word)
+        self.assertEqual(coherent.seed_number("40"), 40)
 
     def test_every_control_block_runs_one_thread(self):
         lines = corner_deck("ss").splitlines()
@@ -134,11 +177,12 @@ class Corners(unittest.TestCase):
         with tempfile.TemporaryDirectory() as folder:
             cases = [((Path(folder, "missing.toml"), "ss"), "missing.toml cannot be read"),
                      ((LIMITS, "xx"), "has no corner xx"),
-                     ((LIMITS, "ss"), "response.dat cannot be read")]
-            for (limits, name), message in cases:
+                     ((LIMITS, "ss"), "response.dat cannot be read"),
+                     ((LIMITS, "tt", "0"), "the seed '0' is not a whole number")]
+            for (limits, name, *seed), message in cases:
                 with self.subTest(message=message):
                     done = run_script(limits, name, ROOT / "build/bp1k/ratios.toml", Path(folder, "response.dat"),
-                                      Path(folder, "out"))
+                                      Path(folder, "out"), *seed)
                     self.assertEqual(done.returncode, 1, done.stderr)
                     self.assertEqual(len(done.stderr.splitlines()), 1, done.stderr)
                     self.assertIn(message, done.stderr)

@@ -1,12 +1,17 @@
 import cmath
 import math
+import sys
 
 import numpy as np
 from scipy import signal
 
-from benches.tests.synthetic import CASES, PostScript, figures, write_table
+from benches.tests.synthetic import CASES, ROOT, PostScript, figures, write_table
 from model.tests.ratios_text import BANDPASS
 from model.zdomain import biquad
+
+sys.path.insert(0, str(ROOT / "benches"))
+import post  # noqa: E402
+import response  # noqa: E402
 
 CLOCK_HZ = 100e3
 BP1K = biquad({"c2": 80, "c3": 35, "c4": 35, "c6": 11, "c7": 1, "c8": 1}, CLOCK_HZ)
@@ -16,8 +21,11 @@ BANDPASS_POINT = cmath.exp(2j * math.pi * 1e3 / CLOCK_HZ)
 HAND_POLES = (1.8, -0.9)
 HAND_ZEROS = (0.05, 0.02, -0.01)
 
-# first sample of the burst, so the fit window starts at sample 18
+# first sample of the burst, so the fit window starts at sample 17
 BURST_START = 20
+
+# a record with a window of 108 samples, as long as the bench's
+BENCH_LENGTH = BURST_START - 3 + 108
 
 
 def burst(count):
@@ -80,7 +88,7 @@ class Response(PostScript):
         self.write(*bp1k())
         found = self.measure()
         self.assertModel(found)
-        self.assertEqual(found["samples"], 200 - BURST_START + 2)
+        self.assertEqual(found["samples"], 200 - BURST_START + 3)
         self.assertLess(found["fit_error"], 1e-6)
 
     def test_an_output_offset_is_fitted(self):
@@ -114,36 +122,105 @@ class Response(PostScript):
                 self.assertRefused("the samples are not one clock period apart")
 
     def test_the_shortest_window(self):
-        self.write(*bp1k(BURST_START - 2 + 99))
+        self.write(*bp1k(BURST_START - 3 + 99))
         self.assertRefused("too short (99 samples")
-        self.write(*bp1k(BURST_START - 2 + 100))
+        self.write(*bp1k(BURST_START - 3 + 100))
         self.assertEqual(self.measure()["samples"], 100)
 
     # fit
     def test_fit_error_just_either_side_of_its_limit(self):
         vout, vin = bp1k()
         disturbance = np.random.default_rng(7).standard_normal(len(vout)) * np.sqrt(np.mean(vout ** 2))
-        self.write(vout + 0.00947 * disturbance, vin)
-        self.assertAlmostEqual(self.measure()["fit_error"], 0.0199, delta=1e-5)
-        self.write(vout + 0.00957 * disturbance, vin)
-        self.assertRefused("fit_error is 0.02011, above 0.02")
+        self.write(vout + 0.0127 * disturbance, vin)
+        self.assertRefused("fit_error is 0.02006, above 0.02")
+        # just inside, the fit_error gate lets the record through, and noise of 2 % moves f0 past the drift limit
+        self.write(vout + 0.0126 * disturbance, vin)
+        self.assertRefused("f0_hz is 1043.7 on 183 samples and 1046.88 on 146, a drift of +0.304 %")
+
+    def assertNear(self, found, f0, q, gain):
+        """f0 within 0.2 % and Q within 1 %, the drift limits, and the gain within 0.02 dB."""
+        self.assertAlmostEqual(found["f0_hz"], f0, delta=2e-3 * f0)
+        self.assertAlmostEqual(found["q"], q, delta=1e-2 * q)
+        self.assertAlmostEqual(found["gain_db"], 20 * math.log10(gain), delta=0.02)
+
+    def test_a_fast_third_pole_is_taken_up(self):
+        # a real pole at z = 0.3 carries 2 % of the response, as an OTA's error carried into the next phase
+        vout, vin = bp1k(BENCH_LENGTH)
+        extra = 0.02 * signal.lfilter([0.7], [1, -0.3], vout)
+        self.write(0.98 * vout + extra, vin)
+        found = self.measure()
+        gain = abs(BP1K.gain(BANDPASS_POINT)) * abs(0.98 + 0.02 * 0.7 / (1 - 0.3 / BANDPASS_POINT))
+        self.assertNear(found, BP1K.f0, BP1K.q, gain)
+        self.assertAlmostEqual(found["real_pole"], 0.3, delta=1e-6)
+        self.assertLess(found["fit_error"], 1e-6)
+
+    def test_a_slow_drift_is_taken_up(self):
+        # the output creeps by 0.5 % of the ringing's peak over the record, as an unsettled common mode
+        # leaking into the difference would, or climbs on a straight ramp of 5 %; with the constant
+        # term, a real pole near 1 takes up either
+        vout, vin = bp1k(BENCH_LENGTH)
+        peak = np.max(np.abs(vout))
+        count = np.arange(len(vout))
+        for name, drift in (("creep", 5e-3 * peak * (1 - np.exp(-count / 300))), ("ramp", 5e-2 * peak * count / len(vout))):
+            with self.subTest(drift=name):
+                self.write(vout + drift, vin)
+                found = self.measure()
+                self.assertNear(found, BP1K.f0, BP1K.q, abs(BP1K.gain(BANDPASS_POINT)))
+                self.assertGreater(found["real_pole"], 0.99)
+                self.assertLess(abs(found["fit_drift_gain_db"]), 1e-4)
+
+    def test_drift_is_judged_just_either_side_of_each_limit_and_in_both_senses(self):
+        whole = {"f0_hz": 1000.0, "q": 5.0, "gain_db": -0.1}
+        steps = {"f0_hz": lambda value, share: value * (1 + share / 100),
+                 "q": lambda value, share: value * (1 + share / 100),
+                 "gain_db": lambda value, step: value + step}
+        for name, limit in response.DRIFT_LIMITS.items():
+            for sense in (1, -1):
+                with self.subTest(figure=name, sense=sense):
+                    inside = dict(whole, **{name: steps[name](whole[name], sense * 0.99 * limit)})
+                    moved = response.held(whole, inside, (108, 86))
+                    self.assertAlmostEqual(moved[name], sense * 0.99 * limit, delta=1e-9 * limit)
+                    past = dict(whole, **{name: steps[name](whole[name], sense * 1.01 * limit)})
+                    with self.assertRaisesRegex(post.Failure, f"^{name} is .* on 108 samples and .* on 86, a drift"):
+                        response.held(whole, past, (108, 86))
+                    # the figures in the other order: the drift has the other sense and is judged alike
+                    further = dict(whole, **{name: steps[name](whole[name], sense * 1.05 * limit)})
+                    with self.assertRaisesRegex(post.Failure, f"^{name} is "):
+                        response.held(further, whole, (108, 86))
+                    response.held(inside, whole, (108, 86))
+
+    def test_a_record_whose_tail_departs_fails_the_drift_rule_just_past_it(self):
+        # the last fifth of the window moves towards a design with C6 of 11.5 units; the second fit
+        # leaves that tail out, so the drift grows with the departure
+        vout, vin = bp1k(BENCH_LENGTH)
+        other = biquad({"c2": 80, "c3": 35, "c4": 35, "c6": 11.5, "c7": 1, "c8": 1}, CLOCK_HZ)
+        _, departed, _ = signal.dlsim(other.system, vin)
+        tail = np.arange(len(vout)) >= len(vout) - round(0.2 * 108)
+        # a departure of 4.44 % of the difference moves the gain by 0.02 dB
+        for share, refused in ((0.0435, False), (0.0455, True)):
+            with self.subTest(share=share):
+                self.write(np.where(tail, vout + share * (departed[:, 0] - vout), vout), vin)
+                if refused:
+                    self.assertRefused("gain_db is ")
+                else:
+                    self.assertLess(abs(self.measure()["fit_drift_gain_db"]), response.DRIFT_LIMITS["gain_db"])
 
     def test_poles_outside_the_unit_circle_or_real_are_refused(self):
         growing = (2 * 1.02 * math.cos(0.3), -1.02 ** 2)
         for poles in (growing, (1.4, -0.45)):
             with self.subTest(poles=poles):
                 self.write(*equation(200, poles))
-                self.assertRefused("are not a complex pair inside the unit circle")
+                self.assertRefused("hold no complex pair inside the unit circle")
 
     def test_an_input_that_never_moves_is_refused(self):
         vout, vin = bp1k()
         self.write(vout, np.zeros_like(vin))
         self.assertRefused("vin never moves")
 
-    def test_an_input_that_moves_before_two_settled_samples_is_refused(self):
+    def test_an_input_that_moves_before_three_settled_samples_is_refused(self):
         vout, vin = bp1k()
-        self.write(vout[BURST_START - 1:], vin[BURST_START - 1:])
-        self.assertRefused("vin moves at sample 1")
+        self.write(vout[BURST_START - 2:], vin[BURST_START - 2:])
+        self.assertRefused("vin moves at sample 2, before 3 settled samples")
 
     def test_a_dead_output_is_refused(self):
         _, vin = bp1k()
