@@ -1,14 +1,3 @@
-"""f0, Q and the gain at f0 of the biquad from its held output after a burst at its input.
-
-usage: benches/response.py RATIOS
-
-The record is SIGNOFF_DIR/response.dat, one sample per clock period. A third-order difference
-equation with a constant term is fitted to it by least squares, and f0 and Q come from its one
-complex pole pair, the gain from the whole fitted equation at the specification's point. The
-third, real pole takes up what is not second order: the OTAs' error at the end of each phase,
-which carries into the next, and a slow drift. The fit is made again without the last fifth of
-the window, and the run fails where a figure moves by more than its drift limit.
-"""
 import cmath
 import math
 import sys

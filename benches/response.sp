@@ -12,9 +12,9 @@ iref vdda ibias dc 0.1u
 * phase 1 while clk is high; phase 2 ends just after each multiple of the period, where the samples are taken
 vclk clk 0 pulse(0 {vdd} 20n 2n 2n {period/2 - 2n} {period})
 
-* eight periods of +burst, differential, from sample 4; the input moves 1 us into phase 2 and holds through phase 1;
-* 1.2 V rings the output to about 110 mV and V1 to about 520 mV differential, the level of the held sines,
-* and each half of V1 stays within 0.27 V of vcm, half of OA1's swing
+* eight periods of +burst, differential, from sample 4; the input moves 1 us into phase 2 and holds through phase 1
+* 1.2 V rings the output to about 110 mV and V1 to about 520 mV differential, the level of the held sines, and
+* keeps each half of V1 within 0.27 V of vcm, half of OA1's swing
 vinp inp 0 pwl(0 {vcm} 36u {vcm} 36.01u {vcm + burst/2} 116u {vcm + burst/2} 116.01u {vcm})
 vinn inn 0 pwl(0 {vcm} 36u {vcm} 36.01u {vcm - burst/2} 116u {vcm - burst/2} 116.01u {vcm})
 

@@ -280,35 +280,142 @@ Response
 ~~~~~~~~
 
 benches/response.sp holds the input at vcm for four periods, then steps it to
-+0.4 V differential for eight periods and back to zero. The input moves 1 us
++1.2 V differential for eight periods and back to zero. The input moves 1 us
 into phase 2 and holds through the next phase 1, where C7 samples it, which
 is the input x[n] of the z-domain model of the ratios page. ``linearize`` with a
 step of one clock period samples the differential output and input at the end
 of every phase 2, and the deck writes the 109 samples of 1.08 ms to
-response.dat. In a tt run of an earlier form of this deck, with a ten-period
-burst of the same size, the output stayed within ±41 mV differential and each
-half of V1 within 0.11 V of vcm, far inside the OTA's linear range.
+response.dat. In runs of this deck at tt on mismatch samples 13 and 25, with
+V1 written as well, the output rang to 112 and 113 mV differential and V1 to
+523 and 517 mV, so each half of V1 stayed within 0.27 V of vcm, half of the
+±0.55 V swing of OA1. A held sine of 0.1 V at f0 drives the output and V1 to
+the same level.
 
-benches/response.py fits
+benches/response.py fits the third-order difference equation
 
-   y[n] = c1 y[n−1] + c2 y[n−2] + b0 x[n] + b1 x[n−1] + b2 x[n−2] + d
+   y[n] = a1 y[n−1] + a2 y[n−2] + a3 y[n−3] + b0 x[n] + … + b3 x[n−3] + d
 
-by least squares to the 107 samples from two before the input first moves.
-The poles z of z² − c1 z − c2 give s = fc ln z, and f0 and Q follow from the
-pair as in the z-domain model (ω0² = s1 s2, Q = ω0 / −(s1 + s2)). gain_db is
-the magnitude of H(z) of the fitted equation at z = exp(j 2π f0 / fc), with the
-specification's f0, which is where the tool evaluates the gain of a band-pass.
-The script also prints fit_error, the rms residual over the rms output, and
-refuses a record whose samples are not one clock period apart, a window of
-fewer than 100 samples, a fit_error over 0.02 and poles that are not a complex
-pair inside the unit circle.
+by least squares to the 108 samples from three before the input first moves.
+Its poles must hold one complex pair inside the unit circle, and that pair
+gives s = fc ln z, ω0 the modulus of s and Q = ω0 / (−2 Re s). The third
+pole is real and takes up what is not second order, such as the error of an
+OTA at the end of a phase, which carries into the next phase, or a slow creep
+or ramp of the output, which a pole near z = 1 and the constant d describe. gain_db is the
+magnitude of H(z) of the whole fitted equation at z = exp(j 2π f0 / fc), with
+the specification's f0, which is where the tool evaluates the gain of a
+band-pass. The script then fits the first 86 samples alone, the window without
+its last fifth, and fails the run where f0 moves by more than 0.2 %, Q by more
+than 1 % or the gain by more than 0.02 dB, naming both values. It prints the
+three moves as fit_drift_f0_pct, fit_drift_q_pct and fit_drift_gain_db, the
+third pole as real_pole, and fit_error, the rms residual over the rms output.
+It also refuses a record whose samples are not one clock period apart, a
+window of fewer than 100 samples, a fit_error over 0.02 and a fit that is
+rank deficient in more than the one direction that an exactly second-order
+record leaves free (a real pole with a zero on it).
 
-The plan's method asks for about 150 samples. The bench uses 107, because 43
-response runs (three corners and 40 mismatch samples) at about 90 s each on
-one core must fit in a CI run on 2 cores. The fit does not need more samples
-on a second-order record. With the earlier OTA the record at ss was not second
-order, and the fitted Q there depended on the record's length (see Figures).
-The response bench's fit is not yet held to the drift rule of the plan.
+Why the plain fit misread ss
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The bench used to fit the second-order equation (a1, a2, b0 to b2 and d) to a
+burst of 0.4 V. At 100 samples per period of f0, A(z) = 1 − a1 z⁻¹ − a2 z⁻² is
+nearly (1 − z⁻¹)², so the equation error that least squares makes small is the
+output error weighted by (2 sin(π f / fc))²: 0.004 at f0 and up to 4 near
+fc/2. Sample errors, which are broadband, steer such a fit, while the ringing
+at f0 that carries f0 and Q weighs little, and y[n−1] and y[n−2] are nearly
+the same regressor. With the OTA's earlier nulling resistor, OA2 left part of
+each step unsettled at ss, and that third state moved the plain fit to
+1019.6 Hz and Q 5.558 where held sines gave 990.3 Hz and 5.21. With the
+tracking nulling pfet the plain fit still moved by 0.44 % in Q and 0.044 dB in
+the gain at ss when the last fifth of its window was dropped.
+
+Three methods were refitted to the 43 records (three corners and 40 mismatch
+samples at tt) of two runs: those of ``make check`` on commit 19c64c9, with the
+0.4 V burst, and those of ``signoff sim signoff/biquad.toml response
+--schematic --samples 40`` on commit 84c2875, with the 1.2 V burst. The
+second-order output-error fit drives the model with the recorded input and
+holds its output, with the two modes of its start and an offset, to the record
+(its pair found by scipy's least_squares). The table gives the largest move of
+each figure when the last fifth of the window is dropped, over the 43 records.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 14 14 14 14
+
+   * - method
+     - burst, V
+     - f0, %
+     - Q, %
+     - gain, dB
+   * - second-order equation
+     - 0.4
+     - 0.081 (ss)
+     - 0.440 (ss)
+     - 0.044 (ss)
+   * - second-order output error
+     - 0.4
+     - 0.038
+     - 0.140
+     - 0.016
+   * - third-order equation
+     - 0.4
+     - 0.019
+     - 0.150
+     - 0.014
+   * - second-order equation
+     - 1.2
+     - 0.075 (ss)
+     - 0.418 (ss)
+     - 0.042 (ss)
+   * - second-order output error
+     - 1.2
+     - 0.043
+     - 0.168
+     - 0.019
+   * - third-order equation
+     - 1.2
+     - 0.015
+     - 0.101
+     - 0.0087
+   * - limit of the drift rule
+     -
+     - 0.2
+     - 1
+     - 0.02
+
+The gain's limit binds, because 0.02 dB is a move of 0.23 % in the peak, which
+follows Q. On synthetic records of the bp1k response with white sample errors of
+1e-4 of the ringing's rms (200 records each), the second-order equation
+scattered Q by 0.10 % rms and moved it by 0.32 % rms, so that 101 of 200
+records moved the gain past 0.02 dB. The third-order equation gave 0.065 % and
+0.155 % (25 of 200), and the output-error fit 0.007 % and 0.012 % (none). At
+1e-5 no method failed. On the bench's records the residuals are smaller: the
+third-order fit leaves a fit_error of 1.4e-6 to 3.0e-5 over the 43 records.
+
+The output-error fit is the best against white sample errors, but the records
+hold more than sample errors. Its residual on tt mismatch sample 25 is an
+oscillation near 2.3 kHz that grew from 3 to 12 uV when the burst grew from
+0.4 to 1.2 V, so it follows the signal and is not numerical. Where it comes
+from was not traced. The output-error fit cannot take it up, and there it
+moved by 0.168 % in Q and 0.019 dB. The third-order equation takes part of it
+up with its real pole and moved by 0.081 % and 0.008 dB. Freeing a third pole
+in the output-error fit, or a second pair, left the extra pole poorly fixed,
+and those fits moved by up to 0.92 % in Q and 0.078 dB on the records of
+commit 19c64c9. The larger burst lowers the share of the sample errors, and on
+sample 13 it cut the third-order fit's move from 0.081 % to 0.022 % in Q. The
+bench therefore fits the third-order equation to the 1.2 V burst. In the run with 40 samples above, every corner
+and sample passed the drift rule, the largest moves being 0.015 % in f0
+(sample 37), 0.101 % in Q (sample 1) and 0.0087 dB in the gain (sample 37).
+
+The record stays at 108 samples, the response row of the plan's budget of
+clock periods. benches/tests/test_response.py holds the fit to records made
+from known difference equations: the bp1k response with an offset, with a
+real pole at z = 0.3 that carries 2 % of the response (f0, Q and the gain come
+back, the third pole at 0.3), with a creep of 0.5 % of the peak and with a
+ramp of 5 % (taken up by a pole near 1), and with its last fifth moved towards
+another design just inside and just past the gain's drift limit. The drift
+rule itself is held just inside and just past each of its limits, in both
+senses and in both orders of the two figures, and the short, missing,
+garbled and non-finite records still fail.
 
 Supply
 ~~~~~~
@@ -325,8 +432,10 @@ Figures
 -------
 
 The figures below are schematic figures, from ``signoff run
-signoff/biquad.toml`` in ``make check`` on the tree of the change that gave
-the OTA its tracking nulling pfet (OTA page, Circuit). signoff runs the
+signoff/biquad.toml`` in ``.ci/run`` on a fresh clone of commit 84c2875, which
+gave the response bench its third-order fit and its 1.2 V burst. The supply
+bench gave the same figures as on the earlier tree, which gave the OTA its
+tracking nulling pfet (OTA page, Circuit). signoff runs the
 response and supply benches on spice/biquad.spice because the block has no
 layout, and it judges the item ROW/schematic of each row while the row itself
 stays open for the layout.
@@ -341,25 +450,45 @@ stays open for the layout.
      - ff
      - limit
    * - f0_hz
-     - 1000.68
-     - 998.80
-     - 1000.53
+     - 1000.58
+     - 1000.23
+     - 1000.54
      - 970 to 1030
    * - q
-     - 4.959
-     - 4.946
+     - 4.960
+     - 4.963
      - 4.964
      - 4.5 to 5.5
    * - gain_db
      - −0.065
-     - −0.065
-     - −0.051
+     - −0.057
+     - −0.057
      - −0.5 to +0.5
    * - fit_error
-     - 2.7e-6
-     - 4.7e-5
-     - 5.0e-6
+     - 3.4e-6
+     - 3.4e-6
+     - 4.5e-6
      - at most 0.02
+   * - fit_drift_f0_pct
+     - −0.003
+     - +0.006
+     - +0.001
+     - within ±0.2
+   * - fit_drift_q_pct
+     - +0.008
+     - −0.019
+     - −0.006
+     - within ±1
+   * - fit_drift_gain_db
+     - +0.0009
+     - −0.0023
+     - −0.0006
+     - within ±0.02
+   * - real_pole
+     - −0.40
+     - −0.01
+     - −0.48
+     -
    * - idd_ua (at 1.8 V)
      - 2.711
      - 2.718
@@ -386,16 +515,22 @@ stays open for the layout.
      - 4.978
      -
 
-The 40 mismatch samples at tt give f0 from 999.3 to 1001.0 Hz, Q from 4.949 to
-4.968 and the gain from −0.084 to −0.047 dB.
+The 40 mismatch samples at tt give f0 from 999.35 to 1001.04 Hz, Q from 4.952
+to 4.968 and the gain from −0.083 to −0.050 dB, and their fits move by
+−0.015 to +0.007 % in f0, −0.038 to +0.101 % in Q and −0.0040 to +0.0087 dB
+in the gain when the last fifth of the window is dropped. The real pole lies
+between −0.50 and +0.13 at every corner and sample, well inside the unit
+circle. Where a record is nearly second order that pole is poorly fixed,
+because any real pole with a zero on it fits, so its value is printed and not
+read as a property of the circuit.
 
 With the earlier OTA, whose nulling resistor was a stack of nfets with their
-gates at vdda, the same bench on commit da42a22 gave 1019.54 Hz, Q 5.565 and
-+0.317 dB at ss with a fit_error of 1.1e-3, and Q missed its row there. OA2
-did not settle within a phase at ss, and the unsettled charge carried into the
-next phase as a third state. With the tracking nulling pfet the three corners
-lie within 1.9 Hz, 0.018 and 0.014 dB of each other, and the fit_error at ss
-is 4.7e-5.
+gates at vdda, the second-order fit of the 0.4 V burst on commit da42a22 gave
+1019.54 Hz, Q 5.565 and +0.317 dB at ss with a fit_error of 1.1e-3, and Q
+missed its row there. OA2 did not settle within a phase at ss, and the
+unsettled charge carried into the next phase as a third state. With the
+tracking nulling pfet and the third-order fit the three corners lie within
+0.35 Hz, 0.004 and 0.008 dB of each other.
 
 idd_ua is lower at ff because the bench holds every corner at 1.8 V, where
 the replica stacks of both OTAs leave saturation at −40 C (OTA page, Supply
@@ -416,31 +551,41 @@ Second methods
 
 benches/coherent.py drives the same netlist with a sine held in the same way
 as the burst, 0.1 V differential, at f0 and at f0 (1 ± 1/(2Q)) of the
-specification (900, 1000 and 1100 Hz). Each run is 1200 periods, and the gain
-is the ratio of the least-squares phasors of output and input over the last
-200 samples, where the start-up transient has decayed below 0.2 %.
+specification (900, 1000 and 1100 Hz). Each run has a lead-in of 1000 periods,
+or six time constants 2Q/ω0 of the filter where that is longer (955 periods
+for bp1k), and a window of 200 periods. The gain is the ratio of the
+least-squares phasors of output and input over the window.
 
-The script runs at one corner, named on its command line. It reads the
-corner's table from signoff/biquad.limits.toml and writes the same lines at the
-head of the deck as signoff does for the response bench: the kit's model files
-for the process and for res and cap, then .temp and .param vdd. The response
-record must come from a run at the same corner, and the script stops when the
-run.sp beside the record lacks any of those lines. At ss, for example, it is
-run with
+The script runs at one corner, named on its command line, and at one mismatch
+sample where a seed follows it. It reads the corner's table from
+signoff/biquad.limits.toml and writes the same lines at the head of the deck
+as signoff does for the response bench: the kit's model files for the process
+and for res and cap, the seed with the kit's mismatch switched on, then .temp
+and .param vdd. The response record must come from a run at the same corner
+and seed, and the script stops when the run.sp beside the record lacks any of
+those lines. The deck of sample 1 gave the same operating point, node for
+node, as signoff's run of that sample. The script fits the record as
+benches/response.py does, and exits 1 where the fit and the sines differ by
+more than 0.5 % in f0, 2 % in Q or 0.05 dB in the gain at f0. At tt on sample
+1, for example, it is run with
 
 ::
 
-   .venv/bin/python benches/coherent.py signoff/biquad.limits.toml ss \
+   .venv/bin/python benches/coherent.py signoff/biquad.limits.toml tt \
        build/bp1k/ratios.toml \
-       build/signoff/biquad/spec/response/ss/response.dat build/coherent
+       build/signoff/biquad/spec/response/tt_sample_1/response.dat \
+       build/coherent 1
 
-and leaves its runs in build/coherent/ss. The tables below come from one run
-at tt and one at ss, each on the record of its corner from the run of the
-Figures section, held to four cores with taskset (1084 and 987 s).
+and leaves its runs in build/coherent/tt_sample_1. The tables below come from
+one run at each of tt, ss and ff and one on tt sample 1, each on the record of
+its corner and sample from ``signoff sim signoff/biquad.toml response
+--schematic --samples 40`` on commit 84c2875, whose records are those of the
+CI run of the Figures section. The four ran side by side on six cores, about
+40 minutes in all.
 
 .. list-table::
    :header-rows: 1
-   :widths: 10 12 14 14 14 14
+   :widths: 14 12 14 14 14 14
 
    * - corner
      - frequency, Hz
@@ -452,82 +597,151 @@ Figures section, held to four cores with taskset (1084 and 987 s).
      - 900
      - −3.308
      - 44.74
-     - −3.309
-     - 44.78
+     - −3.305
+     - 44.76
    * - tt
      - 1000
      - −0.068
      - −1.56
      - −0.065
-     - −1.50
+     - −1.56
    * - tt
      - 1100
      - −2.818
      - −45.28
-     - −2.815
-     - −45.29
+     - −2.819
+     - −45.32
    * - ss
      - 900
      - −3.296
      - 44.66
-     - −3.215
-     - 44.44
+     - −3.284
+     - 44.68
    * - ss
      - 1000
      - −0.073
      - −1.73
-     - −0.065
-     - −2.35
+     - −0.057
+     - −1.76
    * - ss
      - 1100
      - −2.846
      - −45.44
-     - −2.884
-     - −45.58
+     - −2.829
+     - −45.44
+   * - ff
+     - 900
+     - −3.301
+     - 44.75
+     - −3.299
+     - 44.76
+   * - ff
+     - 1000
+     - −0.058
+     - −1.56
+     - −0.057
+     - −1.59
+   * - ff
+     - 1100
+     - −2.813
+     - −45.32
+     - −2.816
+     - −45.36
+   * - tt sample 1
+     - 900
+     - −3.340
+     - 44.91
+     - −3.333
+     - 44.90
+   * - tt sample 1
+     - 1000
+     - −0.076
+     - −1.26
+     - −0.071
+     - −1.29
+   * - tt sample 1
+     - 1100
+     - −2.805
+     - −45.14
+     - −2.806
+     - −45.19
 
-The three sine gains of each corner, read as a band-pass G / (1 + Q²(f/f0 −
-f0/f)²)^½, give these figures beside those of the fit.
+The three sine gains of each run, read as a band-pass G / (1 + Q²(f/f0 −
+f0/f)²)^½, give these figures beside those of the fit, and the differences of
+the fit from the sines.
 
 .. list-table::
    :header-rows: 1
-   :widths: 14 14 14 14 14
+   :widths: 12 10 8 9 10 8 9 9 9 9
 
    * - corner
-     - method
-     - f0, Hz
-     - Q
-     - gain at 1 kHz, dB
+     - sines f0, Hz
+     - sines Q
+     - sines gain, dB
+     - fit f0, Hz
+     - fit Q
+     - fit gain, dB
+     - f0, %
+     - Q, %
+     - gain, dB
    * - tt
-     - held sines
      - 1000.64
      - 4.958
      - −0.067
-   * - tt
-     - response fit
-     - 1000.68
-     - 4.959
+     - 1000.58
+     - 4.960
      - −0.065
+     - −0.005
+     - +0.035
+     - +0.002
    * - ss
-     - held sines
      - 1000.18
      - 4.960
      - −0.073
-   * - ss
-     - response fit
-     - 998.80
-     - 4.946
-     - −0.065
+     - 1000.23
+     - 4.963
+     - −0.057
+     - +0.005
+     - +0.049
+     - +0.017
+   * - ff
+     - 1000.60
+     - 4.962
+     - −0.058
+     - 1000.54
+     - 4.964
+     - −0.057
+     - −0.006
+     - +0.032
+     - +0.001
+   * - tt sample 1
+     - 1001.15
+     - 4.960
+     - −0.075
+     - 1001.04
+     - 4.962
+     - −0.071
+     - −0.011
+     - +0.055
+     - +0.005
 
-The held sines at ss now lie within 0.05 % of tt in f0 and Q and 0.006 dB in
-gain. With the nfet stack they gave 990.3 Hz, Q 5.209 and +0.404 dB at ss
-against 997.4 Hz, 5.037 and +0.092 dB at tt. The fit agrees with the sines
-within 0.004 % and 0.02 % at tt, and within 0.14 % in f0, 0.28 % in Q and
-0.008 dB at ss, where the sines' gains differ from the fitted H(z) by up to
-0.08 dB at 900 Hz. benches/tests/test_coherent.py holds the band-pass reading
-and the phasor fit to synthetic sines, the setup of the deck at each corner,
-and the refusal of an unknown corner, a missing or garbled limits file and a
-record of another corner. This comparison is
-recorded here and is not repeated in CI.
+Every run lies within the bars of 0.5 % in f0, 2 % in Q and 0.05 dB, the
+largest differences being 0.011 % in f0 (sample 1), 0.055 % in Q (sample 1)
+and 0.017 dB in the gain (ss). The gain at ss is the nearest to its bar: there
+the fit reads 0.017 dB above the sines, and the sines' gains differ from the
+fitted H(z) by 0.012 to 0.017 dB at all three frequencies. With the
+second-order fit of the 0.4 V burst on the previous tree, the same sines at ss
+stood 0.14 % in f0, 0.28 % in Q and 0.008 dB from the fit. The held sines at
+ss lie within 0.05 % of tt in f0 and Q and 0.006 dB in gain. With the nfet
+stack they gave 990.3 Hz, Q 5.209 and +0.404 dB at ss against 997.4 Hz, 5.037
+and +0.092 dB at tt.
+
+benches/tests/test_coherent.py holds the band-pass reading and the phasor fit
+to synthetic sines, the lead-in at Q = 5, 10 and 20, the comparison just
+inside and just past each bar in both senses, the setup of the deck at each
+corner and for a seed, and the refusal of an unknown corner, a bad seed, a
+missing or garbled limits file and a record of another corner. This
+comparison is recorded here and is not repeated in CI.
 
 The test ``test_the_block_draws_what_its_otas_and_bias_are_sized_for`` in
 benches/tests/test_second_method.py runs the supply bench at tt on the

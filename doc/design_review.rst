@@ -9,8 +9,9 @@ second reading of the plan, also without simulation. Findings 9 to 16 come from
 simulations of the biquad schematic at tt, ss and ff and from a review of the
 change that the plan made for them, by reading and hand calculation. This page
 carries findings 9, 11, 12, 14, 15 and 16, which the OTA's tracking
-compensation answers. Findings 10 and 13 concern the response bench's fit and
-are not yet entered. No requirement was eased to fix any of them.
+compensation answers, and findings 10 and 13, which the response bench's
+third-order fit and its drift rule answer. No requirement was eased to fix any
+of them.
 
 The crate so far contains the layout primitives, the tgate, mimunit, ota, cmfb
 and bias cells with their DRC, LVS, extraction and LEF through ``signoff run``,
@@ -74,6 +75,11 @@ its section, until the part of the work that carries its test is built.
      - the gain row at ss has 0.1 dB left before parasitics
      - settling bench at every corner, response bench at ss
      - fixed, a nulling pfet biased from a replica stack
+   * - 10
+     - the response fit misreads ss
+     - a binding row reported wrong in both senses
+     - drift rule of the response bench, held sines at tt, ss, ff and one sample
+     - fixed, a third-order fit within the bars of held sines at every corner
    * - 11
      - every sign-off ngspice run takes two cores
      - CI time
@@ -84,6 +90,11 @@ its section, until the part of the work that carries its test is built.
      - misses binding rows
      - tracking test, loop rows at every corner
      - fixed, a stack of two diodes with the nulling pfet's body on its source
+   * - 13
+     - the drift rule can fail a correct run
+     - a correct design could fail CI
+     - the 43 runs of the response bench with the rule, tests of the fit
+     - fixed, a third-order fit of a 1.2 V burst, which every corner and sample passes
    * - 14
      - the settling budget relied on the old zero
      - breaks a budget
@@ -128,8 +139,8 @@ budget of the plan had been stated at 1.8 V only.
    70.318 dB of DC gain at tt, ss and ff (spec row ota_gain of ``signoff run``,
    section Figures of the OTA page), at the common mode only. The biquad
    schematic now exists, and its response bench runs OA1 with each half of V1
-   within about ±0.1 V of vcm (biquad page, section Response), inside its
-   linear range, so that bench tests no swing. The swing bench at ss (cm_error
+   within about ±0.27 V of vcm (biquad page, section Response), half of its
+   swing, so that bench tests no full-scale swing. The swing bench at ss (cm_error
    and thd rows) belongs to the part "swing, startup and noise benches".
 :State: In part. The swing check of the sizing and the extracted ota are
    built. biquad:spec:cm_error
@@ -229,8 +240,11 @@ more before the build is counted, against a limit of 60 minutes.
    Clock generator), and a response run took about 71 s at tt on one core
    with either length. With the tracking nulling pfet, ``.ci/run`` on a fresh
    clone of 6a9f4e8 held to 2 cores took 2194 s, of which the spec group took
-   1672 s. The swing, startup and noise benches do not exist yet, so
-   sizer:ci-time stays open in signoff/pending.
+   1672 s. With the response bench's 1.2 V burst and third-order fit it took
+   2157 s on a fresh clone of 84c2875 held to 2 cores (spec group 1662 s), and
+   783 s on the machine's 8 cores (spec group 423 s). The swing, startup and
+   noise benches do not exist yet, so sizer:ci-time stays open in
+   signoff/pending.
 
 6. Centre gain in the capacitor search
 --------------------------------------
@@ -336,8 +350,34 @@ and +0.09 dB at tt.
    and the response bench and held sines at ss (biquad page, Figures and Second
    methods).
 :State: Fixed. Rz gm6 is 2.38, 2.41 and 2.63 at tt, ss and ff, and the
-   response bench on the schematic gives f0 998.8 Hz, Q 4.946 and −0.065 dB at
-   ss against 1000.7 Hz, 4.959 and −0.065 dB at tt.
+   response bench on the schematic gives f0 1000.23 Hz, Q 4.963 and −0.057 dB
+   at ss against 1000.58 Hz, 4.960 and −0.065 dB at tt, with the third-order
+   fit of finding 10.
+
+10. Response fit at ss
+----------------------
+
+The least-squares fit of the second-order difference equation gave 1019.6 Hz
+and Q 5.558 at ss on the OTA with the nfet nulling stack, where held sines gave
+990.3 Hz and 5.21. Refitting the same record on its first 90 samples gave
+1035.3 Hz and 5.116, and at tt the fitted Q was 5.50 on 50 samples and 5.009 on
+107. The comparison with a second method had been made at tt only.
+
+:Severity: A binding row was reported wrong in both senses: a false miss of Q,
+   and a gain nearer its limit than printed.
+:Fix: The response bench fits a third-order difference equation, whose complex
+   pair gives f0 and Q, to the output rung by a 1.2 V burst, and
+   benches/response.py fails a run whose f0, Q or gain moves by more than
+   0.2 %, 1 % or 0.02 dB when the last fifth of the window is dropped (biquad
+   page, Response). benches/coherent.py compares it with held sines at any
+   corner and mismatch sample.
+:Covered by: The drift rule in every run of the response bench, and the
+   held-sine table at tt, ss, ff and tt sample 1 (biquad page, Second
+   methods), a comparison made outside CI.
+:State: Fixed. The held sines and the fit differ by at most 0.011 % in f0,
+   0.055 % in Q and 0.017 dB in the gain (at ss) over tt, ss, ff and tt sample
+   1, against bars of 0.5 %, 2 % and 0.05 dB, and the response bench at ss
+   gives 1000.23 Hz, Q 4.963 and −0.057 dB.
 
 11. One ngspice thread
 ----------------------
@@ -382,6 +422,30 @@ difference between ss and ff.
    degrees at ff and 1.8 V, 13.9 degrees at ss, −40 C and 1.62 V), because two
    pfet thresholds do not fit under vdda at the cold end. signoff/pending
    lists it as sizer:nulling-headroom.
+
+13. A drift rule that fails correct runs
+----------------------------------------
+
+With an exact Q = 5 response of 110 samples, sample errors of 1e-4 rms of the
+ringing scatter the second-order fit's Q by 0.4 %, so a drift rule of 1 % on
+that fit fails some correct runs. The review also took the fit to lack a
+constant term. It had one, and an offset or an inexact start is second order,
+so that part did not apply.
+
+:Severity: A correct design could fail CI.
+:Fix: A better-conditioned measurement, shown to pass the rule at every corner
+   and mismatch sample before the rule gates CI. The biquad page, section Why
+   the plain fit misread ss, compares three fits on 43 records each of the old
+   and the new burst, and on synthetic records with sample errors.
+:Covered by: ``signoff sim signoff/biquad.toml response --schematic --samples
+   40`` on commit 84c2875, where every corner and sample passed with
+   moves of at most 0.015 % in f0, 0.101 % in Q and 0.0087 dB against limits of
+   0.2 %, 1 % and 0.02 dB, and the tests of benches/tests/test_response.py
+   (biquad page, Response).
+:State: Fixed. On synthetic records with sample errors of 1e-4 rms, 25 of 200
+   still move the gain past 0.02 dB with the third-order fit, against 101 with
+   the second-order one. The bench's records leave a fit_error of 3.0e-5 at
+   most, and none of the 43 came within a factor of 2 of a limit.
 
 14. Settling with the new zero
 ------------------------------

@@ -104,7 +104,7 @@ Three benches measure OA2 in its own circuit against the predictions: loopgain (
 
 ## Block benches
 
-The response bench drives the biquad schematic with a short burst at its input, from the settled state, samples the differential output once per clock period at the end of phase 2, and `benches/response.py` fits the second-order difference equation to the samples and prints f0_hz, q and gain_db (at the specification's f0). The supply bench prints idd_ua, the mean of the vdda current and IBIAS over ten whole clock periods with the input at vcm, and iddd_ua, the mean vddd current. Until the block has a layout, signoff runs both on the schematic and judges each row's `/schematic` item. `benches/coherent.py` drives the same netlist with held sines at f0 and f0 (1 ± 1/(2Q)) and sets the gains beside the fit. It takes the corner on its command line, reads that corner's models, temperature and supply from `signoff/biquad.limits.toml`, and compares with a response record of the same corner. It runs outside `make check`. doc/biquad.rst gives the figures and the runs that made them.
+The response bench drives the biquad schematic with a burst of 1.2 V differential for eight clock periods, from the settled state, and samples the differential output once per clock period at the end of phase 2. `benches/response.py` fits a third-order difference equation to the 108 samples, takes f0_hz and q from its complex pole pair and gain_db from the whole equation at the specification's f0, and fits again without the last fifth of the window: a run whose f0, Q or gain moves by more than 0.2 %, 1 % or 0.02 dB fails, and the moves are printed as fit_drift_f0_pct, fit_drift_q_pct and fit_drift_gain_db. The supply bench prints idd_ua, the mean of the vdda current and IBIAS over ten whole clock periods with the input at vcm, and iddd_ua, the mean vddd current. Until the block has a layout, signoff runs both on the schematic and judges each row's `/schematic` item. `benches/coherent.py` drives the same netlist with held sines at f0 and f0 (1 ± 1/(2Q)), after a lead-in of at least six time constants of the filter, and sets f0, Q and the gain through the three beside the response bench's fit; it exits 1 where they differ by more than 0.5 %, 2 % or 0.05 dB. It takes the corner and, optionally, a mismatch seed on its command line, reads that corner's models, temperature and supply from `signoff/biquad.limits.toml`, turns the kit's mismatch on for a seed as signoff does, and compares with a response record of the same corner and seed. It runs outside `make check`. doc/biquad.rst gives the figures and the runs that made them.
 
 ## Tools
 
