@@ -2,7 +2,8 @@ CARGO ?= cargo
 PYTHON ?= python3
 JOBS ?= $(shell nproc)
 BIN := target/release/kabquadsizer
-SOURCES := Cargo.toml Cargo.lock $(shell find src -name '*.rs')
+# the binary carries the corners of the limits file
+SOURCES := Cargo.toml Cargo.lock signoff/biquad.limits.toml $(shell find src -name '*.rs')
 DOCS := $(wildcard doc/*.rst)
 VENV := .venv
 PY := $(VENV)/bin/python
@@ -26,8 +27,8 @@ views: $(BIN) build/lut/.done designs/$(DESIGN).toml
 
 ratios: build/$(DESIGN)/ratios.toml
 
-build/$(DESIGN)/ratios.toml: $(BIN) build/lut/.done designs/$(DESIGN).toml
-	$(BIN) ratios designs/$(DESIGN).toml --lut build/lut --out build
+build/$(DESIGN)/ratios.toml: $(BIN) designs/$(DESIGN).toml
+	$(BIN) ratios designs/$(DESIGN).toml --out build
 
 sizing: build/$(DESIGN)/ota.toml
 
@@ -41,7 +42,7 @@ decks: build/$(DESIGN)/ratios.toml build/$(DESIGN)/ota.toml $(VENV)/installed
 lut: build/lut/.done
 
 # the tables follow the sweep code and the corners, not every change of the binary
-build/lut/.done: signoff/biquad.limits.toml src/gmid.rs src/ron.rs src/cells/tgate.rs | $(BIN)
+build/lut/.done: signoff/biquad.limits.toml src/gmid.rs src/ron.rs src/lut.rs src/transmission_gate.rs | $(BIN)
 	$(BIN) lut --out build/lut --jobs $(JOBS)
 	touch $@
 
@@ -73,8 +74,8 @@ build/doc/%.html: doc/%.rst $(VENV)/installed
 acceptance: build/$(DESIGN)/ratios.toml $(VENV)/installed
 	$(PY) -m model.check build/$(DESIGN)/ratios.toml
 
-cases: $(BIN) build/lut/.done $(VENV)/installed
-	$(PY) -m model.cases $(BIN) tests/cases build/lut build/cases signoff/pending
+cases: $(BIN) $(VENV)/installed
+	$(PY) -m model.cases $(BIN) tests/cases build/cases signoff/pending
 
 # the input pair of every ota that the build writes sits in a closed p+ ring on vssa
 guard-ring: views $(VENV)/installed

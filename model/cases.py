@@ -16,11 +16,11 @@ def listed_cases(pending):
     return listed
 
 
-def run_case(binary, case, lut, out):
+def run_case(binary, case, out):
     """Tool run and check of one case: (passed, reasons or check lines)."""
     try:
         result = subprocess.run(
-            [binary, "ratios", str(case), "--lut", str(lut), "--out", str(out)],
+            [binary, "ratios", str(case), "--out", str(out)],
             capture_output=True, text=True,
         )
     except OSError as error:
@@ -36,11 +36,11 @@ def run_case(binary, case, lut, out):
 
 
 def main(arguments):
-    if len(arguments) != 5:
-        print("usage: python -m model.cases BIN CASES_DIR LUT_DIR OUT_DIR PENDING_FILE")
+    if len(arguments) != 4:
+        print("usage: python -m model.cases BIN CASES_DIR OUT_DIR PENDING_FILE")
         print("zdomain cases: FAIL")
         return 1
-    binary, cases_dir, lut, out, pending = arguments
+    binary, cases_dir, out, pending = arguments
 
     try:
         listed = listed_cases(pending)
@@ -58,7 +58,7 @@ def main(arguments):
     misses = 0
     for case in cases:
         stem = case.stem
-        passed, lines = run_case(binary, case, lut, out)
+        passed, lines = run_case(binary, case, out)
         if stem not in listed:
             for line in lines:
                 print(line if line.startswith(("pass ", "FAIL ")) else f"FAIL {stem}: {line}")

@@ -2,14 +2,12 @@ use std::fmt::{self, Write as _};
 use std::fs::{self, File};
 use std::path::{Path, PathBuf};
 use std::process::{Command, Stdio};
-use std::sync::atomic::{AtomicBool, AtomicUsize, Ordering};
-use std::sync::Mutex;
-use std::thread;
 
 use crate::layout::microns;
 use crate::layout::mos::MosKind;
 use crate::layout::nanometres;
-use crate::ron;
+use crate::spec::corners::Corner;
+use crate::tech::CapSpread;
 
 /// Width of the swept device, one finger. The sizing uses fingers of 1 to 3 um, all in one width bin of the kit.
 pub const WIDTH_UM: f64 = 2.0;
@@ -34,9 +32,6 @@ pub const VSB: Axis = Axis {
 };
 
 pub const DEVICES: [MosKind; 2] = [MosKind::Nfet, MosKind::Pfet];
-
-/// The .lib sections of the kit that hold MOS corners.
-pub const PROCESSES: [&str; 5] = ["tt", "ss", "ff", "sf", "fs"];
 
 pub const COLUMNS: [&str; 13] = [
     "l_um", "vgs", "vds", "vsb", "id_w", "gm_id", "gds_id", "vt", "cgg_w", "cgs_w", "cgd_w", "cdd_w", "g0_w",
@@ -142,106 +137,6 @@ impl fmt::Display for LutError {
 }
 
 impl std::error::Error for LutError {}
-
-#[derive(Clone, Debug, PartialEq)]
-pub struct Corner {
-    pub name: String,
-    pub process: String,
-    pub vdd: f64,
-    pub temp: f64,
-    /// the capacitors' spread, the limits' cap key; the MOS sweeps do not depend on it
-    pub cap: CapSpread,
-}
-
-/// The kit's corner of its capacitor models.
-#[derive(Clone, Copy, Debug, Default, PartialEq, Eq)]
-pub enum CapSpread {
-    #[default]
-    Nominal,
-    High,
-    Low,
-}
-
-impl Corner {
-    pub(crate) fn line(&self) -> String {
-        format!(
-            "# corner {} process {} vdd {} temp {}",
-            self.name, self.process, self.vdd, self.temp
-        )
-    }
-
-    /// The same sweep: everything but the capacitors' spread.
-    pub(crate) fn same_sweep(&self, other: &Corner) -> bool {
-        self.name == other.name && self.process == other.process && self.vdd == other.vdd && self.temp == other.temp
-    }
-}
-
-pub fn read_corners(path: &Path) -> Result<Vec<Corner>, LutError> {
-    let text = fs::read_to_string(path).map_err(|error| LutError::at(path, format!("cannot be read ({error})")))?;
-    let fail = |message: String| LutError::at(path, message);
-
-    // toml reports a garbled file over several lines, and the error must stay on one
-    let value = text.parse::<toml::Value>().map_err(|error| {
-        let reason = error.to_string().split_whitespace().collect::<Vec<_>>().join(" ");
-        fail(format!("is not valid TOML: {reason}"))
-    })?;
-    let tables = match value.get("corner") {
-        Some(toml::Value::Array(tables)) if !tables.is_empty() => tables,
-        _ => return Err(fail("has no [[corner]] tables".into())),
-    };
-
-    let mut corners: Vec<Corner> = Vec::new();
-    for (position, table) in tables.iter().enumerate() {
-        let name = match table.get("name") {
-            Some(toml::Value::String(name)) => name.clone(),
-            Some(other) => return Err(fail(format!("corner {}: name '{other}' is not a string", position + 1))),
-            None => return Err(fail(format!("corner {}: name missing", position + 1))),
-        };
-        let fail = |message: String| fail(format!("corner {name}: {message}"));
-        if name.is_empty() || !name.chars().all(|c| c.is_ascii_alphanumeric() || c == '_' || c == '-') {
-            return Err(fail("the name must be letters, digits, '_' or '-'".into()));
-        }
-        if corners.iter().any(|corner| corner.name == name) {
-            return Err(fail("appears twice".into()));
-        }
-        let process = match table.get("process") {
-            Some(toml::Value::String(process)) if PROCESSES.contains(&process.as_str()) => process.clone(),
-            Some(toml::Value::String(process)) => {
-                return Err(fail(format!(
-                    "process '{process}' is not one of the kit's sections {}",
-                    PROCESSES.join(", ")
-                )))
-            }
-            Some(other) => return Err(fail(format!("process '{other}' is not a string"))),
-            None => return Err(fail("process missing".into())),
-        };
-        let number = |key: &str| match table.get(key) {
-            Some(toml::Value::Integer(integer)) => Ok(*integer as f64),
-            Some(toml::Value::Float(float)) if float.is_finite() => Ok(*float),
-            Some(other) => Err(fail(format!("{key} '{other}' is not a number"))),
-            None => Err(fail(format!("{key} missing"))),
-        };
-        let vdd = number("vdd")?;
-        if vdd <= 0.0 {
-            return Err(fail(format!("vdd {vdd} is not positive")));
-        }
-        let temp = number("temp")?;
-        let cap = match table.get("cap") {
-            None => CapSpread::Nominal,
-            Some(toml::Value::String(spread)) if spread == "high" => CapSpread::High,
-            Some(toml::Value::String(spread)) if spread == "low" => CapSpread::Low,
-            Some(other) => return Err(fail(format!("cap '{other}' is not \"high\" or \"low\""))),
-        };
-        corners.push(Corner {
-            name,
-            process,
-            vdd,
-            temp,
-            cap,
-        });
-    }
-    Ok(corners)
-}
 
 /// The kit's combined model library and the open_pdks commit that built it.
 #[derive(Clone, Debug, PartialEq, Eq)]
@@ -1192,7 +1087,13 @@ pub(crate) fn read_output(path: &Path) -> Result<String, LutError> {
     fs::read_to_string(path).map_err(|error| LutError::at(path, format!("cannot be read ({error})")))
 }
 
-fn sweep_device(kind: MosKind, corner: &Corner, kit: &Kit, folder: &Path, ngspice: &Path) -> Result<Table, LutError> {
+pub(crate) fn sweep_device(
+    kind: MosKind,
+    corner: &Corner,
+    kit: &Kit,
+    folder: &Path,
+    ngspice: &Path,
+) -> Result<Table, LutError> {
     run_deck(folder, &deck(kind, corner, kit), ngspice)?;
     let mut sweeps = Vec::with_capacity(VSB.count);
     for index in 0..VSB.count {
@@ -1209,135 +1110,6 @@ fn sweep_device(kind: MosKind, corner: &Corner, kit: &Kit, folder: &Path, ngspic
         }
     }
     Ok(Table::from_sweeps(kind, corner, kit, folder, &sweeps))
-}
-
-/// What one run of the sweep measures: a device's gm/ID table or the unit tgate's on-resistance.
-#[derive(Clone, Copy, Debug, PartialEq, Eq)]
-enum Subject {
-    Device(MosKind),
-    Tgate,
-}
-
-impl Subject {
-    fn name(self) -> String {
-        match self {
-            Subject::Device(kind) => kind.to_string(),
-            Subject::Tgate => "tgate".to_string(),
-        }
-    }
-
-    fn table_name(self, corner: &str) -> String {
-        match self {
-            Subject::Device(kind) => table_name(kind, corner),
-            Subject::Tgate => ron::table_name(corner),
-        }
-    }
-
-    /// The rendered table of one corner.
-    fn sweep(self, corner: &Corner, kit: &Kit, folder: &Path, ngspice: &Path) -> Result<String, LutError> {
-        match self {
-            Subject::Device(kind) => sweep_device(kind, corner, kit, folder, ngspice).map(|table| table.render()),
-            Subject::Tgate => ron::sweep(corner, kit, folder, ngspice).map(|table| table.render()),
-        }
-    }
-}
-
-/// Sweeps both devices and the unit tgate at every corner, one ngspice process each and up to
-/// `jobs` at once, and writes their tables into `out`. When any sweep fails, everything this run wrote is removed.
-pub fn sweep_all(
-    corners: &[Corner],
-    kit: &Kit,
-    out: &Path,
-    jobs: usize,
-    ngspice: &Path,
-) -> Result<Vec<PathBuf>, LutError> {
-    let runs = out.join("run");
-    let out_existed = out.exists();
-    let runs_existed = runs.exists();
-    let subjects = DEVICES.map(Subject::Device).into_iter().chain([Subject::Tgate]);
-    let tasks: Vec<(Subject, &Corner, PathBuf)> = corners
-        .iter()
-        .flat_map(|corner| {
-            let runs = &runs;
-            subjects.clone().map(move |subject| {
-                (
-                    subject,
-                    corner,
-                    runs.join(format!("{}_{}", subject.name(), corner.name)),
-                )
-            })
-        })
-        .collect();
-
-    let discard = |written: &[PathBuf]| {
-        for path in written {
-            let _ = fs::remove_file(path);
-        }
-        for (_, _, folder) in &tasks {
-            let _ = fs::remove_dir_all(folder);
-        }
-        if !runs_existed {
-            let _ = fs::remove_dir_all(&runs);
-        }
-        if !out_existed {
-            let _ = fs::remove_dir_all(out);
-        }
-    };
-
-    // each worker renders its table into a temporary file, and only a full set is moved into place
-    let next = AtomicUsize::new(0);
-    let failed = AtomicBool::new(false);
-    type Written = Result<(PathBuf, PathBuf), LutError>;
-    let results: Mutex<Vec<Option<Written>>> = Mutex::new(tasks.iter().map(|_| None).collect());
-    thread::scope(|scope| {
-        for _ in 0..jobs.clamp(1, tasks.len().max(1)) {
-            scope.spawn(|| {
-                while !failed.load(Ordering::SeqCst) {
-                    let index = next.fetch_add(1, Ordering::SeqCst);
-                    let Some((subject, corner, folder)) = tasks.get(index) else {
-                        break;
-                    };
-                    let result = subject.sweep(corner, kit, folder, ngspice).and_then(|text| {
-                        let path = out.join(subject.table_name(&corner.name));
-                        let temporary = path.with_extension(format!("tmp{}", std::process::id()));
-                        fs::write(&temporary, text)
-                            .map_err(|error| LutError::at(&temporary, format!("cannot be written ({error})")))?;
-                        Ok((temporary, path))
-                    });
-                    if result.is_err() {
-                        failed.store(true, Ordering::SeqCst);
-                    }
-                    results.lock().expect("no worker panicked")[index] = Some(result);
-                }
-            });
-        }
-    });
-
-    let results = results.into_inner().expect("no worker panicked");
-    let mut written: Vec<PathBuf> = results
-        .iter()
-        .filter_map(|result| result.as_ref()?.as_ref().ok())
-        .map(|(temporary, _)| temporary.clone())
-        .collect();
-    if let Some(Err(error)) = results.iter().flatten().find(|result| result.is_err()) {
-        discard(&written);
-        return Err(error.clone());
-    }
-    if written.len() != tasks.len() {
-        discard(&written);
-        return Err(LutError::at(out, "not every sweep ran"));
-    }
-
-    let mut tables = Vec::with_capacity(tasks.len());
-    for (temporary, path) in results.into_iter().flatten().flatten() {
-        if let Err(error) = fs::rename(&temporary, &path) {
-            written.extend(tables);
-            discard(&written);
-            return Err(LutError::at(&path, format!("cannot be written ({error})")));
-        }
-        tables.push(path);
-    }
-    Ok(tables)
 }
 
 #[cfg(test)]

@@ -6,11 +6,11 @@ use clap::{Parser, Subcommand};
 use kabquadsizer::cells::{biquad, caparray, clkgen};
 use kabquadsizer::circuit::Description;
 use kabquadsizer::layout::microns;
+use kabquadsizer::ratios::cmfb::CmfbSizes;
 use kabquadsizer::ratios::{self, SearchError};
-use kabquadsizer::sizing::cmfb::CmfbSizes;
 use kabquadsizer::sizing::predictions::{self, Parasitics};
 use kabquadsizer::sizing::switches::{self, SwitchSizing};
-use kabquadsizer::{cells, gmid, ron, sizing, spec, views};
+use kabquadsizer::{cells, gmid, lut, ron, sizing, spec, views};
 
 #[derive(Parser)]
 #[command(
@@ -39,43 +39,41 @@ enum Command {
         /// Folder of the gm/ID tables that `lut` writes
         #[arg(long, default_value = "build/lut")]
         lut: PathBuf,
-        /// Limits file whose [[corner]] tables give the corners
-        #[arg(long, default_value = "signoff/biquad.limits.toml")]
-        limits: PathBuf,
+        /// Limits file whose [[corner]] tables give the corners, by default the corners of
+        /// signoff/biquad.limits.toml that were built into the tool
+        #[arg(long)]
+        limits: Option<PathBuf>,
     },
-    /// Size the capacitors of a specification in whole units and their switches, and write <design>/ratios.toml
+    /// Size the capacitors of a specification in whole units and write <design>/ratios.toml
     Ratios {
         /// Specification file, such as designs/bp1k.toml
         spec: PathBuf,
-        /// Folder of the tgate on-resistance tables that `lut` writes
-        #[arg(long, default_value = "build/lut")]
-        lut: PathBuf,
-        /// Limits file whose [[corner]] tables give the corners
-        #[arg(long, default_value = "signoff/biquad.limits.toml")]
-        limits: PathBuf,
         /// Folder that receives <design>/ratios.toml
         #[arg(long, default_value = "build")]
         out: PathBuf,
     },
-    /// Size the OTA for the loads of a specification's design and write <design>/ota.toml
+    /// Size the OTA and the switches for a specification's design and write <design>/ota.toml,
+    /// <design>/predictions.toml and <design>/switches.toml
     Size {
         /// Specification file, such as designs/bp1k.toml
         spec: PathBuf,
         /// Folder of the gm/ID tables that `lut` writes
         #[arg(long, default_value = "build/lut")]
         lut: PathBuf,
-        /// Limits file whose [[corner]] tables give the corners
-        #[arg(long, default_value = "signoff/biquad.limits.toml")]
-        limits: PathBuf,
-        /// Folder that receives <design>/ota.toml
+        /// Limits file whose [[corner]] tables give the corners, by default the corners of
+        /// signoff/biquad.limits.toml that were built into the tool
+        #[arg(long)]
+        limits: Option<PathBuf>,
+        /// Folder that receives the files of <design>
         #[arg(long, default_value = "build")]
         out: PathBuf,
     },
     /// Sweep nfet_01v8, pfet_01v8 and the unit tgate in ngspice at every corner and write their tables
     Lut {
-        /// Limits file whose [[corner]] tables give the corners
-        #[arg(long, default_value = "signoff/biquad.limits.toml")]
-        limits: PathBuf,
+        /// Limits file whose [[corner]] tables give the corners, by default the corners of
+        /// signoff/biquad.limits.toml that were built into the tool
+        #[arg(long)]
+        limits: Option<PathBuf>,
         /// Folder that receives the tables and the ngspice run folders
         #[arg(long, default_value = "build/lut")]
         out: PathBuf,
@@ -114,14 +112,11 @@ fn main() -> ExitCode {
                 }
             };
             if let Some(spec) = spec {
-                let sized = match size_design(&spec, &lut, &limits, &params) {
+                let sized = match size_design(&spec, &lut, limits.as_deref(), &params) {
                     Ok(sized) => sized,
                     Err(code) => return code,
                 };
-                let switches = match size_switches(&sized.spec, &sized.design, &params.cmfb, &lut, &sized.corners) {
-                    Ok(switches) => switches,
-                    Err(code) => return code,
-                };
+                let switches = &sized.switches;
                 let refresh = switches.switch("Cr").expect("Cr is always switched");
                 let tgate = &params.tgate;
                 if tgate.wn < refresh.nfet_width_nm() || tgate.wp < refresh.pfet_width_nm() {
@@ -152,11 +147,12 @@ fn main() -> ExitCode {
                         }
                     }
                 }
-                match draw_block(&sized, &switches, &drawn, &lut) {
+                match draw_block(&sized, switches, &drawn, &lut) {
                     Ok(block) => drawn.extend(block),
                     Err(code) => return code,
                 }
                 reports.push(sized.predictions_view());
+                reports.push(switches_view(&sized.spec, switches));
             }
             let mut rendered = match views::render(&drawn) {
                 Ok(rendered) => rendered,
@@ -175,18 +171,18 @@ fn main() -> ExitCode {
             }
             ExitCode::SUCCESS
         }
-        Command::Ratios { spec, lut, limits, out } => ratios_command(&spec, &lut, &limits, &out),
-        Command::Size { spec, lut, limits, out } => size_command(&spec, &lut, &limits, &out),
+        Command::Ratios { spec, out } => ratios_command(&spec, &out),
+        Command::Size { spec, lut, limits, out } => size_command(&spec, &lut, limits.as_deref(), &out),
         Command::Lut {
             limits,
             out,
             jobs,
             ngspice,
-        } => lut_command(&limits, &out, jobs, &ngspice),
+        } => lut_command(limits.as_deref(), &out, jobs, &ngspice),
     }
 }
 
-fn lut_command(limits: &Path, out: &Path, jobs: Option<usize>, ngspice: &Path) -> ExitCode {
+fn lut_command(limits: Option<&Path>, out: &Path, jobs: Option<usize>, ngspice: &Path) -> ExitCode {
     let jobs = match jobs {
         Some(0) => {
             eprintln!("error: --jobs 0: at least one ngspice process must run");
@@ -195,14 +191,11 @@ fn lut_command(limits: &Path, out: &Path, jobs: Option<usize>, ngspice: &Path) -
         Some(jobs) => jobs,
         None => std::thread::available_parallelism().map_or(1, |count| count.get()),
     };
-    let corners = match gmid::read_corners(limits) {
+    let corners = match read_corners(limits) {
         Ok(corners) => corners,
-        Err(error) => {
-            eprintln!("error: {error}");
-            return ExitCode::from(2);
-        }
+        Err(code) => return code,
     };
-    let written = gmid::Kit::from_env().and_then(|kit| gmid::sweep_all(&corners, &kit, out, jobs, ngspice));
+    let written = gmid::Kit::from_env().and_then(|kit| lut::sweep_all(&corners, &kit, out, jobs, ngspice));
     match written {
         Ok(tables) => {
             for table in tables {
@@ -217,16 +210,9 @@ fn lut_command(limits: &Path, out: &Path, jobs: Option<usize>, ngspice: &Path) -
     }
 }
 
-fn ratios_command(path: &Path, lut: &Path, limits: &Path, out: &Path) -> ExitCode {
+fn ratios_command(path: &Path, out: &Path) -> ExitCode {
     let spec = match spec::read(path) {
         Ok(spec) => spec,
-        Err(error) => {
-            eprintln!("error: {error}");
-            return ExitCode::from(2);
-        }
-    };
-    let corners = match gmid::read_corners(limits) {
-        Ok(corners) => corners,
         Err(error) => {
             eprintln!("error: {error}");
             return ExitCode::from(2);
@@ -255,21 +241,35 @@ fn ratios_command(path: &Path, lut: &Path, limits: &Path, out: &Path) -> ExitCod
             return ExitCode::from(1);
         }
     };
-    let switches = match size_switches(&spec, &design, &CmfbSizes::chosen(), lut, &corners) {
-        Ok(switches) => switches,
-        Err(code) => return code,
-    };
     let view = views::View {
         path: PathBuf::from(&spec.design).join("ratios.toml"),
-        bytes: ratios::ratios_toml(&spec, &design, &switches).into_bytes(),
+        bytes: ratios::ratios_toml(&spec, &design).into_bytes(),
     };
     if let Err(error) = views::write(out, std::slice::from_ref(&view)) {
         eprintln!("error: writing into {}: {error}", out.display());
         return ExitCode::from(1);
     }
-    print!("{}", ratios::table(&spec, &design, &switches));
+    print!("{}", ratios::table(&spec, &design));
     println!("{}", out.join(&view.path).display());
     ExitCode::SUCCESS
+}
+
+/// The corners of a limits file, or those built into the tool.
+fn read_corners(limits: Option<&Path>) -> Result<Vec<spec::corners::Corner>, ExitCode> {
+    match limits {
+        Some(path) => spec::corners::read(path).map_err(|error| {
+            eprintln!("error: {error}");
+            ExitCode::from(2)
+        }),
+        None => Ok(spec::corners::built_in()),
+    }
+}
+
+fn switches_view(spec: &spec::Specification, switches: &SwitchSizing) -> views::View {
+    views::View {
+        path: PathBuf::from(&spec.design).join("switches.toml"),
+        bytes: switches.toml(&spec.design).into_bytes(),
+    }
 }
 
 /// The switches of a design's switched capacitors and the CMFB's Cr, from the tgate tables.
@@ -278,7 +278,7 @@ fn size_switches(
     design: &ratios::Design,
     cmfb: &CmfbSizes,
     lut: &Path,
-    corners: &[gmid::Corner],
+    corners: &[spec::corners::Corner],
 ) -> Result<SwitchSizing, ExitCode> {
     let tables = ron::load_all(lut, corners).map_err(|error| {
         eprintln!("error: {error}");
@@ -348,11 +348,12 @@ fn draw_block(
     Ok(views)
 }
 
-/// A specification's capacitor design, the OTA sized for its loads, and the predictions of its loops.
+/// A specification's capacitor design, its switches, the OTA sized for its loads, and the predictions of its loops.
 struct Sized {
     spec: spec::Specification,
     design: ratios::Design,
-    corners: Vec<gmid::Corner>,
+    switches: SwitchSizing,
+    corners: Vec<spec::corners::Corner>,
     loads: [sizing::Load; 2],
     requirements: sizing::Requirements,
     evaluation: sizing::Evaluation,
@@ -372,16 +373,13 @@ impl Sized {
 
 /// The OTA is sized for the loads of the design and of the CMFB that is drawn with it, and its loops
 /// are predicted with the wiring of the drawn ota and cmfb.
-fn size_design(path: &Path, lut: &Path, limits: &Path, params: &cells::CellParams) -> Result<Sized, ExitCode> {
+fn size_design(path: &Path, lut: &Path, limits: Option<&Path>, params: &cells::CellParams) -> Result<Sized, ExitCode> {
     let cmfb = &params.cmfb;
     let spec = spec::read(path).map_err(|error| {
         eprintln!("error: {error}");
         ExitCode::from(2)
     })?;
-    let corners = gmid::read_corners(limits).map_err(|error| {
-        eprintln!("error: {error}");
-        ExitCode::from(2)
-    })?;
+    let corners = read_corners(limits)?;
     let design = ratios::search(&spec).map_err(|SearchError::NoDesign { .. }| {
         eprintln!(
             "error: {}: no whole-unit capacitor design, `kabquadsizer ratios` says why",
@@ -389,6 +387,8 @@ fn size_design(path: &Path, lut: &Path, limits: &Path, params: &cells::CellParam
         );
         ExitCode::from(1)
     })?;
+    // the switches first: a capacitor that no switch charges in a phase needs no OTA
+    let switches = size_switches(&spec, &design, cmfb, lut, &corners)?;
     let library = gmid::Library::load(lut, &corners).map_err(|error| {
         eprintln!("error: {error}");
         ExitCode::from(1)
@@ -417,6 +417,7 @@ fn size_design(path: &Path, lut: &Path, limits: &Path, params: &cells::CellParam
     Ok(Sized {
         spec,
         design,
+        switches,
         corners,
         loads,
         requirements,
@@ -427,7 +428,7 @@ fn size_design(path: &Path, lut: &Path, limits: &Path, params: &cells::CellParam
     })
 }
 
-fn size_command(path: &Path, lut: &Path, limits: &Path, out: &Path) -> ExitCode {
+fn size_command(path: &Path, lut: &Path, limits: Option<&Path>, out: &Path) -> ExitCode {
     let sized = match size_design(path, lut, limits, &cells::CellParams::default()) {
         Ok(sized) => sized,
         Err(code) => return code,
@@ -438,6 +439,7 @@ fn size_command(path: &Path, lut: &Path, limits: &Path, out: &Path) -> ExitCode 
             bytes: sizing::report_toml(&sized.spec, &sized.evaluation, &sized.loads, &sized.requirements).into_bytes(),
         },
         sized.predictions_view(),
+        switches_view(&sized.spec, &sized.switches),
     ];
     if let Err(error) = views::write(out, &written) {
         eprintln!("error: writing into {}: {error}", out.display());
@@ -446,6 +448,8 @@ fn size_command(path: &Path, lut: &Path, limits: &Path, out: &Path) -> ExitCode 
     print!("{}", sizing::table(&sized.evaluation));
     println!();
     print!("{}", predictions::table(&sized.predictions));
+    println!();
+    print!("{}", sized.switches.table());
     for view in &written {
         println!("{}", out.join(&view.path).display());
     }

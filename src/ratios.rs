@@ -2,8 +2,11 @@ use std::f64::consts::PI;
 use std::fmt::Write;
 use std::ops::{Add, Div, Mul, Sub};
 
-use crate::sizing::cmfb::CmfbSizes;
 use crate::spec::{Response, Specification};
+
+pub mod cmfb;
+
+use cmfb::CmfbSizes;
 
 /// A rounding is accepted only when its exact response meets these.
 pub const F0_TOLERANCE: f64 = 0.0025;
@@ -577,7 +580,7 @@ fn signed_percent(value: f64, target: f64) -> String {
 }
 
 /// The table that `kabquadsizer ratios` prints.
-pub fn table(spec: &Specification, design: &Design, switches: &crate::sizing::switches::SwitchSizing) -> String {
+pub fn table(spec: &Specification, design: &Design) -> String {
     let unit_ff = spec.unit.nominal_ff();
     let mut text = String::new();
     let _ = writeln!(
@@ -628,15 +631,14 @@ pub fn table(spec: &Specification, design: &Design, switches: &crate::sizing::sw
         "Cs and Cr are on each output of each CMFB, which corrects {:.0} % of a common-mode error per period ({} periods from {} V to {} mV)",
         100.0 * cmfb.correction(),
         cmfb.settle_periods(),
-        crate::sizing::cmfb::START_ERROR_V,
-        1000.0 * crate::sizing::cmfb::SETTLED_V
+        cmfb::START_ERROR_V,
+        1000.0 * cmfb::SETTLED_V
     );
-    text.push_str(&switches.table());
     text
 }
 
 /// build/<design>/ratios.toml
-pub fn ratios_toml(spec: &Specification, design: &Design, switches: &crate::sizing::switches::SwitchSizing) -> String {
+pub fn ratios_toml(spec: &Specification, design: &Design) -> String {
     let unit_ff = spec.unit.nominal_ff();
     let mut text = String::new();
     let _ = writeln!(
@@ -684,7 +686,6 @@ pub fn ratios_toml(spec: &Specification, design: &Design, switches: &crate::sizi
     if let Some(notch) = figures.notch_hz {
         let _ = writeln!(text, "notch_hz = {notch:?}");
     }
-    text.push_str(&switches.toml());
     text
 }
 
@@ -692,7 +693,6 @@ pub fn ratios_toml(spec: &Specification, design: &Design, switches: &crate::sizi
 mod tests {
     use super::*;
     use crate::layout::mim::Mim;
-    use crate::sizing::switches;
 
     fn spec(response: Response, f0_hz: f64, q: f64, gain_db: f64) -> Specification {
         Specification {
@@ -918,30 +918,14 @@ mod tests {
     fn ratios_file_names_every_capacitor() {
         let spec = spec(Response::Bandpass, 1000.0, 5.0, 0.0);
         let design = search(&spec).unwrap();
-        let corner = crate::gmid::Corner {
-            name: "tt".into(),
-            process: "tt".into(),
-            vdd: 1.8,
-            temp: 27.0,
-            cap: crate::gmid::CapSpread::Nominal,
-        };
-        let tables = [crate::ron::RonTable::from_fn(
-            corner,
-            "sky130A open_pdks 0123abc",
-            std::path::Path::new("x"),
-            |_| 2e4,
-        )];
-        let capacitors = switches::switched_capacitors(&design, &CmfbSizes::chosen());
-        let sized = switches::size(&capacitors, &spec.unit, &tables, spec.clock_hz, &Default::default()).unwrap();
-        let text = ratios_toml(&spec, &design, &sized);
+        let text = ratios_toml(&spec, &design);
         let parsed: toml::Value = text.parse().unwrap();
         assert_eq!(parsed["units"]["c2"].as_integer(), Some(80));
         assert_eq!(parsed["units"]["total"].as_integer(), Some(163));
         assert!((parsed["capacitance_ff"]["unit"].as_float().unwrap() - 53.045).abs() < 1e-9);
         assert_eq!(parsed["specification"]["response"].as_str(), Some("bandpass"));
         assert!(parsed["response"].get("notch_hz").is_none());
-        assert_eq!(parsed["switch"]["c6"]["units"].as_integer(), Some(11));
-        assert_eq!(parsed["switch"]["cr"]["fingers"].as_integer(), Some(1));
-        assert!(parsed["switch"].get("c5").is_none());
+        assert_eq!(parsed["cmfb"]["refresh_units"].as_integer(), Some(1));
+        assert!(parsed.get("switch").is_none());
     }
 }

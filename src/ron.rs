@@ -1,9 +1,10 @@
 use std::fmt::Write as _;
 use std::path::{Path, PathBuf};
 
-use crate::cells::{tgate, TgateParams};
-use crate::gmid::{self, Corner, Kit, LutError};
+use crate::gmid::{self, Kit, LutError};
 use crate::layout::microns;
+use crate::spec::corners::Corner;
+use crate::transmission_gate::{self, TgateParams};
 
 /// The table runs from this far above ground to this far below the corner's vdd.
 pub const RAIL_MARGIN_MV: i64 = 100;
@@ -61,7 +62,8 @@ fn unit_line() -> String {
 /// Both gates on and both bodies at their rails, with the drop held across a and b while the
 /// signal voltage m is swept.
 pub fn deck(corner: &Corner, kit: &Kit) -> Result<String, LutError> {
-    let cell = tgate(&TgateParams::default()).map_err(|error| LutError::bare(error.to_string()))?;
+    let tgate =
+        transmission_gate::description(&TgateParams::default()).map_err(|error| LutError::bare(error.to_string()))?;
     let grid = grid_of(corner, Path::new(OUTPUT))?;
     let half_drop = DROP_V / 2.0;
     let mut deck = vec![
@@ -69,10 +71,7 @@ pub fn deck(corner: &Corner, kit: &Kit) -> Result<String, LutError> {
         format!(".lib {} {}", kit.library.display(), corner.process),
         format!(".temp {}", corner.temp),
         ".option gmin=1e-15 abstol=1e-18".to_string(),
-        cell.description
-            .spice("the unit tgate as build draws it")
-            .trim_end()
-            .to_string(),
+        tgate.spice("the unit tgate as build draws it").trim_end().to_string(),
         format!("vdd vdd 0 dc {}", corner.vdd),
         format!("vg g 0 dc {}", corner.vdd),
         "vgb gb 0 dc 0".to_string(),

@@ -1,14 +1,16 @@
 use std::fmt;
 use std::fmt::Write;
 
-use crate::gmid::{Corner, Library, LutError, Point, Table, LENGTHS_NM, VDS, WIDTH_UM};
+use crate::gmid::{Library, LutError, Point, Table, LENGTHS_NM, VDS, WIDTH_UM};
 use crate::layout::microns;
 use crate::layout::mim::Mim;
 use crate::layout::mos::MosKind;
+use crate::ratios::cmfb::CmfbSizes;
 use crate::ratios::{Complex, Design};
+use crate::spec::corners::Corner;
 
 pub mod bias;
-pub mod cmfb;
+pub mod network;
 pub mod predictions;
 pub mod settling;
 pub mod switches;
@@ -181,7 +183,7 @@ pub struct Load {
 
 /// The loads of OA2 in both phases, from the capacitor units of a design and of its CMFB. The
 /// OTA's own input capacitance, bottom-plate and wiring capacitance are not included.
-pub fn oa2_loads(design: &Design, unit: &Mim, cmfb: &cmfb::CmfbSizes) -> [Load; 2] {
+pub fn oa2_loads(design: &Design, unit: &Mim, cmfb: &CmfbSizes) -> [Load; 2] {
     let [c1, c2, c3, _c4, _c5, c6, c7, c8] = design.units.map(f64::from);
     let unit_ff = unit.nominal_ff();
     // both CMFB capacitors hang on the output in the sense phase, and the load counts them in both
@@ -820,12 +822,8 @@ pub fn small_step_settling(point: &OperatingPoint, sizes: &Sizes, load: &Load) -
     if !final_value.is_finite() || !((samples[samples.len() - 1] - final_value).abs() <= 1e-4 * final_value.abs()) {
         return f64::INFINITY;
     }
-    settling::settling_from(
-        &samples,
-        RESPONSE_STEP_S,
-        predictions::SETTLE_FRACTION * final_value.abs(),
-    )
-    .unwrap_or(f64::INFINITY)
+    settling::settling_from(&samples, RESPONSE_STEP_S, network::SETTLE_FRACTION * final_value.abs())
+        .unwrap_or(f64::INFINITY)
 }
 
 /// The first frequency from 1 Hz up to 1 GHz where a loop gain falls through unity, and the phase

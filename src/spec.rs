@@ -7,6 +7,8 @@ use std::str::FromStr;
 use crate::layout::mim::Mim;
 use crate::layout::nanometres;
 
+pub mod corners;
+
 pub const F0_RANGE_HZ: RangeInclusive<f64> = 1.0..=100_000.0;
 pub const Q_RANGE: RangeInclusive<f64> = 0.5..=50.0;
 pub const GAIN_RANGE_DB: RangeInclusive<f64> = -40.0..=40.0;

@@ -3,6 +3,15 @@ use std::fmt;
 /// Manufacturing grid of the kit.
 pub const GRID_NM: i64 = 5;
 
+/// The kit's corner of its capacitor models.
+#[derive(Clone, Copy, Debug, Default, PartialEq, Eq)]
+pub enum CapSpread {
+    #[default]
+    Nominal,
+    High,
+    Low,
+}
+
 #[derive(Clone, Copy, Debug, PartialEq, Eq, Hash, PartialOrd, Ord)]
 pub enum Layer {
     Nwell,

@@ -91,27 +91,14 @@ fn bad_parameters_fail_with_one_line_and_write_nothing() {
     }
 }
 
-fn ratios_from(spec: &std::path::Path, lut: &std::path::Path, limits: &str, out: &PathBuf) -> std::process::Output {
+fn ratios(spec: &std::path::Path, out: &PathBuf) -> std::process::Output {
     Command::new(env!("CARGO_BIN_EXE_kabquadsizer"))
         .arg("ratios")
         .arg(spec)
-        .arg("--lut")
-        .arg(lut)
-        .arg("--limits")
-        .arg(common::crate_path(limits))
         .arg("--out")
         .arg(out)
         .output()
         .expect("the binary runs")
-}
-
-fn ratios(spec: &std::path::Path, out: &PathBuf) -> std::process::Output {
-    ratios_from(
-        spec,
-        &common::crate_path("build/lut"),
-        "signoff/biquad.limits.toml",
-        out,
-    )
 }
 
 /// The text that a case's first line says its error must contain, between quotes.
@@ -146,30 +133,9 @@ fn ratios_writes_the_default_design() {
     let written = std::fs::read_to_string(out.join("bp1k/ratios.toml")).unwrap();
     assert!(written.starts_with("# bp1k: written by kabquadsizer ratios from "));
 
-    // every switch of bp1k is one unit tgate
-    assert!(stdout.contains("switch    units       fF   Ron, kOhm"), "{stdout}");
-    for name in ["C6", "C7", "C8", "Cr"] {
-        let row = stdout
-            .lines()
-            .find(|line| line.starts_with(&format!("{name:<8}")) && line.contains(" V "))
-            .unwrap_or_else(|| panic!("no switch row for {name}: {stdout}"));
-        assert!(row.contains("  1     0.42     0.84"), "{row}");
-    }
+    assert!(stdout.contains("Cr              1        53.0"), "{stdout}");
     let parsed: toml::Value = written.parse().unwrap();
-    let switches = parsed["switch"].as_table().unwrap();
-    let names: Vec<&str> = switches.keys().map(String::as_str).collect();
-    assert_eq!(names, ["c6", "c7", "c8", "cr"]);
-    let c6 = &switches["c6"];
-    assert_eq!(c6["units"].as_integer(), Some(11));
-    assert_eq!(c6["fingers"].as_integer(), Some(1));
-    assert_eq!(c6["phase_us"].as_float(), Some(4.8));
-    let settle = c6["settle_us"].as_float().unwrap();
-    let ron = c6["worst_ron_kohm"].as_float().unwrap();
-    assert!(
-        (settle - 5.0 * 2.0 * ron * 1e3 * 583.495e-15 * 1e6).abs() < 1e-3,
-        "{settle} us from {ron} kOhm"
-    );
-    assert!(["tt", "ss", "ff"].contains(&c6["worst_corner"].as_str().unwrap()));
+    assert!(parsed.get("switch").is_none(), "{written}");
     let leftovers: Vec<_> = walk(&out)
         .into_iter()
         .filter(|p| p.to_string_lossy().contains(".tmp"))
@@ -268,6 +234,112 @@ fn size_writes_the_sizing_of_the_default_design() {
     ] {
         assert!(text.contains(section), "{section} is missing");
     }
+
+    // every switch of bp1k is one unit tgate
+    let stdout = String::from_utf8_lossy(&result.stdout);
+    assert!(stdout.contains("switch    units       fF   Ron, kOhm"), "{stdout}");
+    for name in ["C6", "C7", "C8", "Cr"] {
+        let row = stdout
+            .lines()
+            .find(|line| line.starts_with(&format!("{name:<8}")) && line.contains(" V "))
+            .unwrap_or_else(|| panic!("no switch row for {name}: {stdout}"));
+        assert!(row.contains("  1     0.42     0.84"), "{row}");
+    }
+    let written = std::fs::read_to_string(out.join("bp1k/switches.toml")).unwrap();
+    let parsed: toml::Value = written.parse().unwrap();
+    assert_eq!(parsed["design"].as_str(), Some("bp1k"));
+    let switches = parsed["switch"].as_table().unwrap();
+    let names: Vec<&str> = switches.keys().map(String::as_str).collect();
+    assert_eq!(names, ["c6", "c7", "c8", "cr"]);
+    let c6 = &switches["c6"];
+    assert_eq!(c6["units"].as_integer(), Some(11));
+    assert_eq!(c6["fingers"].as_integer(), Some(1));
+    assert_eq!(c6["phase_us"].as_float(), Some(4.8));
+    let settle = c6["settle_us"].as_float().unwrap();
+    let ron = c6["worst_ron_kohm"].as_float().unwrap();
+    assert!(
+        (settle - 5.0 * 2.0 * ron * 1e3 * 583.495e-15 * 1e6).abs() < 1e-3,
+        "{settle} us from {ron} kOhm"
+    );
+    assert!(["tt", "ss", "ff"].contains(&c6["worst_corner"].as_str().unwrap()));
+}
+
+/// An empty folder of its own with a copy of designs/bp1k.toml, and no build folder.
+fn elsewhere(name: &str) -> (PathBuf, PathBuf) {
+    let folder = scratch(name);
+    std::fs::create_dir_all(&folder).unwrap();
+    let spec = folder.join("bp1k.toml");
+    std::fs::copy(common::crate_path("designs/bp1k.toml"), &spec).unwrap();
+    (folder, spec)
+}
+
+#[test]
+fn ratios_works_in_an_empty_folder_without_tables_or_limits() {
+    let (folder, _) = elsewhere("ratios-elsewhere");
+    let result = Command::new(env!("CARGO_BIN_EXE_kabquadsizer"))
+        .current_dir(&folder)
+        .args(["ratios", "bp1k.toml"])
+        .output()
+        .expect("the binary runs");
+    let stdout = String::from_utf8_lossy(&result.stdout);
+    assert_eq!(
+        result.status.code(),
+        Some(0),
+        "{}",
+        String::from_utf8_lossy(&result.stderr)
+    );
+    assert!(stdout.contains("C2             80"), "{stdout}");
+    assert!(stdout.contains("Cs              4       212.2"), "{stdout}");
+    assert!(stdout.contains("exact response: f0 1000.86 Hz"), "{stdout}");
+    let written = std::fs::read_to_string(folder.join("build/bp1k/ratios.toml")).unwrap();
+    assert!(written.contains("[units]\nc1 = 0\nc2 = 80\n"), "{written}");
+    assert!(!folder.join("build/lut").exists());
+}
+
+#[test]
+fn size_outside_the_root_takes_the_built_in_corners_and_sizes_as_in_the_root() {
+    let (folder, spec) = elsewhere("size-elsewhere");
+    let result = Command::new(env!("CARGO_BIN_EXE_kabquadsizer"))
+        .current_dir(&folder)
+        .arg("size")
+        .arg(&spec)
+        .arg("--lut")
+        .arg(common::crate_path("build/lut"))
+        .output()
+        .expect("the binary runs");
+    assert_eq!(
+        result.status.code(),
+        Some(0),
+        "{}",
+        String::from_utf8_lossy(&result.stderr)
+    );
+
+    let root = scratch("size-root");
+    let result = Command::new(env!("CARGO_BIN_EXE_kabquadsizer"))
+        .current_dir(env!("CARGO_MANIFEST_DIR"))
+        .args([
+            "size",
+            "designs/bp1k.toml",
+            "--lut",
+            "build/lut",
+            "--limits",
+            "signoff/biquad.limits.toml",
+            "--out",
+        ])
+        .arg(&root)
+        .output()
+        .expect("the binary runs");
+    assert_eq!(
+        result.status.code(),
+        Some(0),
+        "{}",
+        String::from_utf8_lossy(&result.stderr)
+    );
+    for file in ["ota.toml", "predictions.toml", "switches.toml"] {
+        let here = std::fs::read_to_string(folder.join("build/bp1k").join(file)).unwrap();
+        let there = std::fs::read_to_string(root.join("bp1k").join(file)).unwrap();
+        assert_eq!(here, there, "{file}");
+    }
 }
 
 #[test]
@@ -279,25 +351,44 @@ fn size_fails_on_a_bad_specification_or_missing_tables_and_writes_nothing() {
     assert_eq!(missing.status.code(), Some(1));
     let message = String::from_utf8_lossy(&missing.stderr);
     assert_eq!(message.lines().count(), 1, "{message}");
-    assert!(message.contains("nfet_01v8_tt.tsv: cannot be read"), "{message}");
+    assert!(message.contains("tgate_tt.tsv: cannot be read"), "{message}");
     assert!(!out.exists());
 }
 
 #[test]
-fn ratios_without_switch_tables_or_with_bad_limits_fails_and_writes_nothing() {
-    let spec = common::crate_path("designs/bp1k.toml");
-    let out = scratch("ratios-no-lut");
-    let result = ratios_from(&spec, &out.join("no-such-lut"), "signoff/biquad.limits.toml", &out);
-    assert_refused("missing lut", &result, 1, "tgate_tt.tsv: cannot be read", &out);
-    assert!(result.stdout.is_empty());
+fn specifications_whose_switches_cannot_settle_fail_size_and_write_nothing() {
+    for case in cases("tests/cases/refused_switches") {
+        let name = case.file_stem().unwrap().to_string_lossy().to_string();
+        let out = scratch(&format!("refused-switches-{name}"));
+        let result = size(&case.to_string_lossy(), "build/lut", &out);
+        assert_refused(&name, &result, 1, &expected_error(&case), &out);
+    }
+}
 
-    let result = ratios_from(
-        &spec,
-        &common::crate_path("build/lut"),
-        "signoff/absent.limits.toml",
-        &out,
-    );
-    assert_refused("missing limits", &result, 2, "absent.limits.toml: cannot be read", &out);
+#[test]
+fn size_with_a_missing_or_garbled_limits_file_fails_and_writes_nothing() {
+    let out = scratch("size-bad-limits");
+    let root = PathBuf::from(env!("CARGO_MANIFEST_DIR"));
+    let garbled = scratch("size-garbled-limits");
+    std::fs::create_dir_all(&garbled).unwrap();
+    std::fs::write(garbled.join("limits.toml"), "[[corner]\nname = ").unwrap();
+    for (limits, says) in [
+        (
+            root.join("signoff/absent.limits.toml"),
+            "absent.limits.toml: cannot be read",
+        ),
+        (garbled.join("limits.toml"), "limits.toml: is not valid TOML"),
+    ] {
+        let result = Command::new(env!("CARGO_BIN_EXE_kabquadsizer"))
+            .current_dir(&root)
+            .args(["size", "designs/bp1k.toml", "--lut", "build/lut", "--limits"])
+            .arg(&limits)
+            .arg("--out")
+            .arg(&out)
+            .output()
+            .expect("the binary runs");
+        assert_refused(says, &result, 2, says, &out);
+    }
 }
 
 #[test]
@@ -325,28 +416,4 @@ fn build_refuses_a_tgate_narrower_than_the_switches_of_cr() {
         "bp1k: the switches of Cr need nfet 0.42 um and pfet 0.84 um (fingers 1), and the drawn tgate has nfet 0.42 um and pfet 0.42 um",
         &out,
     );
-}
-
-#[test]
-fn a_large_unit_gets_the_fewest_fingers_that_settle_in_a_phase() {
-    let out = scratch("ratios-unit30");
-    let result = ratios(&common::crate_path("tests/cases/bp1k_unit30.toml"), &out);
-    assert!(result.status.success(), "{}", String::from_utf8_lossy(&result.stderr));
-    let written = std::fs::read_to_string(out.join("bp1k_unit30/ratios.toml")).unwrap();
-    let parsed: toml::Value = written.parse().unwrap();
-    let c6 = &parsed["switch"]["c6"];
-    let fingers = c6["fingers"].as_integer().unwrap();
-    let settle = c6["settle_us"].as_float().unwrap();
-    let phase = c6["phase_us"].as_float().unwrap();
-    // 11 units of 1818 fF need more than one unit tgate, and one fewer finger would not settle
-    assert!(fingers > 1, "{written}");
-    assert!(
-        settle <= phase && settle * fingers as f64 / (fingers - 1) as f64 > phase,
-        "{written}"
-    );
-    assert!(
-        (c6["nfet_w_um"].as_float().unwrap() - 0.42 * fingers as f64).abs() < 1e-9,
-        "{written}"
-    );
-    assert_eq!(parsed["switch"]["c7"]["fingers"].as_integer(), Some(1));
 }

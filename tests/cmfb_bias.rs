@@ -3,9 +3,9 @@ use std::fs;
 mod common;
 
 use common::{bench, corner, crate_path, setup, value};
-use kabquadsizer::gmid::Corner;
 use kabquadsizer::sizing::bias::{self, STACK_SHORTFALL};
 use kabquadsizer::sizing::Requirements;
+use kabquadsizer::spec::corners::Corner;
 
 /// Names of the elements of a netlist that are neither a kit device nor an instance of one of
 /// `own` cells, and any line that can't be read as an element.

@@ -4,8 +4,11 @@ use std::process::Command;
 
 mod common;
 
-use kabquadsizer::gmid::{self, CapSpread, Corner, Library, Table};
+use kabquadsizer::gmid::{self, Library, Table};
 use kabquadsizer::layout::mos::MosKind;
+use kabquadsizer::spec::corners;
+use kabquadsizer::spec::corners::Corner;
+use kabquadsizer::tech::CapSpread;
 
 fn crate_path(relative: &str) -> PathBuf {
     PathBuf::from(env!("CARGO_MANIFEST_DIR")).join(relative)
@@ -34,7 +37,7 @@ fn scratch(name: &str) -> PathBuf {
 }
 
 fn project_corners() -> Vec<Corner> {
-    gmid::read_corners(&crate_path("signoff/biquad.limits.toml")).unwrap()
+    corners::read(&crate_path("signoff/biquad.limits.toml")).unwrap()
 }
 
 #[test]
@@ -412,7 +415,7 @@ fn corners_come_from_the_limits_file() {
     for (name, text, says) in cases {
         let path = folder.join(format!("{name}.toml"));
         fs::write(&path, text).unwrap();
-        let error = gmid::read_corners(&path).unwrap_err().to_string();
+        let error = corners::read(&path).unwrap_err().to_string();
         assert!(error.contains(says), "{name}: {error}");
     }
 }

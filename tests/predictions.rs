@@ -7,13 +7,14 @@ use std::process::Command;
 use std::sync::OnceLock;
 
 use kabquadsizer::cells::{self, CellParams};
-use kabquadsizer::gmid::CapSpread;
 use kabquadsizer::layout::Cell;
+use kabquadsizer::ratios::cmfb::CmfbSizes;
 use kabquadsizer::ratios::{self, Design};
-use kabquadsizer::sizing::cmfb::CmfbSizes;
-use kabquadsizer::sizing::predictions::{self, CornerPredictions, Network, Parasitics};
+use kabquadsizer::sizing::network::Network;
+use kabquadsizer::sizing::predictions::{self, CornerPredictions, Parasitics};
 use kabquadsizer::sizing::settling;
 use kabquadsizer::spec;
+use kabquadsizer::tech::CapSpread;
 
 struct Predicted {
     design: Design,

@@ -3,8 +3,12 @@ use std::path::PathBuf;
 mod common;
 
 use common::{corner, crate_path, setup};
-use kabquadsizer::gmid::{self, CapSpread, Corner, Library};
-use kabquadsizer::sizing::{self, Evaluation, Requirements};
+use kabquadsizer::gmid::Library;
+use kabquadsizer::ratios::cmfb::CmfbSizes;
+use kabquadsizer::sizing::{self, switches, Evaluation, Requirements};
+use kabquadsizer::spec::corners::{self, Corner};
+use kabquadsizer::tech::CapSpread;
+use kabquadsizer::{ratios, ron, spec};
 
 fn figures<'a>(evaluation: &'a Evaluation, corner: &str) -> &'a sizing::CornerFigures {
     evaluation
@@ -158,7 +162,7 @@ fn an_unmet_requirement_is_named() {
 
 #[test]
 fn missing_tables_fail_to_load() {
-    let corners = gmid::read_corners(&crate_path("signoff/biquad.limits.toml")).unwrap();
+    let corners = corners::read(&crate_path("signoff/biquad.limits.toml")).unwrap();
     let folder = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("no-tables");
     let error = Library::load(&folder, &corners).unwrap_err().to_string();
     assert!(error.contains("nfet_01v8_tt.tsv: cannot be read"), "{error}");
@@ -298,4 +302,31 @@ fn the_whole_circuit_gain_at_no_swing_equals_the_product_of_the_stages() {
             figures.point.corner.name
         );
     }
+}
+
+#[test]
+fn a_large_unit_gets_the_fewest_fingers_that_settle_in_a_phase() {
+    let spec = spec::read(&crate_path("tests/cases/bp1k_unit30.toml")).unwrap();
+    let design = ratios::search(&spec).unwrap();
+    let corners = corners::read(&crate_path("signoff/biquad.limits.toml")).unwrap();
+    let tables = ron::load_all(&crate_path("build/lut"), &corners).unwrap();
+    let capacitors = switches::switched_capacitors(&design, &CmfbSizes::chosen());
+    let sized = switches::size(
+        &capacitors,
+        &spec.unit,
+        &tables,
+        spec.clock_hz,
+        &Requirements::default(),
+    )
+    .unwrap();
+    let c6 = sized.switch("C6").unwrap();
+    // 11 units of 1818 fF need more than one unit tgate, and one fewer finger would not settle
+    assert!(c6.fingers > 1, "{c6:?}");
+    let fingers = f64::from(c6.fingers);
+    assert!(
+        c6.settle_s <= sized.phase_s && c6.settle_s * fingers / (fingers - 1.0) > sized.phase_s,
+        "{c6:?}"
+    );
+    assert_eq!(c6.nfet_width_nm(), 420 * i64::from(c6.fingers));
+    assert_eq!(sized.switch("C7").unwrap().fingers, 1);
 }

@@ -4,8 +4,8 @@ use std::path::{Path, PathBuf};
 mod common;
 
 use common::{corner, crate_path, setup, value};
-use kabquadsizer::gmid::Corner;
 use kabquadsizer::sizing::CornerFigures;
+use kabquadsizer::spec::corners::Corner;
 
 /// How far the product of the nulling resistance and gm6 in ngspice may lie from the sizing's.
 const TOLERANCE: f64 = 0.10;

@@ -14,7 +14,7 @@ from pathlib import Path
 
 command, case, *options = sys.argv[1:]
 options = dict(zip(options[::2], options[1::2]))
-if command != "ratios" or sorted(options) != ["--lut", "--out"] or not Path(options["--lut"]).is_dir():
+if command != "ratios" or sorted(options) != ["--out"]:
     sys.exit(64)
 out = options["--out"]
 text = Path(case).read_text()
@@ -38,8 +38,6 @@ class Runner(unittest.TestCase):
         self.cases = root / "cases"
         self.cases.mkdir()
         self.out = root / "out"
-        self.lut = root / "lut"
-        self.lut.mkdir()
         self.pending = root / "pending"
         self.pending.write_text("sizer:ratios                   unrelated row\n")
 
@@ -56,7 +54,7 @@ class Runner(unittest.TestCase):
     def run_cases(self):
         output = io.StringIO()
         with contextlib.redirect_stdout(output):
-            status = cases.main([str(self.binary), str(self.cases), str(self.lut), str(self.out), str(self.pending)])
+            status = cases.main([str(self.binary), str(self.cases), str(self.out), str(self.pending)])
         return status, output.getvalue().splitlines()
 
     def test_all_pass(self):

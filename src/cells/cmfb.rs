@@ -2,7 +2,7 @@ use crate::circuit::{Description, Element, Port};
 use crate::layout::mim::{draw_mim_on_plate, Mim};
 use crate::layout::route::{draw_via1, draw_via2, draw_via3, TRACK_PITCH, TRACK_WIDTH, TRUNK_PITCH, TRUNK_WIDTH};
 use crate::layout::{Cell, Direction, LayoutError, PortUse, Rect};
-use crate::sizing::cmfb::CmfbSizes;
+use crate::ratios::cmfb::CmfbSizes;
 use crate::tech::{self, Layer};
 
 use super::{add_met3_pins, tgate, CellParams, CellView};

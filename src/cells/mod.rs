@@ -11,7 +11,7 @@ use crate::circuit::{Description, Element, Port};
 use crate::gmid::WIDTH_UM;
 use crate::layout::mos::{Mos, MosNets};
 use crate::layout::{nanometres, Cell, LayoutError, Pin, Rect};
-use crate::sizing::cmfb::CmfbSizes;
+use crate::ratios::cmfb::CmfbSizes;
 use crate::sizing::Device;
 use crate::tech::Layer;
 

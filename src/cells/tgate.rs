@@ -1,69 +1,14 @@
-use crate::circuit::{Description, Element, Port};
-use crate::layout::mos::{
-    draw_mcon_pad, draw_mos, draw_tap, GateSide, Mos, MosKind, MosNets, TapKind, TAP_HALF_HEIGHT,
-};
-use crate::layout::{Cell, Direction, LayoutError, Pin, PortUse, Rect};
+use crate::layout::mos::{draw_mcon_pad, draw_mos, draw_tap, GateSide, TapKind, TAP_HALF_HEIGHT};
+use crate::layout::{Cell, LayoutError, Pin, Rect};
 use crate::tech::{self, Layer};
+pub use crate::transmission_gate::TgateParams;
+use crate::transmission_gate::{description, devices};
 
 use super::CellView;
 
-#[derive(Clone, Copy, Debug, PartialEq, Eq)]
-pub struct TgateParams {
-    pub nmos: MosKind,
-    pub pmos: MosKind,
-    /// widths and the common channel length, in nm
-    pub wn: i64,
-    pub wp: i64,
-    pub length: i64,
-}
-
-impl Default for TgateParams {
-    fn default() -> Self {
-        TgateParams {
-            nmos: MosKind::Nfet,
-            pmos: MosKind::Pfet,
-            wn: 420,
-            wp: 840,
-            length: 150,
-        }
-    }
-}
-
 pub fn tgate(params: &TgateParams) -> Result<CellView, LayoutError> {
-    if params.nmos != MosKind::Nfet || params.pmos != MosKind::Pfet {
-        return Err(LayoutError::Parameter(format!(
-            "tgate: needs nfet_01v8 for nmos and pfet_01v8 for pmos, got {} and {}",
-            params.nmos, params.pmos
-        )));
-    }
-    let n = Mos::new(params.nmos, params.wn, params.length, 1)?;
-    let p = Mos::new(params.pmos, params.wp, params.length, 1)?;
-    let n_nets = MosNets::new("b", "g", "a", "vss");
-    let p_nets = MosNets::new("b", "gb", "a", "vdd");
-
-    let description = Description {
-        name: "tgate".into(),
-        ports: vec![
-            Port::new("a", Direction::Inout, PortUse::Signal),
-            Port::new("b", Direction::Inout, PortUse::Signal),
-            Port::new("g", Direction::Input, PortUse::Signal),
-            Port::new("gb", Direction::Input, PortUse::Signal),
-            Port::new("vdd", Direction::Inout, PortUse::Power),
-            Port::new("vss", Direction::Inout, PortUse::Ground),
-        ],
-        elements: vec![
-            Element::Mos {
-                name: "MN".into(),
-                mos: n,
-                nets: n_nets.clone(),
-            },
-            Element::Mos {
-                name: "MP".into(),
-                mos: p,
-                nets: p_nets.clone(),
-            },
-        ],
-    };
+    let description = description(params)?;
+    let [(n, n_nets), (p, p_nets)] = devices(params)?;
 
     let mut cell = Cell::new("tgate");
 

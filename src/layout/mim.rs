@@ -1,5 +1,5 @@
 use super::{microns, Cell, LayoutError, Rect};
-use crate::gmid::CapSpread;
+use crate::tech::CapSpread;
 use crate::tech::{self, Layer};
 
 pub const MODEL: &str = "sky130_fd_pr__cap_mim_m3_1";

@@ -1,19 +1,21 @@
 use std::f64::consts::PI;
-use std::fmt::{self, Write};
+use std::fmt::Write;
 
-use super::cmfb::CmfbSizes;
+use super::network::stages;
+use super::network::{Network, PredictionError, SETTLE_FRACTION};
 use super::settling;
 use super::{miller_zero, solve_complex, unity_crossing, Evaluation, OperatingPoint, Sizes, Stages};
-use crate::gmid::{CapSpread, Library, LutError};
+use crate::gmid::Library;
 use crate::layout::mim::Mim;
 use crate::layout::parasitics::{mim_parasitics, net_capacitance_ff, MimParasitics};
 use crate::layout::Cell;
+use crate::ratios::cmfb::CmfbSizes;
 use crate::ratios::{Complex, Design};
+use crate::tech::CapSpread;
 
 /// Full-scale differential output step of the settling prediction, V: the 400 mVpp of the
 /// specification, from one end to the other.
 pub const STEP_V: f64 = 0.4;
-pub const SETTLE_FRACTION: f64 = 1e-3;
 /// A step a hundred times smaller stays linear, as the steps of OA2 in the biquad do.
 pub const SMALL_STEP_V: f64 = STEP_V / 100.0;
 /// The DC loop gain is read here, far below the OTA's first pole.
@@ -43,21 +45,6 @@ pub struct Parasitics {
     pub cmfb_vcmfb_ff: f64,
 }
 
-#[derive(Clone, Debug, PartialEq)]
-pub struct PredictionError(pub String);
-
-impl fmt::Display for PredictionError {
-    fn fmt(&self, f: &mut fmt::Formatter) -> fmt::Result {
-        f.write_str(&self.0)
-    }
-}
-
-impl From<LutError> for PredictionError {
-    fn from(error: LutError) -> Self {
-        PredictionError(error.to_string())
-    }
-}
-
 impl Parasitics {
     /// Estimates from the drawn ota and cmfb cells and the unit capacitor.
     pub fn from_cells(unit: &Mim, ota: &Cell, cmfb: &Cell) -> Result<Parasitics, PredictionError> {
@@ -79,28 +66,6 @@ impl Parasitics {
             cmfb_vcmfb_ff: net(&cmfb_nets, cmfb, "vcmfb")?,
         })
     }
-}
-
-/// Capacitors around each half of OA2 in one phase, beyond the OTA's devices, F.
-#[derive(Clone, Copy, Debug, PartialEq)]
-pub struct Network {
-    pub phase: u8,
-    /// C2, from the output to the virtual ground
-    pub feedback: f64,
-    /// the rest of the virtual ground, to AC ground
-    pub gate: f64,
-    /// the output to AC ground, other than C2 and the CMFB
-    pub output: f64,
-    /// the CMFB's capacitors from the output to vcmfb
-    pub sense: f64,
-    /// vcmfb to AC ground, half of the net
-    pub control: f64,
-    pub first: f64,
-    pub nulling: f64,
-    /// C7 and C8 where they dump into the virtual ground
-    pub dump: f64,
-    /// the Miller capacitor's plate fringe, in parallel with it
-    pub miller_plate: f64,
 }
 
 /// The loads of OA2 in phase 1 and phase 2 from the units of a design at one spread of the
@@ -154,13 +119,6 @@ pub fn networks(
             c7 + c8,
         ),
     ]
-}
-
-/// The OTA's elements with the Miller capacitor's plate fringe.
-pub(crate) fn stages(point: &OperatingPoint, sizes: &Sizes, network: &Network) -> Stages {
-    let mut stages = Stages::new(point, sizes);
-    stages.miller += network.miller_plate;
-    stages
 }
 
 /// Differential loop gain of OA2, returned by the input pair's transconductance. Nodes x (first

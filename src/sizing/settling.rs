@@ -1,4 +1,4 @@
-use super::predictions::{Network, PredictionError, SETTLE_FRACTION};
+use super::network::{stages, Network, PredictionError, SETTLE_FRACTION};
 use super::{tables, Device, OperatingPoint, Sizes};
 use crate::gmid::{Library, LutError, Table, VDS, VGS, VSB};
 
@@ -60,7 +60,7 @@ impl<'a> Model<'a> {
         network: &Network,
     ) -> Result<Model<'a>, LutError> {
         let (nfet, pfet) = tables(library, &point.corner);
-        let s = super::predictions::stages(point, sizes, network);
+        let s = stages(point, sizes, network);
         let (input, cross, sink) = (&point.input, &point.cross, &point.sink);
         let mut c = [[0.0; NODES]; NODES];
         let mut couple = |a: usize, b: usize, value: f64| {

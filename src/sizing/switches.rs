@@ -1,13 +1,13 @@
 use std::fmt::{self, Write as _};
 
-use crate::cells::TgateParams;
 use crate::gmid::LutError;
 use crate::layout::microns;
 use crate::layout::mim::Mim;
+use crate::ratios::cmfb::CmfbSizes;
 use crate::ratios::{Design, NAMES};
 use crate::ron::RonTable;
-use crate::sizing::cmfb::CmfbSizes;
 use crate::sizing::Requirements;
+use crate::transmission_gate::TgateParams;
 
 /// Dead time between the phases, at each end of a phase, s.
 pub const NON_OVERLAP_S: f64 = 0.1e-6;
@@ -229,9 +229,14 @@ impl SwitchSizing {
         text
     }
 
-    /// One [switch.<capacitor>] table each, for ratios.toml.
-    pub fn toml(&self) -> String {
+    /// build/<design>/switches.toml: one [switch.<capacitor>] table each.
+    pub fn toml(&self, design: &str) -> String {
         let mut text = String::new();
+        let _ = writeln!(
+            text,
+            "# written by kabquadsizer size from src/sizing/switches.rs, do not edit"
+        );
+        let _ = writeln!(text, "design = \"{design}\"");
         for switch in &self.switches {
             let _ = writeln!(text, "\n[switch.{}]", switch.name.to_lowercase());
             let _ = writeln!(text, "units = {}", switch.units);
@@ -255,8 +260,8 @@ mod tests {
     use std::path::{Path, PathBuf};
 
     use super::*;
-    use crate::gmid::Corner;
     use crate::ron;
+    use crate::spec::corners::Corner;
 
     const KIT: &str = "sky130A open_pdks 0123abc";
 
@@ -266,7 +271,7 @@ mod tests {
             process: name.into(),
             vdd,
             temp: 27.0,
-            cap: crate::gmid::CapSpread::Nominal,
+            cap: crate::tech::CapSpread::Nominal,
         }
     }
 
@@ -278,6 +283,19 @@ mod tests {
         vec![table("tt", 1.8, |_| ohms)]
     }
 
+    fn bp1k() -> crate::spec::Specification {
+        crate::spec::Specification {
+            design: "bp1k".into(),
+            source: "bp1k.toml".into(),
+            response: crate::spec::Response::Bandpass,
+            f0_hz: 1000.0,
+            q: 5.0,
+            gain_db: 0.0,
+            clock_hz: 100_000.0,
+            unit: Mim::new(5000, 5000).unwrap(),
+        }
+    }
+
     fn near(volts: f64, at: f64) -> bool {
         (volts - at).abs() < 1e-9
     }
@@ -286,6 +304,26 @@ mod tests {
         let unit = Mim::new(5000, 5000).unwrap();
         let capacitors = [SwitchedCapacitor { name: "C6", units }];
         size(&capacitors, &unit, tables, 100_000.0, &Requirements::default()).map(|sizing| sizing.switches[0].fingers)
+    }
+
+    #[test]
+    fn the_switch_file_names_every_switched_capacitor() {
+        let spec = bp1k();
+        let design = crate::ratios::search(&spec).unwrap();
+        let capacitors = switched_capacitors(&design, &CmfbSizes::chosen());
+        let sized = size(
+            &capacitors,
+            &spec.unit,
+            &flat(2e4),
+            spec.clock_hz,
+            &Requirements::default(),
+        )
+        .unwrap();
+        let parsed: toml::Value = sized.toml("bp1k").parse().unwrap();
+        assert_eq!(parsed["design"].as_str(), Some("bp1k"));
+        assert_eq!(parsed["switch"]["c6"]["units"].as_integer(), Some(11));
+        assert_eq!(parsed["switch"]["cr"]["fingers"].as_integer(), Some(1));
+        assert!(parsed["switch"].get("c5").is_none());
     }
 
     #[test]
@@ -363,17 +401,7 @@ mod tests {
 
     #[test]
     fn the_switched_capacitors_are_c5_to_c8_and_cr() {
-        let design = crate::ratios::search(&crate::spec::Specification {
-            design: "test".into(),
-            source: "test.toml".into(),
-            response: crate::spec::Response::Bandpass,
-            f0_hz: 1000.0,
-            q: 5.0,
-            gain_db: 0.0,
-            clock_hz: 100_000.0,
-            unit: Mim::new(5000, 5000).unwrap(),
-        })
-        .unwrap();
+        let design = crate::ratios::search(&bp1k()).unwrap();
         let found: Vec<(&str, u32)> = switched_capacitors(&design, &CmfbSizes::chosen())
             .iter()
             .map(|capacitor| (capacitor.name, capacitor.units))
@@ -515,7 +543,7 @@ mod tests {
             SwitchedCapacitor { name: "Cr", units: 1 },
         ];
         let sizing = size(&capacitors, &unit, &flat(2.5e4), 100_000.0, &Requirements::default()).unwrap();
-        let parsed: toml::Value = sizing.toml().parse().unwrap();
+        let parsed: toml::Value = sizing.toml("test").parse().unwrap();
         let c6 = &parsed["switch"]["c6"];
         assert_eq!(c6["fingers"].as_integer(), Some(1));
         assert_eq!(c6["nfet_w_um"].as_float(), Some(0.42));

@@ -5,9 +5,11 @@ use std::path::{Path, PathBuf};
 use std::process::Command;
 use std::sync::OnceLock;
 
-use kabquadsizer::gmid::{self, Corner, Library};
-use kabquadsizer::sizing::cmfb::CmfbSizes;
+use kabquadsizer::gmid::{self, Library};
+use kabquadsizer::ratios::cmfb::CmfbSizes;
 use kabquadsizer::sizing::{self, Evaluation, Load, Requirements};
+use kabquadsizer::spec::corners;
+use kabquadsizer::spec::corners::Corner;
 use kabquadsizer::{ratios, spec};
 
 /// Holds that a command was refused with `status`, one error line that contains `says`, and
@@ -42,7 +44,7 @@ pub fn setup() -> &'static Setup {
         let lut = std::env::var_os("KABQUADSIZER_LUT")
             .map(PathBuf::from)
             .unwrap_or_else(|| crate_path("build/lut"));
-        let corners = gmid::read_corners(&crate_path("signoff/biquad.limits.toml")).unwrap();
+        let corners = corners::read(&crate_path("signoff/biquad.limits.toml")).unwrap();
         let library = Library::load(&lut, &corners).unwrap_or_else(|error| panic!("{error}, run `make lut` first"));
         let spec = spec::read(&crate_path("designs/bp1k.toml")).unwrap();
         let design = ratios::search(&spec).unwrap();

@@ -16,22 +16,24 @@ Both commands create `.venv` and install `requirements.txt` into it on first use
 The binary can also be run on its own.
 
 ```
-kabquadsizer ratios SPEC [--lut DIR] [--limits FILE] [--out DIR]
+kabquadsizer ratios SPEC [--out DIR]
 ```
 
-It prints the capacitor table of the specification file SPEC, in units and fF for one half of the differential circuit, with the exact f0, Q and gain of the whole-unit design and the CMFB's Cs and Cr with the share of a common-mode error that they correct per period, and writes `<design>/ratios.toml` under the `--out` folder (build by default). The design is named after the file's stem. Below the capacitors it prints the switch of each switched capacitor (C5 to C8 where present, and Cr), sized from the tgate tables in the `--lut` folder (`build/lut` by default) at every `[[corner]]` of the limits file (`signoff/biquad.limits.toml` by default) so that 5·R·C of its charging path fits in a phase, and writes a `[switch.<capacitor>]` table for each into the same file. doc/ratios.rst gives the transfer function, the search, the switch rule and the keys of the specification file. A bad specification or limits file gets one error line naming the fault and exit status 2. A specification that no design within the unit limit meets, missing or broken tgate tables, and a switch that would need more than 16 unit tgates get one error line and exit status 1. Neither writes anything.
+It prints the capacitor table of the specification file SPEC, in units and fF for one half of the differential circuit, with the exact f0, Q and gain of the whole-unit design and the CMFB's Cs and Cr with the share of a common-mode error that they correct per period, and writes `<design>/ratios.toml` under the `--out` folder (build by default). The design is named after the file's stem. It needs nothing but the specification, so it runs in any folder and before `lut`. doc/ratios.rst gives the transfer function, the search and the keys of the specification file. A bad specification gets one error line naming the fault and exit status 2, and a specification that no design within the unit limit meets gets one error line and exit status 1. Neither writes anything.
 
 ```
 kabquadsizer size SPEC [--lut DIR] [--limits FILE] [--out DIR]
 ```
 
-It sizes the OTA for the loads of the specification's design, from the gm/ID tables in the `--lut` folder (`build/lut` by default) at every `[[corner]]` of the limits file (`signoff/biquad.limits.toml` by default). It prints the device table, the figures at each corner, the devices of the bias cell and the predicted analog supply current at each corner against the specification's 4 uA, and then the predictions of OA2's loops: the DC loop gain, unity-gain frequency and phase margins in both phases, the CMFB loop's phase margin and the 0.1 % settling time of a full-scale step and of a small one, with the wiring of the drawn ota and cmfb, and the zero of the Miller branch against the output pole and the crossover of each phase. A corner where a small step misses the plan's 3.5 us gets a line of its own; it is reported, not refused. It writes `<design>/ota.toml` and `<design>/predictions.toml` under the `--out` folder (build by default). doc/ota.rst gives the circuit, the requirements, the search and the figures of bp1k, and doc/cmfb_bias.rst the CMFB, the bias cell and the supply current. A bad specification or limits file gets one error line and exit status 2. Missing or broken tables, a specification with no whole-unit capacitor design, or no sizing that meets the requirements get one error line and exit status 1. Neither writes anything.
+It sizes the OTA for the loads of the specification's design, from the gm/ID tables in the `--lut` folder (`build/lut` by default) at every corner. It prints the device table, the figures at each corner, the devices of the bias cell and the predicted analog supply current at each corner against the specification's 4 uA, and then the predictions of OA2's loops: the DC loop gain, unity-gain frequency and phase margins in both phases, the CMFB loop's phase margin and the 0.1 % settling time of a full-scale step and of a small one, with the wiring of the drawn ota and cmfb, and the zero of the Miller branch against the output pole and the crossover of each phase. A corner where a small step misses the plan's 3.5 us gets a line of its own; it is reported, not refused. Last it prints the switch of each switched capacitor (C5 to C8 where present, and Cr), sized from the tgate tables in the same folder so that 5·R·C of its charging path fits in a phase (doc/switches.rst). It writes `<design>/ota.toml`, `<design>/predictions.toml` and `<design>/switches.toml`, which holds a `[switch.<capacitor>]` table for each switch, under the `--out` folder (build by default). doc/ota.rst gives the circuit, the requirements, the search and the figures of bp1k, and doc/cmfb_bias.rst the CMFB, the bias cell and the supply current. A bad specification or limits file gets one error line and exit status 2. Missing or broken tables, a specification with no whole-unit capacitor design, no sizing that meets the requirements, and a switch that would need more than 16 unit tgates get one error line and exit status 1. Neither writes anything.
+
+The corners of `size`, `build` and `lut` are the `[[corner]]` tables of `signoff/biquad.limits.toml` as it was when the binary was built, which `include_str!` carries into it, so these commands also run outside the project's root. `--limits FILE` reads the corners from FILE instead.
 
 ```
 kabquadsizer build [--out DIR] [--set KEY=VALUE]... [--spec SPEC [--lut DIR] [--limits FILE]]
 ```
 
-It writes `spice/`, `gds/` and `lef/` under DIR (build by default) for tgate, mimunit and cmfb. With `--spec` it also sizes the OTA as `size` does, for the loads of the cmfb that it draws, writes the netlist, GDS and LEF of the ota and the bias cell, and writes `<design>/predictions.toml` as `size` does. It also sizes the switches as `ratios` does, and fails with exit status 1 when the drawn tgate is narrower than the switches of Cr need. Then it places both capacitor arrays, sizes the clock generator's drivers for the heaviest phase line, and writes the netlists of clkgen, caparray1, caparray2 and biquad; these four have no layout yet, and spice/biquad.spice carries the other three after its own subcircuit. doc/biquad.rst describes the block. doc/ota.rst describes the OTA's layout. Every view is rendered in memory first, so a refused parameter or shape leaves nothing behind. A bad parameter gets one error line and exit status 2, and the sizing fails as `size` does.
+It writes `spice/`, `gds/` and `lef/` under DIR (build by default) for tgate, mimunit and cmfb. With `--spec` it also sizes the OTA and the switches as `size` does, for the loads of the cmfb that it draws, writes the netlist, GDS and LEF of the ota and the bias cell, writes `<design>/predictions.toml` and `<design>/switches.toml` as `size` does, and fails with exit status 1 when the drawn tgate is narrower than the switches of Cr need. Then it places both capacitor arrays, sizes the clock generator's drivers for the heaviest phase line, and writes the netlists of clkgen, caparray1, caparray2 and biquad; these four have no layout yet, and spice/biquad.spice carries the other three after its own subcircuit. doc/biquad.rst describes the block. doc/ota.rst describes the OTA's layout. Every view is rendered in memory first, so a refused parameter or shape leaves nothing behind. A bad parameter gets one error line and exit status 2, and the sizing fails as `size` does.
 
 | key | meaning | default |
 |---|---|---|
@@ -47,7 +49,7 @@ It writes `spice/`, `gds/` and `lef/` under DIR (build by default) for tgate, mi
 kabquadsizer lut [--limits FILE] [--out DIR] [--jobs N] [--ngspice PATH]
 ```
 
-It sweeps nfet_01v8 and pfet_01v8 in ngspice at every `[[corner]]` of the limits file (`signoff/biquad.limits.toml` by default) and writes one gm/ID table per device and corner under DIR (`build/lut` by default). At each corner it also measures the on-resistance of the unit tgate from 0.1 V to vdd − 0.1 V and writes it to `tgate_<corner>.tsv`. Each sweep runs in its own folder, `run/<device>_<corner>/` or `run/tgate_<corner>/` under DIR, which keeps the deck and the log, and up to N sweeps run at once, one per processor by default. Bad arguments or a bad limits file get one error line and exit status 2, and a missing kit or a failed sweep gets one error line and exit status 1, after which everything that the command wrote is removed again. doc/ota.rst describes the gm/ID tables and their lookup, and doc/ratios.rst the tgate tables.
+It sweeps nfet_01v8 and pfet_01v8 in ngspice at every corner and writes one gm/ID table per device and corner under DIR (`build/lut` by default). At each corner it also measures the on-resistance of the unit tgate from 0.1 V to vdd − 0.1 V and writes it to `tgate_<corner>.tsv`. Each sweep runs in its own folder, `run/<device>_<corner>/` or `run/tgate_<corner>/` under DIR, which keeps the deck and the log, and up to N sweeps run at once, one per processor by default. Bad arguments or a bad limits file get one error line and exit status 2, and a missing kit or a failed sweep gets one error line and exit status 1, after which everything that the command wrote is removed again. doc/ota.rst describes the gm/ID tables and their lookup, and doc/switches.rst the tgate tables.
 
 ## Cells
 
@@ -77,11 +79,15 @@ It sweeps nfet_01v8 and pfet_01v8 in ngspice at every `[[corner]]` of the limits
 
 clkgen, caparray1, caparray2 and biquad have netlists only. clkgen has clk, the phases p1, p1d, p2 and p2d with their complements (p1b, p1db, p2b, p2db), vddd and vssa. Each array has the top and bottom plate of every capacitor in each half (c2p_top, c2p_bot, c2n_top and so on) and vssa, which takes the dummies. The ports of biquad are inp, inn, outp, outn, vcm, ibias, clk, vdda, vssa and vddd, as doc/biquad.rst gives them.
 
+## Crate
+
+The modules of `src/` depend only downwards. At the bottom are `tech` (the kit's layers, rules and MIM spread), `layout`, `circuit` and `spec` (the specification file and, in `spec::corners`, the corners). The characterisation sits above them: `transmission_gate` holds the unit tgate's devices and netlist, which the sweep and the cell share, then `gmid`, `ron` and `lut`, which runs both sweeps. Above come `ratios` (the capacitor search, and the CMFB's Cs and Cr in `ratios::cmfb`), `sizing`, `cells`, `views` and `main`. Within `sizing`, `network` holds the loads of OA2 that `settling` and `predictions` share. tests/layers.rs holds every `crate::` and `super::` path of `src/` to this order.
+
 ## Checks
 
 | command | what it holds |
 |---|---|
-| `make lut` | the gm/ID and tgate tables in `build/lut`, which the Rust tests, `ratios` and `make cases` read |
+| `make lut` | the gm/ID and tgate tables in `build/lut`, which the Rust tests, `size` and `build --spec` read |
 | `make sizing` | the OTA of bp1k sized from those tables into `build/bp1k/ota.toml` |
 | `make test` | the Rust unit and command-line tests, and the Python tests of `model/`, `checks/` and `benches/`; among them, tests/guard_ring.rs compares the guard ring that the check reports with the one the generator drew, tests/sizing.rs runs the ota bench and variants of it in ngspice and compares the DC gain, the gain at the swing ends, the supply current and the loop of OA2 with the sizing, and tests/cmfb_bias.rs runs the bias bench at tt on the committed netlists and compares every branch current and the supply current with the prediction, measures the shortfall of the replica's stack at every corner, and holds the committed cmfb and bias netlists to kit devices and the project's own cells, tests/tracking.rs runs the ota bench's operating point at every corner and holds the nulling pfet's resistance times gm of the output pfet to the sizing, and shows that a replica with twice its current fails that comparison, tests/tgate_ron.rs charges 1 pF through the committed tgate at tt and compares its time constant with the table's Ron at 0.9 V, tests/predictions.rs holds the predictions to hand calculations and the wiring estimates to Magic's extraction, tests/biquad.rs holds spice/biquad.spice to kit devices and the project's own cells, the unit count of every capacitor to the design and every switch to its phase, benches/tests/test_response.py holds the fit to records made from known difference equations, and benches/tests/test_second_method.py compares the loopgain and settling benches at tt with the ota bench's gain times the capacitive feedback factor and with a single-pole estimate, and the supply bench at tt with the sizing's supply current |
 | `make acceptance` | the z-domain model in `model/`, written apart from the Rust code, agrees with `build/bp1k/ratios.toml` and with its specification on f0 and Q within 1 % and on the gain within 0.1 dB |
@@ -90,7 +96,7 @@ clkgen, caparray1, caparray2 and biquad have netlists only. clkgen has clk, the 
 
 `make bench-lut` runs the sweeps of `make lut` three times into `build/bench-lut` and prints the wall, user and system time of each run and the median wall time. It is not part of `make check`.
 
-`tests/cases/bad/` and `tests/cases/refused/` hold specifications that must be refused, each with the text of its error line in its first line.
+`tests/cases/bad/` and `tests/cases/refused/` hold specifications that `ratios` must refuse, and `tests/cases/refused_switches/` one whose switches `size` must refuse, each with the text of its error line in its first line.
 
 The committed netlists in `spice/` and abstracts in `lef/` are written by `kabquadsizer build` and say so in their first line. Signoff holds them equal to a fresh build, so they are regenerated with `make` and committed, never edited. GDS stays in build/.
 
