@@ -12,6 +12,12 @@ time constants of the filter (2 Q / w0), takes the gain of each from the least-s
 of the last 200 held samples, and sets f0, Q and the gain at f0 through the three beside the
 response bench's fit of the record. It exits 1 where they differ by more than 0.5 % in f0, 2 %
 in Q or 0.05 dB in the gain. The runs go to OUT/CORNER, or OUT/CORNER_sample_SEED.
+
+Each run also records V1 = v(xdut.v1p) - v(xdut.v1n), the differential output of the first
+integrator, and the script prints |V1/Vin| at each frequency from the phasors of the same window.
+At f0 it gives the peak of each half of V1 where the input puts the output at the
+specification's full_scale_mvpp (the differential output, peak to peak, in mV; 400 where the
+specification does not set it).
 """
 import cmath
 import math
@@ -39,6 +45,12 @@ SETTLE_TIME_CONSTANTS = 6
 # the most that the fit may differ from the sines: f0 and Q in percent, the gain in dB
 AGREEMENT = {"f0_hz": 0.5, "q": 2.0, "gain_db": 0.05}
 AMPLITUDE_V = 0.1
+
+# the differential output, peak to peak in mV, where the specification gives no full_scale_mvpp
+FULL_SCALE_MVPP = 400.0
+
+# the columns of a held-sine run: the output, the input and the first integrator's output V1
+COLUMNS = ("vout", "vin", "v1")
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 SPREADS = ("high", "low")
 CORNER_KEYS = ("name", "process", "vdd", "temp", "res", "cap")
@@ -133,8 +145,20 @@ def same_corner(record, name, lines):
             raise post.Failure(f"{record} is not of corner {name}: {deck} lacks '{line}'")
 
 
+def one(pattern, replacement, text):
+    """text with the one line that matches pattern replaced."""
+    text, count = re.subn(pattern, replacement, text, flags=re.MULTILINE)
+    if count != 1:
+        raise post.Failure(f"benches/response.sp has {count} lines matching {pattern!r}, not one")
+    return text
+
+
 def deck(frequency, clock_hz, lines, settle=SETTLE_PERIODS):
-    """The response bench with its burst replaced by a sine held from 1 us into each phase 2."""
+    """The response bench with its burst replaced by a sine held from 1 us into each phase 2.
+
+    Beside vout and vin, the run writes V1, the first integrator's differential output, sampled
+    as they are.
+    """
     period = 1 / clock_hz
     text = (ROOT / "benches/response.sp").read_text()
     title, body = text.split("\n", 1)
@@ -143,7 +167,9 @@ def deck(frequency, clock_hz, lines, settle=SETTLE_PERIODS):
     body = re.sub(r"^vinn .*$", "binn inn 0 v = 2*vcm - v(inp)", body, flags=re.MULTILINE)
     body = re.sub(r"^tran .*$", f"tran {period!r} {(settle + WINDOW) * period!r} 0 250n", body,
                   flags=re.MULTILINE)
-    body = body.replace(".control\n", ".control\nset num_threads=1\nsave outp outn inp inn\n")
+    body = body.replace(".control\n", ".control\nset num_threads=1\nsave outp outn inp inn xdut.v1p xdut.v1n\n")
+    body = one(r"^linearize vout vin$", "let v1 = v(xdut.v1p) - v(xdut.v1n)\nlinearize vout vin v1", body)
+    body = one(r"^wrdata response\.dat vout vin$", "wrdata response.dat vout vin v1", body)
     cells = [f".include {ROOT / 'spice' / f'{cell}.spice'}" for cell in CELLS]
     return "\n".join([title, *lines, *cells, body])
 
@@ -166,6 +192,35 @@ def phasor_gain(time, vout, vin, frequency):
     return phasor(vout) / phasor(vin)
 
 
+def held_frequencies(f0_hz, q):
+    """f0 (1 - 1/(2 Q)), f0 and f0 (1 + 1/(2 Q))."""
+    return [f0_hz * (1 - 0.5 / q), f0_hz, f0_hz * (1 + 0.5 / q)]
+
+
+def full_scale(ratios):
+    """The specification's full_scale_mvpp, or FULL_SCALE_MVPP where it has none."""
+    table = post.load(ratios).get("specification")
+    if not isinstance(table, dict):
+        raise post.Failure(f"{ratios} has no [specification]")
+    if "full_scale_mvpp" not in table:
+        return FULL_SCALE_MVPP
+    if not post.positive(table["full_scale_mvpp"]):
+        raise post.Failure(f"{ratios}: specification.full_scale_mvpp is not a finite positive number")
+    return float(table["full_scale_mvpp"])
+
+
+def v1_peak(full_scale_mvpp, vout_gain, v1_gain):
+    """The peak of each half of V1, in volts, where the input puts the output at full scale.
+
+    The input's differential amplitude is (full scale / 2) / |Vout/Vin|, V1's is that times
+    |V1/Vin|, and each half of V1 carries half of it.
+    """
+    if not vout_gain > 0:
+        raise post.Failure("the output does not move at f0, so no input puts it at full scale")
+    amplitude = full_scale_mvpp / 1000 / 2 / vout_gain
+    return amplitude * v1_gain / 2
+
+
 def band_pass(frequencies, magnitudes):
     """(f0, Q, gain) of G / sqrt(1 + Q^2 (f/f0 - f0/f)^2) through three measured magnitudes."""
     # 1/|H|^2 = a + b f^2 + c / f^2 is linear in a, b and c
@@ -183,8 +238,8 @@ def band_pass(frequencies, magnitudes):
 def simulate(folder, text):
     """One run in its own folder; a folder that already holds this deck's finished run is read again."""
     if (folder / "run.sp").is_file() and (folder / "run.sp").read_text() == text and (folder / "finished").is_file():
-        time, columns = post.table(folder / "response.dat", ("vout", "vin"))
-        return time, columns["vout"], columns["vin"]
+        time, columns = post.table(folder / "response.dat", COLUMNS)
+        return (time, *(columns[name] for name in COLUMNS))
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "run.sp").write_text(text)
     (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
@@ -193,8 +248,8 @@ def simulate(folder, text):
     if done.returncode != 0:
         raise post.Failure(f"ngspice failed in {folder}:\n{(done.stdout + done.stderr)[-2000:]}")
     (folder / "finished").write_text("")
-    time, columns = post.table(folder / "response.dat", ("vout", "vin"))
-    return time, columns["vout"], columns["vin"]
+    time, columns = post.table(folder / "response.dat", COLUMNS)
+    return (time, *(columns[name] for name in COLUMNS))
 
 
 def compare(fit, sines):
@@ -222,23 +277,27 @@ def main():
         spec = post.load(ratios)["specification"]
         if not post.positive(spec.get("q")):
             raise post.Failure(f"{ratios}: specification.q is not a finite positive number")
+        full_scale_mvpp = full_scale(ratios)
         y, x = response.window(time, columns["vout"], columns["vin"], clock_hz)
         point = response.gain_point(kind, f0_spec, clock_hz)
         fitted, fit, moved = response.measure_window(y, x, clock_hz, point)
         settle = lead_in(f0_spec, spec["q"], clock_hz)
-        frequencies = [f0_spec * (1 - 0.5 / spec["q"]), f0_spec, f0_spec * (1 + 0.5 / spec["q"])]
+        frequencies = held_frequencies(f0_spec, spec["q"])
         with ThreadPoolExecutor(3) as pool:
             runs = list(pool.map(lambda f: simulate(out / f"{f:g}", deck(f, clock_hz, lines, settle)), frequencies))
         print(f"lead-in {settle} clock periods, window {WINDOW}")
-        print("frequency_hz  sine_gain_db  sine_phase_deg  fit_gain_db  fit_phase_deg")
-        magnitudes = []
-        for frequency, (time, vout, vin) in zip(frequencies, runs):
+        print("frequency_hz  sine_gain_db  sine_phase_deg  fit_gain_db  fit_phase_deg  v1_over_vin")
+        magnitudes, v1_gains = [], []
+        for frequency, (time, vout, vin, v1) in zip(frequencies, runs):
             measured = phasor_gain(time, vout, vin, frequency)
             fitted_here = fit.transfer(cmath.exp(2j * math.pi * frequency / clock_hz))
             magnitudes.append(abs(measured))
+            v1_gains.append(abs(phasor_gain(time, v1, vin, frequency)))
             print(f"{frequency:12.2f}  {20 * math.log10(abs(measured)):12.4f}  "
                   f"{math.degrees(cmath.phase(measured)):14.3f}  {20 * math.log10(abs(fitted_here)):11.4f}  "
-                  f"{math.degrees(cmath.phase(fitted_here)):13.3f}")
+                  f"{math.degrees(cmath.phase(fitted_here)):13.3f}  {v1_gains[-1]:11.4f}")
+        peak = v1_peak(full_scale_mvpp, magnitudes[1], v1_gains[1])
+        print(f"v1 at f0: |V1/Vin| = {v1_gains[1]:.3f}, peak for each half at {full_scale_mvpp:g} mVpp = {peak:.3f} V")
         f0, q, gain_db = band_pass(frequencies, magnitudes)
         sines = {"f0_hz": f0, "q": q, "gain_db": gain_db}
         differences, misses = compare(fitted, sines)
