@@ -750,6 +750,129 @@ build/bp1k/ota.toml, the sum of both OTAs from their sizing and the bias
 branches with IBIAS (2.710 uA at tt, against 2.711 uA from the supply bench
 of the Figures section).
 
+Predictions
+-----------
+
+``kabquadsizer size`` predicts the block at every corner and writes the
+figures to the ``[block.<corner>]`` tables of ``build/<design>/predictions.toml``.
+The model is the charge model of both phases that gives the exact response of
+the capacitors (ratios page, V1 swing), with each OTA made finite. An OTA has
+the DC gain of its sizing at the corner, the capacitance of its input device
+at its virtual ground, and a unity-gain frequency of gm of the input device
+over Cc, with Cc at the corner's MIM spread. In each phase it settles as one
+pole, with the feedback factor that the capacitors on its input give it there,
+for the 4.8 us that the switch sizing leaves in a phase. OA1 has 35/81 of
+feedback in phase 1 (C4 over C3, C4 and C6) and 35/70 in phase 2, OA2 80/80
+and 80/82 (C2, then C2, C7 and C8), each less the input device. The supply
+current is the sizing's, both OTAs, the bias cell and IBIAS at the corner's
+own vdd.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 16 12 12 12 12
+
+   * - corner
+     - figure
+     - ideal
+     - predicted
+     - response bench
+     - held sines
+   * - tt
+     - f0, Hz
+     - 1000.86
+     - 1000.29
+     - 1000.58
+     - 1000.64
+   * - tt
+     - Q
+     - 4.9994
+     - 4.9602
+     - 4.9598
+     - 4.9581
+   * - tt
+     - gain, dB
+     - +0.004
+     - −0.062
+     - −0.065
+     - −0.067
+   * - ss
+     - f0, Hz
+     - 1000.86
+     - 999.98
+     - 1000.23
+     - 1000.18
+   * - ss
+     - Q
+     - 4.9994
+     - 4.9600
+     - 4.9628
+     - 4.9603
+   * - ss
+     - gain, dB
+     - +0.004
+     - −0.060
+     - −0.057
+     - −0.073
+   * - ff
+     - f0, Hz
+     - 1000.86
+     - 1000.37
+     - 1000.54
+     - 1000.60
+   * - ff
+     - Q
+     - 4.9994
+     - 4.9611
+     - 4.9635
+     - 4.9619
+   * - ff
+     - gain, dB
+     - +0.004
+     - −0.061
+     - −0.057
+     - −0.058
+
+The predictions come from ``kabquadsizer size designs/bp1k.toml`` on the tree
+that added them, and the bench and sine figures from the runs of the Figures and
+Second methods sections. The finite gain of about 70 dB takes Q down by 0.8 %
+from the exact response, as the benches show, and the predictions lie within
+0.03 % in f0, 0.06 % in Q and 0.005 dB in the gain of the response bench at
+every corner. From tt to ss the predicted f0 falls by 0.031 %, as the bench's
+falls by 0.035 % and the sines' by 0.046 %. The predicted Q stays within
+0.004 % of tt, while the bench's rises by 0.060 % and the sines' by 0.044 %.
+At ss OA1 leaves 4.7e-3 of its step at the end of phase 1, against 8.8e-4 at
+tt, which raises Q, and its gain is 0.8 dB lower, which lowers it. The two
+nearly cancel in the model, and the switches, the wiring and the OTA's second
+pole, which it leaves out, decide the sign. The miss is listed in
+signoff/pending as sizer:block-q-shift.
+
+The predicted supply current is 2.710, 2.709 and 2.706 uA at tt, ss and ff. The
+supply bench gives 2.711 uA at tt. It runs every corner at 1.8 V, the idd row's
+supply, where it gives 2.718 uA at ss and 2.584 uA at ff, whose replica stacks
+leave saturation at −40 C (OTA page, Supply below the corners), so only tt is
+compared.
+
+V1 was measured once, outside CI, on the held sines of benches/coherent.py at
+tt, which write V1 = v(xdut.v1p) − v(xdut.v1n) beside the output (the code of
+commit b893e4d, 799 s on three cores). At 1 kHz the sine of 0.1 V gives V1
+5.029 times and the output 0.9923 times the input, so at 400 mVpp each half of
+V1 would peak at 0.5068 V. The ideal charge model, sampled at the same instant
+(the end of phase 2) at f0, gives 5.073 and 1.0005 times, and 0.5071 V, so the measured peak
+is 0.9994 of the prediction. The tool's V1 check takes the greater of both
+phases over frequency, ±0.515 V for each half, which lies at the end of phase 1
+near f0.
+
+tests/predictions.rs holds the predictions at tt, ss and ff within 0.1 % in f0,
+0.2 % in Q and 0.02 dB of the response bench's figures above, the sign of the
+move of f0 from tt to ss, and the supply at tt within 1 % of the supply bench.
+The sign of Q's move is held as the listed miss, so the test fails when the
+sign agrees while the row is still listed. src/ratios/charge.rs holds the ideal
+model to the exact transfer function of the capacitors to 1e-9 at five
+frequencies for four designs, V1 of the ideal model to the charge that C4
+integrates, and the move of f0 and Q with OA1 unsettled in phase 1 within 1 % of
+the hand calculation in the test, which carries the missing share of the step
+through C8, C6 and the two integrators into the pole polynomial.
+
 Netlist checks
 --------------
 

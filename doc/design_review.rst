@@ -16,7 +16,8 @@ of them.
 The crate so far contains the layout primitives, the tgate, mimunit, ota, cmfb
 and bias cells with their DRC, LVS, extraction and LEF through ``signoff run``,
 the capacitor-ratio search with its z-domain model, the gm/ID tables, the OTA,
-CMFB, bias and switch sizing, the predictions of OA2's loops and settling, the
+CMFB, bias and switch sizing, the V1 check of each specification, the
+predictions of OA2's loops and settling and of the block's f0, Q and gain, the
 ota, bias, loopgain, cmloop and settling benches, and the biquad schematic
 with its response and supply benches. The biquad has no layout yet. Each finding stays open in signoff/pending, under the keys given in
 its section, until the part of the work that carries its test is built.
@@ -63,8 +64,8 @@ its section, until the part of the work that carries its test is built.
    * - 7
      - OA1 clips for specifications other than the acceptance case
      - the tool silently accepts a clipping design
-     - V1 swing check of the tool
-     - open, not built, not simulated
+     - V1 check of the tool and its tests, V1 of a held sine at tt
+     - fixed, refused by default, C4 and C8 scaled on request
    * - 8
      - phase margin is measured in phase 2 only
      - a binding row passes on the wrong phase
@@ -298,13 +299,24 @@ design and still passes. A check against the true swing would refuse every
    fits. Note that a C8 above C7 departs from the equal-value choice of
    "Time Multiplexed Switched Capacitor Filters", Section 4.2.1, on which the
    shared Cw of the time-multiplexed variant relies.
-:Covered by: The swing check in the part "OTA sizing and the ota bench", fed by
-   the V1 peak from the capacitor search. The search exists, but it does not
-   compute the V1 peak yet, and it accepts the Q = 10 case (tests/cases,
-   bp1k_q10).
-:State: Found by reading and not simulated. It will be checked by the shortest
-   simulation that shows it when its part is built. sizer:v1-swing stays open
-   in signoff/pending until then.
+:Covered by: ``kabquadsizer ratios`` takes V1's peak for each half at the
+   specification's full scale from a charge model of both phases and holds it
+   to ±0.55 V (ratios page, V1 swing). The tests in src/ratios.rs hold the peak
+   of bp1k (±0.515 V at 400 mVpp) within 2 % of the hand figure
+   0.1 V · (1 + Q²)^½, a full scale 0.1 % inside the largest that fits and one
+   0.1 % past it, and the Q = 10 case refused by default (±1.011 V, 217 mVpp
+   fits) and accepted with ``v1_scaling = true`` with C4 and C8 doubled and
+   the same response. tests/cli.rs refuses ``tests/cases/refused/bp1k_q10.toml``
+   and a full scale 2 mVpp past the largest with exit status 1, and garbled
+   values of both keys with exit status 2. ``size`` holds the peak to the
+   largest swing of the sized OTA at every corner. A held sine at f0 through the
+   biquad schematic at tt, run once outside CI, gives V1's peak at 400 mVpp as
+   0.9994 of the charge model's at the same instant (biquad page,
+   Predictions).
+:State: Fixed. The tool refuses a design whose V1 passes the swing unless the
+   specification asks for the scaling of C4 and C8, as the plan's Filter
+   section prescribes, so the search itself still keeps C8 = C7. bp1k_q10,
+   bp1k_q20 and bp10k in tests/cases now set ``v1_scaling = true``.
 
 8. Phase margin in phase 1
 --------------------------

@@ -125,6 +125,33 @@ tool names the closest one and exits with status 1.
 A rounding of C6 that misses its ideal value by more than 2 % is not tried,
 because f0 then misses by about half that.
 
+V1 swing
+--------
+
+With the equal-value choice, V1 swings about √(1 + Q²)/H0 times the output at
+f0, and no choice of C4 alone changes that. The tool therefore takes the peak
+of V1 from the exact response of every design. A charge model of both phases
+(``src/ratios/charge.rs``) gives V1 at the end of phase 1 and of phase 2 and
+the output at the end of phase 2 over frequency. The input that brings the
+output's own peak to the full scale of ``full_scale_mvpp`` then gives V1's
+peak for each half, which must stay within the ±0.55 V swing that the plan
+budgets for each half of OA1 at 1.62 V and 85 C. The peak is sought on 4001
+points from DC to half the clock and refined between the neighbours of the
+largest.
+
+A design whose V1 passes the swing is refused with one error line that names
+the peak, the full scale and the largest full scale that fits, exit status 1,
+and no file. With ``v1_scaling = true`` the tool instead multiplies C4 and C8
+by the fewest whole times that fit, which leaves the transfer function to the
+output as it was and divides V1 by the same factor. The table then says that
+C8 differs from C7, and ``ratios.toml`` gives the factor in its ``[v1]``
+table with the peak and the swing. bp1k peaks at ±0.515 V for each half at
+400 mVpp. The Q = 10 band-pass of finding 7 of the design review peaks at
+±1.011 V, and 217 mVpp is the largest full scale that fits. With
+``v1_scaling = true`` C4 and C8 double (54 and 2 units) and V1 peaks at
+±0.506 V. ``kabquadsizer size`` also holds V1's peak to the largest swing at
+which the sized OTA keeps its gain at every corner (±0.552 V at ss for bp1k).
+
 Specification file
 ------------------
 
@@ -158,6 +185,14 @@ and no file.
    * - unit_side_um
      - side of the square cap_mim_m3_1 unit, um
      - 1 to 30, on the 5 nm grid
+   * - full_scale_mvpp
+     - differential output at full scale, peak to peak, mV (optional, 400
+       by default)
+     - 1 to 2200
+   * - v1_scaling
+     - true lets the tool scale C4 and C8 so that V1 fits the swing (optional,
+       false by default)
+     - true or false
 
 ``designs/bp1k.toml`` is the default design, a 1 kHz, Q = 5, 0 dB band-pass at
 100 kHz.
@@ -176,8 +211,11 @@ its cap_mim_m3_1 model (2 fF/um² over the side plus 0.15 um, squared). The test
 ``test_unit_capacitance`` measures the same figure with ngspice at tt.
 
 The figures below are those that ``make acceptance`` and ``make cases``
-printed on 2026-12-24, with the tool's figure and the model's equal to every
-printed digit.
+printed on the tree that added the V1 check, with the tool's figure and the
+model's equal to every printed digit. bp1k_q10, bp1k_q20 and bp10k peak past
+the swing at 400 mVpp with C7 = C8 (±1.011, ±2.010 and ±0.557 V for each half),
+so their files set ``v1_scaling = true``, and ``tests/cases/refused/bp1k_q10.toml``
+holds the refusal of the same specification without it.
 
 .. list-table::
    :header-rows: 1
@@ -205,16 +243,16 @@ printed digit.
      - 0.70699
      - +0.004
    * - bp1k_q10
-     - bandpass, 1 kHz, Q 10
-     - 0 160 27 27 0 17 1 1
-     - 233
+     - bandpass, 1 kHz, Q 10, V1 scaled
+     - 0 160 27 54 0 17 1 2
+     - 261
      - 1000.13
      - 10.023
      - +0.004
    * - bp1k_q20
-     - bandpass, 1 kHz, Q 20
-     - 0 319 23 23 0 29 1 1
-     - 396
+     - bandpass, 1 kHz, Q 20, V1 scaled
+     - 0 319 23 92 0 29 1 4
+     - 468
      - 1001.55
      - 20.043
      - −0.012
@@ -226,9 +264,9 @@ printed digit.
      - 4.9966
      - −0.042
    * - bp10k
-     - bandpass, 10 kHz, Q 5
-     - 0 53 23 22 0 70 6 6
-     - 180
+     - bandpass, 10 kHz, Q 5, V1 scaled
+     - 0 53 23 44 0 70 6 12
+     - 208
      - 10018.9
      - 4.9975
      - +0.049
@@ -266,6 +304,6 @@ Cw. A 40 dB, Q = 5 low-pass at 1 kHz has no design within 1000 units, which
 the test ``specifications_with_no_design_fail_and_write_nothing`` holds with
 ``tests/cases/refused/lp1k_40db.toml``.
 
-The peak of V1 against the swing of OA1 is not checked yet (sizer:v1-swing in
-``signoff/pending``), so ``ratios`` accepts the Q = 10 band-pass that finding 7
-of the design review shows to clip at full scale.
+The peak of V1 is that of a sine at full scale. A step or a burst that rings
+the filter can drive V1 further, and the swing bench, which is not built yet,
+is the check of that.

@@ -8,6 +8,7 @@ use kabquadsizer::circuit::Description;
 use kabquadsizer::layout::microns;
 use kabquadsizer::ratios::cmfb::CmfbSizes;
 use kabquadsizer::ratios::{self, SearchError};
+use kabquadsizer::sizing::block::{self, BlockPrediction};
 use kabquadsizer::sizing::predictions::{self, Parasitics};
 use kabquadsizer::sizing::switches::{self, SwitchSizing};
 use kabquadsizer::{cells, gmid, lut, ron, sizing, spec, views};
@@ -218,26 +219,10 @@ fn ratios_command(path: &Path, out: &Path) -> ExitCode {
             return ExitCode::from(2);
         }
     };
-    let design = match ratios::search(&spec) {
+    let design = match ratios::design(&spec) {
         Ok(design) => design,
-        Err(SearchError::NoDesign { closest }) => {
-            let closest = match closest {
-                Some(design) => format!(
-                    ", the closest rounding has {} units and gives f0 {:.2} Hz, Q {:.4} and {:+.3} dB",
-                    design.total(),
-                    design.figures.f0_hz,
-                    design.figures.q,
-                    design.figures.gain_db
-                ),
-                None => String::new(),
-            };
-            eprintln!(
-                "error: {}: no whole-unit design of at most {} units meets f0 and Q within {} % and the gain within {} dB{closest}",
-                spec.design,
-                ratios::MAX_TOTAL_UNITS,
-                100.0 * ratios::F0_TOLERANCE,
-                ratios::GAIN_TOLERANCE_DB
-            );
+        Err(error) => {
+            eprintln!("error: {}", design_error(&spec, &error));
             return ExitCode::from(1);
         }
     };
@@ -252,6 +237,47 @@ fn ratios_command(path: &Path, out: &Path) -> ExitCode {
     print!("{}", ratios::table(&spec, &design));
     println!("{}", out.join(&view.path).display());
     ExitCode::SUCCESS
+}
+
+/// The one line that refuses a specification without a design.
+fn design_error(spec: &spec::Specification, error: &SearchError) -> String {
+    match error {
+        SearchError::NoDesign { closest } => {
+            let closest = match closest {
+                Some(design) => format!(
+                    ", the closest rounding has {} units and gives f0 {:.2} Hz, Q {:.4} and {:+.3} dB",
+                    design.total(),
+                    design.figures.f0_hz,
+                    design.figures.q,
+                    design.figures.gain_db
+                ),
+                None => String::new(),
+            };
+            format!(
+                "{}: no whole-unit design of at most {} units meets f0 and Q within {} % and the gain within {} dB{closest}",
+                spec.design,
+                ratios::MAX_TOTAL_UNITS,
+                100.0 * ratios::F0_TOLERANCE,
+                ratios::GAIN_TOLERANCE_DB
+            )
+        }
+        SearchError::Clips {
+            peak_v,
+            largest_full_scale_v,
+        } => format!(
+            "{}: V1 peaks at ±{:.3} V for each half at {:.0} mVpp, past the OTA's ±{} V swing; the largest full scale that fits is {:.0} mVpp, or v1_scaling = true scales C4 and C8",
+            spec.design,
+            peak_v,
+            spec.full_scale_v * 1000.0,
+            ratios::V1_SWING_V,
+            (largest_full_scale_v * 1000.0).floor()
+        ),
+        SearchError::ScaledPastLimit { scale, total } => format!(
+            "{}: V1 fits the swing only with C4 and C8 {scale} times larger, which takes {total} units, more than {}",
+            spec.design,
+            ratios::MAX_TOTAL_UNITS
+        ),
+    }
 }
 
 /// The corners of a limits file, or those built into the tool.
@@ -359,6 +385,7 @@ struct Sized {
     evaluation: sizing::Evaluation,
     parasitics: Parasitics,
     predictions: Vec<predictions::CornerPredictions>,
+    block: Vec<BlockPrediction>,
     library: gmid::Library,
 }
 
@@ -366,7 +393,9 @@ impl Sized {
     fn predictions_view(&self) -> views::View {
         views::View {
             path: PathBuf::from(&self.spec.design).join("predictions.toml"),
-            bytes: predictions::predictions_toml(&self.spec.design, &self.parasitics, &self.predictions).into_bytes(),
+            bytes: (predictions::predictions_toml(&self.spec.design, &self.parasitics, &self.predictions)
+                + &block::block_toml(&self.block))
+                .into_bytes(),
         }
     }
 }
@@ -380,11 +409,8 @@ fn size_design(path: &Path, lut: &Path, limits: Option<&Path>, params: &cells::C
         ExitCode::from(2)
     })?;
     let corners = read_corners(limits)?;
-    let design = ratios::search(&spec).map_err(|SearchError::NoDesign { .. }| {
-        eprintln!(
-            "error: {}: no whole-unit capacitor design, `kabquadsizer ratios` says why",
-            spec.design
-        );
+    let design = ratios::design(&spec).map_err(|error| {
+        eprintln!("error: {}", design_error(&spec, &error));
         ExitCode::from(1)
     })?;
     // the switches first: a capacitor that no switch charges in a phase needs no OTA
@@ -399,6 +425,23 @@ fn size_design(path: &Path, lut: &Path, limits: Option<&Path>, params: &cells::C
             eprintln!("error: {}: {error}", spec.design);
             ExitCode::from(1)
         })?;
+    // the sized OTA must reach V1's peak at every corner
+    let v1_peak = ratios::v1_peak(&design.capacitors(), spec.full_scale_v).unwrap_or(f64::INFINITY);
+    if let Some(short) = evaluation
+        .corners
+        .iter()
+        .find(|figures| figures.largest_swing < v1_peak)
+    {
+        eprintln!(
+            "error: {}: V1 peaks at ±{v1_peak:.3} V for each half at {:.0} mVpp, and the sized OTA holds its gain only to ±{:.3} V at {}",
+            spec.design,
+            spec.full_scale_v * 1000.0,
+            short.largest_swing,
+            short.point.corner.name
+        );
+        return Err(ExitCode::from(1));
+    }
+
     // the search picks the first stage's current among the options
     let requirements = evaluation.requirements;
     let failed = |error: &dyn std::fmt::Display| {
@@ -414,6 +457,7 @@ fn size_design(path: &Path, lut: &Path, limits: Option<&Path>, params: &cells::C
     let networks = |spread| predictions::networks(&design, &evaluation.sizes, cmfb, &parasitics, spread);
     let predictions =
         predictions::predict(&library, &evaluation, networks, requirements.vcm).map_err(|error| failed(&error))?;
+    let block = block::predict(&spec, &design, &evaluation, switches.phase_s).map_err(|error| failed(&error))?;
     Ok(Sized {
         spec,
         design,
@@ -424,6 +468,7 @@ fn size_design(path: &Path, lut: &Path, limits: Option<&Path>, params: &cells::C
         evaluation,
         parasitics,
         predictions,
+        block,
         library,
     })
 }
@@ -446,8 +491,24 @@ fn size_command(path: &Path, lut: &Path, limits: Option<&Path>, out: &Path) -> E
         return ExitCode::from(1);
     }
     print!("{}", sizing::table(&sized.evaluation));
+    if let Some(least) = sized
+        .evaluation
+        .corners
+        .iter()
+        .min_by(|a, b| a.largest_swing.total_cmp(&b.largest_swing))
+    {
+        println!(
+            "V1 peaks at ±{:.3} V for each half at {:.0} mVpp, and the OTA holds its gain to ±{:.3} V or more at every corner (least at {})",
+            ratios::v1_peak(&sized.design.capacitors(), sized.spec.full_scale_v).unwrap_or(f64::NAN),
+            sized.spec.full_scale_v * 1000.0,
+            least.largest_swing,
+            least.point.corner.name
+        );
+    }
     println!();
     print!("{}", predictions::table(&sized.predictions));
+    println!();
+    print!("{}", block::block_table(&sized.block));
     println!();
     print!("{}", sized.switches.table());
     for view in &written {

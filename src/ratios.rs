@@ -4,6 +4,7 @@ use std::ops::{Add, Div, Mul, Sub};
 
 use crate::spec::{Response, Specification};
 
+pub mod charge;
 pub mod cmfb;
 
 use cmfb::CmfbSizes;
@@ -316,6 +317,8 @@ pub struct Design {
     pub units: [u32; 8],
     pub figures: Figures,
     pub worst_error: f64,
+    /// C4 and C8 over those of the equal-value design
+    pub v1_scale: u32,
 }
 
 impl Design {
@@ -324,7 +327,11 @@ impl Design {
     }
 
     pub fn cw(&self) -> u32 {
-        self.units[7]
+        self.units[7] / self.v1_scale
+    }
+
+    pub fn capacitors(&self) -> Capacitors {
+        Capacitors::from_units(&self.units)
     }
 }
 
@@ -340,6 +347,84 @@ pub fn better(candidate: &Design, incumbent: &Design) -> bool {
 pub enum SearchError {
     /// no rounding within the unit limit met the tolerances; the closest one, if any
     NoDesign { closest: Option<Design> },
+    /// V1 passes the swing at the specification's full scale
+    Clips { peak_v: f64, largest_full_scale_v: f64 },
+    /// the V1 scaling that fits would pass the unit limit
+    ScaledPastLimit { scale: u32, total: u32 },
+}
+
+/// The swing of each half of OA1's output that the plan budgets at 1.62 V and 85 C, V.
+pub const V1_SWING_V: f64 = 0.55;
+
+/// Points of the frequency grid on which the peaks of V1 and of the output are sought, from DC
+/// to half the clock, before each is refined between its neighbours.
+const PEAK_GRID: usize = 4000;
+const PEAK_REFINEMENT: usize = 80;
+
+/// The largest magnitude over frequency of one of the model's transfers (0: the output, 1 and 2:
+/// V1 at the end of phase 1 and of phase 2).
+fn peak(maps: &charge::Maps, which: usize) -> Option<f64> {
+    let at = |angle: f64| {
+        maps.transfers(Complex::unit(angle))
+            .map(|transfers| transfers[which].abs())
+    };
+    let step = PI / PEAK_GRID as f64;
+    let mut best = (0.0, at(0.0)?);
+    for index in 1..=PEAK_GRID {
+        let value = at(index as f64 * step)?;
+        if value > best.1 {
+            best = (index as f64 * step, value);
+        }
+    }
+    let (mut low, mut high) = ((best.0 - step).max(0.0), (best.0 + step).min(PI));
+    for _ in 0..PEAK_REFINEMENT {
+        let (left, right) = (low + (high - low) / 3.0, high - (high - low) / 3.0);
+        if at(left)? < at(right)? {
+            low = left;
+        } else {
+            high = right;
+        }
+    }
+    Some(best.1.max(at((low + high) / 2.0)?))
+}
+
+/// V1's peak for each half at a full scale of the differential output (peak to peak): the
+/// input that brings the output's own peak to full scale, times V1's peak over frequency at
+/// the end of either phase.
+pub fn v1_peak(capacitors: &Capacitors, full_scale_v: f64) -> Option<f64> {
+    let maps = charge::Model::ideal(*capacitors).maps()?;
+    let output = peak(&maps, 0)?;
+    let v1 = peak(&maps, 1)?.max(peak(&maps, 2)?);
+    (output > 0.0).then(|| full_scale_v / 2.0 / output * v1 / 2.0)
+}
+
+/// The search's design held to the swing of OA1, with C4 and C8 scaled by the fewest whole
+/// times that fit where the specification allows it.
+pub fn design(spec: &Specification) -> Result<Design, SearchError> {
+    let mut design = search(spec)?;
+    let peak_v = v1_peak(&design.capacitors(), spec.full_scale_v).ok_or(SearchError::NoDesign { closest: None })?;
+    if peak_v <= V1_SWING_V {
+        return Ok(design);
+    }
+    if !spec.v1_scaling {
+        return Err(SearchError::Clips {
+            peak_v,
+            largest_full_scale_v: spec.full_scale_v * V1_SWING_V / peak_v,
+        });
+    }
+    let scale = (peak_v / V1_SWING_V).ceil() as u32;
+    design.units[3] *= scale;
+    design.units[7] *= scale;
+    design.v1_scale = scale;
+    if design.total() > MAX_TOTAL_UNITS {
+        return Err(SearchError::ScaledPastLimit {
+            scale,
+            total: design.total(),
+        });
+    }
+    design.figures = Figures::of(&design.capacitors(), spec).ok_or(SearchError::NoDesign { closest: None })?;
+    design.worst_error = design.figures.worst_error(spec);
+    Ok(design)
 }
 
 fn roundings(ideal: f64) -> Vec<u32> {
@@ -382,6 +467,7 @@ impl Search<'_> {
             units,
             figures,
             worst_error: figures.worst_error(self.spec),
+            v1_scale: 1,
         };
         if design.worst_error <= 1.0 {
             if self.best.is_none_or(|best| better(&design, &best)) {
@@ -626,6 +712,21 @@ pub fn table(spec: &Specification, design: &Design) -> String {
         "units are one half of the differential circuit, Cw = {}",
         design.cw()
     );
+    let peak = v1_peak(&design.capacitors(), spec.full_scale_v).unwrap_or(f64::NAN);
+    if design.v1_scale > 1 {
+        let _ = writeln!(
+            text,
+            "C4 and C8 are {} times those of the equal-value design, so C8 differs from C7, and V1 peaks at ±{peak:.3} V for each half at {:.0} mVpp, within OA1's ±{V1_SWING_V} V",
+            design.v1_scale,
+            spec.full_scale_v * 1000.0
+        );
+    } else {
+        let _ = writeln!(
+            text,
+            "V1 peaks at ±{peak:.3} V for each half at {:.0} mVpp, within OA1's ±{V1_SWING_V} V",
+            spec.full_scale_v * 1000.0
+        );
+    }
     let _ = writeln!(
         text,
         "Cs and Cr are on each output of each CMFB, which corrects {:.0} % of a common-mode error per period ({} periods from {} V to {} mV)",
@@ -655,6 +756,8 @@ pub fn ratios_toml(spec: &Specification, design: &Design) -> String {
     let _ = writeln!(text, "gain_db = {:?}", spec.gain_db);
     let _ = writeln!(text, "clock_hz = {:?}", spec.clock_hz);
     let _ = writeln!(text, "unit_side_um = {:?}", spec.unit.width as f64 / 1000.0);
+    let _ = writeln!(text, "full_scale_mvpp = {:?}", spec.full_scale_v * 1000.0);
+    let _ = writeln!(text, "v1_scaling = {}", spec.v1_scaling);
 
     let _ = writeln!(text, "\n[units]");
     for (name, units) in NAMES.iter().zip(design.units) {
@@ -677,6 +780,15 @@ pub fn ratios_toml(spec: &Specification, design: &Design) -> String {
     let _ = writeln!(text, "refresh_ff = {:.3}", f64::from(cmfb.refresh_units) * unit_ff);
     let _ = writeln!(text, "correction_per_period = {:.4}", cmfb.correction());
     let _ = writeln!(text, "settle_periods = {}", cmfb.settle_periods());
+
+    let _ = writeln!(text, "\n[v1]");
+    let _ = writeln!(text, "scale = {}", design.v1_scale);
+    let _ = writeln!(
+        text,
+        "peak_v = {:.4}",
+        v1_peak(&design.capacitors(), spec.full_scale_v).unwrap_or(f64::NAN)
+    );
+    let _ = writeln!(text, "swing_v = {V1_SWING_V}");
 
     let figures = &design.figures;
     let _ = writeln!(text, "\n[response]");
@@ -704,6 +816,8 @@ mod tests {
             gain_db,
             clock_hz: 100_000.0,
             unit: Mim::new(5000, 5000).unwrap(),
+            full_scale_v: 0.4,
+            v1_scaling: false,
         }
     }
 
@@ -754,6 +868,7 @@ mod tests {
             units: [0, 80, 35, 35, 0, 11, 1, 1],
             figures: figures(1000.0, 5.0, 0.0),
             worst_error: 0.9,
+            v1_scale: 1,
         };
         let large = Design {
             units: [0, 80, 36, 36, 0, 11, 1, 1],
@@ -927,5 +1042,91 @@ mod tests {
         assert!(parsed["response"].get("notch_hz").is_none());
         assert_eq!(parsed["cmfb"]["refresh_units"].as_integer(), Some(1));
         assert!(parsed.get("switch").is_none());
+    }
+
+    fn with_full_scale(spec: Specification, full_scale_v: f64, v1_scaling: bool) -> Specification {
+        Specification {
+            full_scale_v,
+            v1_scaling,
+            ..spec
+        }
+    }
+
+    #[test]
+    fn v1_of_bp1k_peaks_as_a_hand_calculation_of_the_continuous_band_pass_says() {
+        // at f0, V1 over the output is about (1 + Q^2)^1/2 / H0 for C7 = C8, so at 400 mVpp each half
+        // of V1 swings about 0.1 V times 26^1/2 = 0.510 V
+        let spec = spec(Response::Bandpass, 1000.0, 5.0, 0.0);
+        let design = search(&spec).unwrap();
+        let peak = v1_peak(&design.capacitors(), 0.4).unwrap();
+        assert!((peak / (0.1 * 26f64.sqrt()) - 1.0).abs() < 0.02, "{peak}");
+        // the peak is the greater of V1 at the end of phase 1 and of phase 2, over the output's peak
+        let maps = charge::Model::ideal(design.capacitors()).maps().unwrap();
+        let [output, first, second] = [0, 1, 2].map(|which| super::peak(&maps, which).unwrap());
+        assert!(first != second);
+        assert!((peak - 0.1 * first.max(second) / output).abs() < 1e-12);
+        assert!(
+            (output - design.capacitors().transfer(gain_point(&spec)).abs()).abs() < 1e-4,
+            "{output}"
+        );
+    }
+
+    #[test]
+    fn v1_is_held_to_the_swing_just_either_side_of_it() {
+        let base = spec(Response::Bandpass, 1000.0, 5.0, 0.0);
+        let peak = v1_peak(&search(&base).unwrap().capacitors(), 0.4).unwrap();
+        let largest = 0.4 * V1_SWING_V / peak;
+        assert!(design(&with_full_scale(base.clone(), largest * 0.999, false)).is_ok());
+        let refused = design(&with_full_scale(base, largest * 1.001, false));
+        let Err(SearchError::Clips {
+            peak_v,
+            largest_full_scale_v,
+        }) = refused
+        else {
+            panic!("{refused:?}");
+        };
+        assert!(
+            peak_v > V1_SWING_V && (largest_full_scale_v / largest - 1.0).abs() < 1e-9,
+            "{peak_v} {largest_full_scale_v}"
+        );
+    }
+
+    #[test]
+    fn q10_clips_by_default_and_fits_with_c4_and_c8_scaled() {
+        let base = spec(Response::Bandpass, 1000.0, 10.0, 0.0);
+        let refused = design(&base);
+        let Err(SearchError::Clips {
+            peak_v,
+            largest_full_scale_v,
+        }) = refused
+        else {
+            panic!("{refused:?}");
+        };
+        // finding 7: about 1.0 V for each half, and about 220 mVpp fits
+        assert!(
+            (peak_v - 1.0).abs() < 0.03 && (largest_full_scale_v - 0.22).abs() < 0.01,
+            "{peak_v} {largest_full_scale_v}"
+        );
+
+        let equal = search(&base).unwrap();
+        let scaled = design(&with_full_scale(base.clone(), 0.4, true)).unwrap();
+        assert_eq!(scaled.v1_scale, 2);
+        assert_eq!(scaled.units[3], 2 * equal.units[3]);
+        assert_eq!(scaled.units[7], 2 * equal.units[7]);
+        assert_ne!(scaled.units[7], scaled.units[6]);
+        assert_eq!(scaled.cw(), equal.cw());
+        for (a, b) in [
+            (scaled.figures.f0_hz, equal.figures.f0_hz),
+            (scaled.figures.q, equal.figures.q),
+        ] {
+            assert!((a / b - 1.0).abs() < 1e-12, "{a} against {b}");
+        }
+        let peak = v1_peak(&scaled.capacitors(), 0.4).unwrap();
+        assert!(peak <= V1_SWING_V && (peak * 2.0 / peak_v - 1.0).abs() < 1e-9, "{peak}");
+        let text = table(&with_full_scale(base, 0.4, true), &scaled);
+        assert!(
+            text.contains("C4 and C8 are 2 times those of the equal-value design, so C8 differs from C7"),
+            "{text}"
+        );
     }
 }

@@ -10,6 +10,7 @@ use crate::ratios::{Complex, Design};
 use crate::spec::corners::Corner;
 
 pub mod bias;
+pub mod block;
 pub mod network;
 pub mod predictions;
 pub mod settling;

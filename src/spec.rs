@@ -17,7 +17,21 @@ pub const CLOCK_RANGE_HZ: RangeInclusive<f64> = 1_000.0..=1_000_000.0;
 /// The clock must be at least this many times f0.
 pub const CLOCK_OVER_F0_MIN: f64 = 8.0;
 
-const KEYS: [&str; 6] = ["response", "f0_hz", "q", "gain_db", "clock_hz", "unit_side_um"];
+/// Differential output, peak to peak, at which V1 must stay within the OTA's swing, mV.
+pub const FULL_SCALE_DEFAULT_MVPP: f64 = 400.0;
+/// Each half of the output may swing the OTA's ±0.55 V at most.
+pub const FULL_SCALE_RANGE_MVPP: RangeInclusive<f64> = 1.0..=2200.0;
+
+const KEYS: [&str; 8] = [
+    "response",
+    "f0_hz",
+    "q",
+    "gain_db",
+    "clock_hz",
+    "unit_side_um",
+    "full_scale_mvpp",
+    "v1_scaling",
+];
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub enum Response {
@@ -72,6 +86,10 @@ pub struct Specification {
     pub gain_db: f64,
     pub clock_hz: f64,
     pub unit: Mim,
+    /// differential output, peak to peak, V
+    pub full_scale_v: f64,
+    /// C4 and C8 may be multiplied by one factor so that V1 fits the swing
+    pub v1_scaling: bool,
 }
 
 impl Specification {
@@ -201,6 +219,21 @@ pub fn parse(path: &Path, text: &str) -> Result<Specification, SpecError> {
         .ok_or_else(|| fail(Some("unit_side_um"), format!("{side_um} is not a whole number of nm")))?;
     let unit = Mim::new(side_nm, side_nm).map_err(|error| fail(Some("unit_side_um"), error.to_string()))?;
 
+    let full_scale_mvpp = match table.get("full_scale_mvpp") {
+        None => FULL_SCALE_DEFAULT_MVPP,
+        Some(_) => within(
+            "full_scale_mvpp",
+            positive("full_scale_mvpp")?,
+            FULL_SCALE_RANGE_MVPP,
+            " mVpp",
+        )?,
+    };
+    let v1_scaling = match table.get("v1_scaling") {
+        None => false,
+        Some(toml::Value::Boolean(scaling)) => *scaling,
+        Some(other) => return Err(fail(Some("v1_scaling"), format!("'{other}' is not true or false"))),
+    };
+
     Ok(Specification {
         design,
         source: path.to_path_buf(),
@@ -210,6 +243,8 @@ pub fn parse(path: &Path, text: &str) -> Result<Specification, SpecError> {
         gain_db,
         clock_hz,
         unit,
+        full_scale_v: full_scale_mvpp / 1000.0,
+        v1_scaling,
     })
 }
 

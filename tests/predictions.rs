@@ -327,3 +327,88 @@ fn the_predictions_file_holds_every_key_at_every_corner() {
         assert_eq!(corner["pm_deg"].as_float(), Some(lower));
     }
 }
+
+/// f0, Q and the gain at f0 of the response bench on the schematic, in the CI run on a fresh
+/// clone of commit 84c2875 (doc/biquad.rst, Figures).
+const RESPONSE_BENCH: [(&str, f64, f64, f64); 3] = [
+    ("tt", 1000.58, 4.95979, -0.0651668),
+    ("ss", 1000.23, 4.96275, -0.0568873),
+    ("ff", 1000.54, 4.96351, -0.0570994),
+];
+
+/// The key under which signoff/pending lists the sign of Q's move from tt to ss as a miss.
+const Q_SHIFT_MISS: &str = "sizer:block-q-shift";
+
+fn blocks() -> &'static Vec<kabquadsizer::sizing::block::BlockPrediction> {
+    static BLOCKS: OnceLock<Vec<kabquadsizer::sizing::block::BlockPrediction>> = OnceLock::new();
+    BLOCKS.get_or_init(|| {
+        let spec = spec::read(&common::crate_path("designs/bp1k.toml")).unwrap();
+        let design = ratios::design(&spec).unwrap();
+        let phase_s = kabquadsizer::sizing::switches::phase_s(spec.clock_hz);
+        kabquadsizer::sizing::block::predict(&spec, &design, &common::setup().evaluation, phase_s).unwrap()
+    })
+}
+
+fn block(name: &str) -> &'static kabquadsizer::sizing::block::BlockPrediction {
+    blocks().iter().find(|block| block.corner == name).unwrap()
+}
+
+#[test]
+fn the_block_predictions_agree_with_the_response_bench_at_every_corner() {
+    for (corner, f0_hz, q, gain_db) in RESPONSE_BENCH {
+        let predicted = block(corner);
+        assert!(
+            (predicted.f0_hz / f0_hz - 1.0).abs() < 1e-3,
+            "{corner}: f0 {} against {f0_hz}",
+            predicted.f0_hz
+        );
+        assert!(
+            (predicted.q / q - 1.0).abs() < 2e-3,
+            "{corner}: Q {} against {q}",
+            predicted.q
+        );
+        assert!(
+            (predicted.gain_db - gain_db).abs() < 0.02,
+            "{corner}: gain {} against {gain_db}",
+            predicted.gain_db
+        );
+    }
+}
+
+#[test]
+fn the_block_predictions_move_from_tt_to_ss_as_the_bench_does() {
+    let (tt, ss) = (block("tt"), block("ss"));
+    let bench = |corner: &str| RESPONSE_BENCH.iter().find(|row| row.0 == corner).copied().unwrap();
+    let (bench_tt, bench_ss) = (bench("tt"), bench("ss"));
+    assert_eq!(
+        (ss.f0_hz - tt.f0_hz).signum(),
+        (bench_ss.1 - bench_tt.1).signum(),
+        "f0 moves the other way"
+    );
+
+    // a listed miss must still miss, and a sign that agrees must not be listed
+    let agrees = (ss.q - tt.q).signum() == (bench_ss.2 - bench_tt.2).signum();
+    let pending = std::fs::read_to_string(common::crate_path("signoff/pending")).unwrap();
+    let listed = pending
+        .lines()
+        .any(|line| line.split_whitespace().next() == Some(Q_SHIFT_MISS));
+    assert_ne!(
+        agrees, listed,
+        "Q moves from {} to {} against the bench's {} to {}; listed: {listed}",
+        tt.q, ss.q, bench_tt.2, bench_ss.2
+    );
+}
+
+#[test]
+fn the_block_draws_the_supply_of_the_sizing() {
+    for figures in &common::setup().evaluation.corners {
+        let predicted = block(&figures.point.corner.name);
+        assert_eq!(predicted.supply_a, figures.supply.as_ref().unwrap().total_a());
+    }
+    // the supply bench at tt, in the same CI run, at 1.8 V
+    assert!(
+        (block("tt").supply_a * 1e6 / 2.71101 - 1.0).abs() < 0.01,
+        "{}",
+        block("tt").supply_a
+    );
+}

@@ -293,6 +293,8 @@ mod tests {
             gain_db: 0.0,
             clock_hz: 100_000.0,
             unit: Mim::new(5000, 5000).unwrap(),
+            full_scale_v: 0.4,
+            v1_scaling: false,
         }
     }
 

@@ -19,13 +19,13 @@ The binary can also be run on its own.
 kabquadsizer ratios SPEC [--out DIR]
 ```
 
-It prints the capacitor table of the specification file SPEC, in units and fF for one half of the differential circuit, with the exact f0, Q and gain of the whole-unit design and the CMFB's Cs and Cr with the share of a common-mode error that they correct per period, and writes `<design>/ratios.toml` under the `--out` folder (build by default). The design is named after the file's stem. It needs nothing but the specification, so it runs in any folder and before `lut`. doc/ratios.rst gives the transfer function, the search and the keys of the specification file. A bad specification gets one error line naming the fault and exit status 2, and a specification that no design within the unit limit meets gets one error line and exit status 1. Neither writes anything.
+It prints the capacitor table of the specification file SPEC, in units and fF for one half of the differential circuit, with the exact f0, Q and gain of the whole-unit design and the CMFB's Cs and Cr with the share of a common-mode error that they correct per period, and writes `<design>/ratios.toml` under the `--out` folder (build by default). The design is named after the file's stem. It needs nothing but the specification, so it runs in any folder and before `lut`. It also gives the peak of V1 for each half at the full scale of the optional key `full_scale_mvpp` (400 mVpp differential at the output by default) and holds it to the ±0.55 V swing of OA1. A design whose V1 passes that swing is refused with one error line that names the peak, the full scale and the largest full scale that fits, and exit status 1, unless the specification sets `v1_scaling = true`, which lets the tool multiply C4 and C8 by the fewest whole times that fit. The table then says that C8 differs from C7. doc/ratios.rst gives the transfer function, the search, the V1 check and the keys of the specification file. A bad specification gets one error line naming the fault and exit status 2, and a specification that no design within the unit limit meets gets one error line and exit status 1. Neither writes anything.
 
 ```
 kabquadsizer size SPEC [--lut DIR] [--limits FILE] [--out DIR]
 ```
 
-It sizes the OTA for the loads of the specification's design, from the gm/ID tables in the `--lut` folder (`build/lut` by default) at every corner. It prints the device table, the figures at each corner, the devices of the bias cell and the predicted analog supply current at each corner against the specification's 4 uA, and then the predictions of OA2's loops: the DC loop gain, unity-gain frequency and phase margins in both phases, the CMFB loop's phase margin and the 0.1 % settling time of a full-scale step and of a small one, with the wiring of the drawn ota and cmfb, and the zero of the Miller branch against the output pole and the crossover of each phase. A corner where a small step misses the plan's 3.5 us gets a line of its own; it is reported, not refused. Last it prints the switch of each switched capacitor (C5 to C8 where present, and Cr), sized from the tgate tables in the same folder so that 5·R·C of its charging path fits in a phase (doc/switches.rst). It writes `<design>/ota.toml`, `<design>/predictions.toml` and `<design>/switches.toml`, which holds a `[switch.<capacitor>]` table for each switch, under the `--out` folder (build by default). doc/ota.rst gives the circuit, the requirements, the search and the figures of bp1k, and doc/cmfb_bias.rst the CMFB, the bias cell and the supply current. A bad specification or limits file gets one error line and exit status 2. Missing or broken tables, a specification with no whole-unit capacitor design, no sizing that meets the requirements, and a switch that would need more than 16 unit tgates get one error line and exit status 1. Neither writes anything.
+It sizes the OTA for the loads of the specification's design, from the gm/ID tables in the `--lut` folder (`build/lut` by default) at every corner. It prints the device table, the figures at each corner, the devices of the bias cell and the predicted analog supply current at each corner against the specification's 4 uA, and then the predictions of OA2's loops: the DC loop gain, unity-gain frequency and phase margins in both phases, the CMFB loop's phase margin and the 0.1 % settling time of a full-scale step and of a small one, with the wiring of the drawn ota and cmfb, and the zero of the Miller branch against the output pole and the crossover of each phase. A corner where a small step misses the plan's 3.5 us gets a line of its own; it is reported, not refused. A line holds V1's peak against the largest swing at which the OTA keeps its gain at every corner, and a design whose V1 passes it is refused. Then it prints the block's predictions at each corner: f0, Q and the gain at f0 from a charge model of both phases in which each OTA has the DC gain and gm/Cc of its sizing there, and the supply current at the corner's own vdd, which `<design>/predictions.toml` holds in its `[block.<corner>]` tables (doc/biquad.rst, Predictions). Last it prints the switch of each switched capacitor (C5 to C8 where present, and Cr), sized from the tgate tables in the same folder so that 5·R·C of its charging path fits in a phase (doc/switches.rst). It writes `<design>/ota.toml`, `<design>/predictions.toml` and `<design>/switches.toml`, which holds a `[switch.<capacitor>]` table for each switch, under the `--out` folder (build by default). doc/ota.rst gives the circuit, the requirements, the search and the figures of bp1k, and doc/cmfb_bias.rst the CMFB, the bias cell and the supply current. A bad specification or limits file gets one error line and exit status 2. Missing or broken tables, a specification with no whole-unit capacitor design, no sizing that meets the requirements, and a switch that would need more than 16 unit tgates get one error line and exit status 1. Neither writes anything.
 
 The corners of `size`, `build` and `lut` are the `[[corner]]` tables of `signoff/biquad.limits.toml` as it was when the binary was built, which `include_str!` carries into it, so these commands also run outside the project's root. `--limits FILE` reads the corners from FILE instead.
 
@@ -110,7 +110,7 @@ Three benches measure OA2 in its own circuit against the predictions: loopgain (
 
 ## Block benches
 
-The response bench drives the biquad schematic with a burst of 1.2 V differential for eight clock periods, from the settled state, and samples the differential output once per clock period at the end of phase 2. `benches/response.py` fits a third-order difference equation to the 108 samples, takes f0_hz and q from its complex pole pair and gain_db from the whole equation at the specification's f0, and fits again without the last fifth of the window: a run whose f0, Q or gain moves by more than 0.2 %, 1 % or 0.02 dB fails, and the moves are printed as fit_drift_f0_pct, fit_drift_q_pct and fit_drift_gain_db. The supply bench prints idd_ua, the mean of the vdda current and IBIAS over ten whole clock periods with the input at vcm, and iddd_ua, the mean vddd current. Until the block has a layout, signoff runs both on the schematic and judges each row's `/schematic` item. `benches/coherent.py` drives the same netlist with held sines at f0 and f0 (1 ± 1/(2Q)), after a lead-in of at least six time constants of the filter, and sets f0, Q and the gain through the three beside the response bench's fit; it exits 1 where they differ by more than 0.5 %, 2 % or 0.05 dB. It takes the corner and, optionally, a mismatch seed on its command line, reads that corner's models, temperature and supply from `signoff/biquad.limits.toml`, turns the kit's mismatch on for a seed as signoff does, and compares with a response record of the same corner and seed. It runs outside `make check`. doc/biquad.rst gives the figures and the runs that made them.
+The response bench drives the biquad schematic with a burst of 1.2 V differential for eight clock periods, from the settled state, and samples the differential output once per clock period at the end of phase 2. `benches/response.py` fits a third-order difference equation to the 108 samples, takes f0_hz and q from its complex pole pair and gain_db from the whole equation at the specification's f0, and fits again without the last fifth of the window: a run whose f0, Q or gain moves by more than 0.2 %, 1 % or 0.02 dB fails, and the moves are printed as fit_drift_f0_pct, fit_drift_q_pct and fit_drift_gain_db. The supply bench prints idd_ua, the mean of the vdda current and IBIAS over ten whole clock periods with the input at vcm, and iddd_ua, the mean vddd current. Until the block has a layout, signoff runs both on the schematic and judges each row's `/schematic` item. `benches/coherent.py` drives the same netlist with held sines at f0 and f0 (1 ± 1/(2Q)), after a lead-in of at least six time constants of the filter, and sets f0, Q and the gain through the three beside the response bench's fit. It exits 1 where they differ by more than 0.5 %, 2 % or 0.05 dB. Each run also records V1, and the script prints V1 over the input at each frequency and V1's peak for each half at the specification's full scale. It takes the corner and, optionally, a mismatch seed on its command line, reads that corner's models, temperature and supply from `signoff/biquad.limits.toml`, turns the kit's mismatch on for a seed as signoff does, and compares with a response record of the same corner and seed. It runs outside `make check`. doc/biquad.rst gives the figures and the runs that made them.
 
 ## Tools
 
