@@ -6,12 +6,13 @@ each with its switched-capacitor CMFB (cell ``cmfb``), the bias cell, the clock
 generator (cell ``clkgen``), one capacitor array for each integrator (cells
 ``caparray1`` and ``caparray2``) and the switch network of unit transmission
 gates (cell ``tgate``). ``kabquadsizer build --spec designs/bp1k.toml`` writes
-its netlist to spice/biquad.spice from src/cells/biquad.rs. The clkgen and both
-arrays have no layout yet, so the sign-off library does not list them, and
-their subcircuits are written into spice/biquad.spice after the block's own.
-Each also has a netlist of its own (spice/clkgen.spice, spice/caparray1.spice
-and spice/caparray2.spice). The block has no layout yet, and its benches run on
-this schematic.
+its netlist to spice/biquad.spice from src/cells/biquad.rs. The clkgen is
+drawn and listed in the sign-off library, which gives the block's benches its
+subcircuit from spice/clkgen.spice. Both arrays have no layout yet, so the
+library does not list them, and their subcircuits are written into
+spice/biquad.spice after the block's own. Each also has a netlist of its own
+(spice/caparray1.spice and spice/caparray2.spice). The block has no layout yet,
+and its benches run on this schematic.
 
 Ports
 -----
@@ -225,6 +226,35 @@ The length does not set the time of the response bench. Its tt and ss decks
 from ``signoff sim signoff/biquad.toml response --corner tt --schematic`` (ss
 with ``--samples 0``), run in ngspice on one core with each length, took 72
 and 50 s with 4 um and 71 and 51 s with 6 um.
+
+Clock generator layout
+~~~~~~~~~~~~~~~~~~~~~~
+
+src/cells/clkgen.rs draws the cell from its netlist, with the row router and
+tap rings of the OTA and the bias cell. For bp1k, whose drivers have one
+finger, it is 76.99 x 16.465 um in lef/clkgen.lef, and the lvs check of
+``signoff run signoff/biquad.toml`` matches 34 devices. Each transistor is a
+diffusion of its own in a tap ring. The nfets form the lower row in p+ rings on
+vssa, and the pfets the upper row in n+ rings on vddd inside one n-well. Each
+column holds the nfet and the pfet of one stage, centred on one line. CKB is in
+the middle, with phase 1 to its right and phase 2 to its left. From the middle
+outwards each side holds the NAND's first and second inputs, then S, B, T, SD,
+TD and BD. The NAND's series nfets are drawn apart and joined by a met2 bus,
+because two 0.15 um fingers on different gate nets would put their gate
+contacts closer than poly.2.
+
+Sources and drains reach met2 buses below each row, and gates reach buses
+above it. Every port, and every net with buses in more than one of those four
+places, has a vertical met3 trunk that joins its buses through via2. The 18
+trunks sit at the mean x of their nets' columns, moved right where needed to
+keep the 1 um trunk pitch. Every pin is met3, 1 um of its trunk at the lower
+edge of the cell.
+
+Every further driver finger adds 0.43 um to each of the eight driver columns,
+so three fingers give 83.87 x 16.465 um. The pex check finds 143 fF of wiring
+for bp1k, most of it between vddd and vssa. Of the signal nets, p1db and p2db
+carry the most (17 and 19 fF), because each crosses half the cell to the other
+side's NAND.
 
 Capacitor arrays
 ~~~~~~~~~~~~~~~~
@@ -878,7 +908,8 @@ Netlist checks
 
 tests/biquad.rs reads the committed netlists and holds that every instance of
 spice/biquad.spice is a kit device (nfet_01v8, pfet_01v8, cap_mim_m3_1) or a
-subcircuit of the project with no multiplier, that the mimunits of both arrays
+subcircuit of the project with no multiplier, that clkgen comes from
+spice/clkgen.spice and not from the block, that the mimunits of both arrays
 give every capacitor of the design its units in each half between the nets of
 the table above, that the arrays hold dummies, and that every switched
 capacitor has its four switches on the nets and phases of the switch table. The

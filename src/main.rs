@@ -366,7 +366,6 @@ fn draw_block(
     let sizes = clkgen::size(&sized.library, &tables, heaviest).map_err(|error| failed(&error))?;
     let clkgen = clkgen::clkgen(&sizes).map_err(|error| failed(&error))?;
 
-    block.carries.push(clkgen.description.clone());
     block.carries.extend(arrays.iter().map(|view| view.description.clone()));
     let mut views = vec![clkgen];
     views.extend(arrays);

@@ -203,6 +203,9 @@ fn build_sizes_the_ota_for_the_cmfb_that_it_draws() {
         }
         let result = command.output().expect("the binary runs");
         assert!(result.status.success(), "{}", String::from_utf8_lossy(&result.stderr));
+        for view in ["gds/clkgen.gds", "lef/clkgen.lef", "spice/clkgen.spice"] {
+            assert!(out.join(view).is_file(), "{view} is missing");
+        }
         // the compensation of half a: the Miller capacitors' lines and the nulling pfet's fingers
         let netlist = std::fs::read_to_string(out.join("spice/ota.spice")).unwrap();
         let miller: Vec<String> = netlist
