@@ -38,6 +38,7 @@ build/$(DESIGN)/ota.toml: $(BIN) build/lut/.done designs/$(DESIGN).toml
 # the loop and settling decks hold the design's capacitors and its step; size writes the predictions
 decks: build/$(DESIGN)/ratios.toml build/$(DESIGN)/ota.toml $(VENV)/installed
 	$(PY) benches/decks.py build/$(DESIGN)/ratios.toml build/$(DESIGN)/predictions.toml --out build/benches
+	$(PY) benches/clkgen_deck.py spice --out build/benches/clkgen.sp
 
 lut: build/lut/.done
 

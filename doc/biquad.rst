@@ -256,6 +256,105 @@ for bp1k, most of it between vddd and vssa. Of the signal nets, p1db and p2db
 carry the most (17 and 19 fF), because each crosses half the cell to the other
 side's NAND.
 
+Clock generator bench
+~~~~~~~~~~~~~~~~~~~~~
+
+benches/clkgen.sp drives the clkgen alone from a 100 kHz clock and loads each
+pair of phase lines with the gates of its unit tgates in the block, each with
+both sides on a mid-rail source and so held on, and with the 10 fF of wiring
+that the driver sizing assumes on every line. benches/clkgen_deck.py counts the
+tgates through spice/biquad.spice and the cmfb, 14 on p1 and p1b and on p2 and
+p2b, 6 on each delayed pair, and writes the deck, which signoff holds equal to
+the one that ``make decks`` builds. The bench runs four periods and measures
+the third. It prints the non-overlap gaps from each delayed fall to the other
+phase's rise (gap12_ns, gap21_ns), the early-to-delayed fall of each phase
+(early1_ns, early2_ns), both phase lengths at half the supply, the 10 to 90 %
+rise and fall of every line and the slowest of them (edge_ns), and the mean
+vddd current (iddd_ua). The project's own rows on cell clkgen hold both gaps and
+both early-to-delayed falls to 2 ns or more and both phases to 4.8 us or more.
+
+The figures are those of ``signoff sim signoff/biquad.toml clkgen`` on the
+extracted cell, at each corner's own supply, on the tree of this section.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 12 12 12 12
+
+   * - figure
+     - tt
+     - ss
+     - ff
+     - row
+   * - gap, phase 1 to 2, ns
+     - 33.2
+     - 53.1
+     - 20.5
+     - at least 2
+   * - gap, phase 2 to 1, ns
+     - 31.9
+     - 51.1
+     - 20.3
+     - at least 2
+   * - early to delayed, phase 1, ns
+     - 11.64
+     - 19.04
+     - 6.96
+     - at least 2
+   * - early to delayed, phase 2, ns
+     - 12.41
+     - 20.44
+     - 7.58
+     - at least 2
+   * - phase 1, us
+     - 4.956
+     - 4.928
+     - 4.972
+     - at least 4.8
+   * - phase 2, us
+     - 4.955
+     - 4.928
+     - 4.972
+     - at least 4.8
+   * - slowest edge (fall of p1b), ns
+     - 7.56
+     - 11.78
+     - 5.43
+     - 2, not yet a row
+   * - vddd current, uA
+     - 0.113
+     - 0.090
+     - 0.140
+     -
+
+ff is the worst corner for both gaps and both early-to-delayed falls, ss for
+the phase lengths and the edges. At ff and 1.98 V the gaps are 20.5 and 20.3 ns
+on the extracted cell, against 13.6 and 13.1 ns for the same deck on the
+schematic and 12.5 and 11.5 ns in the supply bench of the whole block on the
+schematic (Figures). The wiring of the layout, most of it on p1db and p2db,
+lengthens them, and the block's own phase lines with their switches on live
+nodes shorten them. Early to delayed is 6.96 ns on the extracted cell against
+4.19 ns on the schematic.
+
+Every edge misses the 2 ns that the drivers are sized for. The slowest is the
+fall of p1b (and of p2b), which B1 drives straight from the slow inverter. Its
+input is the slow stage's output ramp, about 0.05 V/ns at tt, so B1's output
+follows that ramp into the 14 pfet gates of its line. The driver sizing's
+estimate of 2.2 · 2·R·C / k gives 0.65 ns at ss for one finger on 23.8 fF and
+reads 18 times low, because it leaves out the ramp at the driver's input, the
+next driver's gate and the extracted wiring. Two unit inverters between the
+slow stage and B, tried once on this tree with the delayed chain still fed from
+the slow node, brought the slowest edge to 4.31, 2.90 and 1.67 ns at tt, ss
+and ff on the extracted cell and kept every gap over 20 ns. They are not
+adopted, because the edge still misses and the whole block's timing would move
+with them. signoff/pending lists the edge as layout:clkgen-edge and the
+estimate as sizer:clkgen-edge-estimate. The edge has no row yet, because a row
+of the project's own that misses cannot stand in the pending list.
+
+The supply bench measures the phases through the block as v(xdut.p1) and the
+like, which are nets of the biquad's own subcircuit, where the clkgen's ports
+meet the switches. On the block's layout those nets will carry labels of the
+same names in the top cell, so that the extracted block keeps them.
+
 Capacitor arrays
 ~~~~~~~~~~~~~~~~
 

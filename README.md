@@ -119,6 +119,10 @@ Three benches measure OA2 in its own circuit against the predictions: loopgain (
 
 The response bench drives the biquad schematic with a burst of 1.2 V differential for eight clock periods, from the settled state, and samples the differential output once per clock period at the end of phase 2. `benches/response.py` fits a third-order difference equation to the 108 samples, takes f0_hz and q from its complex pole pair and gain_db from the whole equation at the specification's f0, and fits again without the last fifth of the window: a run whose f0, Q or gain moves by more than 0.2 %, 1 % or 0.02 dB fails, and the moves are printed as fit_drift_f0_pct, fit_drift_q_pct and fit_drift_gain_db. The supply bench prints idd_ua, the mean of the vdda current and IBIAS over ten whole clock periods with the input at vcm, and iddd_ua, the mean vddd current. Until the block has a layout, signoff runs both on the schematic and judges each row's `/schematic` item. `benches/coherent.py` drives the same netlist with held sines at f0 and f0 (1 ± 1/(2Q)), after a lead-in of at least six time constants of the filter, and sets f0, Q and the gain through the three beside the response bench's fit. It exits 1 where they differ by more than 0.5 %, 2 % or 0.05 dB. Each run also records V1, and the script prints V1 over the input at each frequency and V1's peak for each half at the specification's full scale. It takes the corner and, optionally, a mismatch seed on its command line, reads that corner's models, temperature and supply from `signoff/biquad.limits.toml`, turns the kit's mismatch on for a seed as signoff does, and compares with a response record of the same corner and seed. It runs outside `make check`. doc/biquad.rst gives the figures and the runs that made them.
 
+## Clock generator bench
+
+The clkgen bench drives the extracted clkgen alone, with the gates of the block's tgates on each pair of phase lines and 10 fF of wiring on each line, and prints both non-overlap gaps, both early-to-delayed falls, both phase lengths, the 10 to 90 % edges of every line with the slowest as edge_ns, and the vddd current. `benches/clkgen_deck.py` counts the tgates through `spice/biquad.spice` and the cmfb and writes `benches/clkgen.sp`, which `make decks` also writes into `build/benches/` for signoff to compare. The project's own rows on cell clkgen hold the gaps and the early-to-delayed falls to 2 ns and the phases to 4.8 us. doc/biquad.rst gives the figures at tt, ss and ff and the edge, which misses.
+
 ## Tools
 
 | tool | used for | version on this machine |
