@@ -64,8 +64,10 @@ xlp2d_5 vcm vcm p2d p2db vdda vssa tgate
 cwp2d p2d 0 1e-14
 cwp2db p2db 0 1e-14
 
+* steps of at most 1 ns: with 20 ns the slowest edge read 7.56 ns at tt on the extracted cell,
+* where 1 ns and 0.2 ns give 6.36 and 6.27 ns
 .options klu method=gear
-.tran 0.1n 4e-05 0 20n
+.tran 0.1n 4e-05 0 1n
 
 .meas tran p1_rise when v(p1)='vdd/2' rise=1 td=2e-05
 .meas tran p1_fall when v(p1)='vdd/2' fall=1 td=2e-05

@@ -140,8 +140,10 @@ def deck(loads, source):
         lines += [f"cw{line} {line} 0 {LINE_WIRING_F:g}" for line in (gate, complement)]
     lines += [
         "",
+        "* steps of at most 1 ns: with 20 ns the slowest edge read 7.56 ns at tt on the extracted cell,",
+        "* where 1 ns and 0.2 ns give 6.36 and 6.27 ns",
         ".options klu method=gear",
-        f".tran 0.1n {PERIODS * PERIOD_S:g} 0 20n",
+        f".tran 0.1n {PERIODS * PERIOD_S:g} 0 1n",
         "",
         *measures(),
         "",

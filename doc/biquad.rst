@@ -273,8 +273,10 @@ rise and fall of every line and the slowest of them (edge_ns), and the mean
 vddd current (iddd_ua). The project's own rows on cell clkgen hold both gaps and
 both early-to-delayed falls to 2 ns or more and both phases to 4.8 us or more.
 
-The figures are those of ``signoff sim signoff/biquad.toml clkgen`` on the
-extracted cell, at each corner's own supply, on the tree of this section.
+The deck limits the time step to 1 ns. With 20 ns the slowest edge read
+7.56 ns at tt, where 1 ns and 0.2 ns give 6.36 and 6.27 ns. The figures are
+those of ``signoff sim signoff/biquad.toml clkgen`` on the extracted cell, at
+each corner's own supply, on the tree of this section.
 
 .. list-table::
    :header-rows: 1
@@ -286,65 +288,68 @@ extracted cell, at each corner's own supply, on the tree of this section.
      - ff
      - row
    * - gap, phase 1 to 2, ns
-     - 33.2
-     - 53.1
-     - 20.5
+     - 33.3
+     - 53.3
+     - 20.6
      - at least 2
    * - gap, phase 2 to 1, ns
-     - 31.9
-     - 51.1
-     - 20.3
+     - 32.9
+     - 52.9
+     - 20.5
      - at least 2
    * - early to delayed, phase 1, ns
-     - 11.64
-     - 19.04
-     - 6.96
+     - 11.88
+     - 19.32
+     - 6.95
      - at least 2
    * - early to delayed, phase 2, ns
-     - 12.41
-     - 20.44
+     - 12.81
+     - 21.15
      - 7.58
      - at least 2
    * - phase 1, us
-     - 4.956
-     - 4.928
+     - 4.954
+     - 4.926
      - 4.972
      - at least 4.8
    * - phase 2, us
      - 4.955
-     - 4.928
+     - 4.927
      - 4.972
      - at least 4.8
-   * - slowest edge (fall of p1b), ns
-     - 7.56
-     - 11.78
-     - 5.43
+   * - slowest edge (fall of p2b), ns
+     - 6.36
+     - 8.95
+     - 4.73
      - 2, not yet a row
    * - vddd current, uA
-     - 0.113
-     - 0.090
-     - 0.140
+     - 0.111
+     - 0.091
+     - 0.136
      -
 
 ff is the worst corner for both gaps and both early-to-delayed falls, ss for
-the phase lengths and the edges. At ff and 1.98 V the gaps are 20.5 and 20.3 ns
-on the extracted cell, against 13.6 and 13.1 ns for the same deck on the
+the phase lengths and the edges. At ff and 1.98 V the gaps are 20.6 and 20.5 ns
+on the extracted cell, against 13.3 and 13.2 ns for the same deck on the
 schematic and 12.5 and 11.5 ns in the supply bench of the whole block on the
 schematic (Figures). The wiring of the layout, most of it on p1db and p2db,
 lengthens them, and the block's own phase lines with their switches on live
-nodes shorten them. Early to delayed is 6.96 ns on the extracted cell against
-4.19 ns on the schematic.
+nodes shorten them. Early to delayed is 6.95 ns on the extracted cell against
+4.33 ns on the schematic.
 
-Every edge misses the 2 ns that the drivers are sized for. The slowest is the
-fall of p1b (and of p2b), which B1 drives straight from the slow inverter. Its
-input is the slow stage's output ramp, about 0.05 V/ns at tt, so B1's output
-follows that ramp into the 14 pfet gates of its line. The driver sizing's
+The falls of p1b and p2b miss the 2 ns that the drivers are sized for at
+every corner, and the slowest is that of p2b. At tt the rises of p1b and p2b
+take 2.3 ns, and at ss the rises of p1b and p2b take 3.4 ns and six more edges
+2.2 to 2.4 ns. B1 and B2 drive p1b and p2b straight from the slow inverters,
+whose output ramps at about 0.05 V/ns at tt, so their output follows that ramp
+into the 14 pfet gates of the line. The driver sizing's
 estimate of 2.2 · 2·R·C / k gives 0.65 ns at ss for one finger on 23.8 fF and
-reads 18 times low, because it leaves out the ramp at the driver's input, the
+reads 14 times low, because it leaves out the ramp at the driver's input, the
 next driver's gate and the extracted wiring. Two unit inverters between the
 slow stage and B, tried once on this tree with the delayed chain still fed from
-the slow node, brought the slowest edge to 4.31, 2.90 and 1.67 ns at tt, ss
-and ff on the extracted cell and kept every gap over 20 ns. They are not
+the slow node and with steps of at most 20 ns, brought the slowest edge from
+7.56, 11.78 and 5.43 ns to 4.31, 2.90 and 1.67 ns at tt, ss and ff on the
+extracted cell and kept every gap over 20 ns. They are not
 adopted, because the edge still misses and the whole block's timing would move
 with them. signoff/pending lists the edge as layout:clkgen-edge and the
 estimate as sizer:clkgen-edge-estimate. The edge has no row yet, because a row
