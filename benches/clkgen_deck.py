@@ -8,7 +8,7 @@ PAIRS = (("p1", "p1b"), ("p1d", "p1db"), ("p2", "p2b"), ("p2d", "p2db"))
 # the wiring on each phase line that the driver sizing assumes (LINE_WIRING_F of src/cells/clkgen.rs)
 LINE_WIRING_F = 10e-15
 
-# four periods, of which the third is measured, after the latch has set up in the first; the
+# four periods, the third of them measured, after the latch has set up in the first. The
 # measurement starts just before the third period's clock edge, so phase 2 falls a second time
 # at the end of that period
 PERIOD_S = 10e-6

@@ -3,7 +3,7 @@ use std::path::Path;
 
 mod common;
 
-/// The crate's modules from the bottom up; each may name only those before it.
+/// The crate's modules from the bottom up. Each may name only those before it.
 const ORDER: [&str; 12] = [
     "tech",
     "layout",

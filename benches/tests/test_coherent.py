@@ -117,7 +117,7 @@ class Coherent(unittest.TestCase):
                     self.assertEqual(misses, [name])
 
     def test_v1_peak_at_full_scale_against_a_hand_calculation(self):
-        # 500 mVpp is 0.25 V of output peak, which takes 0.25 / 0.8 = 0.3125 V of input peak; V1 is
+        # 500 mVpp is 0.25 V of output peak, which takes 0.25 / 0.8 = 0.3125 V of input peak. V1 is
         # 3.7 times that, 1.15625 V differential, and each half carries 0.578125 V
         self.assertAlmostEqual(coherent.v1_peak(500.0, 0.8, 3.7), 0.578125, delta=1e-12)
         # at the default 400 mVpp with a gain of 1.25 and |V1/Vin| of 2.2: 0.2 / 1.25 * 2.2 / 2

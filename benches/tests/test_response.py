@@ -156,7 +156,7 @@ class Response(PostScript):
 
     def test_a_slow_drift_is_taken_up(self):
         # the output creeps by 0.5 % of the ringing's peak over the record, as an unsettled common mode
-        # leaking into the difference would, or climbs on a straight ramp of 5 %; with the constant
+        # leaking into the difference would, or climbs on a straight ramp of 5 %. With the constant
         # term, a real pole near 1 takes up either
         vout, vin = bp1k(BENCH_LENGTH)
         peak = np.max(np.abs(vout))
@@ -190,8 +190,8 @@ class Response(PostScript):
                     response.held(inside, whole, (108, 86))
 
     def test_a_record_whose_tail_departs_fails_the_drift_rule_just_past_it(self):
-        # the last fifth of the window moves towards a design with C6 of 11.5 units; the second fit
-        # leaves that tail out, so the drift grows with the departure
+        # the last fifth of the window moves towards a design with C6 of 11.5 units, and the second
+        # fit leaves that tail out, so the drift grows with the departure
         vout, vin = bp1k(BENCH_LENGTH)
         other = biquad({"c2": 80, "c3": 35, "c4": 35, "c6": 11.5, "c7": 1, "c8": 1}, CLOCK_HZ)
         _, departed, _ = signal.dlsim(other.system, vin)

@@ -45,7 +45,7 @@ fn place(node: Node) -> Option<usize> {
 /// One OTA of the model: OA1 drives V1 from Vg1, OA2 drives Vo from Vg2.
 #[derive(Clone, Copy, Debug, PartialEq)]
 pub struct Amplifier {
-    /// 1 / DC gain; zero is an ideal OTA
+    /// 1 / DC gain, zero for an ideal OTA
     pub inverse_gain: f64,
     /// the capacitance at its input, in units
     pub input_units: f64,
@@ -477,7 +477,7 @@ mod tests {
     #[test]
     fn the_feedback_factors_are_those_of_the_capacitors_on_each_input() {
         let capacitors = units(DESIGNS[0]);
-        // OA1: C4 over C3, C4 and C6 in phase 1, over C3 and C4 in phase 2; OA2: C2 over C2, then C2, C7, C8
+        // OA1 has C4 over C3, C4 and C6 in phase 1 and over C3 and C4 in phase 2, OA2 C2 over C2, then over C2, C7 and C8
         assert!((feedback(&capacitors, 0, 0, 0.0) - 35.0 / 81.0).abs() < 1e-12);
         assert!((feedback(&capacitors, 0, 1, 0.0) - 0.5).abs() < 1e-12);
         assert!((feedback(&capacitors, 1, 0, 2.0) - 80.0 / 82.0).abs() < 1e-12);

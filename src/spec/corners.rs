@@ -43,7 +43,7 @@ pub struct Corner {
     pub process: String,
     pub vdd: f64,
     pub temp: f64,
-    /// the capacitors' spread, the limits' cap key; the MOS sweeps do not depend on it
+    /// the capacitors' spread (the limits' cap key), which the MOS sweeps do not depend on
     pub cap: CapSpread,
 }
 

@@ -25,7 +25,7 @@ It prints the capacitor table of the specification file SPEC, in units and fF fo
 kabquadsizer size SPEC [--lut DIR] [--limits FILE] [--out DIR]
 ```
 
-It sizes the OTA for the loads of the specification's design, from the gm/ID tables in the `--lut` folder (`build/lut` by default) at every corner. It prints the device table, the figures at each corner, the devices of the bias cell and the predicted analog supply current at each corner against the specification's 4 uA, and then the predictions of OA2's loops: the DC loop gain, unity-gain frequency and phase margins in both phases, the CMFB loop's phase margin and the 0.1 % settling time of a full-scale step and of a small one, with the wiring of the drawn ota and cmfb, and the zero of the Miller branch against the output pole and the crossover of each phase. A corner where a small step misses the plan's 3.5 us gets a line of its own; it is reported, not refused. A line holds V1's peak against the largest swing at which the OTA keeps its gain at every corner, and a design whose V1 passes it is refused. Then it prints the block's predictions at each corner: f0, Q and the gain at f0 from a charge model of both phases in which each OTA has the DC gain and gm/Cc of its sizing there, and the supply current at the corner's own vdd, which `<design>/predictions.toml` holds in its `[block.<corner>]` tables (doc/biquad.rst, Predictions). Last it prints the switch of each switched capacitor (C5 to C8 where present, and Cr), sized from the tgate tables in the same folder so that 5·R·C of its charging path fits in a phase (doc/switches.rst). It writes `<design>/ota.toml`, `<design>/predictions.toml` and `<design>/switches.toml`, which holds a `[switch.<capacitor>]` table for each switch, under the `--out` folder (build by default). doc/ota.rst gives the circuit, the requirements, the search and the figures of bp1k, and doc/cmfb_bias.rst the CMFB, the bias cell and the supply current. A bad specification or limits file gets one error line and exit status 2. Missing or broken tables, a specification with no whole-unit capacitor design, no sizing that meets the requirements, and a switch that would need more than 16 unit tgates get one error line and exit status 1. Neither writes anything.
+It sizes the OTA for the loads of the specification's design, from the gm/ID tables in the `--lut` folder (`build/lut` by default) at every corner. It prints the device table, the figures at each corner, the devices of the bias cell and the predicted analog supply current at each corner against the specification's 4 uA, and then the predictions of OA2's loops: the DC loop gain, unity-gain frequency and phase margins in both phases, the CMFB loop's phase margin and the 0.1 % settling time of a full-scale step and of a small one, with the wiring of the drawn ota and cmfb, and the zero of the Miller branch against the output pole and the crossover of each phase. A corner where a small step misses the plan's 3.5 us gets a line of its own, and that is reported, not refused. A line holds V1's peak against the largest swing at which the OTA keeps its gain at every corner, and a design whose V1 passes it is refused. Then it prints the block's predictions at each corner: f0, Q and the gain at f0 from a charge model of both phases in which each OTA has the DC gain and gm/Cc of its sizing there, and the supply current at the corner's own vdd, which `<design>/predictions.toml` holds in its `[block.<corner>]` tables (doc/biquad.rst, Predictions). Last it prints the switch of each switched capacitor (C5 to C8 where present, and Cr), sized from the tgate tables in the same folder so that 5·R·C of its charging path fits in a phase (doc/switches.rst). It writes `<design>/ota.toml`, `<design>/predictions.toml` and `<design>/switches.toml`, which holds a `[switch.<capacitor>]` table for each switch, under the `--out` folder (build by default). doc/ota.rst gives the circuit, the requirements, the search and the figures of bp1k, and doc/cmfb_bias.rst the CMFB, the bias cell and the supply current. A bad specification or limits file gets one error line and exit status 2. Missing or broken tables, a specification with no whole-unit capacitor design, no sizing that meets the requirements, and a switch that would need more than 16 unit tgates get one error line and exit status 1. Neither writes anything.
 
 The corners of `size`, `build` and `lut` are the `[[corner]]` tables of `signoff/biquad.limits.toml` as it was when the binary was built, which `include_str!` carries into it, so these commands also run outside the project's root. `--limits FILE` reads the corners from FILE instead.
 
