@@ -1,8 +1,6 @@
 use crate::circuit::{Description, Port};
 use crate::layout::mos::{MosNets, TapKind};
-use crate::layout::route::{
-    draw_row, draw_via2, terminal_counts, Block, Bus, Ring, BLOCK_GAP, TRUNK_PITCH, TRUNK_WIDTH,
-};
+use crate::layout::route::{self, draw_via2, terminal_counts, Block, Bus, Ring, BLOCK_GAP, TRUNK_PITCH, TRUNK_WIDTH};
 use crate::layout::{Cell, Direction, LayoutError, PortUse, Rect};
 use crate::sizing::bias::BiasSizes;
 use crate::tech::{self, Layer};
@@ -204,23 +202,12 @@ fn draw(sizes: &BiasSizes, description: &Description) -> Result<Cell, LayoutErro
     let mut cell = Cell::new("bias");
     let mut buses: Vec<Bus> = Vec::new();
     let mut pfet_ring: Option<Ring> = None;
-    let mut y = 0;
+    let mut top = None;
     for (index, placed) in rows.iter().enumerate() {
-        let mut row = Cell::new("row");
-        let shapes = draw_row(&mut row, placed, &routed, &lane_of, &order, &no_image)?;
-        let bbox = row.bbox().expect("a row has shapes");
-        let dy = if index == 0 { 0 } else { y - bbox.y0 };
-        cell.absorb(&row, 0, dy)?;
-        y = bbox.y1 + dy + BLOCK_GAP;
-        buses.extend(shapes.buses.into_iter().map(|b| Bus {
-            rect: b.rect.shift(0, dy),
-            ..b
-        }));
+        let shapes = route::stack_row(&mut cell, &mut top, placed, &routed, &lane_of, &order, &no_image)?;
+        buses.extend(shapes.buses);
         if index == 1 {
-            pfet_ring = shapes.rings.last().map(|r| Ring {
-                inner: r.inner.shift(0, dy),
-                outer: r.outer.shift(0, dy),
-            });
+            pfet_ring = shapes.rings.last().copied();
         }
     }
 

@@ -4,7 +4,7 @@ use crate::circuit::{Description, Element, Port};
 use crate::gmid::{Library, LutError};
 use crate::layout::mos::{Fingers, Mos, MosKind, MosNets, TapKind};
 use crate::layout::route::{
-    draw_row, draw_via2, terminal_counts, Block, Bus, Ring, BLOCK_GAP, TRUNK_PITCH, TRUNK_WIDTH,
+    draw_via2, stack_row, terminal_counts, Block, Bus, Ring, BLOCK_GAP, TRUNK_PITCH, TRUNK_WIDTH,
 };
 use crate::layout::{Cell, Direction, LayoutError, PortUse, Rect};
 use crate::ron::RonTable;
@@ -414,7 +414,7 @@ fn draw(description: &Description) -> Result<Cell, LayoutError> {
     let mut cell = Cell::new("clkgen");
     let mut buses: Vec<Bus> = Vec::new();
     let mut pfet_rings: Vec<Ring> = Vec::new();
-    let mut y = 0;
+    let mut top = None;
     for (index, row_blocks) in placed.iter().enumerate() {
         // buses take tracks in the order of their left ends, which packs them onto few
         let start = |net: &str| -> usize {
@@ -426,21 +426,10 @@ fn draw(description: &Description) -> Result<Cell, LayoutError> {
                 .min()
                 .map_or(usize::MAX, |x| x.max(0) as usize)
         };
-        let mut row = Cell::new("row");
-        let shapes = draw_row(&mut row, row_blocks, &routed, &lane_of, &start, &no_image)?;
-        let bbox = row.bbox().expect("a row has shapes");
-        let dy = if index == 0 { 0 } else { y - bbox.y0 };
-        cell.absorb(&row, 0, dy)?;
-        y = bbox.y1 + dy + BLOCK_GAP;
-        buses.extend(shapes.buses.into_iter().map(|b| Bus {
-            rect: b.rect.shift(0, dy),
-            ..b
-        }));
+        let shapes = stack_row(&mut cell, &mut top, row_blocks, &routed, &lane_of, &start, &no_image)?;
+        buses.extend(shapes.buses);
         if index == 1 {
-            pfet_rings.extend(shapes.rings.iter().map(|r| Ring {
-                inner: r.inner.shift(0, dy),
-                outer: r.outer.shift(0, dy),
-            }));
+            pfet_rings.extend(shapes.rings);
         }
     }
 

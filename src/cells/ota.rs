@@ -3,7 +3,7 @@ use crate::gmid::WIDTH_UM;
 use crate::layout::mim::Mim;
 use crate::layout::mos::{Fingers, MosKind, MosNets, TapKind};
 use crate::layout::route::{
-    draw_row, draw_via2, draw_via3, terminal_counts, Block, Bus, Ring, BLOCK_GAP, TRUNK_PITCH, TRUNK_WIDTH,
+    draw_via2, draw_via3, stack_row, terminal_counts, Block, Bus, Ring, BLOCK_GAP, TRUNK_PITCH, TRUNK_WIDTH,
 };
 use crate::layout::{nanometres, Cell, Direction, LayoutError, PortUse, Rect};
 use crate::sizing::{Device, Sizes, PAIR_FINGER_STEP};
@@ -342,26 +342,11 @@ fn draw(sizes: &Sizes, description: &Description) -> Result<OtaLayout, LayoutErr
     let mut buses: Vec<Bus> = Vec::new();
     let mut guard_ring: Option<Ring> = None;
     let mut supply_wells: Vec<Rect> = Vec::new();
-    let mut y = 0;
+    let mut top = None;
     for (index, (placed, _)) in rows.iter().enumerate() {
-        let mut row = Cell::new("row");
-        let shapes = draw_row(&mut row, placed, &routed, &lanes, &order, &other_half)?;
-        let bbox = row.bbox().expect("a row has shapes");
-        let dy = if index == 0 { 0 } else { y - bbox.y0 };
-        cell.absorb(&row, 0, dy)?;
-        y = bbox.y1 + dy + BLOCK_GAP;
-        buses.extend(shapes.buses.into_iter().map(|b| Bus {
-            rect: b.rect.shift(0, dy),
-            ..b
-        }));
-        let rings: Vec<Ring> = shapes
-            .rings
-            .into_iter()
-            .map(|r| Ring {
-                inner: r.inner.shift(0, dy),
-                outer: r.outer.shift(0, dy),
-            })
-            .collect();
+        let shapes = stack_row(&mut cell, &mut top, placed, &routed, &lanes, &order, &other_half)?;
+        buses.extend(shapes.buses);
+        let rings = shapes.rings;
         if index == 2 {
             // the pair is the middle block of the third row
             guard_ring = rings.first().copied();

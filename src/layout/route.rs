@@ -326,6 +326,43 @@ pub fn draw_row(
     Ok(RowShapes { buses, rings })
 }
 
+/// Draws a row into `cell` BLOCK_GAP above the rows already stacked there, whose top `top` holds
+/// and moves up, and gives its buses and rings where they landed. The first row keeps y = 0.
+pub fn stack_row(
+    cell: &mut Cell,
+    top: &mut Option<i64>,
+    blocks: &[(Block, i64)],
+    routed: &dyn Fn(&str) -> bool,
+    lanes: &dyn Fn(&str) -> Vec<i64>,
+    order: &dyn Fn(&str) -> usize,
+    mirror: &dyn Fn(&str) -> String,
+) -> Result<RowShapes, LayoutError> {
+    let mut row = Cell::new("row");
+    let shapes = draw_row(&mut row, blocks, routed, lanes, order, mirror)?;
+    let bbox = row.bbox().expect("a row has shapes");
+    let dy = top.map_or(0, |y| y - bbox.y0);
+    cell.absorb(&row, 0, dy)?;
+    *top = Some(bbox.y1 + dy + BLOCK_GAP);
+    Ok(RowShapes {
+        buses: shapes
+            .buses
+            .into_iter()
+            .map(|bus| Bus {
+                rect: bus.rect.shift(0, dy),
+                ..bus
+            })
+            .collect(),
+        rings: shapes
+            .rings
+            .into_iter()
+            .map(|ring| Ring {
+                inner: ring.inner.shift(0, dy),
+                outer: ring.outer.shift(0, dy),
+            })
+            .collect(),
+    })
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
