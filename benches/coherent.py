@@ -254,9 +254,7 @@ def simulate(folder, text):
 
 def compare(fit, sines):
     """The differences of the fit from the sines, and the names of those past AGREEMENT."""
-    differences = {"f0_hz": 100 * (fit["f0_hz"] / sines["f0_hz"] - 1),
-                   "q": 100 * (fit["q"] / sines["q"] - 1),
-                   "gain_db": fit["gain_db"] - sines["gain_db"]}
+    differences = response.drift(sines, fit)
     return differences, [name for name, limit in AGREEMENT.items() if not abs(differences[name]) <= limit]
 
 

@@ -86,7 +86,6 @@ class Fit:
         self.a = coefficients[:ORDER]
         self.b = coefficients[ORDER:2 * ORDER + 1]
         self.clock_hz = clock_hz
-        self.samples = len(y)
 
     def poles(self):
         """The upper pole of the complex pair, which must lie inside the unit circle, and the real pole.

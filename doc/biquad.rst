@@ -871,10 +871,12 @@ stack they gave 990.3 Hz, Q 5.209 and +0.404 dB at ss against 997.4 Hz, 5.037
 and +0.092 dB at tt.
 
 benches/tests/test_coherent.py holds the band-pass reading and the phasor fit
-to synthetic sines, the lead-in at Q = 5, 10 and 20, the comparison just
-inside and just past each bar in both senses, the setup of the deck at each
-corner and for a seed, and the refusal of an unknown corner, a bad seed, a
-missing or garbled limits file and a record of another corner. This
+to synthetic sines, the lead-in for Q = 5 and 10 at 1 kHz and Q = 20 at 2 kHz,
+the comparison just inside and just past each bar in both senses, the setup of
+the deck at each corner and for a seed, V1's column in the deck and its peak at
+full scale against a hand calculation, and the refusal of an unknown corner, a
+bad seed, a bad full scale, a run without V1, a missing or garbled limits file
+and a record of another corner. This
 comparison is recorded here and is not repeated in CI.
 
 The test ``test_the_block_draws_what_its_otas_and_bias_are_sized_for`` in

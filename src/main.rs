@@ -385,6 +385,8 @@ struct Sized {
     parasitics: Parasitics,
     predictions: Vec<predictions::CornerPredictions>,
     block: Vec<BlockPrediction>,
+    /// V1's peak for each half at the specification's full scale, V
+    v1_peak: f64,
     library: gmid::Library,
 }
 
@@ -468,6 +470,7 @@ fn size_design(path: &Path, lut: &Path, limits: Option<&Path>, params: &cells::C
         parasitics,
         predictions,
         block,
+        v1_peak,
         library,
     })
 }
@@ -498,7 +501,7 @@ fn size_command(path: &Path, lut: &Path, limits: Option<&Path>, out: &Path) -> E
     {
         println!(
             "V1 peaks at ±{:.3} V for each half at {:.0} mVpp, and the OTA holds its gain to ±{:.3} V or more at every corner (least at {})",
-            ratios::v1_peak(&sized.design.capacitors(), sized.spec.full_scale_v).unwrap_or(f64::NAN),
+            sized.v1_peak,
             sized.spec.full_scale_v * 1000.0,
             least.largest_swing,
             least.point.corner.name

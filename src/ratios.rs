@@ -6,6 +6,7 @@ use crate::spec::{Response, Specification};
 
 pub mod charge;
 pub mod cmfb;
+pub(crate) mod linear;
 
 use cmfb::CmfbSizes;
 

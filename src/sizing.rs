@@ -6,6 +6,7 @@ use crate::layout::microns;
 use crate::layout::mim::Mim;
 use crate::layout::mos::MosKind;
 use crate::ratios::cmfb::CmfbSizes;
+use crate::ratios::linear::{solve, solve_complex};
 use crate::ratios::{Complex, Design};
 use crate::spec::corners::Corner;
 
@@ -530,32 +531,6 @@ fn differential_gain(point: &OperatingPoint, outputs: [(&Bias, &Bias); 2]) -> f6
     v[out[0]] - v[out[1]]
 }
 
-fn solve<const N: usize>(mut a: [[f64; N]; N], mut b: [f64; N]) -> [f64; N] {
-    for pivot in 0..N {
-        let best = (pivot..N)
-            .max_by(|&p, &q| a[p][pivot].abs().total_cmp(&a[q][pivot].abs()))
-            .unwrap_or(pivot);
-        a.swap(pivot, best);
-        b.swap(pivot, best);
-        for row in pivot + 1..N {
-            let factor = a[row][pivot] / a[pivot][pivot];
-            for column in pivot..N {
-                a[row][column] -= factor * a[pivot][column];
-            }
-            b[row] -= factor * b[pivot];
-        }
-    }
-    let mut x = [0.0; N];
-    for row in (0..N).rev() {
-        let mut sum = b[row];
-        for column in row + 1..N {
-            sum -= a[row][column] * x[column];
-        }
-        x[row] = sum / a[row][row];
-    }
-    x
-}
-
 /// Differential DC gain with the outputs held at vcm + swing and vcm - swing. The CMFB sets one
 /// gate voltage for both sinks, and the first stage moves its outputs apart until each output
 /// pfet carries what its sink does. The first stage keeps its figures at the common mode.
@@ -705,33 +680,6 @@ fn open_loop(point: &OperatingPoint, sizes: &Sizes, load_ff: f64, omega: f64) ->
     ];
     let b = [Complex::real(-point.input.gm), Complex::real(0.0), Complex::real(0.0)];
     solve_complex(a, b)[2]
-}
-
-/// Gaussian elimination with partial pivoting on a complex system.
-pub(crate) fn solve_complex<const N: usize>(mut a: [[Complex; N]; N], mut b: [Complex; N]) -> [Complex; N] {
-    for pivot in 0..N {
-        let best = (pivot..N)
-            .max_by(|&p, &q| a[p][pivot].abs().total_cmp(&a[q][pivot].abs()))
-            .unwrap_or(pivot);
-        a.swap(pivot, best);
-        b.swap(pivot, best);
-        for row in pivot + 1..N {
-            let factor = a[row][pivot] / a[pivot][pivot];
-            for column in pivot..N {
-                a[row][column] = a[row][column] - factor * a[pivot][column];
-            }
-            b[row] = b[row] - factor * b[pivot];
-        }
-    }
-    let mut x = [Complex::real(0.0); N];
-    for row in (0..N).rev() {
-        let mut sum = b[row];
-        for column in row + 1..N {
-            sum = sum - a[row][column] * x[column];
-        }
-        x[row] = sum / a[row][row];
-    }
-    x
 }
 
 /// Steps per decade of the frequency scan, from 1 Hz to 1 GHz, and halvings at the crossing.

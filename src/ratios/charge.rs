@@ -1,5 +1,6 @@
 use std::f64::consts::PI;
 
+use super::linear::{solve, solve_complex};
 use super::{Capacitors, Complex};
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
@@ -110,31 +111,6 @@ pub struct Model {
     pub amplifiers: [Amplifier; 2],
 }
 
-/// The solution of a small dense system, or None where it is singular.
-fn solve<const N: usize>(mut matrix: [[f64; N]; N], mut right: [f64; N]) -> Option<[f64; N]> {
-    for column in 0..N {
-        let pivot = (column..N).max_by(|&a, &b| matrix[a][column].abs().total_cmp(&matrix[b][column].abs()))?;
-        if matrix[pivot][column].abs() < 1e-300 {
-            return None;
-        }
-        matrix.swap(column, pivot);
-        right.swap(column, pivot);
-        for row in column + 1..N {
-            let factor = matrix[row][column] / matrix[column][column];
-            for k in column..N {
-                matrix[row][k] -= factor * matrix[column][k];
-            }
-            right[row] -= factor * right[column];
-        }
-    }
-    let mut solution = [0.0; N];
-    for row in (0..N).rev() {
-        let sum: f64 = (row + 1..N).map(|k| matrix[row][k] * solution[k]).sum();
-        solution[row] = (right[row] - sum) / matrix[row][row];
-    }
-    Some(solution)
-}
-
 impl Model {
     pub fn ideal(capacitors: Capacitors) -> Model {
         Model {
@@ -196,7 +172,7 @@ impl Model {
             matrix[2 + row][2 + row] = 1.0;
             matrix[2 + row][row] = self.amplifiers[row].inverse_gain;
         }
-        let settled = solve(matrix, right)?;
+        let settled = solved(matrix, right)?;
 
         // each output covers all but its unsettled share of the step, and the grounds follow
         let outputs: [f64; 2] = std::array::from_fn(|which| {
@@ -210,7 +186,7 @@ impl Model {
             grounds[row] = [now[3], now[4]];
             rest[row] = held[row] - now[0] * input - now[1] * outputs[0] - now[2] * outputs[1];
         }
-        let [vg1, vg2] = solve(grounds, rest)?;
+        let [vg1, vg2] = solved(grounds, rest)?;
         Some([input, outputs[0], outputs[1], vg1, vg2])
     }
 
@@ -292,34 +268,24 @@ impl Maps {
                 matrix[row][column] = Complex::real(identity) - Complex::real(self.period[row][column]) / z;
             }
         }
-        let state = solve_complex(matrix, self.input.map(Complex::real))?;
+        let state = solved_complex(matrix, self.input.map(Complex::real))?;
         let phase1_v1 = (0..STATE).fold(Complex::real(0.0), |sum, k| sum + self.first[1][k] * state[k]);
         Some([state[2], phase1_v1, state[1]])
     }
 }
 
-fn solve_complex<const N: usize>(mut matrix: [[Complex; N]; N], mut right: [Complex; N]) -> Option<[Complex; N]> {
-    for column in 0..N {
-        let pivot = (column..N).max_by(|&a, &b| matrix[a][column].abs().total_cmp(&matrix[b][column].abs()))?;
-        if matrix[pivot][column].abs() < 1e-300 {
-            return None;
-        }
-        matrix.swap(column, pivot);
-        right.swap(column, pivot);
-        for row in column + 1..N {
-            let factor = matrix[row][column] / matrix[column][column];
-            for k in column..N {
-                matrix[row][k] = matrix[row][k] - factor * matrix[column][k];
-            }
-            right[row] = right[row] - factor * right[column];
-        }
-    }
-    let mut solution = [Complex::real(0.0); N];
-    for row in (0..N).rev() {
-        let sum = (row + 1..N).fold(Complex::real(0.0), |sum, k| sum + matrix[row][k] * solution[k]);
-        solution[row] = (right[row] - sum) / matrix[row][row];
-    }
-    Some(solution)
+/// The solution of a small dense system, or None where it is singular.
+fn solved<const N: usize>(matrix: [[f64; N]; N], right: [f64; N]) -> Option<[f64; N]> {
+    let solution = solve(matrix, right);
+    solution.iter().all(|value| value.is_finite()).then_some(solution)
+}
+
+fn solved_complex<const N: usize>(matrix: [[Complex; N]; N], right: [Complex; N]) -> Option<[Complex; N]> {
+    let solution = solve_complex(matrix, right);
+    solution
+        .iter()
+        .all(|value| value.re.is_finite() && value.im.is_finite())
+        .then_some(solution)
 }
 
 /// Coefficients of det(zI - M) = z^N + c1 z^(N-1) + ... + cN, highest first, by Faddeev and LeVerrier.

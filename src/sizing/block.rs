@@ -2,7 +2,7 @@ use std::f64::consts::PI;
 use std::fmt::Write;
 
 use super::network::PredictionError;
-use super::Evaluation;
+use super::{Evaluation, Stages};
 use crate::ratios::charge::{Amplifier, Model};
 use crate::ratios::{gain_point, Design};
 use crate::spec::Specification;
@@ -38,8 +38,7 @@ pub fn predict(
     for figures in &evaluation.corners {
         let point = &figures.point;
         let corner = &point.corner.name;
-        let miller = f64::from(sizes.miller_count) * sizes.miller.ff_at(point.corner.cap) * 1e-15;
-        let unity_hz = point.input.gm / (2.0 * PI * miller);
+        let unity_hz = point.input.gm / (2.0 * PI * Stages::new(point, sizes).miller);
         let input_units = point.input.cgg / (spec.unit.ff_at(point.corner.cap) * 1e-15);
         let amplifier = |which| Amplifier::settling(&capacitors, which, point.gain(), unity_hz, input_units, phase_s);
         let model = Model {

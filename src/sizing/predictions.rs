@@ -4,12 +4,13 @@ use std::fmt::Write;
 use super::network::stages;
 use super::network::{Network, PredictionError, SETTLE_FRACTION};
 use super::settling;
-use super::{miller_zero, solve_complex, unity_crossing, Evaluation, OperatingPoint, Sizes, Stages};
+use super::{miller_zero, unity_crossing, Evaluation, OperatingPoint, Sizes, Stages};
 use crate::gmid::Library;
 use crate::layout::mim::Mim;
 use crate::layout::parasitics::{mim_parasitics, net_capacitance_ff, MimParasitics};
 use crate::layout::Cell;
 use crate::ratios::cmfb::CmfbSizes;
+use crate::ratios::linear::solve_complex;
 use crate::ratios::{Complex, Design};
 use crate::tech::CapSpread;
 

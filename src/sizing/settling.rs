@@ -1,6 +1,7 @@
 use super::network::{stages, Network, PredictionError, SETTLE_FRACTION};
 use super::{tables, Device, OperatingPoint, Sizes};
 use crate::gmid::{Library, LutError, Table, VDS, VGS, VSB};
+use crate::ratios::linear::solve;
 
 /// Backward-Euler steps of the large-signal model. The recorded step is under a sixtieth of the
 /// loop's time constant at every corner of bp1k. Before the full step only the end state counts, so
@@ -179,7 +180,7 @@ impl<'a> Model<'a> {
                     jacobian[row][column] = (shifted[row] - residual[row]) / PERTURBATION_V;
                 }
             }
-            let change = super::solve(jacobian, residual.map(|value| -value));
+            let change = solve(jacobian, residual.map(|value| -value));
             let largest = change.iter().fold(0.0f64, |most, value| most.max(value.abs()));
             if !largest.is_finite() {
                 break;
