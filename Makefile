@@ -9,7 +9,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 DESIGN := bp1k
 
-.PHONY: all views ratios sizing decks lut bench-lut test docs acceptance cases guard-ring check clean
+.PHONY: all views ratios sizing decks lut bench-lut test docs figures acceptance cases guard-ring layout-ratios centroid check clean
 
 all: views ratios sizing decks docs
 
@@ -66,7 +66,12 @@ test: build/lut/.done $(VENV)/installed
 	$(PY) -m unittest discover -s benches/tests -t .
 
 # docutils stops at the first warning, so a broken table fails the build
-docs: $(DOCS:doc/%.rst=build/doc/%.html)
+docs: $(DOCS:doc/%.rst=build/doc/%.html) figures
+
+# pictures of the built arrays for doc/caparray.rst
+figures: views $(VENV)/installed
+	@mkdir -p build/doc
+	$(PY) doc/figures/render_gds.py build/gds/caparray2.gds build/doc/caparray2.png
 
 build/doc/%.html: doc/%.rst $(VENV)/installed
 	@mkdir -p build/doc
@@ -82,7 +87,19 @@ cases: $(BIN) $(VENV)/installed
 guard-ring: views $(VENV)/installed
 	$(PY) -m checks.guard_ring build/gds/ota.gds
 
-check: views ratios sizing decks test docs acceptance cases guard-ring
+# f0 and Q of the arrays' extracted capacitance against the tool's table, and the reading of C6
+# and C2 against the extracted mimunit and the kit's unit
+layout-ratios: views ratios $(VENV)/installed
+	signoff extract signoff/biquad.toml mimunit caparray1 caparray2
+	$(PY) -m checks.layout_ratios --ratios build/$(DESIGN)/ratios.toml --block build/spice/biquad.spice \
+		--array caparray1=build/extracted/caparray1.spice --array caparray2=build/extracted/caparray2.spice
+	$(PY) -m unittest checks.tests.extracted_arrays
+
+# every capacitor of both arrays in common centroid, found in the GDS from the pins
+centroid: views ratios $(VENV)/installed
+	$(PY) -m checks.centroid --ratios build/$(DESIGN)/ratios.toml build/gds/caparray1.gds build/gds/caparray2.gds
+
+check: views ratios sizing decks test docs acceptance cases guard-ring layout-ratios centroid
 	signoff run signoff/biquad.toml -j $(JOBS)
 
 clean:

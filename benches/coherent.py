@@ -35,7 +35,7 @@ import post
 import response
 
 ROOT = Path(__file__).resolve().parents[1]
-CELLS = ("ota", "cmfb", "bias", "mimunit", "tgate", "clkgen", "biquad")
+CELLS = ("ota", "cmfb", "bias", "mimunit", "tgate", "clkgen", "caparray1", "caparray2", "biquad")
 WINDOW = 200
 
 # the shortest lead-in, in clock periods, and the time constants of the filter that it must hold

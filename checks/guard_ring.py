@@ -1,8 +1,9 @@
 import argparse
-import os
 import sys
 
 import klayout.db as db
+
+from checks.gds import GdsError, read_cell
 
 NWELL = (64, 20)
 DIFF = (65, 20)
@@ -20,32 +21,8 @@ PIN = 16
 LABEL = 5
 
 
-class GuardRingError(Exception):
+class GuardRingError(GdsError):
     pass
-
-
-def read_cell(path, cell_name):
-    if not os.path.isfile(path):
-        raise GuardRingError(f"no such file {path}")
-    layout = db.Layout()
-    try:
-        layout.read(path)
-    except RuntimeError as error:
-        reason = str(error).split(" in Layout.read")[0].strip()
-        raise GuardRingError(f"cannot read {path} ({reason})")
-
-    if cell_name is not None:
-        cell = layout.cell(cell_name)
-        if cell is None:
-            raise GuardRingError(f"no cell {cell_name} in {path}")
-        return layout, cell
-    tops = layout.top_cells()
-    if not tops:
-        raise GuardRingError(f"{path} holds no cell")
-    if len(tops) > 1:
-        names = ", ".join(sorted(cell.name for cell in tops))
-        raise GuardRingError(f"{path} has {len(tops)} top cells ({names}), choose one with --cell")
-    return layout, tops[0]
 
 
 class Extraction:
@@ -246,7 +223,7 @@ def main(argv=None):
         layout, cell = read_cell(arguments.gds, arguments.cell)
         extraction = Extraction(layout, cell)
         lines, passed = check(extraction, arguments.inputs, arguments.ground, layout.dbu)
-    except GuardRingError as error:
+    except GdsError as error:
         lines, passed = [f"FAIL {error}"], False
     except Exception as error:
         lines, passed = [f"FAIL check crashed: {type(error).__name__}: {error}"], False

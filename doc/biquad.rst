@@ -6,13 +6,12 @@ each with its switched-capacitor CMFB (cell ``cmfb``), the bias cell, the clock
 generator (cell ``clkgen``), one capacitor array for each integrator (cells
 ``caparray1`` and ``caparray2``) and the switch network of unit transmission
 gates (cell ``tgate``). ``kabquadsizer build --spec designs/bp1k.toml`` writes
-its netlist to spice/biquad.spice from src/cells/biquad.rs. The clkgen is
-drawn and listed in the sign-off library, which gives the block's benches its
-subcircuit from spice/clkgen.spice. Both arrays have no layout yet, so the
-library does not list them, and their subcircuits are written into
-spice/biquad.spice after the block's own. Each also has a netlist of its own
-(spice/caparray1.spice and spice/caparray2.spice). The block has no layout yet,
-and its benches run on this schematic.
+its netlist to spice/biquad.spice from src/cells/biquad.rs. The clkgen and
+both arrays are drawn and listed in the sign-off library, which gives the
+block's benches their subcircuits from spice/clkgen.spice,
+spice/caparray1.spice and spice/caparray2.spice. doc/caparray.rst describes the
+arrays' layout and its checks. The block has no layout yet, and its benches run
+on this schematic.
 
 Ports
 -----
@@ -364,36 +363,8 @@ Capacitor arrays
 ~~~~~~~~~~~~~~~~
 
 Each array holds both halves of its capacitors as whole mimunit instances, with
-no multiplier. The used units sit on a grid with an even number of columns and
-an odd number of rows, the smallest that holds them with neither side over 1.5
-times the other, and one ring of dummy units surrounds the grid. Every
-capacitor's units in half p are point-symmetric about the centre of the array,
-and half n is their mirror image about the middle column line. The one unit
-left over by an odd half sits on the middle row, half p right of the centre
-and half n at its mirror place. The smaller capacitors take the places nearest
-the centre. Places that no capacitor takes are dummies too, and every dummy has
-both plates on vssa. The placement is the one that the array's layout will
-follow.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 14 22 14 14 14
-
-   * - array
-     - capacitors, units in each half
-     - grid with ring
-     - used places
-     - dummies
-   * - caparray1
-     - C4 35, C3 35, C6 11
-     - 18 × 13
-     - 162
-     - 72
-   * - caparray2
-     - C2 80, C7 1, C8 1
-     - 18 × 13
-     - 164
-     - 70
+no multiplier, in common centroid inside a ring of dummy units whose plates are
+on vssa. doc/caparray.rst gives the placement, the layout and the checks.
 
 Benches
 -------
@@ -1014,8 +985,8 @@ Netlist checks
 
 tests/biquad.rs reads the committed netlists and holds that every instance of
 spice/biquad.spice is a kit device (nfet_01v8, pfet_01v8, cap_mim_m3_1) or a
-subcircuit of the project with no multiplier, that clkgen comes from
-spice/clkgen.spice and not from the block, that the mimunits of both arrays
+subcircuit of the project with no multiplier, that clkgen and both arrays
+come from their own netlists and not from the block, that the mimunits of both arrays
 give every capacitor of the design its units in each half between the nets of
 the table above, that the arrays hold dummies, and that every switched
 capacitor has its four switches on the nets and phases of the switch table. The

@@ -117,6 +117,18 @@ fn main() -> ExitCode {
                     Ok(sized) => sized,
                     Err(code) => return code,
                 };
+                // the arrays and the cmfb instance the drawn mimunit, which the ratios assume
+                let unit = &sized.spec.unit;
+                if params.mimunit.side != unit.width || params.mimunit.side != unit.length {
+                    eprintln!(
+                        "error: {}: the specification's unit is {} um, and the drawn mimunit is {} um (--set mimunit.side={})",
+                        sized.spec.design,
+                        microns(unit.width),
+                        microns(params.mimunit.side),
+                        microns(unit.width)
+                    );
+                    return ExitCode::from(1);
+                }
                 let switches = &sized.switches;
                 let refresh = switches.switch("Cr").expect("Cr is always switched");
                 let tgate = &params.tgate;
@@ -349,12 +361,12 @@ fn draw_block(
     let arrays = biquad::ARRAYS
         .iter()
         .zip(&placements)
-        .map(|(name, placement)| caparray::caparray(name, placement))
+        .map(|(name, placement)| caparray::caparray(name, placement, &sized.spec.unit))
         .collect::<Result<Vec<_>, _>>()
         .map_err(|error| failed(&error))?;
 
     // the switches and both cmfbs load the phase lines
-    let mut block = biquad::biquad(&sized.design, switches, &placements, Vec::new()).map_err(|error| failed(&error))?;
+    let block = biquad::biquad(&sized.design, switches, &placements, Vec::new()).map_err(|error| failed(&error))?;
     let inner: Vec<&Description> = drawn.iter().map(|view| &view.description).collect();
     let gates = biquad::tgate_gates(&block.description, &inner);
     let heaviest = clkgen::PHASES
@@ -366,7 +378,6 @@ fn draw_block(
     let sizes = clkgen::size(&sized.library, &tables, heaviest).map_err(|error| failed(&error))?;
     let clkgen = clkgen::clkgen(&sizes).map_err(|error| failed(&error))?;
 
-    block.carries.extend(arrays.iter().map(|view| view.description.clone()));
     let mut views = vec![clkgen];
     views.extend(arrays);
     views.push(block);

@@ -12,7 +12,17 @@ const KIT_DEVICES: [&str; 3] = [
     "sky130_fd_pr__cap_mim_m3_1",
 ];
 
-const CELLS: [&str; 7] = ["tgate", "mimunit", "ota", "cmfb", "bias", "clkgen", "biquad"];
+const CELLS: [&str; 9] = [
+    "tgate",
+    "mimunit",
+    "ota",
+    "cmfb",
+    "bias",
+    "clkgen",
+    "caparray1",
+    "caparray2",
+    "biquad",
+];
 
 /// Each subcircuit of a netlist: its ports and its instance lines split into words.
 struct Subcircuit {
@@ -98,14 +108,12 @@ fn biquad_holds_kit_devices_and_own_subcircuits_only() {
             }
         }
     }
-    for cell in ["caparray1", "caparray2"] {
-        assert!(own.contains(cell), "biquad.spice carries no {cell}");
-    }
-
-    // clkgen comes from its own netlist in the library, not from the block
+    // clkgen and both arrays come from their own netlists in the library, not from the block
     let block = read_netlist(&fs::read_to_string(crate_path("spice/biquad.spice")).unwrap());
-    assert!(!block.contains_key("clkgen"), "biquad.spice still carries clkgen");
-    assert!(own.contains("clkgen"));
+    for cell in ["clkgen", "caparray1", "caparray2"] {
+        assert!(!block.contains_key(cell), "biquad.spice still carries {cell}");
+        assert!(own.contains(cell));
+    }
 }
 
 #[test]

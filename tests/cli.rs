@@ -189,6 +189,35 @@ fn size(spec: &str, lut: &str, out: &PathBuf) -> std::process::Output {
 }
 
 #[test]
+fn build_refuses_a_mimunit_other_than_the_specification_unit() {
+    // one grid step over the 5 um unit of bp1k
+    let root = PathBuf::from(env!("CARGO_MANIFEST_DIR"));
+    let out = scratch("unit-differs");
+    let result = Command::new(env!("CARGO_BIN_EXE_kabquadsizer"))
+        .current_dir(&root)
+        .args([
+            "build",
+            "--spec",
+            "designs/bp1k.toml",
+            "--lut",
+            "build/lut",
+            "--set",
+            "mimunit.side=5.005",
+            "--out",
+        ])
+        .arg(&out)
+        .output()
+        .expect("the binary runs");
+    assert_refused(
+        "unit differs",
+        &result,
+        1,
+        "the specification's unit is 5 um, and the drawn mimunit is 5.005 um",
+        &out,
+    );
+}
+
+#[test]
 fn build_sizes_the_ota_for_the_cmfb_that_it_draws() {
     let root = PathBuf::from(env!("CARGO_MANIFEST_DIR"));
     let compensation = |sets: &[&str]| {
@@ -203,8 +232,14 @@ fn build_sizes_the_ota_for_the_cmfb_that_it_draws() {
         }
         let result = command.output().expect("the binary runs");
         assert!(result.status.success(), "{}", String::from_utf8_lossy(&result.stderr));
-        for view in ["gds/clkgen.gds", "lef/clkgen.lef", "spice/clkgen.spice"] {
-            assert!(out.join(view).is_file(), "{view} is missing");
+        for cell in ["clkgen", "caparray1", "caparray2"] {
+            for view in [
+                format!("gds/{cell}.gds"),
+                format!("lef/{cell}.lef"),
+                format!("spice/{cell}.spice"),
+            ] {
+                assert!(out.join(&view).is_file(), "{view} is missing");
+            }
         }
         // the compensation of half a: the Miller capacitors' lines and the nulling pfet's fingers
         let netlist = std::fs::read_to_string(out.join("spice/ota.spice")).unwrap();

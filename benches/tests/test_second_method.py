@@ -15,7 +15,7 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "benches"))
 import post  # noqa: E402
 import settling  # noqa: E402
-CELLS = ("ota", "cmfb", "bias", "mimunit", "tgate", "clkgen", "biquad")
+CELLS = ("ota", "cmfb", "bias", "mimunit", "tgate", "clkgen", "caparray1", "caparray2", "biquad")
 TT = ("tt", 1.8, 27)
 
 

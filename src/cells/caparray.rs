@@ -1,4 +1,7 @@
+mod draw;
+
 use crate::circuit::{Element, Port};
+use crate::layout::mim::Mim;
 use crate::layout::{Direction, LayoutError, PortUse};
 use crate::ratios::Design;
 
@@ -139,6 +142,7 @@ pub fn place(capacitors: &[Member]) -> Result<Placement, LayoutError> {
             set(mirror(column), middle_row, Unit::Capacitor { index, half: Half::N });
         }
     }
+    let mut middle_quads = 0usize;
     for &index in &order {
         for _ in 0..present[index].units / 2 {
             let p = Unit::Capacitor { index, half: Half::P };
@@ -149,14 +153,21 @@ pub fn place(capacitors: &[Member]) -> Result<Placement, LayoutError> {
                 set(mirror(column), row, n);
                 set(column, flip(row), n);
             } else {
-                // two middle-row pairs make a quadruple of their own
+                // two middle-row pairs make a quadruple of their own, half p on both sides of the
+                // centre and the side of the nearer unit alternating, so that each half stays centred
                 let (Some(first), Some(second)) = (pairs.next(), pairs.next()) else {
                     return Err(LayoutError::Parameter("caparray: the grid has no place left".into()));
                 };
-                for column in [first, second] {
-                    set(column, middle_row, p);
-                    set(mirror(column), middle_row, n);
-                }
+                let (right, left) = if middle_quads.is_multiple_of(2) {
+                    (first, second)
+                } else {
+                    (second, first)
+                };
+                middle_quads += 1;
+                set(right, middle_row, p);
+                set(mirror(right), middle_row, n);
+                set(mirror(left), middle_row, p);
+                set(left, middle_row, n);
             }
         }
     }
@@ -208,9 +219,9 @@ pub fn members(design: &Design, indexes: &[usize]) -> Vec<Member> {
         .collect()
 }
 
-/// The netlist of an integrator's array: one mimunit for every place, top plate first, with the
-/// dummies' plates on vssa.
-pub fn caparray(name: &str, placement: &Placement) -> Result<CellView, LayoutError> {
+/// An integrator's array: one mimunit of side `unit` for every place, top plate first, with the
+/// dummies' plates on vssa, and its layout.
+pub fn caparray(name: &str, placement: &Placement, unit: &Mim) -> Result<CellView, LayoutError> {
     let mut ports = Vec::new();
     for member in &placement.capacitors {
         for half in [Half::P, Half::N] {
@@ -263,7 +274,9 @@ pub fn caparray(name: &str, placement: &Placement) -> Result<CellView, LayoutErr
             )));
         }
     }
-    Ok(CellView::netlist_only(name, ports, elements))
+    let mut view = CellView::netlist_only(name, ports, elements);
+    view.layout = Some(draw::draw(name, placement, unit)?);
+    Ok(view)
 }
 
 #[cfg(test)]
@@ -291,10 +304,16 @@ mod tests {
     }
 
     #[test]
-    fn bp1k_arrays_are_common_centroid() {
+    fn arrays_are_common_centroid() {
+        // bp1k, then arrays of tests/cases that fill the middle row with quadruples
         for capacitors in [
             vec![member("c4", 35), member("c3", 35), member("c6", 11)],
             vec![member("c2", 80), member("c7", 1), member("c8", 1)],
+            vec![member("c4", 24), member("c3", 24), member("c5", 3), member("c6", 3)],
+            vec![member("c4", 58), member("c3", 59), member("c6", 92)],
+            vec![member("c4", 18), member("c3", 39), member("c6", 58)],
+            vec![member("c4", 53), member("c3", 24), member("c5", 6), member("c6", 3)],
+            vec![member("c2", 97), member("c1", 95), member("c8", 3)],
         ] {
             let placement = place(&capacitors).unwrap();
             for (index, member) in placement.capacitors.iter().enumerate() {
@@ -377,7 +396,7 @@ mod tests {
     #[test]
     fn netlist_counts_and_dummies() {
         let placement = place(&[member("c2", 80), member("c7", 1), member("c8", 1)]).unwrap();
-        let view = caparray("caparray2", &placement).unwrap();
+        let view = caparray("caparray2", &placement, &Mim::new(5000, 5000).unwrap()).unwrap();
         let spice = view.description.spice("test");
         let count = |nets: &str| {
             spice

@@ -2,7 +2,7 @@
 
 kabquadsizer sizes a fully differential, stray-insensitive switched-capacitor biquad on SKY130. It takes a biquad specification (f0, Q, centre gain and clock) and is to return the capacitor ratios in whole MIM units, an OTA with its switched-capacitor CMFB, and the SPICE netlist, GDS and LEF of every cell, all drawn from one typed description of each cell. The devices are nfet_01v8, pfet_01v8 and cap_mim_m3_1 from the sky130A PDK.
 
-The tool is built in parts. At present it sizes the capacitor ratios of a specification in whole units, builds gm/ID tables of both devices and on-resistance tables of the unit transmission gate from its own ngspice sweeps, sizes the switches of the switched capacitors by their settling in a phase, sizes the OTA, its switched-capacitor CMFB and the bias cell from them, predicts the analog supply current, and draws the transmission gate, the MIM unit capacitor, the OTA, the CMFB, the bias cell and the clock generator. All six cells pass DRC, LVS, extraction and the LEF check. It also writes the netlist of the whole biquad, with its clock generator, its two capacitor arrays and the switch network, and the response and supply benches measure f0, Q, the gain at f0 and the supply current of that schematic at every corner. The tool predicts OA2's loop gain, unity-gain frequency, phase margins, CMFB loop margin and settling time from its tables and the drawn wiring, and the loopgain, cmloop and settling benches hold the extracted OTA to those predictions at every corner. The OTA's DC gain is held to the ota_gain row on its extracted netlist at every corner, and the bias bench holds the output common mode and the bias current of the extracted bias cell, OTAs and CMFBs together. Every part that is not built yet, and every specification row that no bench measures yet, is listed in `signoff/pending` with its reason.
+The tool is built in parts. At present it sizes the capacitor ratios of a specification in whole units, builds gm/ID tables of both devices and on-resistance tables of the unit transmission gate from its own ngspice sweeps, sizes the switches of the switched capacitors by their settling in a phase, sizes the OTA, its switched-capacitor CMFB and the bias cell from them, predicts the analog supply current, and draws the transmission gate, the MIM unit capacitor, the OTA, the CMFB, the bias cell, the clock generator and the two capacitor arrays in common centroid. All eight cells pass DRC, LVS, extraction and the LEF check, and the z-domain model on the arrays' extracted capacitance meets the tool's f0 and Q. It also writes the netlist of the whole biquad, with its clock generator, its two capacitor arrays and the switch network, and the response and supply benches measure f0, Q, the gain at f0 and the supply current of that schematic at every corner. The tool predicts OA2's loop gain, unity-gain frequency, phase margins, CMFB loop margin and settling time from its tables and the drawn wiring, and the loopgain, cmloop and settling benches hold the extracted OTA to those predictions at every corner. The OTA's DC gain is held to the ota_gain row on its extracted netlist at every corner, and the bias bench holds the output common mode and the bias current of the extracted bias cell, OTAs and CMFBs together. Every part that is not built yet, and every specification row that no bench measures yet, is listed in `signoff/pending` with its reason.
 
 ## Use
 
@@ -33,7 +33,7 @@ The corners of `size`, `build` and `lut` are the `[[corner]]` tables of `signoff
 kabquadsizer build [--out DIR] [--set KEY=VALUE]... [--spec SPEC [--lut DIR] [--limits FILE]]
 ```
 
-It writes `spice/`, `gds/` and `lef/` under DIR (build by default) for tgate, mimunit and cmfb. With `--spec` it also sizes the OTA and the switches as `size` does, for the loads of the cmfb that it draws, writes the netlist, GDS and LEF of the ota and the bias cell, writes `<design>/predictions.toml` and `<design>/switches.toml` as `size` does, and fails with exit status 1 when the drawn tgate is narrower than the switches of Cr need. Then it sizes the clock generator's drivers for the heaviest phase line and writes the netlist, GDS and LEF of clkgen, places both capacitor arrays, and writes the netlists of caparray1, caparray2 and biquad. These three have no layout yet, and spice/biquad.spice carries both arrays after its own subcircuit. doc/biquad.rst describes the block. doc/ota.rst describes the OTA's layout. Every view is rendered in memory first, so a refused parameter or shape leaves nothing behind. A bad parameter gets one error line and exit status 2, and the sizing fails as `size` does.
+It writes `spice/`, `gds/` and `lef/` under DIR (build by default) for tgate, mimunit and cmfb. With `--spec` it also sizes the OTA and the switches as `size` does, for the loads of the cmfb that it draws, writes the netlist, GDS and LEF of the ota and the bias cell, writes `<design>/predictions.toml` and `<design>/switches.toml` as `size` does, and fails with exit status 1 when the drawn tgate is narrower than the switches of Cr need. Then it sizes the clock generator's drivers for the heaviest phase line and writes the netlist, GDS and LEF of clkgen, writes the netlist, GDS and LEF of caparray1 and caparray2, and writes the netlist of biquad, which has no layout yet. It fails with exit status 1 when the drawn mimunit differs from the specification's unit. doc/biquad.rst describes the block and doc/caparray.rst the arrays. doc/ota.rst describes the OTA's layout. Every view is rendered in memory first, so a refused parameter or shape leaves nothing behind. A bad parameter gets one error line and exit status 2, and the sizing fails as `size` does.
 
 | key | meaning | default |
 |---|---|---|
@@ -84,7 +84,7 @@ It sweeps nfet_01v8 and pfet_01v8 in ngspice at every corner and writes one gm/I
 | | vddd | met3 | supply of the drivers and pfet bodies |
 | | vssa | met3 | ground and nfet bodies |
 
-caparray1, caparray2 and biquad have netlists only. Each array has the top and bottom plate of every capacitor in each half (c2p_top, c2p_bot, c2n_top and so on) and vssa, which takes the dummies. The ports of biquad are inp, inn, outp, outn, vcm, ibias, clk, vdda, vssa and vddd, as doc/biquad.rst gives them.
+Each array has the top and bottom plate of every capacitor in each half (c2p_top, c2p_bot, c2n_top and so on) as met3 pins, the top plates on buses above the array and the bottom plates on buses below it, and vssa, which takes the dummies. biquad has a netlist only. Its ports are inp, inn, outp, outn, vcm, ibias, clk, vdda, vssa and vddd, as doc/biquad.rst gives them.
 
 ## Crate
 
@@ -100,6 +100,8 @@ The modules of `src/` depend only downwards. At the bottom are `tech` (the kit's
 | `make acceptance` | the z-domain model in `model/`, written apart from the Rust code, agrees with `build/bp1k/ratios.toml` and with its specification on f0 and Q within 1 % and on the gain within 0.1 dB |
 | `make cases` | the same for every specification in `tests/cases/`; a case listed in `signoff/pending` as `sizer:zdomain-case:NAME` is a known miss |
 | `make guard-ring` | the KLayout script `checks/guard_ring.py` finds the input pair of `build/gds/ota.gds` from the nets labelled inp and inn, and requires one closed p+ tap ring on vssa around it; its own tests in `checks/tests/` run in `make test` |
+| `make layout-ratios` | `signoff extract` writes the extracted netlists of mimunit and both arrays into `build/extracted`, `checks/layout_ratios.py` runs the z-domain model on each half's capacitance and on the differential reading and requires f0 and Q within 0.5 % of `build/bp1k/ratios.toml`, and `checks/tests/extracted_arrays.py` compares the reading of C6 with 11 extracted mimunits and of C2 with 80 kit units |
+| `make centroid` | `checks/centroid.py` finds every unit of both arrays' GDS and its nets from the pin labels, and holds each capacitor's centroid to the array's centre, each half of four units or more to half a pitch, the halves to mirror images and the counts to `ratios.toml` |
 
 `make bench-lut` runs the sweeps of `make lut` three times into `build/bench-lut` and prints the wall, user and system time of each run and the median wall time. It is not part of `make check`.
 
