@@ -13,14 +13,16 @@ compensation answers, and findings 10 and 13, which the response bench's
 third-order fit and its drift rule answer. No requirement was eased to fix any
 of them.
 
-The crate so far contains the layout primitives, the tgate, mimunit, ota, cmfb
-and bias cells with their DRC, LVS, extraction and LEF through ``signoff run``,
-the capacitor-ratio search with its z-domain model, the gm/ID tables, the OTA,
-CMFB, bias and switch sizing, the V1 check of each specification, the
+The crate so far contains the layout primitives, the tgate, mimunit, ota, cmfb,
+bias, clkgen and both capacitor-array cells with their DRC, LVS, extraction and
+LEF through ``signoff run``, the layout-ratio and common-centroid checks of the
+arrays, the capacitor-ratio search with its z-domain model, the gm/ID tables,
+the OTA, CMFB, bias and switch sizing, the V1 check of each specification, the
 predictions of OA2's loops and settling and of the block's f0, Q and gain, the
-ota, bias, loopgain, cmloop and settling benches, and the biquad schematic
-with its response and supply benches. The biquad has no layout yet. Each finding stays open in signoff/pending, under the keys given in
-its section, until the part of the work that carries its test is built.
+ota, bias, loopgain, cmloop and settling benches, and the biquad schematic with
+its response and supply benches. The biquad has no layout yet. Each finding
+stays open in signoff/pending, under the keys given in its section, until the
+part of the work that carries its test is built.
 
 .. list-table::
    :header-rows: 1
@@ -40,7 +42,7 @@ its section, until the part of the work that carries its test is built.
      - removing one C3 unit cannot fail the Q row
      - blocks CI as planned
      - the two fault entries, layout-ratio check
-     - open, not built
+     - in part, the LVS entry and the layout-ratio check
    * - 3
      - the sense-capacitor fault is invisible to a mean common-mode figure
      - blocks CI as planned
@@ -168,9 +170,13 @@ the fault, misses f0 by 1.2 %.
    C3 fails.
 :Covered by: The two fault entries and the layout-ratio check, in the part
    "biquad layout, extraction and the planted faults".
-:State: Not built. layout:fault-c3-unit and layout:ratio-check stay open in
-   signoff/pending until that part is built. After that, the Q part of the
-   fault stays listed as a known miss.
+:State: In part. The fault c3_unit_lvs draws one C3 unit of caparray1 without
+   its capm, and LVS must find the array one unit short. The layout-ratio check
+   runs in ``make check`` on the extracted arrays (doc/caparray.rst). It cannot
+   read the faulted array, because signoff extract writes no netlist for a
+   layout that does not match its schematic. The Q entry waits for the block's
+   layout under layout:fault-c3-unit, and after that stays listed as a known
+   miss.
 
 3. Sense-capacitor fault
 ------------------------
