@@ -31,7 +31,8 @@ const MIDDLE: i64 = 300;
 const BOTTOM_STUB_Y: i64 = 800;
 const TOP_STUB_Y: i64 = 4000;
 
-/// Width of a bridge between two dummies and of the pin on one.
+/// Inset of a bridge between two dummies from the corners of their plates, which the vssa pin
+/// shares.
 const BRIDGE_INSET: i64 = 1000;
 const CROSSING_HEIGHT: i64 = 2000;
 const PIN_LENGTH: i64 = 1000;
@@ -117,8 +118,8 @@ fn channel_width(left: Side, right: Side) -> i64 {
     }
 }
 
-/// Columns followed by a routing channel. Every unit borders one channel, and the pairs are
-/// chosen so that none straddles the middle, where the halves mirror each other.
+/// Columns followed by a routing channel. Every used column borders one channel, and the pairs
+/// are chosen so that none straddles the middle, where the halves mirror each other.
 fn channel_after(columns: usize) -> Vec<bool> {
     let used = columns - 2;
     let first = if (used / 2).is_multiple_of(2) { 1 } else { 0 };
@@ -348,7 +349,7 @@ fn draw_bridges(
     cell: &mut Cell,
     placement: &Placement,
     geometry: &Geometry,
-    after: &[bool],
+    crossing: &[bool],
 ) -> Result<(), LayoutError> {
     let (columns, rows) = (placement.columns, placement.rows);
     let enclose = tech::M3_ENCLOSE_CAPM.value;
@@ -400,7 +401,7 @@ fn draw_bridges(
             if column + 1 < columns && dummy(column + 1, row) {
                 let next = geometry.x[column + 1];
                 let (y0, y1) = (y + BRIDGE_INSET, y + geometry.plate - BRIDGE_INSET);
-                if after[column] {
+                if crossing[column] {
                     let middle = y + geometry.plate / 2;
                     let rect = Rect::new(
                         x + geometry.plate - 200,
@@ -517,7 +518,13 @@ pub fn draw(name: &str, placement: &Placement, unit: &Mim) -> Result<Cell, Layou
             geometry.row(row) + enclose,
         )?;
     }
-    draw_bridges(&mut cell, placement, &geometry, &after)?;
+    // a channel with no capacitor on either side is a plain gap
+    let crossing: Vec<bool> = (0..columns)
+        .map(|column| {
+            after[column] && column_nets(placement, column).len() + column_nets(placement, column + 1).len() > 0
+        })
+        .collect();
+    draw_bridges(&mut cell, placement, &geometry, &crossing)?;
 
     // channels of the left half, drawn again as their images
     let mut shapes = Vec::new();
@@ -755,6 +762,53 @@ mod tests {
                 compared += 1;
             }
             assert!(compared > 1000);
+        }
+    }
+
+    /// Eight columns with one capacitor in the middle, so that the channels by the ring have no
+    /// capacitor on either side.
+    fn sparse() -> Placement {
+        let mut units = vec![Unit::Dummy; 24];
+        units[8 + 3] = Unit::Capacitor {
+            index: 0,
+            half: Half::P,
+        };
+        units[8 + 4] = Unit::Capacitor {
+            index: 0,
+            half: Half::N,
+        };
+        Placement {
+            capacitors: vec![Member {
+                name: "c7".into(),
+                units: 1,
+            }],
+            columns: 8,
+            rows: 3,
+            units,
+        }
+    }
+
+    #[test]
+    fn no_two_cuts_touch() {
+        // cuts that touch would merge into one longer than via2.1a or via3.1 allow
+        let [oa1, oa2] = bp1k();
+        for placement in [oa1, oa2, sparse()] {
+            let cell = draw("caparray", &placement, &unit()).unwrap();
+            for layer in [Layer::Via2, Layer::Via3] {
+                let cuts: Vec<Rect> = cell
+                    .shapes()
+                    .iter()
+                    .filter(|s| s.layer == layer)
+                    .map(|s| s.rect)
+                    .collect();
+                let mut sorted = cuts.clone();
+                sorted.sort_by_key(|rect| (rect.x0, rect.y0));
+                for (index, cut) in sorted.iter().enumerate() {
+                    for other in sorted[index + 1..].iter().take_while(|other| other.x0 <= cut.x1) {
+                        assert!(!cut.touches(other), "{layer} cuts {cut} and {other} touch");
+                    }
+                }
+            }
         }
     }
 
