@@ -366,7 +366,7 @@ fn draw_block(
         .map_err(|error| failed(&error))?;
 
     // the switches and both cmfbs load the phase lines
-    let block = biquad::biquad(&sized.design, switches, &placements, Vec::new()).map_err(|error| failed(&error))?;
+    let block = biquad::biquad(&sized.design, switches, &placements).map_err(|error| failed(&error))?;
     let inner: Vec<&Description> = drawn.iter().map(|view| &view.description).collect();
     let gates = biquad::tgate_gates(&block.description, &inner);
     let heaviest = clkgen::PHASES

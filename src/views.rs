@@ -22,11 +22,7 @@ pub fn render(cells: &[CellView]) -> Result<Vec<View>, String> {
     let mut views = Vec::new();
     for cell in cells {
         let name = &cell.description.name;
-        let mut spice = cell.description.spice(&generator(name));
-        for carried in &cell.carries {
-            spice.push('\n');
-            spice.push_str(&carried.spice(&generator(&carried.name)));
-        }
+        let spice = cell.description.spice(&generator(name));
         views.push(View {
             path: PathBuf::from("spice").join(format!("{name}.spice")),
             bytes: spice.into_bytes(),

@@ -65,7 +65,6 @@ pub fn bias(sizes: &BiasSizes) -> Result<CellView, LayoutError> {
     Ok(CellView {
         description,
         layout: Some(layout),
-        carries: Vec::new(),
     })
 }
 

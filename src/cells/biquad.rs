@@ -134,12 +134,7 @@ fn plate_net(capacitor: &str, half: Half, plate: &str) -> String {
 
 /// The block: two otas with their cmfbs, bias, clkgen, the two arrays and the switch network.
 /// `arrays` are the placements of OA1's and OA2's array.
-pub fn biquad(
-    design: &Design,
-    switches: &SwitchSizing,
-    arrays: &[Placement; 2],
-    carries: Vec<Description>,
-) -> Result<CellView, LayoutError> {
+pub fn biquad(design: &Design, switches: &SwitchSizing, arrays: &[Placement; 2]) -> Result<CellView, LayoutError> {
     let instance = |name: &str, cell: &str, nets: &[&str]| Element::Instance {
         name: name.into(),
         cell: cell.into(),
@@ -232,7 +227,6 @@ pub fn biquad(
             elements,
         },
         layout: None,
-        carries,
     })
 }
 

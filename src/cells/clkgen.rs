@@ -204,7 +204,6 @@ pub fn clkgen(sizes: &ClkgenSizes) -> Result<CellView, LayoutError> {
     Ok(CellView {
         description,
         layout: Some(layout),
-        carries: Vec::new(),
     })
 }
 

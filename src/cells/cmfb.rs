@@ -84,7 +84,6 @@ pub fn cmfb(sizes: &CmfbSizes, params: &CellParams) -> Result<CellView, LayoutEr
     Ok(CellView {
         description,
         layout: Some(layout),
-        carries: Vec::new(),
     })
 }
 

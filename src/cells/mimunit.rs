@@ -59,6 +59,5 @@ pub fn mimunit(params: &MimunitParams) -> Result<CellView, LayoutError> {
     Ok(CellView {
         description,
         layout: Some(cell),
-        carries: Vec::new(),
     })
 }

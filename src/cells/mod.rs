@@ -57,9 +57,6 @@ pub(crate) fn add_met3_pins(
 pub struct CellView {
     pub description: Description,
     pub layout: Option<Cell>,
-    /// subcircuits written into this cell's netlist after its own, for cells that the sign-off
-    /// library does not list yet
-    pub carries: Vec<Description>,
 }
 
 impl CellView {
@@ -72,7 +69,6 @@ impl CellView {
                 elements,
             },
             layout: None,
-            carries: Vec::new(),
         }
     }
 }

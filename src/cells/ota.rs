@@ -117,7 +117,6 @@ fn description(sizes: &Sizes) -> Result<CellView, LayoutError> {
             elements,
         },
         layout: None,
-        carries: Vec::new(),
     })
 }
 

@@ -76,6 +76,5 @@ pub fn tgate(params: &TgateParams) -> Result<CellView, LayoutError> {
     Ok(CellView {
         description,
         layout: Some(cell),
-        carries: Vec::new(),
     })
 }
