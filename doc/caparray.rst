@@ -70,13 +70,13 @@ are dummies too.
      - 18 × 13
      - 162
      - 72
-     - 191.2 × 93.24 um
+     - 193 × 98.84 um
    * - caparray2
      - C2 80, C7 1, C8 1
      - 18 × 13
      - 164
      - 70
-     - 163.84 × 93.24 um
+     - 165.64 × 98.84 um
 
 .. figure:: caparray2.png
    :width: 100%
@@ -106,8 +106,12 @@ bottom tracks down to the buses below it, so the top and bottom plates of one
 capacitor run side by side only along the unit's own stubs. Every track runs
 from its farthest unit to the outer edge of its bus region, which keeps the
 tracks of the two halves equal in length, although the buses of p and n sit at
-different heights. The buses span the whole array, with the p and n bus of
-each plate next to each other.
+different heights. The buses span the whole array. The p and n bus of each
+plate lie next to each other between two vssa shields, so that each sees the
+other and a shield and the ground capacitance of the two halves is the same.
+Met4 strips beyond the buses' ends tie the shields to the top plates of the
+corner dummies. A met3 strip there would face the corner capm within 1.34 um,
+which Magic's capm.11 refuses even for met3 joined to the same plate.
 
 .. list-table:: Wiring dimensions
    :header-rows: 1
@@ -132,6 +136,9 @@ each plate next to each other.
    * - bus region, from the ring's plates
      - 1.2 um
      - as above
+   * - buses and shields, pitch
+     - 0.7 um
+     - m3.2
 
 Met3 that is part of a plate, a bottom stub or a dummy bridge is joined to a
 plate and is held only to m3.2 and m3.3cd. A met3 tab of one unit that reaches
@@ -213,7 +220,7 @@ that fringe in its grown sides, so the extracted total reads 4.6 % over the
 hand calculation, but it is added to every unit alike and the ratios hold.
 The capacitance that no capacitor takes is stray. Between two top plates or
 two bottom plates it moves no charge into a virtual ground, and the largest
-pieces are the buses of the two halves of one plate (108.8 fF between c2p_top
+pieces are the buses of the two halves of one plate (112.2 fF between c2p_top
 and c2n_top). Capacitance from one half's top plate to the other half's bottom
 plate of the same capacitor takes charge off that capacitor in differential
 operation. It is 5.0 fF for C2 and 3.4 fF for C3.
@@ -251,10 +258,49 @@ it cannot read, and it needs every capacitor of the table in exactly one array.
      - 4.99932
      - −0.001 %
    * - differential
-     - 1000.735
-     - −0.013 %
+     - 1000.736
+     - −0.012 %
      - 5.00124
      - +0.038 %
+
+The reading was compared once with the response bench. ``signoff sim
+response --schematic --corner tt --samples 0`` ran the block's schematic with a
+configuration whose caparray1 and caparray2 took their extracted netlists in
+place of their schematics, by hand outside CI, in three variants made by
+deleting wiring capacitors from those netlists. The variant that keeps only the
+devices and the wiring between each capacitor's own nets moves f0 by −0.080 %,
+Q by −0.003 % and the gain by −0.004 dB from the schematic arrays, where the
+check's halves read −0.082 %, −0.001 % and −0.003 dB.
+
+.. list-table:: Response bench at tt with the extracted arrays of bp1k
+   :header-rows: 1
+   :widths: 36 14 12 14
+
+   * - arrays
+     - f0, Hz
+     - Q
+     - gain, dB
+   * - schematic
+     - 1000.58
+     - 4.9598
+     - −0.065
+   * - extracted, capacitors' own nets only
+     - 999.78
+     - 4.9596
+     - −0.069
+   * - extracted, without capacitance to ground
+     - 1000.13
+     - 4.9410
+     - −0.098
+   * - extracted, whole
+     - 1000.09
+     - 4.9380
+     - −0.104
+
+The stray between the halves (193 fF between vg1p and vg1n, 160 fF between
+outp and outn) loads the OTAs and lowers Q by a further 0.38 %, and the
+capacitance to ground by 0.06 %. The ideal charge model of the check cannot
+see that loss, which depends on the OTAs' gain and settling.
 
 checks/tests/test_layout_ratios.py types extracted netlists of a small design
 and holds the check to them: a wiring capacitance just inside and just past

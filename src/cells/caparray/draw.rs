@@ -31,6 +31,9 @@ const MIDDLE: i64 = 300;
 const BOTTOM_STUB_Y: i64 = 800;
 const TOP_STUB_Y: i64 = 4000;
 
+/// Reach of the vssa shields past the buses' ends, where a met4 strip ties them to the ring.
+const SHIELD_REACH: i64 = 900;
+
 /// Inset of a bridge between two dummies from the corners of their plates, which the vssa pin
 /// shares.
 const BRIDGE_INSET: i64 = 1000;
@@ -205,26 +208,52 @@ impl Geometry {
         row as i64 * self.row_pitch
     }
 
+    /// Line of a bus in its region, counted from the array: each capacitor's p and n buses lie
+    /// between two vssa shields, so that both see the same neighbours.
+    fn slot(position: usize) -> i64 {
+        (3 * (position / 2) + 1 + position % 2) as i64
+    }
+
+    fn top_line(&self, slot: i64) -> (i64, i64) {
+        let y0 = self.top_buses + slot * BUS_PITCH;
+        (y0, y0 + WIRE)
+    }
+
+    fn bottom_line(&self, slot: i64) -> (i64, i64) {
+        let y1 = self.bottom_buses - slot * BUS_PITCH;
+        (y1 - WIRE, y1)
+    }
+
     fn bus_y(&self, net: Net) -> (i64, i64) {
         if let Some(position) = self.top_nets.iter().position(|n| *n == net) {
-            let y0 = self.top_buses + position as i64 * BUS_PITCH;
-            return (y0, y0 + WIRE);
+            return self.top_line(Geometry::slot(position));
         }
         let position = self
             .bottom_nets
             .iter()
             .position(|n| *n == net)
             .expect("every bottom net has a bus");
-        let y1 = self.bottom_buses - position as i64 * BUS_PITCH;
-        (y1 - WIRE, y1)
+        self.bottom_line(Geometry::slot(position))
+    }
+
+    fn top_shields(&self) -> Vec<(i64, i64)> {
+        (0..=self.top_nets.len() as i64 / 2)
+            .map(|pair| self.top_line(3 * pair))
+            .collect()
+    }
+
+    fn bottom_shields(&self) -> Vec<(i64, i64)> {
+        (0..=self.bottom_nets.len() as i64 / 2)
+            .map(|pair| self.bottom_line(3 * pair))
+            .collect()
     }
 
     fn top_end(&self) -> i64 {
-        self.top_buses + self.top_nets.len() as i64 * BUS_PITCH - 300
+        self.top_line(Geometry::slot(self.top_nets.len() - 1)).1
     }
 
     fn bottom_end(&self) -> i64 {
-        self.bottom_buses - self.bottom_nets.len() as i64 * BUS_PITCH + 300
+        self.bottom_line(Geometry::slot(self.bottom_nets.len() - 1)).0
     }
 
     fn mirror(&self, rect: &Rect) -> Rect {
@@ -598,6 +627,54 @@ pub fn draw(name: &str, placement: &Placement, unit: &Mim) -> Result<Cell, Layou
             _ => Rect::new(width - PIN_LENGTH, y0, width, y1),
         };
         pins.push((net_name, pin));
+    }
+
+    // vssa shields beside every pair of buses, tied at both ends by met4 strips to the corner
+    // dummies' top plates; met3 there would face the capm within Magic's capm.11 although it
+    // belongs to the same plate
+    let strips = [
+        (-SHIELD_REACH, -500, enclose + 200),
+        (width + SHIELD_REACH, width + 500, width - enclose - 200),
+    ];
+    let via = tech::VIA3_SIZE.value;
+    for (lines, row) in [(geometry.top_shields(), rows - 1), (geometry.bottom_shields(), 0)] {
+        let middle = geometry.row(row) + plate / 2;
+        let low = lines
+            .iter()
+            .map(|line| line.0)
+            .min()
+            .expect("shields drawn")
+            .min(middle - WIRE / 2);
+        let high = lines
+            .iter()
+            .map(|line| line.1)
+            .max()
+            .expect("shields drawn")
+            .max(middle + WIRE / 2);
+        for &(y0, y1) in &lines {
+            cell.add(
+                Layer::Met3,
+                Rect::new(-SHIELD_REACH, y0, width + SHIELD_REACH, y1),
+                Some("vssa"),
+            )?;
+        }
+        for (outer, inner, top_plate) in strips {
+            let (x0, x1) = (outer.min(inner), outer.max(inner));
+            cell.add(Layer::Met4, Rect::new(x0, low, x1, high), Some("vssa"))?;
+            let (a, b) = (outer.min(top_plate), outer.max(top_plate));
+            cell.add(
+                Layer::Met4,
+                Rect::new(a, middle - WIRE / 2, b, middle + WIRE / 2),
+                Some("vssa"),
+            )?;
+            for &(y0, y1) in &lines {
+                cell.add(
+                    Layer::Via3,
+                    Rect::centred((x0 + x1) / 2, (y0 + y1) / 2, via, via),
+                    Some("vssa"),
+                )?;
+            }
+        }
     }
 
     // vssa on the bridge between the two lowest dummies of the first column
