@@ -890,6 +890,34 @@ mod tests {
     }
 
     #[test]
+    fn each_bus_lies_between_its_other_half_and_a_shield() {
+        for placement in bp1k() {
+            let cell = draw("caparray", &placement, &unit()).unwrap();
+            let width = cell.bbox().unwrap().width();
+            let lines: BTreeMap<i64, String> = cell
+                .shapes()
+                .iter()
+                .filter(|s| s.layer == Layer::Met3 && s.rect.width() > width / 2 && s.rect.height() == WIRE)
+                .map(|s| (s.rect.y0, s.net.clone().unwrap()))
+                .collect();
+            let buses = lines.values().filter(|net| *net != "vssa").count();
+            assert_eq!(buses, 4 * placement.capacitors.len());
+            for (y, net) in lines.iter().filter(|(_, net)| *net != "vssa") {
+                let mut neighbours = [&lines[&(y - BUS_PITCH)], &lines[&(y + BUS_PITCH)]];
+                neighbours.sort();
+                let other = if net.contains("p_") {
+                    net.replace("p_", "n_")
+                } else {
+                    net.replace("n_", "p_")
+                };
+                let mut expected = [&other, &"vssa".to_string()].map(|n| n.clone());
+                expected.sort();
+                assert_eq!(neighbours.map(|n| n.clone()), expected, "{net}");
+            }
+        }
+    }
+
+    #[test]
     fn an_enclosed_dummy_is_refused() {
         let member = Member {
             name: "c2".into(),
