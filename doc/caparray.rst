@@ -104,7 +104,7 @@ rim, a via3 down to a met3 jumper under the other top tracks, and a via3 up to
 its own track. The top tracks run up to the buses above the array and the
 bottom tracks down to the buses below it, so the top and bottom plates of one
 capacitor run side by side only along the unit's own stubs. Every track runs
-from its farthest unit to the outer edge of its bus region, which keeps the
+from its farthest unit to the outermost bus of its region, which keeps the
 tracks of the two halves equal in length, although the buses of p and n sit at
 different heights. The buses span the whole array. The p and n bus of each
 plate lie next to each other between two vssa shields, so that each sees the
@@ -215,7 +215,7 @@ c4p_top both on vg1p, wiring from c3p_top to c4p_bot counts in C4.
 Every figure of half n equals that of half p to the printed digit, as the
 mirrored drawing intends. Most of the wiring is the fringe between the edges
 of each unit's plates, which Magic gives as 2.308 fF for the lone mimunit and
-between 2.38 and 2.45 fF per unit in the arrays. The kit's model already holds
+between 2.37 and 2.46 fF per unit in the arrays. The kit's model already holds
 that fringe in its grown sides, so the extracted total reads 4.6 % over the
 hand calculation, but it is added to every unit alike and the ratios hold.
 The capacitance that no capacitor takes is stray. Between two top plates or
