@@ -7,7 +7,7 @@ from fractions import Fraction
 
 import klayout.db as db
 
-from checks.gds import GdsError, read_cell
+from checks.gds import Connectivity, GdsError, read_cell
 from model.check import RatiosError, read_ratios
 from model.zdomain import CAPACITORS
 
@@ -60,13 +60,11 @@ class Label:
     net: object
 
 
-class Extraction:
+class Extraction(Connectivity):
     """Flat connectivity of one cell, with its capm units and labelled nets."""
 
     def __init__(self, layout, cell):
-        self.layout = layout
-        self.cell = cell
-        self.l2n = db.LayoutToNetlist(cell.name, layout.dbu)
+        super().__init__(layout, cell)
 
         # metals and cuts
         self.capm = self.register(self.polygons(CAPM), "capm")
@@ -100,16 +98,6 @@ class Extraction:
         self.l2n.extract_netlist()
         self.labels = self.read_labels()
         self.units = self.read_units()
-
-    def polygons(self, layer):
-        index = self.layout.find_layer(*layer)
-        if index is None:
-            return db.Region()
-        return db.Region(self.layout.begin_shapes(self.cell, index))
-
-    def register(self, region, name):
-        self.l2n.register(region, name)
-        return region
 
     def net_at(self, region, point):
         net = self.l2n.probe_net(region, point)

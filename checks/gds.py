@@ -30,3 +30,22 @@ def read_cell(path, cell_name):
         names = ", ".join(sorted(cell.name for cell in tops))
         raise GdsError(f"{path} has {len(tops)} top cells ({names}), choose one with --cell")
     return layout, tops[0]
+
+
+class Connectivity:
+    """The LayoutToNetlist of one flat cell, with its drawn layers read as regions."""
+
+    def __init__(self, layout, cell):
+        self.layout = layout
+        self.cell = cell
+        self.l2n = db.LayoutToNetlist(cell.name, layout.dbu)
+
+    def polygons(self, layer):
+        index = self.layout.find_layer(*layer)
+        if index is None:
+            return db.Region()
+        return db.Region(self.layout.begin_shapes(self.cell, index))
+
+    def register(self, region, name):
+        self.l2n.register(region, name)
+        return region

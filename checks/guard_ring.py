@@ -3,7 +3,7 @@ import sys
 
 import klayout.db as db
 
-from checks.gds import GdsError, read_cell
+from checks.gds import Connectivity, GdsError, read_cell
 
 NWELL = (64, 20)
 DIFF = (65, 20)
@@ -25,13 +25,11 @@ class GuardRingError(GdsError):
     pass
 
 
-class Extraction:
+class Extraction(Connectivity):
     """Flat connectivity of one cell, with its nfets and labelled nets."""
 
     def __init__(self, layout, cell):
-        self.layout = layout
-        self.cell = cell
-        self.l2n = db.LayoutToNetlist(cell.name, layout.dbu)
+        super().__init__(layout, cell)
 
         # drawn layers
         nwell = self.polygons(NWELL)
@@ -81,16 +79,6 @@ class Extraction:
         self.l2n.extract_netlist()
         self.circuit = self.l2n.netlist().circuit_by_name(cell.name)
         self.labels = self.read_labels()
-
-    def polygons(self, layer):
-        index = self.layout.find_layer(*layer)
-        if index is None:
-            return db.Region()
-        return db.Region(self.layout.begin_shapes(self.cell, index))
-
-    def register(self, region, name):
-        self.l2n.register(region, name)
-        return region
 
     def read_labels(self):
         """Net cluster ids per label text, from the port labels over each metal."""
