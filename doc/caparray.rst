@@ -47,7 +47,8 @@ and an odd number of rows, the smallest that holds them with neither side over
 1.5 times the other, and one ring of dummy units surrounds the grid. Each
 capacitor's units in half p are placed in pairs point-symmetric about the
 centre of the array, and half n is their mirror image about the middle column
-line, so both halves share the array's centre as their centroid. The smaller
+line, so each capacitor's centroid lies on the centre and each half's near it.
+The smaller
 capacitors take the places nearest the centre. The one unit left over by an odd
 half sits on the middle row, half p right of the centre. Where the places
 above the middle row run out, two pairs of the middle row make a quadruple,

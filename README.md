@@ -8,7 +8,7 @@ The tool is built in parts. At present it sizes the capacitor ratios of a specif
 
 ```
 make         # builds every view of every cell, the ratios of designs/bp1k.toml and the documents into build/
-make check   # runs the Rust and Python tests, the z-domain checks, and then signoff on what was just built
+make check   # runs the Rust and Python tests, the z-domain and layout checks, and then signoff on what was just built
 ```
 
 Both commands create `.venv` and install `requirements.txt` into it on first use. `make check` is the test command that CI runs, through `.ci/run`. It fails when signoff fails.
