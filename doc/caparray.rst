@@ -41,20 +41,19 @@ the right end.
 Placement
 ---------
 
-A unit is a 5 × 5 um capm over its own 5.28 × 5.28 um met3 plate, the same
-cell as mimunit. The used units sit on a grid with an even number of columns
-and an odd number of rows, the smallest that holds them with neither side over
-1.5 times the other, and one ring of dummy units surrounds the grid. Each
+A unit is a 5 × 5 um capm over its own 5.28 × 5.28 um met3 plate, the same cell
+as mimunit. The used units sit on a grid with an even number of columns and an
+odd number of rows, the smallest that holds them with neither side over 1.5
+times the other, and one ring of dummy units surrounds the grid. Each
 capacitor's units in half p are placed in pairs point-symmetric about the
 centre of the array, and half n is their mirror image about the middle column
 line, so each capacitor's centroid lies on the centre and each half's near it.
-The smaller
-capacitors take the places nearest the centre. The one unit left over by an odd
-half sits on the middle row, half p right of the centre. Where the places
-above the middle row run out, two pairs of the middle row make a quadruple,
-with half p once right and once left of the centre, and the side of its nearer
-unit alternates from one quadruple to the next. Places that no capacitor takes
-are dummies too.
+The smaller capacitors take the places nearest the centre. The one unit left
+over by an odd half sits on the middle row, half p right of the centre. Where
+the places above the middle row run out, two pairs of the middle row make a
+quadruple, with half p once right and once left of the centre, and the side of
+its nearer unit alternates from one quadruple to the next. Places that no
+capacitor takes are dummies too.
 
 .. list-table:: Arrays of bp1k (``kabquadsizer build --spec designs/bp1k.toml``)
    :header-rows: 1
