@@ -249,6 +249,7 @@ def locate(arrays, units):
             raise InputError(f"{', '.join(sorted(holders))} has ports of {name}{half} but [units] {name} = 0")
 
     pairs = {}
+    plates = {}
     by_name = {array.name: array for array in arrays}
     for name in CAPACITORS:
         if units[name] == 0:
@@ -276,25 +277,18 @@ def locate(arrays, units):
                     f"so their capacitances cannot be told apart"
                 )
             pairs[pair] = capacitor
+            plates[capacitor] = (top, bottom)
 
     # in differential operation a capacitance from one half's top to the other half's bottom
     # takes charge off the capacitor, so it is kept apart from the stray
     cross = {}
-    for pair, capacitor in pairs.items():
-        name, half = capacitor[:-1], capacitor[-1]
-        other = f"{name}{'n' if half == 'p' else 'p'}"
-        mirrored = next(key for key, value in pairs.items() if value == other)
-        top = next(iter(pair & top_nets(arrays, capacitor)))
-        bottom = next(iter(mirrored - top_nets(arrays, other)))
-        key = frozenset((top, bottom))
+    for capacitor, (top, _) in plates.items():
+        other = capacitor[:-1] + ("n" if capacitor.endswith("p") else "p")
+        key = frozenset((top, plates[other][1]))
         if key in pairs:
             raise InputError(f"{capacitor}_top and {other}_bot are the nets of {pairs[key]}")
         cross[key] = capacitor
     return pairs, cross
-
-
-def top_nets(arrays, capacitor):
-    return {array.nets[f"{capacitor}_top"] for array in arrays if f"{capacitor}_top" in array.nets}
 
 
 @dataclass
@@ -407,20 +401,29 @@ def array_lines(array, result):
     return lines
 
 
-def run(ratios, block, array_paths):
-    """Report lines and the verdict, or InputError."""
+def read_ratios_table(ratios):
+    """Specification, units and response of ratios.toml, or InputError."""
     try:
-        specification, units, response = read_ratios(ratios)
+        return read_ratios(ratios)
     except RatiosError as error:
         raise InputError(f"{ratios}: {error}")
-    unit = table_unit(ratios)
 
+
+def read_arrays(block, array_paths, units):
+    """The extracted arrays with their ports mapped to block nets, and their tally."""
     arrays = [read_array(path, name) for name, path in array_paths]
     instances, definitions = read_block(block, [array.name for array in arrays])
     for array in arrays:
         map_ports(array, block, instances, definitions)
     pairs, cross = locate(arrays, units)
-    result = tally(arrays, pairs, cross)
+    return arrays, tally(arrays, pairs, cross)
+
+
+def run(ratios, block, array_paths):
+    """Report lines and the verdict, or InputError."""
+    specification, units, response = read_ratios_table(ratios)
+    unit = table_unit(ratios)
+    arrays, result = read_arrays(block, array_paths, units)
 
     clock = specification["clock_hz"]
     lines = [f"{ratios}: unit {unit:g} fF, clock {clock:g} Hz, limit {100 * LIMIT:g} % on f0 and Q"]

@@ -266,7 +266,7 @@ it cannot read, and it needs every capacitor of the table in exactly one array.
 The reading was compared once with the response bench. ``signoff sim
 response --schematic --corner tt --samples 0`` ran the block's schematic with a
 configuration whose caparray1 and caparray2 took their extracted netlists in
-place of their schematics, by hand outside CI, in three variants made by
+place of their schematics, once and outside CI, in three variants made by
 deleting wiring capacitors from those netlists. The variant that keeps only the
 devices and the wiring between each capacitor's own nets moves f0 by −0.080 %,
 Q by −0.003 % and the gain by −0.004 dB from the schematic arrays, where the
@@ -330,13 +330,13 @@ takes each capm as a unit with its top and bottom net. It holds, in pitches of
 * each half's unit count equal to ratios.toml, with every capacitor of the
   table in one of the arrays.
 
-The centre and the centroids are physical, so the channels count. For bp1k
-the largest half offset is 0.116 pitches (C3p of caparray1), and every
-capacitor's centroid lies on the centre. checks/tests/test_centroid.py draws
-small arrays and holds the check to one C2 unit swapped with a dummy, unequal
-offsets in two capacitors in both orders, offsets just inside and just past
-both bars, halves that are not mirrored, a wrong count, and missing labels or
-files.
+The centre and the centroids are physical, so the channels count. In ``make
+centroid`` on bp1k the largest half offset is 0.116 pitches (C3p of caparray1),
+and every capacitor's centroid lies on the centre.
+checks/tests/test_centroid.py draws small arrays and holds the check to one C2
+unit swapped with a dummy, unequal offsets in two capacitors in both orders,
+offsets just inside and just past both bars, halves that are not mirrored, a
+wrong count, and missing labels or files.
 
 Other designs
 ~~~~~~~~~~~~~
@@ -345,8 +345,8 @@ The arrays of the ten other specifications of tests/cases that ``build``
 accepts (bp10k, bp12k5_8x, bp1k_q0707, bp1k_q10, bp1k_q20, bp5k, hp1k, lp1k,
 lp2k_6db and notch1k) were built and run through ``signoff run --only
 drc,lvs,pex,lef`` with a configuration whose library held mimunit, caparray1
-and caparray2 of that design, then extracted, and both checks run on them, all
-by hand outside CI. Every array is clean in DRC, LVS, extraction and the LEF
+and caparray2 of that design, then extracted, and both checks run on them, once
+and outside CI. Every array is clean in DRC, LVS, extraction and the LEF
 check, and both checks pass for every design. The largest f0 error is −0.129 %
 (hp1k) and the largest half offset 0.154 pitches (C1p of hp1k). Before the
 middle row's quadruples alternated sides, the centroid check failed notch1k,

@@ -6,7 +6,7 @@ use crate::layout::microns;
 use crate::layout::mim::Mim;
 use crate::layout::mos::MosKind;
 use crate::ratios::cmfb::CmfbSizes;
-use crate::ratios::linear::{solve, solve_complex};
+use crate::ratios::linear::solve;
 use crate::ratios::{Complex, Design};
 use crate::spec::corners::Corner;
 
@@ -679,7 +679,7 @@ fn open_loop(point: &OperatingPoint, sizes: &Sizes, load_ff: f64, omega: f64) ->
         ],
     ];
     let b = [Complex::real(-point.input.gm), Complex::real(0.0), Complex::real(0.0)];
-    solve_complex(a, b)[2]
+    solve(a, b)[2]
 }
 
 /// Steps per decade of the frequency scan, from 1 Hz to 1 GHz, and halvings at the crossing.

@@ -1,8 +1,7 @@
 import unittest
 from pathlib import Path
 
-from checks.layout_ratios import locate, map_ports, read_array, read_block, tally
-from model.check import read_ratios
+from checks.layout_ratios import read_array, read_arrays, read_ratios_table
 
 ROOT = Path(__file__).resolve().parents[2]
 EXTRACTED = ROOT / "build" / "extracted"
@@ -13,16 +12,8 @@ PENDING = ROOT / "signoff" / "pending"
 # the key under which signoff/pending lists C2's total against the kit's unit as a miss
 TOTAL_MISS = "layout:c2-total-hand"
 
-
-def read_arrays():
-    """Capacitance of every capacitor half of bp1k's extracted arrays, as the check reads it."""
-    arrays = [read_array(str(EXTRACTED / f"{name}.spice"), name) for name in ("caparray1", "caparray2")]
-    instances, definitions = read_block(str(BLOCK), [array.name for array in arrays])
-    for array in arrays:
-        map_ports(array, str(BLOCK), instances, definitions)
-    _, units, _ = read_ratios(str(RATIOS))
-    pairs, cross = locate(arrays, units)
-    return units, tally(arrays, pairs, cross)
+# 80 units of 2 fF/um2 over (5 + 0.15) um squared, from the kit's nominal sw_cap_mim_ca and _dw
+C2_BY_HAND = 80 * 2.0 * 5.15 * 5.15
 
 
 class ExtractedArrays(unittest.TestCase):
@@ -30,7 +21,9 @@ class ExtractedArrays(unittest.TestCase):
 
     @classmethod
     def setUpClass(cls):
-        cls.units, cls.result = read_arrays()
+        _, cls.units, _ = read_ratios_table(str(RATIOS))
+        paths = [(name, str(EXTRACTED / f"{name}.spice")) for name in ("caparray1", "caparray2")]
+        _, cls.result = read_arrays(str(BLOCK), paths, cls.units)
 
     def test_c6_is_its_count_of_extracted_units(self):
         # the lone mimunit, device and plate-to-plate wiring, extracted the same way
@@ -45,8 +38,7 @@ class ExtractedArrays(unittest.TestCase):
             self.assertLess(abs(read / expected - 1), 0.01, f"c6{half}: {read:.3f} fF against {expected:.3f} fF")
 
     def test_c2_devices_are_80_kit_units(self):
-        # 2 fF/um2 over (5 + 0.15) um squared, from the kit's nominal sw_cap_mim_ca and _dw
-        hand = 80 * 2.0 * 5.15 * 5.15
+        hand = C2_BY_HAND
         self.assertEqual(self.units["c2"], 80)
         for half in "pn":
             read = self.result.device[f"c2{half}"]
@@ -55,7 +47,7 @@ class ExtractedArrays(unittest.TestCase):
     def test_c2_total_against_80_kit_units_is_listed_while_it_misses(self):
         # Magic adds the fringe between the plates' edges to each unit, which the kit's model
         # already holds in its grown sides, so the total reads above the hand calculation
-        hand = 80 * 2.0 * 5.15 * 5.15
+        hand = C2_BY_HAND
         worst = max(
             abs((self.result.device[f"c2{half}"] + self.result.wiring[f"c2{half}"]) / hand - 1) for half in "pn"
         )

@@ -1,6 +1,6 @@
 mod draw;
 
-use crate::circuit::{Element, Port};
+use crate::circuit::{Description, Element, Port};
 use crate::layout::mim::Mim;
 use crate::layout::{Direction, LayoutError, PortUse};
 use crate::ratios::Design;
@@ -274,9 +274,14 @@ pub fn caparray(name: &str, placement: &Placement, unit: &Mim) -> Result<CellVie
             )));
         }
     }
-    let mut view = CellView::netlist_only(name, ports, elements);
-    view.layout = Some(draw::draw(name, placement, unit)?);
-    Ok(view)
+    Ok(CellView {
+        description: Description {
+            name: name.into(),
+            ports,
+            elements,
+        },
+        layout: Some(draw::draw(name, placement, unit)?),
+    })
 }
 
 #[cfg(test)]

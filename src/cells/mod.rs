@@ -7,7 +7,7 @@ pub mod mimunit;
 pub mod ota;
 pub mod tgate;
 
-use crate::circuit::{Description, Element, Port};
+use crate::circuit::{Description, Element};
 use crate::gmid::WIDTH_UM;
 use crate::layout::mos::{Mos, MosNets};
 use crate::layout::{nanometres, Cell, LayoutError, Pin, Rect};
@@ -57,20 +57,6 @@ pub(crate) fn add_met3_pins(
 pub struct CellView {
     pub description: Description,
     pub layout: Option<Cell>,
-}
-
-impl CellView {
-    /// A cell that has a netlist and no layout yet.
-    pub fn netlist_only(name: &str, ports: Vec<Port>, elements: Vec<Element>) -> CellView {
-        CellView {
-            description: Description {
-                name: name.into(),
-                ports,
-                elements,
-            },
-            layout: None,
-        }
-    }
 }
 
 /// Sizes of every cell that `build` draws. The defaults are the signed-off views.

@@ -1,6 +1,6 @@
 use std::f64::consts::PI;
 
-use super::linear::{solve, solve_complex};
+use super::linear::solved;
 use super::{Capacitors, Complex};
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
@@ -268,24 +268,10 @@ impl Maps {
                 matrix[row][column] = Complex::real(identity) - Complex::real(self.period[row][column]) / z;
             }
         }
-        let state = solved_complex(matrix, self.input.map(Complex::real))?;
+        let state = solved(matrix, self.input.map(Complex::real))?;
         let phase1_v1 = (0..STATE).fold(Complex::real(0.0), |sum, k| sum + self.first[1][k] * state[k]);
         Some([state[2], phase1_v1, state[1]])
     }
-}
-
-/// The solution of a small dense system, or None where it is singular.
-fn solved<const N: usize>(matrix: [[f64; N]; N], right: [f64; N]) -> Option<[f64; N]> {
-    let solution = solve(matrix, right);
-    solution.iter().all(|value| value.is_finite()).then_some(solution)
-}
-
-fn solved_complex<const N: usize>(matrix: [[Complex; N]; N], right: [Complex; N]) -> Option<[Complex; N]> {
-    let solution = solve_complex(matrix, right);
-    solution
-        .iter()
-        .all(|value| value.re.is_finite() && value.im.is_finite())
-        .then_some(solution)
 }
 
 /// Coefficients of det(zI - M) = z^N + c1 z^(N-1) + ... + cN, highest first, by Faddeev and LeVerrier.

@@ -10,7 +10,7 @@ use crate::layout::mim::Mim;
 use crate::layout::parasitics::{mim_parasitics, net_capacitance_ff, MimParasitics};
 use crate::layout::Cell;
 use crate::ratios::cmfb::CmfbSizes;
-use crate::ratios::linear::solve_complex;
+use crate::ratios::linear::solve;
 use crate::ratios::{Complex, Design};
 use crate::tech::CapSpread;
 
@@ -159,7 +159,7 @@ pub fn loop_gain(point: &OperatingPoint, sizes: &Sizes, network: &Network, hz: f
         ],
     ];
     let b = [real(-input.gm), real(0.0), real(0.0), real(0.0)];
-    solve_complex(a, b)[3]
+    solve(a, b)[3]
 }
 
 /// Common-mode loop gain of OA2 with the CMFB sensing, returned by the sinks' transconductance.
@@ -213,7 +213,7 @@ pub fn common_mode_loop_gain(point: &OperatingPoint, sizes: &Sizes, network: &Ne
         ],
     ];
     let b = [real(0.0), real(0.0), real(-sink.gm), real(0.0), real(0.0)];
-    let returned = solve_complex(a, b)[4];
+    let returned = solve(a, b)[4];
     Complex::real(0.0) - returned
 }
 
