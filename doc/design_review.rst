@@ -113,6 +113,11 @@ part of the work that carries its test is built.
      - breaks a budget
      - CI wall time
      - in part, the Miller capacitors are a few large devices
+   * - 17
+     - the switches of C6 do not settle in a phase at ss, −40 °C and 1.62 V
+     - misses binding rows at a crossing of the plan
+     - response bench at the crossings
+     - open, crossings:response-ss-cold
 
 1. OA1 swing at ss
 ------------------

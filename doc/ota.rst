@@ -593,7 +593,9 @@ the phase margin of its differential loop in phase 1 and in phase 2 and the
 lower of the two (pm_deg), the unity-gain frequency and phase margin of its
 common-mode loop with the CMFB sensing, and the 0.1 % settling time of OA2 for
 a full-scale differential step of 0.4 V in phase 2. The loopgain, cmloop and
-settling benches divide their measurements by these figures.
+settling benches divide their measurements by these figures. The predictions
+leave out the wiring of the drawn capacitor arrays, which makes OA2 in the
+block slower than predicted.
 
 Capacitance around OA2
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -767,17 +769,18 @@ What the model leaves out is listed in the file's ``leaves_out``: poles above
 the nulling zero other than those of the first stage, the output and the
 virtual ground; the switches' on-resistance and junction capacitance;
 coupling between nets other than across the MIM plates; the wiring of the
-capacitor arrays, which are not drawn yet; and, in the common-mode loop, the
-input pair's common-mode transconductance and the bias cell.
+drawn capacitor arrays (section Predictions); and, in the common-mode loop,
+the input pair's common-mode transconductance and the bias cell.
 
 Loop and settling benches
 -------------------------
 
-Three benches measure OA2 in its own circuit on the extracted ota, cmfb, bias,
-mimunit and tgate. benches/decks.py writes their decks from the capacitor units
-of build/bp1k/ratios.toml and the step of build/bp1k/predictions.toml, and
-``make decks`` writes them into build/benches, where a ``[[rebuilt]]`` entry
-of signoff/biquad.toml holds the committed copies in benches/ equal to them.
+Three benches measure OA2 in a copy of its circuit built from unit capacitors,
+on the extracted ota, cmfb, bias, mimunit and tgate. benches/decks.py writes
+their decks from the capacitor units of build/bp1k/ratios.toml and the step of
+build/bp1k/predictions.toml, and ``make decks`` writes them into build/benches,
+where a ``[[rebuilt]]`` entry of signoff/biquad.toml holds the committed
+copies in benches/ equal to them.
 Each deck holds OA2 with its bias cell, its CMFB and the capacitors and
 switches of both outputs, with the switches' gates held at the levels of one
 phase. OA1's virtual ground, Vin and V1 are tied to VCM. After each run a post

@@ -169,3 +169,8 @@ wiring and the switches' charge injection are left to the response bench.
 Every switch is held to the unit's worst Ron over the whole swing, though the
 VCM and virtual-ground switches stay near 0.9 V. ``build`` compares widths
 only, so a drawn tgate with a longer channel than the unit's is not caught.
+
+The rule holds at the corners of the limits file only, and at ss, −40 °C and
+1.62 V, one of the plan's crossings, the switches of C6 do not settle it in a
+phase and the response fails its Q and gain rows (crossings:response-ss-cold in
+signoff/pending).

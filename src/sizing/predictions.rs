@@ -27,7 +27,7 @@ pub const LEAVES_OUT: [&str; 5] = [
     "poles above the nulling zero other than those of the first stage, the output and the virtual ground",
     "the switches' on-resistance and junction capacitance",
     "coupling capacitance between nets, other than across the MIM plates",
-    "the wiring of the capacitor arrays, which are not drawn yet",
+    "the wiring of the drawn capacitor arrays, which makes OA2 in the block slower than predicted",
     "the input pair's common-mode transconductance and the bias cell, in the common-mode loop",
 ];
 

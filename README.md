@@ -2,7 +2,7 @@
 
 kabquadsizer sizes a fully differential, stray-insensitive switched-capacitor biquad on SKY130. It takes a biquad specification (f0, Q, centre gain and clock) and is to return the capacitor ratios in whole MIM units, an OTA with its switched-capacitor CMFB, and the SPICE netlist, GDS and LEF of every cell, all drawn from one typed description of each cell. The devices are nfet_01v8, pfet_01v8 and cap_mim_m3_1 from the sky130A PDK.
 
-The tool is built in parts. At present it sizes the capacitor ratios of a specification in whole units, builds gm/ID tables of both devices and on-resistance tables of the unit transmission gate from its own ngspice sweeps, sizes the switches of the switched capacitors by their settling in a phase, sizes the OTA, its switched-capacitor CMFB and the bias cell from them, predicts the analog supply current, and draws the transmission gate, the MIM unit capacitor, the OTA, the CMFB, the bias cell, the clock generator and the two capacitor arrays in common centroid. All eight cells pass DRC, LVS, extraction and the LEF check, and the z-domain model on the arrays' extracted capacitance meets the tool's f0 and Q. It also writes the netlist of the whole biquad, with its clock generator, its two capacitor arrays and the switch network, and the response and supply benches measure f0, Q, the gain at f0 and the supply current of that schematic at every corner. The tool predicts OA2's loop gain, unity-gain frequency, phase margins, CMFB loop margin and settling time from its tables and the drawn wiring, and the loopgain, cmloop and settling benches hold the extracted OTA to those predictions at every corner. The OTA's DC gain is held to the ota_gain row on its extracted netlist at every corner, and the bias bench holds the output common mode and the bias current of the extracted bias cell, OTAs and CMFBs together. Every part that is not built yet, and every specification row that no bench measures yet, is listed in `signoff/pending` with its reason.
+The tool is built in parts. At present it sizes the capacitor ratios of a specification in whole units, builds gm/ID tables of both devices and on-resistance tables of the unit transmission gate from its own ngspice sweeps, sizes the switches of the switched capacitors by their settling in a phase, sizes the OTA, its switched-capacitor CMFB and the bias cell from them, predicts the analog supply current, and draws the transmission gate, the MIM unit capacitor, the OTA, the CMFB, the bias cell, the clock generator and the two capacitor arrays in common centroid. All eight cells pass DRC, LVS, extraction and the LEF check, and the z-domain model on the arrays' extracted capacitance meets the tool's f0 and Q. It also writes the netlist of the whole biquad, with its clock generator, its two capacitor arrays and the switch network, and the response and supply benches measure f0, Q, the gain at f0 and the supply current of that schematic at every corner. The tool predicts OA2's loop gain, unity-gain frequency, phase margins, CMFB loop margin and settling time from its tables and the drawn wiring of the ota and cmfb, and the loopgain, cmloop and settling benches hold the extracted OTA, with its capacitors as unit cells and without the wiring of the drawn arrays, to those predictions at every corner. The OTA's DC gain is held to the ota_gain row on its extracted netlist at every corner, and the bias bench holds the output common mode and the bias current of the extracted bias cell, OTAs and CMFBs together. Every part that is not built yet, and every specification row that no bench measures yet, is listed in `signoff/pending` with its reason.
 
 ## Use
 
@@ -115,7 +115,7 @@ The project is signed off by `signoff`, a tool that this machine provides and th
 
 ## Loop and settling benches
 
-Three benches measure OA2 in its own circuit against the predictions: loopgain (the differential loop in phase 1 and phase 2, broken by a probe at both outputs), cmloop (the common-mode loop with the CMFB sensing, broken at vcmfb) and settling (a full-scale step in phase 2). `benches/decks.py` writes their decks from `build/bp1k/ratios.toml` and `build/bp1k/predictions.toml`, `make decks` puts them in `build/benches/`, and signoff holds the committed copies in `benches/` equal to them. A post script in `benches/` reads each run's data and prints the figures and their ratios to the predictions of the corner. doc/ota.rst describes the probes and gives the predictions and the measurements side by side.
+Three benches measure OA2 in a copy of its circuit built from unit capacitors against the predictions: loopgain (the differential loop in phase 1 and phase 2, broken by a probe at both outputs), cmloop (the common-mode loop with the CMFB sensing, broken at vcmfb) and settling (a full-scale step in phase 2). `benches/decks.py` writes their decks from `build/bp1k/ratios.toml` and `build/bp1k/predictions.toml`, `make decks` puts them in `build/benches/`, and signoff holds the committed copies in `benches/` equal to them. A post script in `benches/` reads each run's data and prints the figures and their ratios to the predictions of the corner. doc/ota.rst describes the probes and gives the predictions and the measurements side by side.
 
 ## Block benches
 
