@@ -1343,7 +1343,8 @@ The predictions rest on a model with these simplifications:
 * The first stage keeps its common-mode figures when the gain is computed at a
   swing.
 * The sizing's loads have no bottom-plate or wiring capacitance, which the
-  predictions add from the drawn cells.
+  predictions add from the drawn mimunit, ota and cmfb but not from the
+  capacitor arrays.
 * The feedback factor leaves out the OTA's own input capacitance.
 * The CMFB load is its capacitors only, without its switches.
 * There is no mismatch.
